@@ -1,0 +1,85 @@
+* error amplifier: push and pull current at pg, pair headroom, gm and offset
+.include $ROOT/build/netlist/ldo_ea.spice
+.param vdd=1.8 rng=1
+.param ibn_ua={1.0 + 0.8*rng}
+
+* supply and bias
+vsupply supply 0 {vdd}
+vsense supply supply_sense 0
+rsupply supply_sense vin 0.1
+ibn supply ibn {ibn_ua*1u}
+rbn supply ibn 10meg
+cbn supply ibn 1p
+vrange range_flag 0 {rng}
+
+* reference and feedback
+vref ref_source 0 0.7
+rref ref_source ref 10k
+cref ref 0 1p
+vfb fb_source 0 dc 0.7 ac 1 pwl(0 0.7 2u 0.7 2.01u 0.75 6u 0.75 6.01u 0.7 10u 0.7 10.01u 0.65 14u 0.65 14.01u 0.7)
+rfb fb_source fb 10k
+
+* pass gate held, its current measured
+vpg pg 0 1.0
+
+xea vin 0 fb ref pg ibn ldo_ea
+
+.control
+save i(vpg) i(vsense) v(fb) v(ref) v(range_flag) v(xea.side_a) v(xea.side_b) v(xea.tail)
+
+* gm and operating point
+op
+ac lin 1 100 100
+let gm_us = mag(i(vpg)) * 1e6
+echo "gm_us = $&gm_us"
+
+* systematic offset
+dc vfb 0.68 0.72 0.05m
+let offset_v = -1
+meas dc offset_v when i(vpg)=0 cross=1
+if offset_v < 0
+  echo "offset_mv = none"
+else
+  let offset = (offset_v - 0.7) * 1000
+  echo "offset_mv = $&offset"
+end
+
+* push and pull after 50 mV steps
+tran 0.5n 16u 0 1n
+let iq = i(vsense)
+meas tran iq_balance find i(vsense) at=1.99u
+meas tran side_a_balance find v(xea.side_a) at=1.99u
+meas tran side_b_balance find v(xea.side_b) at=1.99u
+meas tran tail_balance find v(xea.tail) at=1.99u
+let pair_vds = min(side_a_balance - tail_balance, side_b_balance - tail_balance)
+let iq_ua = iq_balance * 1e6
+echo "iq_ea_ua = $&iq_ua"
+echo "pair_vds = $&pair_vds"
+
+let threshold = 10e-6 + 90e-6 * v(range_flag)[0]
+let pg_out = i(vpg)
+let pg_in = -i(vpg)
+meas tran push_peak max pg_out from=2u to=6u
+meas tran pull_peak max pg_in from=10u to=14u
+let push_peak_ua = push_peak * 1e6
+let pull_peak_ua = pull_peak * 1e6
+echo "push_peak_ua = $&push_peak_ua"
+echo "pull_peak_ua = $&pull_peak_ua"
+
+* a delay is measured only where the peak reaches the threshold, since a failed meas voids the run
+if push_peak < threshold
+  echo "push_delay_ns = none"
+else
+  meas tran push_cross when pg_out=$&threshold rise=1 from=2u to=6u
+  let push_delay = (push_cross - 2u) * 1e9
+  echo "push_delay_ns = $&push_delay"
+end
+if pull_peak < threshold
+  echo "pull_delay_ns = none"
+else
+  meas tran pull_cross when pg_in=$&threshold rise=1 from=10u to=14u
+  let pull_delay = (pull_cross - 10u) * 1e9
+  echo "pull_delay_ns = $&pull_delay"
+end
+.endc
+.end

@@ -1,0 +1,55 @@
+* slofast-ldo use case: power-up slow, load up, range to fast, column burst, line dip, back to slow
+.include $ROOT/benches/fixture.spice
+.param vdd=1.8 rng=0
+.param dip={max(vdd - 0.15, 1.70)}
+
+v_in vin_source 0 pwl(0 0 1u 0 11u {vdd} 115u {vdd} 116u {dip} 126u {dip} 127u {vdd} 160u {vdd})
+r_in vin_source vin 0.1
+v_range range_source 0 pwl(0 0 1u 0 11u 0 56u 0 56.01u {vdd} 115u {vdd} 116u {dip} 126u {dip} 127u {vdd} 140u {vdd} 140.01u 0 160u 0)
+r_range range_source range 1k
+
+* standby, slow load step, readout idle, ten column loads, full load through the dip, standby
+i_load vout 0 pwl(0 50u 40u 50u 41u 2m 55u 2m 56u 0.5m
++ 75u 0.5m 75.1u 10m 76.1u 10m 76.2u 0.5m 77u 0.5m 77.1u 10m 78.1u 10m 78.2u 0.5m
++ 79u 0.5m 79.1u 10m 80.1u 10m 80.2u 0.5m 81u 0.5m 81.1u 10m 82.1u 10m 82.2u 0.5m
++ 83u 0.5m 83.1u 10m 84.1u 10m 84.2u 0.5m 85u 0.5m 85.1u 10m 86.1u 10m 86.2u 0.5m
++ 87u 0.5m 87.1u 10m 88.1u 10m 88.2u 0.5m 89u 0.5m 89.1u 10m 90.1u 10m 90.2u 0.5m
++ 91u 0.5m 91.1u 10m 92.1u 10m 92.2u 0.5m 93u 0.5m 93.1u 10m 94.1u 10m 94.2u 0.5m
++ 105u 0.5m 105.1u 10m 137u 10m 137.1u 0.5m 141u 0.5m 142u 50u 160u 50u)
+x_ldo vin vout 0 vref ibias range ldo
+
+.control
+tran 5n 160u
+meas tran settled_standby avg v(vout) from=38u to=40u
+meas tran settled_slow_load avg v(vout) from=53u to=55u
+meas tran settled_readout avg v(vout) from=73u to=75u
+meas tran settled_after_burst avg v(vout) from=103u to=105u
+meas tran settled_full avg v(vout) from=113u to=115u
+meas tran settled_dip avg v(vout) from=124u to=126u
+meas tran settled_restored avg v(vout) from=135u to=137u
+meas tran settled_standby_again avg v(vout) from=158u to=160u
+let errors = vector(8)
+let errors[0] = abs(settled_standby - 1.4)
+let errors[1] = abs(settled_slow_load - 1.4)
+let errors[2] = abs(settled_readout - 1.4)
+let errors[3] = abs(settled_after_burst - 1.4)
+let errors[4] = abs(settled_full - 1.4)
+let errors[5] = abs(settled_dip - 1.4)
+let errors[6] = abs(settled_restored - 1.4)
+let errors[7] = abs(settled_standby_again - 1.4)
+let func_err = 1000*vecmax(errors)
+
+* ground current at 0.5 mA, idle before the burst and 5 us after it
+meas tran supply_idle avg i(v_in) from=73u to=75u
+meas tran bias_idle avg i(v_bias_pin) from=73u to=75u
+meas tran supply_burst avg i(v_in) from=99u to=100u
+meas tran bias_burst avg i(v_bias_pin) from=99u to=100u
+let iq_idle_ua = 1e6*(-supply_idle + bias_idle - 0.5m)
+let iq_burst_ua = 1e6*(-supply_burst + bias_burst - 0.5m)
+let iq_burst_excess_ua = iq_burst_ua - iq_idle_ua
+echo "func_err = $&func_err"
+echo "iq_idle_ua = $&iq_idle_ua"
+echo "iq_burst_ua = $&iq_burst_ua"
+echo "iq_burst_excess_ua = $&iq_burst_excess_ua"
+.endc
+.end

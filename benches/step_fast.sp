@@ -1,0 +1,35 @@
+* slofast-ldo fast range load step, 0.5 to 10 mA and back in 100 ns
+.include $ROOT/benches/fixture.spice
+.param vdd=1.8 rng=1
+
+v_in vin_source 0 {vdd}
+r_in vin_source vin 0.1
+v_range range_source 0 {vdd}
+r_range range_source range 1k
+i_load vout 0 pwl(0 0.5m 20u 0.5m 20.1u 10m 30u 10m 30.1u 0.5m 36u 0.5m)
+x_ldo vin vout 0 vref ibias range ldo
+
+.control
+tran 2n 36u
+meas tran level_rise avg v(vout) from=19u to=20u
+meas tran low_rise min v(vout) from=20u to=25u
+meas tran high_rise max v(vout) from=20u to=25u
+meas tran final_rise avg v(vout) from=29u to=30u
+meas tran level_fall avg v(vout) from=29u to=30u
+meas tran low_fall min v(vout) from=30u to=35u
+meas tran high_fall max v(vout) from=30u to=35u
+meas tran final_fall avg v(vout) from=35u to=36u
+let undershoot = 1000*max(max(level_rise - low_rise, level_fall - low_fall), 0)
+let overshoot = 1000*max(max(high_rise - level_rise, high_fall - level_fall), 0)
+
+* last time outside 1% of the level that each edge settles to
+let out_rise = (abs(v(vout) - final_rise) gt 0.014) * (time ge 20u) * (time le 30u)
+let out_fall = (abs(v(vout) - final_fall) gt 0.014) * (time ge 30u)
+let recovery_rise = max(vecmax(out_rise * time) - 20u, 0)
+let recovery_fall = max(vecmax(out_fall * time) - 30u, 0)
+let recovery = 1e6*max(recovery_rise, recovery_fall)
+echo "undershoot = $&undershoot"
+echo "overshoot = $&overshoot"
+echo "recovery = $&recovery"
+.endc
+.end

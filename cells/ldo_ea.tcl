@@ -1,0 +1,47 @@
+cell ldo_ea {vin gnd fb ref pg ibn}
+
+group "tail bias"
+device m_bias nfet_01v8 {D=ibn G=ibn S=gnd B=gnd} {W=4 L=4 nf=4} "ibn diode"
+device m_tail nfet_01v8 {D=tail G=ibn S=gnd B=gnd} {W=8 L=4 nf=8} "twice ibn"
+
+group "input pair"
+device m_in_fb nfet_01v8_lvt {D=side_a G=fb S=tail B=gnd} {W=120 L=0.5 nf=6} "weak inversion, 60 um2 for offset"
+device m_in_ref nfet_01v8_lvt {D=side_b G=ref S=tail B=gnd} {W=120 L=0.5 nf=6} "weak inversion, 60 um2 for offset"
+
+group "boost load"
+device m_load_a pfet_01v8_lvt {D=side_a G=side_a S=vin B=vin} {W=36 L=1.8 nf=6} "v_sg below 1.35 v at peak"
+device m_load_b pfet_01v8_lvt {D=side_b G=side_b S=vin B=vin} {W=36 L=1.8 nf=6} "v_sg below 1.35 v at peak"
+device m_cross_a pfet_01v8_lvt {D=side_a G=load_gate S=vin B=vin} {W=18 L=1.8 nf=3} "k of 0.5"
+device m_cross_b pfet_01v8_lvt {D=side_b G=side_a S=vin B=vin} {W=18 L=1.8 nf=3} "k of 0.5"
+device r_link_load res_generic_m1 {P=side_b M=load_gate} {W=0.5 L=0.5} "load loop break"
+
+group "output mirrors"
+device m_push pfet_01v8_lvt {D=pg G=side_a S=vin B=vin} {W=18 L=1.8 nf=3} "push, half of the side"
+device m_pull_copy pfet_01v8_lvt {D=pull_mirror G=side_b S=vin B=vin} {W=18 L=1.8 nf=3} "half of the pull side"
+device m_pull_diode nfet_01v8 {D=pull_mirror G=pull_mirror S=gnd B=gnd} {W=10 L=2 nf=5} "pull diode"
+device m_pull nfet_01v8 {D=pg G=pull_mirror S=gnd B=gnd} {W=10 L=2 nf=5} "pull, 1 to 1"
+device m_push_copy pfet_01v8_lvt {D=push_mirror G=side_a S=vin B=vin} {W=18 L=1.8 nf=3} "half of the push side"
+device m_push_diode nfet_01v8 {D=push_mirror G=push_mirror S=gnd B=gnd} {W=10 L=2 nf=5} "push diode"
+
+group "push loop"
+device m_push_sense_copy pfet_01v8_lvt {D=push_sense G=side_a S=vin B=vin} {W=36 L=1.8 nf=6} "copy of the push side"
+device m_push_cancel nfet_01v8 {D=push_sense G=pull_mirror S=gnd B=gnd} {W=18 L=2 nf=9} "removes 0.9 at balance"
+device m_push_sense nfet_01v8_lvt {D=push_sense G=push_sense S=gnd B=gnd} {W=2 L=0.5 nf=2} "sensing diode"
+device r_link_push res_generic_m1 {P=push_sense M=push_gate} {W=0.5 L=0.5} "push loop break"
+device m_push_tail nfet_01v8_lvt {D=tail G=push_gate S=gnd B=gnd} {W=10 L=0.5 nf=10} "m of 5 out of balance"
+
+group "pull loop"
+device m_pull_sense_copy pfet_01v8_lvt {D=pull_sense G=side_b S=vin B=vin} {W=36 L=1.8 nf=6} "copy of the pull side"
+device m_pull_cancel nfet_01v8 {D=pull_sense G=push_mirror S=gnd B=gnd} {W=18 L=2 nf=9} "removes 0.9 at balance"
+device m_pull_sense nfet_01v8_lvt {D=pull_sense G=pull_sense S=gnd B=gnd} {W=2 L=0.5 nf=2} "sensing diode"
+device r_link_pull res_generic_m1 {P=pull_sense M=pull_gate} {W=0.5 L=0.5} "pull loop break"
+device m_pull_tail nfet_01v8_lvt {D=tail G=pull_gate S=gnd B=gnd} {W=10 L=0.5 nf=10} "m of 5 out of balance"
+
+group "wire loads"
+device c_side_a capa {p=side_a m=gnd} {value=8f} "wire estimate"
+device c_side_b capa {p=side_b m=gnd} {value=8f} "wire estimate"
+device c_tail capa {p=tail m=gnd} {value=6f} "wire estimate"
+device c_push_gate capa {p=push_gate m=gnd} {value=4f} "wire estimate"
+device c_pull_gate capa {p=pull_gate m=gnd} {value=4f} "wire estimate"
+device c_push_mirror capa {p=push_mirror m=gnd} {value=4f} "wire estimate"
+device c_pull_mirror capa {p=pull_mirror m=gnd} {value=4f} "wire estimate"

@@ -1,0 +1,143 @@
+# runs benches at one condition with ngspice, one folder a bench, and prints their figures
+# tclsh scripts/sim.tcl ?-corner tt? ?-temp 27? ?-vin 1.80? ?-range fast? ?-passives typical? ?-seed 0? bench ...
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source $root/scripts/corner.tcl
+source $root/scripts/figures.tcl
+
+proc spiceinit {folder} {
+    set handle [open $folder/.spiceinit w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
+    close $handle
+}
+
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# project includes read in, with $ROOT written out, since ngspice knows no $ROOT
+proc expand_deck {text {depth 0}} {
+    global root
+    if {$depth > 8} {
+        error "includes nested too deep"
+    }
+    set lines {}
+    foreach line [split [string map [list \$ROOT $root] $text] \n] {
+        if {[regexp -nocase {^\.include\s+["']?([^"'\s]+)} $line -> path] && [string first $root/ $path] == 0} {
+            if {![file exists $path]} {
+                error "missing include $path"
+            }
+            lappend lines "* $line" [expand_deck [read_file $path] [expr {$depth + 1}]]
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+proc leaf_netlists {} {
+    global root
+    set text ""
+    foreach path [lsort [glob -nocomplain $root/build/netlist/*.spice]] {
+        append text [read_file $path] \n
+    }
+    if {$text eq ""} {
+        error "no netlists under build/netlist: run make netlist"
+    }
+    return $text
+}
+
+proc run_bench {bench settings folder} {
+    global root bench_figures
+    file mkdir $folder
+    spiceinit $folder
+    set header [corner_header [dict get $settings corner] [dict get $settings passives] \
+        [dict get $settings temp] [dict get $settings vin] [dict get $settings seed]]
+    set overrides ".param vdd=[dict get $settings vin] rng=[dict get $settings rng]"
+    set ::env(SPICE_USERINIT_DIR) $folder
+    set here [pwd]
+    cd $folder
+    if {[file exists $root/benches/$bench.sp]} {
+        set deck [expand_deck [read_file $root/benches/$bench.sp]]
+        regsub {\n\.end\s*$} $deck "" deck
+        write_file $folder/deck.sp "* $bench\n$header\n[join [lrange [split $deck \n] 1 end] \n]\n$overrides\n.end\n"
+        set status [catch {exec ngspice -b deck.sp >& run.log} message options]
+    } elseif {[file exists $root/benches/$bench.tcl]} {
+        write_file $folder/header.spice "$header\n.param rng=[dict get $settings rng]\n"
+        write_file $folder/cells.spice [leaf_netlists]
+        set ::env(SIGNOFF_HEADER) $folder/header.spice
+        set ::env(SIGNOFF_NETLIST) $folder/cells.spice
+        set ::env(SIGNOFF_DIR) $folder
+        set ::env(SIGNOFF_RNG) [dict get $settings rng]
+        set ::env(SIGNOFF_VDD) [dict get $settings vin]
+        set ::env(SIGNOFF_TEMP) [dict get $settings temp]
+        set ::env(SIGNOFF_PROCESS) [dict get $settings corner]
+        set ::env(SIGNOFF_SEED) [expr {[dict get $settings seed] > 0 ? [dict get $settings seed] : ""}]
+        set ::env(SPICE_USERINIT_DIR) $folder
+        set status [catch {exec tclsh $root/benches/$bench.tcl >& $folder/run.log} message options]
+    } else {
+        cd $here
+        error "no bench $bench"
+    }
+    cd $here
+    set log [read_file $folder/run.log]
+    if {$status} {
+        error "$bench failed: [lindex [split [string trim $message] \n] end]; see $folder/run.log"
+    }
+    if {[llength [set bad [run_errors $log]]]} {
+        error "$bench: [lindex $bad 0]; see $folder/run.log"
+    }
+    if {[dict exists $bench_figures $bench]} {
+        return [bench_values $log [dict get $bench_figures $bench]]
+    }
+    return [read_figures $log]
+}
+
+proc main {arguments} {
+    global root
+    set settings {corner tt temp 27 vin 1.80 range fast passives "" seed 0}
+    set benches {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {[string match -* $word]} {
+            set arguments [lassign $arguments value]
+            dict set settings [string range $word 1 end] $value
+        } else {
+            lappend benches $word
+        }
+    }
+    if {[dict get $settings passives] eq ""} {
+        dict set settings passives [default_passives [dict get $settings corner]]
+    }
+    dict set settings rng [dict get {slow 0 fast 1} [dict get $settings range]]
+    set name [join [list [dict get $settings corner] [dict get $settings temp] [dict get $settings vin] \
+        [dict get $settings range]] _]
+    if {[dict get $settings seed] > 0} {
+        append name _seed[dict get $settings seed]
+    }
+    set failed 0
+    foreach bench $benches {
+        if {[catch {run_bench $bench $settings $root/build/sim/$name/$bench} values]} {
+            puts "$bench: FAILED $values"
+            incr failed
+            continue
+        }
+        dict for {figure value} $values {
+            puts [format "%-12s %-16s %s" $bench $figure $value]
+        }
+    }
+    exit [expr {$failed > 0}]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "sim.tcl"} {
+    main $argv
+}

@@ -1,0 +1,21 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -20 60 60 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vin dir=inout}
+T {vin} -55 -6 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=pg dir=inout}
+T {pg} -55 14 0 0 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=vout dir=inout}
+T {vout} -55 34 0 0 0.2 0.2 {}
+T {@symname} -50 -40 0 0 0.25 0.25 {}
+T {@name} 0 -60 0 0 0.2 0.2 {}
