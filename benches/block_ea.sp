@@ -25,7 +25,7 @@ vpg pg 0 1.0
 xea vin 0 fb ref pg ibn ldo_ea
 
 .control
-save i(vpg) i(vsense) v(fb) v(ref) v(range_flag) v(xea.side_a) v(xea.side_b) v(xea.tail)
+save i(vpg) i(vsense) v(vin) v(range_flag) v(xea.side_a) v(xea.side_b) v(xea.tail)
 
 * gm and operating point
 op
@@ -56,6 +56,12 @@ let iq_ua = iq_balance * 1e6
 echo "iq_ea_ua = $&iq_ua"
 echo "pair_vds = $&pair_vds"
 
+* the tail loops must hold still at balance
+meas tran iq_high max i(vsense) from=1u to=1.99u
+meas tran iq_low min i(vsense) from=1u to=1.99u
+let ripple_ua = (iq_high - iq_low) * 1e6
+echo "balance_ripple_ua = $&ripple_ua"
+
 let threshold = 10e-6 + 90e-6 * v(range_flag)[0]
 let pg_out = i(vpg)
 let pg_in = -i(vpg)
@@ -65,6 +71,18 @@ let push_peak_ua = push_peak * 1e6
 let pull_peak_ua = pull_peak * 1e6
 echo "push_peak_ua = $&push_peak_ua"
 echo "pull_peak_ua = $&pull_peak_ua"
+
+* load and tail headroom at the peaks
+let load_vsg_a = v(vin) - v(xea.side_a)
+let load_vsg_b = v(vin) - v(xea.side_b)
+meas tran vsg_push max load_vsg_a from=2u to=6u
+meas tran vsg_pull max load_vsg_b from=10u to=14u
+meas tran tail_push min v(xea.tail) from=2u to=6u
+meas tran tail_pull min v(xea.tail) from=10u to=14u
+let load_vsg_peak = max(vsg_push, vsg_pull)
+let tail_vds_peak = min(tail_push, tail_pull)
+echo "load_vsg_peak = $&load_vsg_peak"
+echo "tail_vds_peak = $&tail_vds_peak"
 
 * a delay is measured only where the peak reaches the threshold, since a failed meas voids the run
 if push_peak < threshold

@@ -165,12 +165,14 @@ proc main {} {
     set full [expr {2e-3 + 8e-3 * $rng}]
     set supply "v_in vin_source 0 $vdd\nr_in vin_source vin 0.1\nv_range range_source 0 [expr {$rng * $vdd}]\nr_range range_source range 1k"
 
-    # loop gains with the main loop closed, at light and full load
+    # loop gains at light and full load; the main loop holds the operating point but is open for ac at fb,
+    # so each probe sees its own loop and not the main loop through it
+    set main_open "l_main_open fb_divider fb_amp 1g\nc_main_open fb_amp 0 1"
     foreach {loop link} $links {
         set gains {}
         lassign [swap_link $cells ldo_ea $link] probed sensing driven
         foreach load [list 50e-6 $full] {
-            set body "$supply\ni_load vout 0 $load\nx_ldo vin vout 0 vref ibias range fb fb ldo_loop"
+            set body "$supply\ni_load vout 0 $load\nx_ldo vin vout 0 vref ibias range fb_divider fb_amp ldo_loop\n$main_open"
             set control [tian_control v.x_ldo.xamp.v_loop_probe x_ldo.xamp.$driven]
             set values [run_deck $folder ${loop}_$load [bench_deck $header $probed $levels $sources $body $control]]
             lappend gains [dict get $values loop_gain]

@@ -1,7 +1,7 @@
 cell ldo_pass {vin pg vout}
 
-set segment_width 36
-set segment_fingers 8
+set segment_width 72
+set segment_fingers 16
 
 group "pass segments"
 for {set index 1} {$index <= 16} {incr index} {
