@@ -2,6 +2,8 @@
 .include $ROOT/build/netlist/ldo_ea.spice
 .param vdd=1.8 rng=1
 .param ibn_ua={1.0 + 0.8*rng}
+.csparam push_due_at={2u + 200n - 180n*rng}
+.csparam pull_due_at={10u + 200n - 180n*rng}
 
 * supply and bias
 vsupply supply 0 {vdd}
@@ -62,7 +64,6 @@ meas tran iq_low min i(vsense) from=1u to=1.99u
 let ripple_ua = (iq_high - iq_low) * 1e6
 echo "balance_ripple_ua = $&ripple_ua"
 
-let threshold = 10e-6 + 90e-6 * v(range_flag)[0]
 let pg_out = i(vpg)
 let pg_in = -i(vpg)
 meas tran push_peak max pg_out from=2u to=6u
@@ -84,20 +85,20 @@ let tail_vds_peak = min(tail_push, tail_pull)
 echo "load_vsg_peak = $&load_vsg_peak"
 echo "tail_vds_peak = $&tail_vds_peak"
 
-* a delay is measured only where the peak reaches the threshold, since a failed meas voids the run
-if push_peak < threshold
-  echo "push_delay_ns = none"
-else
-  meas tran push_cross when pg_out=$&threshold rise=1 from=2u to=6u
-  let push_delay = (push_cross - 2u) * 1e9
-  echo "push_delay_ns = $&push_delay"
-end
-if pull_peak < threshold
-  echo "pull_delay_ns = none"
-else
-  meas tran pull_cross when pg_in=$&threshold rise=1 from=10u to=14u
-  let pull_delay = (pull_cross - 10u) * 1e9
-  echo "pull_delay_ns = $&pull_delay"
-end
+* current delivered by the budget's deadline, 20 ns fast and 200 ns slow, and the time to half the peak
+meas tran push_due find pg_out at=$&push_due_at
+meas tran pull_due find pg_in at=$&pull_due_at
+let push_due_ua = push_due * 1e6
+let pull_due_ua = pull_due * 1e6
+echo "push_due_ua = $&push_due_ua"
+echo "pull_due_ua = $&pull_due_ua"
+let push_half = push_peak / 2
+let pull_half = pull_peak / 2
+meas tran push_cross when pg_out=$&push_half rise=1 from=2u to=6u
+meas tran pull_cross when pg_in=$&pull_half rise=1 from=10u to=14u
+let push_delay = (push_cross - 2u) * 1e9
+let pull_delay = (pull_cross - 10u) * 1e9
+echo "push_delay_ns = $&push_delay"
+echo "pull_delay_ns = $&pull_delay"
 .endc
 .end

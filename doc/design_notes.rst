@@ -1,0 +1,96 @@
+Design notes
+============
+
+Each entry is a design failure met while building the regulator, with its cause and the fix.
+Figures are from schematic simulations.
+
+Error amplifier
+---------------
+
+Positive-feedback tails that never regenerate
+   With the added tails driven from a copy of each side's diode current (M = 1.1, k = 0.5,
+   tail about 1.9 uA in the fast range), a 50 mV input step gave a push peak of 2.3 uA at tt
+   and 2.0 uA at ss_hot, against the 100 uA that the budget asks within 20 ns. A 50 mV step
+   steers only about 80% of the tail into one side, so the out-of-balance gain f M stays below
+   one and the loop never regenerates. This confirms the second review's first case.
+
+Difference-driven tails in a limit cycle
+   Driving each added tail from the difference of the two sides' currents (0.5 of its own side
+   less 0.45 of the other, M = 5 out of balance) reached 146 and 119 uA in 56 and 70 ns at ss_hot
+   on the block bench. In the closed loop the tails latch whenever the input is out of balance,
+   so the amplifier acts as a relay and the regulator oscillated between 1.03 and 1.60 V at
+   0.5 mA in the fast range. The amplifier went back to tails driven from the sensing diodes,
+   whose out-of-balance gain stays between 0.89 and 0.96, so they boost the tail by 10 to 30
+   times without latching.
+
+Load steps 297 mV deep with a quarter-ibn tail
+   With the fixed tail at a quarter of ibn the branch current sat near 0.3 uA, the loop crossed
+   unity at 0.45 MHz and the pull current during the 100 ns edge stayed near 2 uA. The fast step
+   fell 297 mV at tt and 347 mV at ss_hot because pg followed vout only through the Miller
+   coupling. The tail was raised to ibn, which puts the loop's unity gain near 2.2 MHz with at
+   least 53 degrees of phase margin at every corner and brings the worst fast step to 233 mV.
+
+Side nodes too slow for 20 ns
+   Each side node carries about 1.1 pF of PMOS gates, because five devices sit on it at the
+   30 um2 floor, and only a few microamperes charge it. The first version with a one-to-one
+   output mirror and W/L = 5 loads needed 190 ns to reach 100 uA and put the load's V_SG at
+   1.47 V at the peak. Loads of W/L = 20 keep V_SG below 1.35 V, but the 20 ns target stays
+   out of reach within the current and area budgets.
+
+Oscillation at balance with a one-to-one sense copy
+   With the sense copy at one to one and shorter tails, the cancelling path through the large
+   pull-mirror node lagged the direct path, and the high-frequency loop gain approached
+   M/(1 + k). A half-size copy and L = 1 NMOS mirrors halved that node.
+
+Pass device and Miller network
+-------------------------------
+
+Wider pass device for the gate swing
+   The 576 um pass device needed 0.32 V of gate swing from 0.5 to 10 mA at tt and 0.37 V at
+   ss_hot, which the Miller coupling alone turns into about 0.3 V of undershoot. Doubling it to
+   1152 um (16 segments of 72 um) cut the swing and the fast undershoot by about 40 mV, with the
+   gate capacitance still near 1.3 pF. Beyond that the slow-range overshoot at ss_hot grew.
+
+Light-load gm half the estimate
+   At 0.05 mA the pass device gives 0.64 to 0.89 mS, not the 1.5 mS of the budget, because
+   its subthreshold slope factor is about 2.6 at L = 0.15 um. Widening it does not help, so the
+   output pole at light load is about half the budgeted value. The phase margin is measured at
+   0.05 mA at every corner instead of relying on the estimate.
+
+Rz too high at ss_hot
+   A 20 kOhm Rz gives beta gm_eff Rz = 1.05 at ss_hot, because res_high_po is 14% high at that
+   corner and rises about 3% more at 85 C. Rz is 18 kOhm at typical (21 kOhm at ss_hot).
+
+No model for wide fingers
+   pfet_01v8 fingers of 9 um have no model bin ("could not find a valid modelname"), so the pass
+   segments use fingers of 4.5 um.
+
+Bias and divider
+----------------
+
+Cascode bias diode too long
+   The first cascode bias diode (W = 1, L = 20) left 0.58 V across the mirror and only 0.22 V
+   across the output cascode at ss_cold with the ibn node at 0.9 V. L = 10 balances them near
+   0.40 V each.
+
+Fast-range ratio on its limit
+   The first fast leg gave exactly 1.80 times the slow-range ibn, so mismatch would exceed the
+   1.8 bound about half the time. The legs are now 4, 4 and 3 units, which gives 1.75.
+
+Benches
+-------
+
+Positive-feedback loop read through the main loop
+   With the main loop closed for ac, the probe at the cross-coupled load's link also saw the main
+   loop and read up to 1.3 at tt and 3.6 in one mismatch sample. The loop-gain bench now keeps
+   the main loop closed for the operating point and open for ac at fb, so each probe reads its
+   own loop.
+
+Noise source without an ac value
+   ngspice's .noise refused the reference source, which had no ac value, and printed no total.
+   The source takes an ac magnitude that the noise bench sets.
+
+Measures lost between analyses
+   A block bench first printed empty values, because meas results belong to the plot of their
+   analysis and are gone once a later analysis changes the current plot. Figures are now kept in
+   ngspice variables.
