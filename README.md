@@ -1,0 +1,116 @@
+# slofast-ldo
+
+slofast-ldo is an output-capacitorless low-dropout regulator on SKY130 for a CMOS image sensor. It makes 1.400 V within 35 mV, untrimmed, from the 1.70 to 1.95 V rail, and recovers from bursts of column loads with only the 100 pF of on-chip load capacitance. A static pin selects the slow range (0.05 to 2 mA, standby) or the fast range (0.05 to 10 mA, readout).
+
+The loop has two stages. A current-mirror error amplifier on an nfet_01v8_lvt pair with a cross-coupled PMOS gain-boost load drives the gate of a segmented pfet_01v8 pass device, a res_high_po divider returns half of the output, and a Miller network (Cc with Rz, and a direct Cd) from the pass gate to the output splits the poles. Two added tail transistors in the amplifier, each driven from a sensing diode that copies one side's current, form positive-feedback loops. At balance each loop's gain stays near 0.5, and out of balance it approaches one, so the tail current grows 10 to 30 times while the pair is steered and pushes or pulls extra current at the pass gate. The fast range adds a 30 uA preload at the output, which holds the pass device out of deep weak inversion, and raises the amplifier's bias by 1.75.
+
+```
+            vin ─────────────┬──────────────────────────┐
+                             │                          │
+ ibias ──► ┌──────────┐ ibn ┌┴───────────────┐   pg    ┌┴───────────┐
+ range ──► │ ldo_bias ├───► │     ldo_ea     ├────┬──► │  ldo_pass  │
+           └────┬─────┘     │ lvt pair,      │    │    └┬───────────┘
+ vref ──────────┼─────────► │ boost load,    │    │     │
+                │   fb ┌──► │ push and pull  │  ┌─┴─────┴────┐
+                │      │    │ tails          │  │ ldo_miller │  Cc + Rz, Cd
+                │      │    └────────────────┘  └─────┬──────┘
+     preload    │      │                              │
+  (fast range)  └──────┼─────────────────────────────►├───────► vout
+                       └────────── ldo_divider ◄──────┘
+                                   R1 = R2, Cff         100 pF on the bench
+```
+
+## Results
+
+Every figure below comes from the schematic netlists (xschem leaves with estimated wire loads), in `signoff run signoff/ldo.toml` on the committed sources. Corners are tt (1.80 V, 27 C), ss_cold (1.70 V, -20 C, passives high), ss_hot (1.70 V, 85 C, passives high) and ff_cold (1.95 V, -20 C, passives low). Mismatch rows use 30 fixed-seed samples at tt. The worst value over the row's corners and conditions is given.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Output, lowest over loads, supply and range | at least 1.365 V | 1.3999 V | ss_cold, fast, 1.70 V | met |
+| Output, highest over loads, supply and range | at most 1.435 V | 1.4051 V | ss_hot, slow, 1.95 V | met |
+| Output, mean and 3 sigma of mismatch | 1.365 to 1.435 V | 1.3956 to 1.4100 V | tt, slow | met |
+| Output mismatch sigma (stretch) | at most 11.7 mV | 2.38 mV | tt, slow | met |
+| Output error goal, offset plus 3 sigma | at most 35 mV | 12.3 mV | | met |
+| Phase margin, 0.05 mA to full load | at least 45 deg | 53.2 deg | tt, fast | met |
+| Pull positive-feedback loop gain | at most 0.999 | 0.54 | ss_hot, slow | met |
+| Push positive-feedback loop gain | at most 0.999 | 0.56 | ss_hot, slow | met |
+| Cross-coupled load loop gain | at most 0.999 | 0.10 | ss_hot, slow | met |
+| Start-up from the input ramp | at most 50 us | 10.8 us | ss_hot, slow | met |
+| Fast undershoot, 0.5 to 10 mA in 100 ns | at most 250 mV | 230.9 mV | ss_hot | met |
+| Fast overshoot, 10 to 0.5 mA in 100 ns | at most 250 mV | 232.8 mV | ss_hot | met |
+| Slow undershoot, 0.05 to 2 mA in 1 us | at most 200 mV | 124.3 mV | ss_hot | met |
+| Slow overshoot, 2 to 0.05 mA in 1 us | at most 200 mV | 117.3 mV | ss_hot | met |
+| Line step, 1.95 to 1.70 V at full load | at most 10 mV | 1.43 mV | ff_cold, slow | met |
+| Output noise, 100 Hz to 1 MHz, 10 mA | at most 200 uV | 92.4 uV | ss_hot | met |
+| Ground current, slow range, 0.05 mA | at most 25 uA | 14.3 uA | tt | met |
+| Ground current, fast range, 0.05 mA | at most 80 uA | 47.0 uA | tt | met |
+| Use case, worst settled error | at most 35 mV | 3.9 mV | ff_cold | met |
+| Model undershoot against transistors | at most 20% | | | not built |
+| Supply rejection at 100 kHz (stretch) | at least 20 dB | 17.0 dB | ss_hot, slow | missed |
+| Fast step recovery to 1% (stretch) | at most 2 us | 0.69 us | ss_hot | met |
+
+The project's own rows from the design review:
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Start-up with vref and ibias 20 us late | at most 50 us | 26.8 us | ss_cold, slow | met |
+| Pull loop gain over mismatch | at most 0.999 | 0.58 | tt, slow | met |
+| Push loop gain over mismatch | at most 0.999 | 0.60 | tt, slow | met |
+| Fast undershoot over mismatch | at most 250 mV | 198.7 mV | tt | met |
+| Fast overshoot over mismatch | at most 250 mV | 220.5 mV | tt | met |
+| Ground current 5 us after the burst, above idle | at most 3 uA | 0 uA | tt | met |
+| Fast undershoot, ss at 1.95 V | at most 250 mV | 228.3 mV | ss_hot | met |
+| Fast overshoot, ss at 1.95 V | at most 250 mV | 239.4 mV | ss_hot | met |
+| Slow undershoot, ss at 1.95 V | at most 200 mV | 123.2 mV | ss_hot | met |
+| Slow overshoot, ss at 1.95 V | at most 200 mV | 115.1 mV | ss_hot | met |
+| Push current at pg 20 ns after a 50 mV step, fast | at least 100 uA | 0.52 uA | ss_hot | missed |
+| Pull current at pg 20 ns after a 50 mV step, fast | at least 100 uA | 0.71 uA | ss_hot | missed |
+| Push current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 3.8 uA | ss_hot | missed |
+| Pull current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 3.9 uA | ss_hot | missed |
+
+The tails do not build their current within the budget's 20 ns (see `doc/design_notes.rst`), yet the load-step rows that they serve are met at every corner with the amplifier's larger fixed tail.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vin | supply | 1.70 to 1.95 V input rail |
+| vout | output | 1.400 V, 0.05 to 2 mA (slow) or 10 mA (fast) |
+| gnd | supply | ground and substrate |
+| vref | input | 0.700 V reference, high impedance |
+| ibias | input | 1.00 uA bias current, sunk into an NMOS diode |
+| range | input | 0 V selects slow, vin selects fast; static, changed only between modes |
+
+## Cells
+
+Each block is an xschem leaf cell, typed out from its device list in `cells/` by `scripts/schematic.tcl`, with the reason for each size beside the device. `spice/ldo_loop.spice` (the leaves, the wire loads between them, and the main loop open at fb) and `spice/ldo.spice` are written by hand.
+
+| Cell | Content |
+|---|---|
+| ldo_bias | cascode mirror from ibias, range inverter, fast-range leg, 30 uA preload from vout |
+| ldo_ea | lvt pair, cross-coupled boost load, push and pull mirrors, tail at ibn, push and pull tails, three res_generic_m1 loop links |
+| ldo_pass | pfet_01v8, 16 segments of 72 um at L = 0.15 um |
+| ldo_miller | Cc 5.5 pF with Rz 18 kOhm, Cd 1.5 pF |
+| ldo_divider | two strings of 16 res_high_po units (350 kOhm), Cff 1 pF |
+
+## Make targets
+
+| Target | Does |
+|---|---|
+| `make netlist` | netlists each leaf with xschem into `build/netlist/` |
+| `make schematics` | types the leaf schematics out again from `cells/` |
+| `make sim CORNER=tt TEMP=27 RANGE=fast VIN=1.80` | runs the benches with ngspice at that condition, one folder a bench under `build/sim/`, and prints their figures; `BENCH=` picks benches, `SEED=` a mismatch sample |
+| `make unit` | the Tcl unit tests of the project's own measurement code |
+| `make signoff` | `signoff run signoff/ldo.toml` |
+| `make test` | netlists, unit tests, sign-off and the pending list, as CI runs it |
+| `make layout`, `make model`, `make datasheet`, `make crossings` | not built yet; each stops with a message |
+
+`CORNER` is the process (tt, ss, ff, sf, fs). Its passives follow the locked corners (ss high, ff low) unless `PASSIVES=` is given to `scripts/sim.tcl`.
+
+## Required tools
+
+ngspice, xschem, Tcl with tcltest, GNU make, the SKY130A PDK under `$PDK_ROOT`, and `signoff`. `signoff run signoff/ldo.toml` judges the design against the locked limits in `signoff/ldo.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. `.ci/run` installs the Debian packages it needs and runs `make test`.
+
+## Pending
+
+`signoff/pending` lists what is not met or not built yet, with the reason: the behavioural model and its agreement row, the drawn core with its extracted rows and layout fault, the datasheet, the crossing runs, the second circuit fault, and the positive-feedback tails' 20 ns figure. `make test` prints it.
