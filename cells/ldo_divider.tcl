@@ -1,40 +1,22 @@
 cell ldo_divider {vout fb gnd}
 
+set units 16
+
+# a string of equal units from one net to another, named prefix_1 .. prefix_units
+proc string_of_units {prefix from to units} {
+    set node $from
+    for {set index 1} {$index <= $units} {incr index} {
+        set next [expr {$index == $units ? $to : "${prefix}_$index"}]
+        device r_${prefix}_$index res_high_po "P=$node M=$next B=gnd" {W=1.41 L=46.3} "unit of 10.9 kohm"
+        set node $next
+    }
+}
+
 group "upper string"
-device r_top_1 res_high_po {P=vout M=top_1 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_top_2 res_high_po {P=top_1 M=top_2 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_top_3 res_high_po {P=top_2 M=top_3 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_top_4 res_high_po {P=top_3 M=top_4 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_top_5 res_high_po {P=top_4 M=top_5 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_top_6 res_high_po {P=top_5 M=top_6 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_top_7 res_high_po {P=top_6 M=top_7 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_top_8 res_high_po {P=top_7 M=top_8 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_top_9 res_high_po {P=top_8 M=top_9 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_top_10 res_high_po {P=top_9 M=top_10 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_top_11 res_high_po {P=top_10 M=top_11 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_top_12 res_high_po {P=top_11 M=top_12 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_top_13 res_high_po {P=top_12 M=top_13 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_top_14 res_high_po {P=top_13 M=top_14 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_top_15 res_high_po {P=top_14 M=top_15 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_top_16 res_high_po {P=top_15 M=fb B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
+string_of_units top vout fb $units
 
 group "lower string"
-device r_bot_1 res_high_po {P=fb M=bot_1 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_bot_2 res_high_po {P=bot_1 M=bot_2 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_bot_3 res_high_po {P=bot_2 M=bot_3 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_bot_4 res_high_po {P=bot_3 M=bot_4 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_bot_5 res_high_po {P=bot_4 M=bot_5 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_bot_6 res_high_po {P=bot_5 M=bot_6 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_bot_7 res_high_po {P=bot_6 M=bot_7 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_bot_8 res_high_po {P=bot_7 M=bot_8 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_bot_9 res_high_po {P=bot_8 M=bot_9 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_bot_10 res_high_po {P=bot_9 M=bot_10 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_bot_11 res_high_po {P=bot_10 M=bot_11 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_bot_12 res_high_po {P=bot_11 M=bot_12 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_bot_13 res_high_po {P=bot_12 M=bot_13 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_bot_14 res_high_po {P=bot_13 M=bot_14 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_bot_15 res_high_po {P=bot_14 M=bot_15 B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
-device r_bot_16 res_high_po {P=bot_15 M=gnd B=gnd} {W=1.41 L=46.3} "unit of 10.9 kohm"
+string_of_units bot fb gnd $units
 
 group "feed-forward"
 device c_ff cap_mim_m3_1 {c0=fb c1=vout} {W=22.2 L=22.2 MF=1} "1 pf carries vout steps to fb"
