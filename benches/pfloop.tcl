@@ -3,21 +3,9 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/figures.tcl
+source $root/scripts/files.tcl
 
 set links {pull r_link_pull push r_link_push load r_link_load}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 # one element a line
 proc join_continuations {text} {
@@ -140,9 +128,9 @@ proc largest {values} {
 }
 
 proc run_deck {folder name text} {
-    write_text $folder/$name.sp $text
+    write_file $folder/$name.sp $text
     set status [catch {exec ngspice -b $folder/$name.sp > $folder/$name.log 2>@1} message]
-    set log [read_text $folder/$name.log]
+    set log [read_file $folder/$name.log]
     if {$status || [llength [set bad [run_errors $log]]]} {
         error "ngspice failed in $name: [lindex [concat $bad [list $message]] 0]"
     }
@@ -156,10 +144,10 @@ proc bench_deck {header cells levels sources body control} {
 proc main {} {
     global root env links
     set folder $env(SIGNOFF_DIR)
-    set header [read_text $env(SIGNOFF_HEADER)]
-    set cells [join_continuations [read_text $env(SIGNOFF_NETLIST)]]
-    set levels [read_text $root/spice/ldo_loop.spice]
-    set sources [read_text $root/benches/sources.spice]
+    set header [read_file $env(SIGNOFF_HEADER)]
+    set cells [join_continuations [read_file $env(SIGNOFF_NETLIST)]]
+    set levels [read_file $root/spice/ldo_loop.spice]
+    set sources [read_file $root/benches/sources.spice]
     set rng $env(SIGNOFF_RNG)
     set vdd $env(SIGNOFF_VDD)
     set full [expr {2e-3 + 8e-3 * $rng}]

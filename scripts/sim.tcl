@@ -4,23 +4,11 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/corner.tcl
 source $root/scripts/figures.tcl
+source $root/scripts/files.tcl
 
 proc spiceinit {folder} {
     set handle [open $folder/.spiceinit w]
     puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
-    close $handle
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
     close $handle
 }
 

@@ -13,10 +13,7 @@ spiceinit $root/build/tests
 set env(SPICE_USERINIT_DIR) $root/build/tests
 
 proc read_case {name} {
-    set handle [open $::cases/$name]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [read_file $::cases/$name]
 }
 
 # figure reading
@@ -121,7 +118,7 @@ test schematics-current "each committed schematic is what its device list types 
         set cell [file rootname [file tail $source]]
         exec tclsh $root/scripts/schematic.tcl $source $folder
         foreach kind {sch sym} {
-            if {[read_case ../../build/tests/schematics/$cell.$kind] ne [read_case ../../xschem/$cell.$kind]} {
+            if {[read_file $folder/$cell.$kind] ne [read_file $root/xschem/$cell.$kind]} {
                 lappend stale $cell.$kind
             }
         }
