@@ -113,4 +113,4 @@ ngspice, xschem, Tcl with tcltest, GNU make, the SKY130A PDK under `$PDK_ROOT`, 
 
 ## Pending
 
-`signoff/pending` lists what is not met or not built yet, with the reason: the behavioural model and its agreement row, the drawn core with its extracted rows and layout fault, X. `make test` prints it.
+`signoff/pending` lists what is not met or not built yet, with the reason: the behavioural model and its agreement row, the drawn core with its extracted rows and layout fault, the datasheet, the crossing runs, the second circuit fault, the recorded fast step without the positive-feedback devices, and the tails' 20 ns figure. `make test` prints it.
