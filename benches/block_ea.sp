@@ -48,7 +48,6 @@ end
 
 * push and pull after 50 mV steps
 tran 0.5n 16u 0 1n
-let iq = i(vsense)
 meas tran iq_balance find i(vsense) at=1.99u
 meas tran side_a_balance find v(xea.side_a) at=1.99u
 meas tran side_b_balance find v(xea.side_b) at=1.99u

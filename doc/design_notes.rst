@@ -94,3 +94,14 @@ Measures lost between analyses
    A block bench first printed empty values, because meas results belong to the plot of their
    analysis and are gone once a later analysis changes the current plot. Figures are now kept in
    ngspice variables.
+
+Probe placed in every cell with the link's name
+   The first link swap replaced every element of that name in the netlist, not only the one
+   inside the named subcircuit, so a netlist with two cells that both hold a link called r_link
+   got two probes. A unit test on such a netlist caught it, and the swap now works inside the
+   named subcircuit only.
+
+Measure time given as an expression
+   The amplifier bench first computed its 20 ns and 200 ns deadlines with let and passed them to
+   meas as at=, which ngspice read as an unnamed expression and failed. The deadlines are now
+   .csparam values, evaluated from rng before the run.

@@ -7,9 +7,7 @@ source $root/scripts/figures.tcl
 source $root/scripts/files.tcl
 
 proc spiceinit {folder} {
-    set handle [open $folder/.spiceinit w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10"
-    close $handle
+    write_file $folder/.spiceinit "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 }
 
 # project includes read in, with $ROOT written out, since ngspice knows no $ROOT
