@@ -12,8 +12,9 @@ BENCH ?= $(BENCHES)
 
 all: netlist
 
+# regular leaves only, the others are drawn in xschem
 schematics:
-	for cell in $(CELLS); do tclsh scripts/schematic.tcl cells/$$cell.tcl xschem || exit 1; done
+	for source in cells/*.tcl; do tclsh scripts/schematic.tcl $$source xschem || exit 1; done
 
 netlist:
 	tclsh scripts/netlist.tcl $(CELLS)

@@ -110,7 +110,7 @@ test tian-positive "a positive loop of gain 0.5 reads 0.5" -body {
 
 # schematics typed out from the device lists
 
-test schematics-current "each committed schematic is what its device list types out" -body {
+test schematics-current "each typed-out schematic is what its device list in cells/ types out" -body {
     set folder [file join $root build tests schematics]
     file mkdir $folder
     set stale {}

@@ -4,55 +4,54 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by scripts/schematic.tcl from cells/ldo_miller.tcl} 0 -160 0 0 0.3 0.3 {}
-C {iopin.sym} -200 -80 0 0 {name=p_pg lab=pg}
-C {iopin.sym} -200 -40 0 0 {name=p_vout lab=vout}
-C {iopin.sym} -200 0 0 0 {name=p_gnd lab=gnd}
-T {zero resistor} 0 -70 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=r_zero_1 W=1.41 L=18.3}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=rz_tap_1}
-C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=gnd}
-T {beta gm rz below one at ss_hot} 0 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=r_zero_2 W=1.41 L=18.3}
-C {lab_pin.sym} 320 -30 0 0 {name=l4 sig_type=std_logic lab=rz_tap_1}
-C {lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=rz_tap_2}
-C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=gnd}
-T {beta gm rz below one at ss_hot} 320 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=r_zero_3 W=1.41 L=18.3}
-C {lab_pin.sym} 640 -30 0 0 {name=l7 sig_type=std_logic lab=rz_tap_2}
-C {lab_pin.sym} 640 30 0 0 {name=l8 sig_type=std_logic lab=rz_tap_3}
-C {lab_pin.sym} 620 0 0 0 {name=l9 sig_type=std_logic lab=gnd}
-T {beta gm rz below one at ss_hot} 640 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=r_zero_4 W=1.41 L=18.3}
-C {lab_pin.sym} 960 -30 0 0 {name=l10 sig_type=std_logic lab=rz_tap_3}
-C {lab_pin.sym} 960 30 0 0 {name=l11 sig_type=std_logic lab=cc_plate}
-C {lab_pin.sym} 940 0 0 0 {name=l12 sig_type=std_logic lab=gnd}
-T {beta gm rz below one at ss_hot} 960 50 0 0 0.15 0.15 {}
-T {miller capacitor} 0 170 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 240 0 0 {name=c_miller_1 W=26.1 L=26.1 MF=1}
-C {lab_pin.sym} 0 210 0 0 {name=l13 sig_type=std_logic lab=cc_plate}
-C {lab_pin.sym} 0 270 0 0 {name=l14 sig_type=std_logic lab=vout}
-T {unit of cc, bottom plate on vout} 0 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 240 0 0 {name=c_miller_2 W=26.1 L=26.1 MF=1}
-C {lab_pin.sym} 320 210 0 0 {name=l15 sig_type=std_logic lab=cc_plate}
-C {lab_pin.sym} 320 270 0 0 {name=l16 sig_type=std_logic lab=vout}
-T {unit of cc, bottom plate on vout} 320 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 240 0 0 {name=c_miller_3 W=26.1 L=26.1 MF=1}
-C {lab_pin.sym} 640 210 0 0 {name=l17 sig_type=std_logic lab=cc_plate}
-C {lab_pin.sym} 640 270 0 0 {name=l18 sig_type=std_logic lab=vout}
-T {unit of cc, bottom plate on vout} 640 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 240 0 0 {name=c_miller_4 W=26.1 L=26.1 MF=1}
-C {lab_pin.sym} 960 210 0 0 {name=l19 sig_type=std_logic lab=cc_plate}
-C {lab_pin.sym} 960 270 0 0 {name=l20 sig_type=std_logic lab=vout}
-T {unit of cc, bottom plate on vout} 960 290 0 0 0.15 0.15 {}
-T {direct capacitor} 0 410 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=c_direct W=27.2 L=27.2 MF=1}
-C {lab_pin.sym} 0 450 0 0 {name=l21 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 0 510 0 0 {name=l22 sig_type=std_logic lab=vout}
-T {cd carries the first ns of a step} 0 530 0 0 0.15 0.15 {}
-T {wiring} 0 650 0 0 0.3 0.3 {}
-C {capa.sym} 0 720 0 0 {name=c_wire_plate value=10f}
-C {lab_pin.sym} 0 690 0 0 {name=l23 sig_type=std_logic lab=cc_plate}
-C {lab_pin.sym} 0 750 0 0 {name=l24 sig_type=std_logic lab=gnd}
-T {wire estimate} 0 770 0 0 0.15 0.15 {}
+T {miller network} -280 -420 0 0 0.4 0.4 {}
+C {iopin.sym} -280 -320 0 1 {name=p_pg lab=pg}
+C {iopin.sym} -280 260 0 1 {name=p_vout lab=vout}
+C {iopin.sym} -280 -110 0 1 {name=p_gnd lab=gnd}
+N -280 -320 0 -320 {}
+N 0 -320 880 -320 {}
+N 0 -320 0 -290 {}
+C {sky130_fd_pr/res_high_po.sym} 0 -260 0 0 {name=r_zero_1 W=1.41 L=18.3}
+T {beta gm rz below one at ss_hot} 110 -270 0 0 0.2 0.2 {}
+N 0 -230 0 -190 {}
+C {lab_wire.sym} 0 -210 0 0 {name=l_tap_1 sig_type=std_logic lab=rz_tap_1}
+C {sky130_fd_pr/res_high_po.sym} 0 -160 0 0 {name=r_zero_2 W=1.41 L=18.3}
+T {beta gm rz below one at ss_hot} 110 -170 0 0 0.2 0.2 {}
+N 0 -130 0 -90 {}
+C {lab_wire.sym} 0 -110 0 0 {name=l_tap_2 sig_type=std_logic lab=rz_tap_2}
+C {sky130_fd_pr/res_high_po.sym} 0 -60 0 0 {name=r_zero_3 W=1.41 L=18.3}
+T {beta gm rz below one at ss_hot} 110 -70 0 0 0.2 0.2 {}
+N 0 -30 0 10 {}
+C {lab_wire.sym} 0 -10 0 0 {name=l_tap_3 sig_type=std_logic lab=rz_tap_3}
+C {sky130_fd_pr/res_high_po.sym} 0 40 0 0 {name=r_zero_4 W=1.41 L=18.3}
+T {beta gm rz below one at ss_hot} 110 30 0 0 0.2 0.2 {}
+N -20 -260 -80 -260 {}
+N -20 -160 -80 -160 {}
+N -20 -60 -80 -60 {}
+N -20 40 -80 40 {}
+N -80 -260 -80 40 {}
+N -280 -110 -80 -110 {}
+N 0 70 0 120 {}
+C {lab_wire.sym} 0 100 0 0 {name=l_plate sig_type=std_logic lab=cc_plate}
+N 0 120 660 120 {}
+N 0 120 0 150 {}
+N 220 120 220 150 {}
+N 440 120 440 150 {}
+N 660 120 660 150 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 180 0 0 {name=c_miller_1 W=26.1 L=26.1 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 180 0 0 {name=c_miller_2 W=26.1 L=26.1 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 180 0 0 {name=c_miller_3 W=26.1 L=26.1 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 180 0 0 {name=c_miller_4 W=26.1 L=26.1 MF=1}
+T {unit of cc, bottom plate on vout} 15 220 0 0 0.2 0.2 {}
+T {unit of cc, bottom plate on vout} 235 220 0 0 0.2 0.2 {}
+T {unit of cc, bottom plate on vout} 455 220 0 0 0.2 0.2 {}
+T {unit of cc, bottom plate on vout} 675 220 0 0 0.2 0.2 {}
+N 0 210 0 260 {}
+N 220 210 220 260 {}
+N 440 210 440 260 {}
+N 660 210 660 260 {}
+N -280 260 880 260 {}
+N 880 -320 880 -30 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 0 0 0 {name=c_direct W=27.2 L=27.2 MF=1}
+T {cd carries the first ns of a step} 865 -60 0 1 0.2 0.2 {}
+N 880 30 880 260 {}
