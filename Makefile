@@ -1,4 +1,7 @@
 CELLS := ldo_bias ldo_ea ldo_pass ldo_miller ldo_divider
+DRAWN := ldo_miller
+CONFIGS := ldo core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCHES := dc stb pfloop step_fast step_slow line noise iq psrr startup startup_late func
 
 CORNER ?= tt
@@ -8,7 +11,7 @@ VIN ?= 1.80
 SEED ?= 0
 BENCH ?= $(BENCHES)
 
-.PHONY: all schematics netlist sim unit signoff test layout model datasheet crossings clean
+.PHONY: all schematics netlist drawn sim unit signoff test layout model datasheet crossings clean
 
 all: netlist
 
@@ -19,20 +22,30 @@ schematics:
 netlist:
 	tclsh scripts/netlist.tcl $(CELLS)
 
+# magic goes on to its prompt after a failed script, hence no input and a check of each leaf
+drawn:
+	rm -f $(DRAWN:%=build/layout/%.mag)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	for cell in $(DRAWN); do test -f build/layout/$$cell.mag || { echo "no layout of $$cell"; exit 1; }; done
+
+layout: netlist drawn
+	signoff run signoff/core.toml
+
 sim: netlist
 	tclsh scripts/sim.tcl -corner $(CORNER) -temp $(TEMP) -vin $(VIN) -range $(RANGE) -seed $(SEED) $(BENCH)
 
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlist
-	signoff run signoff/ldo.toml
+# every configuration runs, and any failure fails the target
+signoff: netlist drawn
+	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 test: netlist unit signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
-layout model datasheet crossings:
+model datasheet crossings:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 
