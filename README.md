@@ -83,7 +83,7 @@ The tails do not build their current within the budget's 20 ns (see `doc/design_
 
 ## Cells
 
-Each block is an xschem leaf cell, typed out from its device list in `cells/` by `scripts/schematic.tcl`, with the reason for each size beside the device. `spice/ldo_loop.spice` (the leaves, the wire loads between them, and the main loop open at fb) and `spice/ldo.spice` are written by hand.
+Each block is an xschem leaf cell with the reason for each size beside its device. ldo_miller is drawn in xschem (`doc/ldo_miller.png`), and the other leaves are typed out from their device lists in `cells/` by `scripts/schematic.tcl`. `spice/ldo_loop.spice` (the leaves, the wire loads between them, and the main loop open at fb) and `spice/ldo.spice` are written by hand.
 
 | Cell | Content |
 |---|---|
@@ -98,19 +98,36 @@ Each block is an xschem leaf cell, typed out from its device list in `cells/` by
 | Target | Does |
 |---|---|
 | `make netlist` | netlists each leaf with xschem into `build/netlist/` |
-| `make schematics` | types the leaf schematics out again from `cells/` |
+| `make schematics` | types the regular leaves (all but ldo_miller) out again from `cells/` |
 | `make sim CORNER=tt TEMP=27 RANGE=fast VIN=1.80` | runs the benches with ngspice at that condition, one folder a bench under `build/sim/`, and prints their figures; `BENCH=` picks benches, `SEED=` a mismatch sample |
 | `make unit` | the Tcl unit tests of the project's own measurement code |
-| `make signoff` | `signoff run signoff/ldo.toml` |
-| `make test` | netlists, unit tests, sign-off and the pending list, as CI runs it |
-| `make layout`, `make model`, `make datasheet`, `make crossings` | not built yet; each stops with a message |
+| `make signoff` | `make drawn`, then `signoff run` on `signoff/ldo.toml` and on `signoff/core.toml` |
+| `make test` | netlists, layout, unit tests, sign-off of every configuration and the pending list, as CI runs it |
+| `make drawn` | draws the drawn leaves with `layout/core.tcl` in Magic into `build/layout/` |
+| `make layout` | netlists, `make drawn`, then `signoff run signoff/core.toml` (DRC, LVS, extraction and the block row) |
+| `make model`, `make datasheet`, `make crossings` | not built yet; each stops with a message |
 
 `CORNER` is the process (tt, ss, ff, sf, fs). Its passives follow the locked corners (ss high, ff low) unless `PASSIVES=` is given to `scripts/sim.tcl`.
 
+## Layout
+
+`layout/core.tcl` draws each drawn leaf with the PDK's own Magic device generators and flattens it into `build/layout/CELL.mag`. ldo_miller is the only one so far (`doc/ldo_miller_layout.png`, 87.4 by 55.9 um). Cd and the Rz strips share the left column and the four Cc units fill a two by two array to the right. Every MIM unit has its bottom plate on vout, so one metal3 sheet joins them, and the Cc top plates are joined in metal4 above the array. Rz is four straight res_high_po strips of 1.41 by 18.3 um inside one guard ring, joined in series in metal1, and the guard ring carries gnd. The ports (pg, vout, gnd) and the inner nets (cc_plate, rz_tap_1 to rz_tap_3) are labelled in the cell.
+
+`signoff/core.toml` is the configuration of kind `analog` for the drawn leaves. It runs DRC (Magic and KLayout), LVS against the xschem netlist and extraction, holds the direct capacitor from `benches/block_miller.sp` between 1 and 2 pF, and plants `tests/faults/miller_rz_open_via.patch`, which LVS catches. `signoff/ldo.toml` simulates the extracted ldo_miller in the whole-circuit benches through its `layout` key.
+
+| Figure | Value |
+|---|---|
+| DRC, Magic and KLayout | no violation |
+| LVS | 9 devices and 3 ports match |
+| Direct capacitor, extracted | 1.39 to 1.74 pF over the four corners |
+| Wiring capacitance, extracted | 394 fF |
+
+The picture is made with `klayout -zz -r layout/picture.py -rd gds=build/extracted/ldo_miller.gds -rd png=doc/ldo_miller_layout.png` after `signoff extract signoff/core.toml ldo_miller`.
+
 ## Required tools
 
-ngspice, xschem, Tcl with tcltest, GNU make, the SKY130A PDK under `$PDK_ROOT`, and `signoff`. `signoff run signoff/ldo.toml` judges the design against the locked limits in `signoff/ldo.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. `.ci/run` installs the Debian packages it needs and runs `make test`.
+ngspice, xschem, Magic, Tcl with tcltest, GNU make, the SKY130A PDK under `$PDK_ROOT`, and `signoff`. `signoff run signoff/ldo.toml` judges the design against the locked limits in `signoff/ldo.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. `.ci/run` installs the Debian packages it needs and runs `make test`.
 
 ## Pending
 
-`signoff/pending` lists what is not met or not built yet, with the reason: the behavioural model and its agreement row, the drawn core with its extracted rows and layout fault, the datasheet, the crossing runs, the second circuit fault, the recorded fast step without the positive-feedback devices, and the tails' 20 ns figure. `make test` prints it.
+`signoff/pending` lists what is not met or not built yet, with the reason: the behavioural model and its agreement row, the drawn ldo_ea and the whole-circuit rows on the extracted core, the datasheet, the crossing runs, the second circuit fault, the recorded fast step without the positive-feedback devices, and the tails' 20 ns figure. `make test` prints it.
