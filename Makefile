@@ -8,7 +8,7 @@ VIN ?= 1.80
 SEED ?= 0
 BENCH ?= $(BENCHES)
 
-.PHONY: all schematics netlist sim unit signoff test layout model datasheet crossings clean
+.PHONY: all schematics netlist sim unit signoff test compare crossings layout model datasheet clean
 
 all: netlist
 
@@ -31,7 +31,13 @@ test: netlist unit signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
-layout model datasheet crossings:
+compare: netlist
+	tclsh scripts/compare.tcl
+
+crossings: netlist
+	tclsh scripts/crossings.tcl
+
+layout model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 

@@ -39,6 +39,18 @@ let errors[6] = abs(settled_restored - 1.4)
 let errors[7] = abs(settled_standby_again - 1.4)
 let func_err = 1000*vecmax(errors)
 
+* settled ripple over the same windows, the one after the burst included; meas keeps 7 digits,
+* so it reads the deviation from 1.4 V rather than vout
+let deviation = v(vout) - 1.4
+let ripple = 0
+foreach start 38u 53u 73u 103u 113u 124u 135u 158u
+  let stop = $start + 2u
+  meas tran top max deviation from=$start to=$&stop
+  meas tran bottom min deviation from=$start to=$&stop
+  let ripple = max(ripple, top - bottom)
+end
+let ripple_mv = 1000*ripple
+
 * ground current at 0.5 mA, idle before the burst and 5 us after it
 meas tran supply_idle avg i(v_in) from=73u to=75u
 meas tran bias_idle avg i(v_bias_pin) from=73u to=75u
@@ -51,5 +63,6 @@ echo "func_err = $&func_err"
 echo "iq_idle_ua = $&iq_idle_ua"
 echo "iq_burst_ua = $&iq_burst_ua"
 echo "iq_burst_excess_ua = $&iq_burst_excess_ua"
+echo "ripple_mv = $&ripple_mv"
 .endc
 .end

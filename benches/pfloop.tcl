@@ -4,101 +4,16 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/figures.tcl
 source $root/scripts/files.tcl
+source $root/scripts/devices.tcl
 
-set links {pull r_link_pull push r_link_push load r_link_load}
-
-# one element a line
-proc join_continuations {text} {
-    return [regsub -all {\n\+} $text " "]
+# links by the nets they join, sensing side first; devices are renumbered on an extracted core
+set links {
+    pull {pull_sense pull_gate}
+    push {push_sense push_gate}
+    load {side_b load_gate}
 }
-
-# the lines of one subcircuit's body, as {start end} line indices
-proc subcircuit_range {lines cell} {
-    set start -1
-    for {set index 0} {$index < [llength $lines]} {incr index} {
-        set words [string tolower [lindex $lines $index]]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {
-            set start $index
-        } elseif {$start >= 0 && [lindex $words 0] eq ".ends"} {
-            return [list $start $index]
-        }
-    }
-    error "no subcircuit $cell"
-}
-
-# the link's two nets {sensing driven}; the driven one reaches only gates, so a link drawn the other
-# way round is turned back rather than probed backwards
-proc link_nets {lines link} {
-    foreach line $lines {
-        if {[string tolower [lindex $line 0]] eq $link} {
-            set nets [lrange $line 1 2]
-            foreach net $nets {
-                set channel 0
-                foreach other $lines {
-                    if {[string match -nocase x* [lindex $other 0]] && [string match -nocase *fet* [lindex $other 5]]
-                            && $net in [list [lindex $other 1] [lindex $other 3]]} {
-                        incr channel
-                    }
-                }
-                dict set channels $net $channel
-            }
-            lassign $nets first second
-            if {[dict get $channels $first] == 0 && [dict get $channels $second] > 0} {
-                return [list $second $first]
-            }
-            if {[dict get $channels $second] == 0 && [dict get $channels $first] > 0} {
-                return [list $first $second]
-            }
-            error "link $link joins $first and $second, and neither is a gate-only net beside a driven one"
-        }
-    }
-    error "no link $link"
-}
-
-# the netlist with one link replaced by a probe: the series source points at the driven gate,
-# and the test current goes into it, as at the main loop's fb break
-proc swap_link {text cell link} {
-    set lines [split [join_continuations $text] \n]
-    lassign [subcircuit_range $lines $cell] start end
-    set body [lrange $lines $start $end]
-    lassign [link_nets $body $link] sensing driven
-    set found 0
-    set out [lrange $lines 0 $start]
-    foreach line [lrange $lines $start+1 $end] {
-        if {[string tolower [lindex $line 0]] eq $link && [incr found] == 1} {
-            lappend out "v_loop_probe $driven $sensing dc 0 ac {probe_v}" "i_loop_probe 0 $driven dc 0 ac {probe_i}"
-            continue
-        }
-        lappend out $line
-    }
-    if {$found != 1} {
-        error "link $link found $found times in $cell"
-    }
-    return [list [join [concat $out [lrange $lines $end+1 end]] \n] $sensing $driven]
-}
-
-# a 0 V source in the drain of every MOS whose gate is the given net, to read the added tail's current
-proc sense_drains {text cell gate} {
-    set lines [split $text \n]
-    lassign [subcircuit_range $lines $cell] start end
-    set count 0
-    for {set index $start} {$index < $end} {incr index} {
-        set line [lindex $lines $index]
-        if {[string match -nocase x* [lindex $line 0]] && [string match -nocase *fet* [lindex $line 5]]
-                && [lindex $line 2] eq $gate} {
-            set drain [lindex $line 1]
-            lset lines $index [lreplace $line 1 1 tail_sense_$count]
-            set lines [linsert $lines [expr {$index + 1}] "v_tail_sense_$count $drain tail_sense_$count 0"]
-            incr index
-            incr end
-            incr count
-        }
-    }
-    if {!$count} {
-        error "no transistor in $cell has its gate on $gate"
-    }
-    return [list [join $lines \n] $count]
-}
+set fixed_gate ibn
+set added_gates {push_gate pull_gate}
 
 # control lines: two ac runs of the tian probe and the largest loop gain magnitude over 1 Hz to 1 GHz
 proc tian_control {probe node} {
@@ -109,6 +24,39 @@ proc tian_control {probe node} {
         "let v2 = v($node)" "let i2 = i($probe)" \
         "let loop = -1/(1 - 1/(2*(\{\$first\}.i1*v2 - \{\$first\}.v1*i2) + \{\$first\}.v1 + i2))" \
         "let loop_gain = vecmax(mag(loop))" "echo \"loop_gain = \$&loop_gain\""] \n]
+}
+
+# control lines: a transient, then the fixed and the added tail currents averaged over its last window
+proc idle_control {fixed added step stop from} {
+    set lines [list "tran $step $stop"]
+    foreach {name sources} [list fixed $fixed added $added] {
+        if {[llength $sources]} {
+            set currents {}
+            foreach source $sources {
+                lappend currents "i($source)"
+            }
+            lappend lines "let ${name}_current = [join $currents +]" \
+                "meas tran ${name}_average avg ${name}_current from=$from to=$stop" \
+                "let tail_${name}_ua = 1e6*${name}_average"
+        } else {
+            lappend lines "let tail_${name}_ua = 0"
+        }
+        lappend lines "echo \"tail_${name}_ua = \$&tail_${name}_ua\""
+    }
+    return [join $lines \n]
+}
+
+# whole tail over the fixed tail
+proc tail_ratio {fixed added} {
+    foreach value [list $fixed $added] {
+        if {![is_number $value]} {
+            error "not a number: $value"
+        }
+    }
+    if {$fixed <= 0} {
+        error "fixed tail current $fixed is not positive"
+    }
+    return [expr {($fixed + $added) / double($fixed)}]
 }
 
 proc largest {values} {
@@ -130,19 +78,44 @@ proc largest {values} {
 proc run_deck {folder name text} {
     write_file $folder/$name.sp $text
     set status [catch {exec ngspice -b $folder/$name.sp > $folder/$name.log 2>@1} message]
-    set log [read_file $folder/$name.log]
-    if {$status || [llength [set bad [run_errors $log]]]} {
+    set bad [run_errors [read_file $folder/$name.log]]
+    if {$status || [llength $bad]} {
         error "ngspice failed in $name: [lindex [concat $bad [list $message]] 0]"
     }
-    return [read_figures $log]
+    return [read_figures [read_file $folder/$name.log]]
 }
 
 proc bench_deck {header cells levels sources body control} {
     return "* positive-feedback loop probe\n$header\n$cells\n$levels\n$sources\n$body\n.param probe_v=0 probe_i=0\n.control\n$control\n.endc\n.end\n"
 }
 
+# the regulator powered up with its main loop closed and the load stepped on at 15 us
+proc idle_body {vdd rng load} {
+    set range [expr {$rng * $vdd}]
+    return [join [list \
+        "v_in vin_source 0 pwl(0 0 1u 0 11u $vdd)" "r_in vin_source vin 0.1" \
+        "v_range range_source 0 pwl(0 0 1u 0 11u $range)" "r_range range_source range 1k" \
+        "i_load vout 0 pwl(0 50e-6 15u 50e-6 16u $load)" \
+        "x_ldo vin vout 0 vref ibias range fb fb ldo_loop"] \n]
+}
+
+# fixed and added tail currents in uA at balance, from a netlist whose tails are sensed
+proc idle_tails {folder name header cells levels sources vdd rng load fixed added} {
+    set probes {}
+    foreach group [list $fixed $added] {
+        set names {}
+        foreach source $group {
+            lappend names v.x_ldo.xamp.$source
+        }
+        lappend probes $names
+    }
+    set control [idle_control {*}$probes 10n 40u 38u]
+    set values [run_deck $folder $name [bench_deck $header $cells $levels $sources [idle_body $vdd $rng $load] $control]]
+    return [list [dict get $values tail_fixed_ua] [dict get $values tail_added_ua]]
+}
+
 proc main {} {
-    global root env links
+    global root env links fixed_gate added_gates
     set folder $env(SIGNOFF_DIR)
     set header [read_file $env(SIGNOFF_HEADER)]
     set cells [join_continuations [read_file $env(SIGNOFF_NETLIST)]]
@@ -156,9 +129,9 @@ proc main {} {
     # loop gains at light and full load; the main loop holds the operating point but is open for ac at fb,
     # so each probe sees its own loop and not the main loop through it
     set main_open "l_main_open fb_divider fb_amp 1g\nc_main_open fb_amp 0 1"
-    foreach {loop link} $links {
+    foreach {loop nets} $links {
         set gains {}
-        lassign [swap_link $cells ldo_ea $link] probed sensing driven
+        lassign [swap_link $cells ldo_ea {*}$nets] probed sensing driven
         foreach load [list 50e-6 $full] {
             set body "$supply\ni_load vout 0 $load\nx_ldo vin vout 0 vref ibias range fb_divider fb_amp ldo_loop\n$main_open"
             set control [tian_control v.x_ldo.xamp.v_loop_probe x_ldo.xamp.$driven]
@@ -168,27 +141,51 @@ proc main {} {
         puts "${loop}_gain = [largest $gains]"
     }
 
-    # tail loops with fb held 150 mV either side of vref, and the added tails' current there
+    # tail loops with fb held 50 and 150 mV either side of vref, and the added tails' current at 150 mV
     set peaks {}
-    foreach {loop link} [lrange $links 0 3] {
-        set gains {}
-        lassign [swap_link $cells ldo_ea $link] probed sensing driven
-        lassign [sense_drains $probed ldo_ea $driven] probed count
+    foreach loop {pull push} {
+        lassign [dict get $links $loop] sensing_net driven_net
+        lassign [swap_link $cells ldo_ea $sensing_net $driven_net] probed sensing driven
+        lassign [sense_tails $probed ldo_ea [list $driven_net] tail_sense] probed tails
+        if {![llength $tails]} {
+            error "no tail device has its gate on $driven_net"
+        }
         set currents {}
-        for {set index 0} {$index < $count} {incr index} {
-            lappend currents "i(v.x_ldo.xamp.v_tail_sense_$index)"
+        foreach source $tails {
+            lappend currents "i(v.x_ldo.xamp.$source)"
         }
-        foreach offset {-0.15 0.15} {
-            set body "$supply\ni_load vout 0 50e-6\nv_fb fb_source 0 [expr {0.7 + $offset}]\nr_fb fb_source fb_held 10k\nx_ldo vin vout 0 vref ibias range fb_divider fb_held ldo_loop"
-            set control "op\nlet tail_current = 1e6*([join $currents +])\necho \"tail_current = \$&tail_current\"\n"
-            append control [tian_control v.x_ldo.xamp.v_loop_probe x_ldo.xamp.$driven]
-            set values [run_deck $folder ${loop}_off_$offset [bench_deck $header $probed $levels $sources $body $control]]
-            lappend gains [dict get $values loop_gain]
-            lappend peaks [dict get $values tail_current]
+        foreach size {50 150} {
+            set gains {}
+            foreach offset [list -$size $size] {
+                set held [expr {0.7 + $offset / 1000.0}]
+                set body "$supply\ni_load vout 0 50e-6\nv_fb fb_source 0 $held\nr_fb fb_source fb_held 10k\nx_ldo vin vout 0 vref ibias range fb_divider fb_held ldo_loop"
+                set control "op\nlet tail_current = 1e6*([join $currents +])\necho \"tail_current = \$&tail_current\"\n"
+                append control [tian_control v.x_ldo.xamp.v_loop_probe x_ldo.xamp.$driven]
+                set values [run_deck $folder ${loop}_off_${offset}mv [bench_deck $header $probed $levels $sources $body $control]]
+                lappend gains [dict get $values loop_gain]
+                if {$size == 150} {
+                    lappend peaks [dict get $values tail_current]
+                }
+            }
+            puts "${loop}_gain_off_${size}mv = [largest $gains]"
         }
-        puts "${loop}_gain_off = [largest $gains]"
     }
     puts "tail_peak_ua = [largest $peaks]"
+
+    # whole tail over the fixed tail at balance, main loop closed
+    lassign [sense_tails $cells ldo_ea [list $fixed_gate] fixed_sense] sensed fixed
+    lassign [sense_tails $sensed ldo_ea $added_gates added_sense] sensed added
+    if {![llength $fixed] || ![llength $added]} {
+        error "[llength $fixed] fixed and [llength $added] added tail devices found on the tail net"
+    }
+    set ratios {}
+    foreach load [list 50e-6 $full] {
+        lassign [idle_tails $folder idle_$load $header $sensed $levels $sources $vdd $rng $load $fixed $added] \
+            fixed_ua added_ua
+        puts "idle at $load A: fixed tail $fixed_ua uA, added tails $added_ua uA"
+        lappend ratios [tail_ratio $fixed_ua $added_ua]
+    }
+    puts "idle_tail_ratio = [format %.5g [largest $ratios]]"
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "pfloop.tcl"} {

@@ -14,6 +14,7 @@ x_ldo vin vout 0 vref ibias range ldo
 .control
 set t_start = 0
 set vout_peak = 0
+set ripple_mv = 0
 foreach resistive 0 1
   alterparam resistive = $resistive
   reset
@@ -22,15 +23,23 @@ foreach resistive 0 1
   let outside = abs(v(vout) - 1.4) gt 0.035
   let settle = 1e6*(vecmax(outside * time) - 1u)
   let peak = vecmax(v(vout))
-  echo "resistive $resistive: start-up $&settle us, peak $&peak V"
+  let deviation = v(vout) - 1.4
+  meas tran top max deviation from=98u to=100u
+  meas tran bottom min deviation from=98u to=100u
+  let ripple = 1000*(top - bottom)
+  echo "resistive $resistive: start-up $&settle us, peak $&peak V, ripple $&ripple mV"
   if settle > $t_start
     set t_start = "$&settle"
   end
   if peak > $vout_peak
     set vout_peak = "$&peak"
   end
+  if ripple > $ripple_mv
+    set ripple_mv = "$&ripple"
+  end
 end
 echo "t_start = $t_start"
 echo "vout_peak = $vout_peak"
+echo "ripple_mv = $ripple_mv"
 .endc
 .end

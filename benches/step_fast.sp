@@ -28,8 +28,18 @@ let out_fall = (abs(v(vout) - final_fall) gt 0.014) * (time ge 30u)
 let recovery_rise = max(vecmax(out_rise * time) - 20u, 0)
 let recovery_fall = max(vecmax(out_fall * time) - 30u, 0)
 let recovery = 1e6*max(recovery_rise, recovery_fall)
+
+* settled ripple, the last 2 us before the release and before the end; meas keeps 7 digits,
+* so it reads the deviation from 1.4 V rather than vout
+let deviation = v(vout) - 1.4
+meas tran top_rise max deviation from=28u to=30u
+meas tran bottom_rise min deviation from=28u to=30u
+meas tran top_fall max deviation from=34u to=36u
+meas tran bottom_fall min deviation from=34u to=36u
+let ripple_mv = 1000*max(top_rise - bottom_rise, top_fall - bottom_fall)
 echo "undershoot = $&undershoot"
 echo "overshoot = $&overshoot"
 echo "recovery = $&recovery"
+echo "ripple_mv = $&ripple_mv"
 .endc
 .end

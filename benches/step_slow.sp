@@ -19,7 +19,17 @@ meas tran low_fall min v(vout) from=30u to=36u
 meas tran high_fall max v(vout) from=30u to=36u
 let undershoot = 1000*max(max(level_rise - low_rise, level_fall - low_fall), 0)
 let overshoot = 1000*max(max(high_rise - level_rise, high_fall - level_fall), 0)
+
+* settled ripple, the last 2 us before the release and before the end; meas keeps 7 digits,
+* so it reads the deviation from 1.4 V rather than vout
+let deviation = v(vout) - 1.4
+meas tran top_rise max deviation from=28u to=30u
+meas tran bottom_rise min deviation from=28u to=30u
+meas tran top_fall max deviation from=35u to=37u
+meas tran bottom_fall min deviation from=35u to=37u
+let ripple_mv = 1000*max(top_rise - bottom_rise, top_fall - bottom_fall)
 echo "undershoot = $&undershoot"
 echo "overshoot = $&overshoot"
+echo "ripple_mv = $&ripple_mv"
 .endc
 .end

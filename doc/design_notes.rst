@@ -105,3 +105,25 @@ Measure time given as an expression
    The amplifier bench first computed its 20 ns and 200 ns deadlines with let and passed them to
    meas as at=, which ngspice read as an unnamed expression and failed. The deadlines are now
    .csparam values, evaluated from rng before the run.
+
+Gain margin read from an empty range
+   The stability bench compared the ac plot's frequency vector, which is complex, with the
+   unity-gain frequency. The comparison was false at every point, so the gain margin came from
+   an empty maximum and read 120 dB, although the phase crosses -180 deg above unity gain at
+   every load (9.0 dB at ss_hot in the fast range). The bench now compares the real part,
+   interpolates the loop gain at each crossing, and prints the lowest phase above unity gain
+   for a load whose phase never crosses.
+
+Error lines that passed
+   The runner's check for ngspice error lines used ``\b``, which in a Tcl regular expression is
+   a backspace and not a word boundary. A line such as ``Error: &phase_low: no such variable``
+   passed unless it also held one of the listed phrases. The check now uses ``\M``.
+
+Ripple lost to the precision of meas
+   A meas result keeps seven significant digits, so 1 uV at 1.4 V reads as nothing, and every
+   settled window first gave a ripple of exactly zero. The ripple figures now measure the
+   deviation of vout from 1.4 V.
+
+Comparison read as a redirection
+   In a let line of the control language, ``<`` is taken as an input redirection. Comparisons
+   inside let use ``lt`` and ``ge``.

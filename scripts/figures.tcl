@@ -2,17 +2,17 @@
 
 set bench_figures {
     dc {vout_min vout_max vout_nom}
-    stb {pm_min gain_margin unity_gain_hz}
-    pfloop {pull_gain push_gain load_gain pull_gain_off push_gain_off tail_peak_ua}
-    step_fast {undershoot overshoot recovery}
-    step_slow {undershoot overshoot}
+    stb {pm_min unity_gain_hz {gain_margin phase_min_above_unity}}
+    pfloop {pull_gain push_gain load_gain pull_gain_off_50mv push_gain_off_50mv pull_gain_off_150mv push_gain_off_150mv tail_peak_ua idle_tail_ratio}
+    step_fast {undershoot overshoot recovery ripple_mv}
+    step_slow {undershoot overshoot ripple_mv}
     line {line_dv line_peak}
     noise {noise_uv}
     iq {iq_ua}
     psrr {psrr_100k}
-    startup {t_start vout_peak}
+    startup {t_start vout_peak ripple_mv}
     startup_late {t_start vout_peak}
-    func {func_err iq_idle_ua iq_burst_ua iq_burst_excess_ua}
+    func {func_err iq_idle_ua iq_burst_ua iq_burst_excess_ua ripple_mv}
 }
 
 proc is_number {word} {
@@ -34,15 +34,22 @@ proc read_figures {text} {
     return $found
 }
 
-# the named figures from a log, each required
+# the named figures from a log, each required; of a group such as {gain_margin phase_min_above_unity}
+# at least one is required
 proc bench_values {text wanted} {
     set found [read_figures $text]
     set values {}
-    foreach name $wanted {
-        if {![dict exists $found $name]} {
-            error "no figure $name was printed"
+    foreach group $wanted {
+        set present 0
+        foreach name $group {
+            if {[dict exists $found $name]} {
+                dict set values $name [dict get $found $name]
+                incr present
+            }
         }
-        dict set values $name [dict get $found $name]
+        if {!$present} {
+            error "no figure [join $group { or }] was printed"
+        }
     }
     return $values
 }
@@ -51,7 +58,7 @@ proc bench_values {text wanted} {
 proc run_errors {text} {
     set bad {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|undefined parameter|failed!} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small|no such vector|undefined parameter|failed!} $line]} {
             lappend bad [string trim $line]
         }
     }

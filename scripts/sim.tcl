@@ -10,8 +10,9 @@ proc spiceinit {folder} {
     write_file $folder/.spiceinit "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 }
 
-# project includes read in, with $ROOT written out, since ngspice knows no $ROOT
-proc expand_deck {text {depth 0}} {
+# project includes read in, with $ROOT written out, since ngspice knows no $ROOT; swaps maps an
+# included path to the file read in its place
+proc expand_deck {text {swaps {}} {depth 0}} {
     global root
     if {$depth > 8} {
         error "includes nested too deep"
@@ -19,10 +20,13 @@ proc expand_deck {text {depth 0}} {
     set lines {}
     foreach line [split [string map [list \$ROOT $root] $text] \n] {
         if {[regexp -nocase {^\.include\s+["']?([^"'\s]+)} $line -> path] && [string first $root/ $path] == 0} {
+            if {[dict exists $swaps $path]} {
+                set path [dict get $swaps $path]
+            }
             if {![file exists $path]} {
                 error "missing include $path"
             }
-            lappend lines "* $line" [expand_deck [read_file $path] [expr {$depth + 1}]]
+            lappend lines "* $line" [expand_deck [read_file $path] $swaps [expr {$depth + 1}]]
         } else {
             lappend lines $line
         }
@@ -30,10 +34,13 @@ proc expand_deck {text {depth 0}} {
     return [join $lines \n]
 }
 
-proc leaf_netlists {} {
+proc leaf_netlists {{swaps {}}} {
     global root
     set text ""
     foreach path [lsort [glob -nocomplain $root/build/netlist/*.spice]] {
+        if {[dict exists $swaps $path]} {
+            set path [dict get $swaps $path]
+        }
         append text [read_file $path] \n
     }
     if {$text eq ""} {
@@ -42,39 +49,31 @@ proc leaf_netlists {} {
     return $text
 }
 
-proc run_bench {bench settings folder} {
-    global root bench_figures
+proc setting {settings key {default ""}} {
+    if {[dict exists $settings $key]} {
+        return [dict get $settings $key]
+    }
+    return $default
+}
+
+proc condition_header {settings} {
+    return [corner_header [dict get $settings corner] [dict get $settings passives] \
+        [dict get $settings temp] [dict get $settings vin] [setting $settings seed 0]]
+}
+
+# the bench deck at one condition, written to folder/deck.sp beside its .spiceinit
+proc prepare_deck {bench settings folder} {
+    global root
     file mkdir $folder
     spiceinit $folder
-    set header [corner_header [dict get $settings corner] [dict get $settings passives] \
-        [dict get $settings temp] [dict get $settings vin] [dict get $settings seed]]
     set overrides ".param vdd=[dict get $settings vin] rng=[dict get $settings rng]"
-    set ::env(SPICE_USERINIT_DIR) $folder
-    set here [pwd]
-    cd $folder
-    if {[file exists $root/benches/$bench.sp]} {
-        set deck [expand_deck [read_file $root/benches/$bench.sp]]
-        regsub {\n\.end\s*$} $deck "" deck
-        write_file $folder/deck.sp "* $bench\n$header\n[join [lrange [split $deck \n] 1 end] \n]\n$overrides\n.end\n"
-        set status [catch {exec ngspice -b deck.sp >& run.log} message options]
-    } elseif {[file exists $root/benches/$bench.tcl]} {
-        write_file $folder/header.spice "$header\n.param rng=[dict get $settings rng]\n"
-        write_file $folder/cells.spice [leaf_netlists]
-        set ::env(SIGNOFF_HEADER) $folder/header.spice
-        set ::env(SIGNOFF_NETLIST) $folder/cells.spice
-        set ::env(SIGNOFF_DIR) $folder
-        set ::env(SIGNOFF_RNG) [dict get $settings rng]
-        set ::env(SIGNOFF_VDD) [dict get $settings vin]
-        set ::env(SIGNOFF_TEMP) [dict get $settings temp]
-        set ::env(SIGNOFF_PROCESS) [dict get $settings corner]
-        set ::env(SIGNOFF_SEED) [expr {[dict get $settings seed] > 0 ? [dict get $settings seed] : ""}]
-        set ::env(SPICE_USERINIT_DIR) $folder
-        set status [catch {exec tclsh $root/benches/$bench.tcl >& $folder/run.log} message options]
-    } else {
-        cd $here
-        error "no bench $bench"
-    }
-    cd $here
+    set deck [expand_deck [read_file $root/benches/$bench.sp] [setting $settings swaps]]
+    regsub {\n\.end\s*$} $deck "" deck
+    write_file $folder/deck.sp "* $bench\n[condition_header $settings]\n[join [lrange [split $deck \n] 1 end] \n]\n$overrides\n.end\n"
+}
+
+# the log of a finished run; a failed run or an ngspice error in its log is an error
+proc finished_log {bench folder status message} {
     set log [read_file $folder/run.log]
     if {$status} {
         error "$bench failed: [lindex [split [string trim $message] \n] end]; see $folder/run.log"
@@ -82,6 +81,44 @@ proc run_bench {bench settings folder} {
     if {[llength [set bad [run_errors $log]]]} {
         error "$bench: [lindex $bad 0]; see $folder/run.log"
     }
+    return $log
+}
+
+# runs one bench in its folder and returns its log
+proc bench_log {bench settings folder} {
+    global root
+    file mkdir $folder
+    set ::env(SPICE_USERINIT_DIR) $folder
+    set here [pwd]
+    if {[file exists $root/benches/$bench.sp]} {
+        prepare_deck $bench $settings $folder
+        cd $folder
+        set status [catch {exec ngspice -b deck.sp >& run.log} message]
+    } elseif {[file exists $root/benches/$bench.tcl]} {
+        spiceinit $folder
+        write_file $folder/header.spice "[condition_header $settings]\n.param rng=[dict get $settings rng]\n"
+        write_file $folder/cells.spice [leaf_netlists [setting $settings swaps]]
+        set ::env(SIGNOFF_HEADER) $folder/header.spice
+        set ::env(SIGNOFF_NETLIST) $folder/cells.spice
+        set ::env(SIGNOFF_DIR) $folder
+        set ::env(SIGNOFF_RNG) [dict get $settings rng]
+        set ::env(SIGNOFF_VDD) [dict get $settings vin]
+        set ::env(SIGNOFF_TEMP) [dict get $settings temp]
+        set ::env(SIGNOFF_PROCESS) [dict get $settings corner]
+        set ::env(SIGNOFF_SEED) [expr {[setting $settings seed 0] > 0 ? [dict get $settings seed] : ""}]
+        cd $folder
+        set status [catch {exec tclsh $root/benches/$bench.tcl >& $folder/run.log} message]
+    } else {
+        error "no bench $bench"
+    }
+    cd $here
+    return [finished_log $bench $folder $status $message]
+}
+
+# the figures that the bench owes, or every figure of a bench without a list
+proc run_bench {bench settings folder} {
+    global bench_figures
+    set log [bench_log $bench $settings $folder]
     if {[dict exists $bench_figures $bench]} {
         return [bench_values $log [dict get $bench_figures $bench]]
     }
@@ -107,6 +144,9 @@ proc main {arguments} {
     dict set settings rng [dict get {slow 0 fast 1} [dict get $settings range]]
     set name [join [list [dict get $settings corner] [dict get $settings temp] [dict get $settings vin] \
         [dict get $settings range]] _]
+    if {[dict get $settings passives] ne [default_passives [dict get $settings corner]]} {
+        append name _[dict get $settings passives]
+    }
     if {[dict get $settings seed] > 0} {
         append name _seed[dict get $settings seed]
     }

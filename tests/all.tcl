@@ -7,6 +7,8 @@ set cases $root/tests/cases
 source $root/scripts/figures.tcl
 source $root/scripts/sim.tcl
 source $root/benches/pfloop.tcl
+source $root/scripts/crossings.tcl
+source $root/scripts/compare.tcl
 
 file mkdir $root/build/tests
 spiceinit $root/build/tests
@@ -38,6 +40,18 @@ test figures-errors "an ngspice error voids a run" -body {
     run_errors "Error: no such vector v(x)\nundershoot = 12\n"
 } -result {{Error: no such vector v(x)}}
 
+test figures-error-line "an error line of the control language voids a run" -body {
+    run_errors "Error: &phase_low: no such variable.\nerrors = 3\nrecovery = 0.4\n"
+} -result {{Error: &phase_low: no such variable.}}
+
+test figures-either "one figure of a group is enough" -body {
+    bench_values "pm_min = 53\nphase_min_above_unity = -150\n" {pm_min {gain_margin phase_min_above_unity}}
+} -result {pm_min 53 phase_min_above_unity -150}
+
+test figures-either-absent "a group with no figure printed fails" -body {
+    bench_values "pm_min = 53\n" {pm_min {gain_margin phase_min_above_unity}}
+} -returnCodes error -result "no figure gain_margin or phase_min_above_unity was printed"
+
 test deck-includes "project includes are read in" -body {
     set text [expand_deck ".include \$ROOT/tests/cases/link_cell.spice\nv1 a 0 1"]
     list [regexp -line {^r_link_a gate sense} $text] [regexp -line {^v1 a 0 1$} $text]
@@ -50,29 +64,141 @@ test deck-missing-include "a missing include fails" -body {
 # link swap
 
 test swap-driven-first "the probe's series source points at the driven gate" -body {
-    lassign [swap_link [read_case link_cell.spice] loop_cell r_link_a] text sensing driven
+    lassign [swap_link [read_case link_cell.spice] loop_cell sense gate] text sensing driven
     list $sensing $driven [regexp -line {^v_loop_probe gate sense dc 0} $text] \
         [regexp -line {^i_loop_probe 0 gate } $text] [regexp -line {^r_link_a } $text]
 } -result {sense gate 1 1 0}
 
 test swap-reversed "a link written the other way round is probed the same way" -body {
-    lassign [swap_link [read_case link_cell.spice] loop_cell r_link_b] text sensing driven
-    list $sensing $driven [regexp -line {^v_loop_probe other_gate tail dc 0} $text]
-} -result {tail other_gate 1}
+    lassign [swap_link [read_case link_cell.spice] loop_cell tail other_gate] text sensing driven
+    list $sensing $driven [regexp -line {^v_loop_probe other_gate tail dc 0} $text] [regexp -line {^r_link_a } $text]
+} -result {tail other_gate 1 1}
 
 test swap-absent "a missing link fails" -body {
-    swap_link [read_case link_cell.spice] loop_cell r_link_c
-} -returnCodes error -result "no link r_link_c"
+    swap_link [read_case link_cell.spice] loop_cell sense out
+} -returnCodes error -result "0 res_generic_m1 links between sense and out, expected one"
+
+test swap-no-net "a missing net fails" -body {
+    swap_link [read_case link_cell.spice] loop_cell push_sense gate
+} -returnCodes error -result "no net push_sense"
 
 test swap-no-cell "a missing cell fails" -body {
-    swap_link [read_case link_cell.spice] ldo_ea r_link_a
+    swap_link [read_case link_cell.spice] ldo_ea sense gate
 } -returnCodes error -result "no subcircuit ldo_ea"
 
+# an extracted, renumbered amplifier
+
+test extracted-link "a renumbered link is found by its nets, a flattened net by its suffix" -body {
+    lassign [swap_link [read_case extracted_ea.spice] ldo_ea push_sense push_gate] text sensing driven
+    list $sensing $driven [regexp -line {^v_loop_probe push_gate x1_push_sense dc 0} $text] \
+        [regexp -line {^R1 } $text] [regexp -line {^R2 } $text]
+} -result {x1_push_sense push_gate 1 0 1}
+
+test extracted-load-link "the load link written driven first is probed from side_b" -body {
+    lassign [swap_link [read_case extracted_ea.spice] ldo_ea side_b load_gate] text sensing driven
+    list $sensing $driven [regexp -line {^v_loop_probe load_gate side_b dc 0} $text]
+} -result {side_b load_gate 1}
+
+test extracted-two-links "two links between the same nets fail" -body {
+    set text [string map [list "R2 pull_sense" "R3 pull_sense pull_gate sky130_fd_pr__res_generic_m1 w=1 l=1\nR2 pull_sense"] \
+        [read_case extracted_ea.spice]]
+    swap_link $text ldo_ea pull_sense pull_gate
+} -returnCodes error -result "2 res_generic_m1 links between pull_sense and pull_gate, expected one"
+
+test extracted-fixed-tail "the fixed tail is sensed at its tail end, drain and source swapped" -body {
+    lassign [sense_tails [read_case extracted_ea.spice] ldo_ea ibn fixed] text sources
+    list $sources [regexp -line {^X1 gnd ibn fixed_0 gnd sky130_fd_pr__nfet_01v8 w=4 l=4$} $text] \
+        [regexp -line {^v_fixed_0 tail fixed_0 0$} $text] [regexp -line {^X14 x3_tail ibn } $text]
+} -result {v_fixed_0 1 1 1}
+
+test extracted-added-tails "both added tails are sensed, on either piece of the tail net" -body {
+    lassign [sense_tails [read_case extracted_ea.spice] ldo_ea {push_gate pull_gate} added] text sources
+    list $sources [regexp -line {^X10 added_0 push_gate gnd gnd } $text] [regexp -line {^v_added_0 tail__1 added_0 0$} $text] \
+        [regexp -line {^X13 gnd pull_gate added_1 gnd } $text] [regexp -line {^v_added_1 tail added_1 0$} $text]
+} -result {{v_added_0 v_added_1} 1 1 1 1}
+
+test extracted-absent-gate "a gate net that is gone senses nothing" -body {
+    lindex [sense_tails [read_case extracted_ea.spice] ldo_ea {spare_gate} spare] 1
+} -result {}
+
+test extracted-no-tail "a netlist without the tail net fails" -body {
+    sense_tails [string map {" tail " " sink " tail__1 sink__1 x3_tail x3_sink} [read_case extracted_ea.spice]] ldo_ea ibn fixed
+} -returnCodes error -result "no net tail"
+
+test extracted-ambiguous "two flattened tail nets and no tail of that name fail" -body {
+    sense_tails [string map {" tail " " x1_tail " tail__1 x2_tail} [read_case extracted_ea.spice]] ldo_ea ibn fixed
+} -returnCodes error -result "net tail is ambiguous: x1_tail, x2_tail, x3_tail"
+
+# copies without the loops
+
+test remove-devices "named devices go, netlisted ones with their extra x" -body {
+    set text [remove_devices [read_case link_cell.spice] loop_cell {m_diode r_link_a}]
+    list [regexp -line {^Xm_diode } $text] [regexp -line {^r_link_a } $text] [regexp -line {^Xm_tail } $text] \
+        [regexp -line {^r_link_b } $text]
+} -result {0 0 1 1}
+
+test remove-missing "a device that is gone fails by name" -body {
+    remove_devices [read_case link_cell.spice] loop_cell {m_diode m_push_sense r_link_pull}
+} -returnCodes error -result "no device m_push_sense, r_link_pull in loop_cell"
+
+test scale-tail "the fixed tail keeps one device and scales its width" -body {
+    set text [scale_tail [read_case extracted_ea.spice] ldo_ea ibn 2.5]
+    list [regexp -line {^X1 gnd ibn tail gnd sky130_fd_pr__nfet_01v8 W=10 l=4$} $text] \
+        [regexp -line {^X0 ibn ibn gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=4$} $text]
+} -result {1 1}
+
+test scale-tail-two "two fixed tail devices fail" -body {
+    set text [string map [list "X2 side_a" "X15 tail ibn gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=4\nX2 side_a"] \
+        [read_case extracted_ea.spice]]
+    scale_tail $text ldo_ea ibn 2
+} -returnCodes error -result "2 tail devices with the gate on ibn, expected one"
+
+test scale-tail-garbled "a tail without a numeric width fails" -body {
+    scale_tail [string map {"ibn tail gnd sky130_fd_pr__nfet_01v8 w=4" "ibn tail gnd sky130_fd_pr__nfet_01v8 w=wide"} \
+        [read_case extracted_ea.spice]] ldo_ea ibn 2
+} -returnCodes error -match glob -result "tail device has no numeric width*"
+
+test scale-tail-factor "a factor that is no positive number fails" -body {
+    scale_tail [read_case extracted_ea.spice] ldo_ea ibn -2
+} -returnCodes error -result "width factor -2 is no positive number"
+
 test tail-sense "the driven tail's drain gets a sensing source" -body {
-    lassign [swap_link [read_case link_cell.spice] loop_cell r_link_a] text
-    lassign [sense_drains $text loop_cell gate] text count
-    list $count [regexp -line {^Xm_tail tail_sense_0 gate gnd} $text] [regexp -line {^v_tail_sense_0 tail tail_sense_0 0$} $text]
-} -result {1 1 1}
+    lassign [swap_link [read_case link_cell.spice] loop_cell sense gate] text
+    lassign [sense_tails $text loop_cell gate tail_sense] text sources
+    list $sources [regexp -line {^Xm_tail tail_sense_0 gate gnd} $text] [regexp -line {^v_tail_sense_0 tail tail_sense_0 0$} $text]
+} -result {v_tail_sense_0 1 1}
+
+# idle tail
+
+test tail-ratio "whole tail over the fixed tail" -body {
+    list [tail_ratio 1.5 4.5] [tail_ratio 2 0]
+} -result {4.0 1.0}
+
+test tail-ratio-sign "a fixed tail that is not positive fails" -body {
+    tail_ratio -1.5 4.5
+} -returnCodes error -result "fixed tail current -1.5 is not positive"
+
+test tail-ratio-garbled "a garbled current fails" -body {
+    tail_ratio 1.5 4x5
+} -returnCodes error -result "not a number: 4x5"
+
+test idle-known "set tail currents of 1, 0.5 and 1.5 uA give a ratio of 3" -body {
+    set folder [file join $::root build tests]
+    lassign [sense_tails [read_case tail_currents.spice] tail_cell ibn fixed] text fixed
+    lassign [sense_tails $text tail_cell {push_gate pull_gate} added] text added
+    set probes {}
+    foreach group [list $fixed $added] {
+        set names {}
+        foreach source $group {
+            lappend names v.x_cell.$source
+        }
+        lappend probes $names
+    }
+    set deck [bench_deck "" $text "" "" "x_cell 0 tail_cell" [idle_control {*}$probes 1n 1u 0.5u]]
+    set values [run_deck $folder idle_known $deck]
+    set ratio [tail_ratio [dict get $values tail_fixed_ua] [dict get $values tail_added_ua]]
+    list [expr {abs([dict get $values tail_fixed_ua] - 1) < 1e-3}] [expr {abs($ratio - 3) < 1e-3}]
+} -result {1 1}
 
 # worst of several
 
@@ -93,7 +219,7 @@ test largest-empty "no gains fail" -body {
 proc known_loop {cell} {
     set folder [file join $::root build tests]
     file mkdir $folder
-    lassign [swap_link [read_case tian_loops.spice] $cell r_link] text sensing driven
+    lassign [swap_link [read_case tian_loops.spice] $cell sense gate] text sensing driven
     set deck [bench_deck "" $text "" "" "x_cell 0 $cell" [tian_control v.x_cell.v_loop_probe x_cell.$driven]]
     dict get [run_deck $folder $cell $deck] loop_gain
 }
@@ -107,6 +233,154 @@ test tian-positive "a positive loop of gain 0.5 reads 0.5" -body {
     set gain [known_loop positive_cell]
     expr {abs($gain - 0.5) < 0.005}
 } -result 1
+
+# control blocks of the benches on known signals
+
+proc bench_control {bench} {
+    if {![regexp {\n(\.control\n.*\n\.endc)\n} [read_file $::root/benches/$bench.sp] -> control]} {
+        error "no control block in $bench"
+    }
+    return $control
+}
+
+proc control_run {bench name parameters circuit} {
+    set text "* $bench control on a known circuit\n.param $parameters\n$circuit\n[bench_control $bench]\n.end\n"
+    run_deck [file join $::root build tests] $name $text
+}
+
+# three poles: unity gain where (1 + x^2)^(3/2) = A; two poles and a zero at z (in MHz):
+# unity gain from u^2 + (2 - A^2/z^2) u + 1 - A^2 = 0, lowest phase at x^2 = z (2z - 1) / (z - 2)
+proc degrees {radians} {
+    return [expr {$radians * 45 / atan(1)}]
+}
+
+proc three_pole_pm {gain} {
+    return [expr {180 - 3 * [degrees [expr {atan(sqrt(pow($gain, 2.0 / 3) - 1))}]]}]
+}
+
+proc zero_unity_mhz {gain zero} {
+    set b [expr {2 - $gain * $gain / double($zero * $zero)}]
+    return [expr {sqrt((-$b + sqrt($b * $b - 4 * (1 - $gain * $gain))) / 2)}]
+}
+
+proc zero_lowest_phase {zero} {
+    set x [expr {sqrt($zero * (2 * $zero - 1) / double($zero - 2))}]
+    return [expr {[degrees [expr {atan($x / $zero)}]] - 2 * [degrees [expr {atan($x)}]]}]
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+foreach order {0 1} {
+    test stb-known-$order "gain margin, lowest phase and phase margin of known loops, order $order" -body {
+        set values [control_run stb stb_known_$order "order=$order count=4" [read_case stb_loops.spice]]
+        list [near [dict get $values pm_min] [three_pole_pm 4] 0.3] \
+            [near [dict get $values gain_margin] [expr {20 * log10(8 / 4.0)}] 0.05] \
+            [near [dict get $values phase_min_above_unity] [zero_lowest_phase 10] 0.2] \
+            [near [dict get $values unity_gain_hz] [expr {1e6 * [zero_unity_mhz 4 5]}] 1e4]
+    } -result {1 1 1 1}
+}
+
+test stb-crossings-only "loops that all cross -180 deg print no lowest phase" -body {
+    set values [control_run stb stb_crossings "order=0 count=2" [read_case stb_loops.spice]]
+    list [dict exists $values phase_min_above_unity] [near [dict get $values gain_margin] [expr {20 * log10(8 / 4.0)}] 0.05]
+} -result {0 1}
+
+test stb-open-only "loops that never cross -180 deg print no gain margin" -body {
+    set values [control_run stb stb_open "order=1 count=2" [read_case stb_loops.spice]]
+    list [dict exists $values gain_margin] [near [dict get $values phase_min_above_unity] [zero_lowest_phase 10] 0.2]
+} -result {0 1}
+
+test stb-no-probe "a loop without its probe fails" -body {
+    control_run stb stb_no_probe "order=0 count=4" [string map {"v_probe fb_amp" "v_spare fb_amp"} [read_case stb_loops.spice]]
+} -returnCodes error -match glob -result "ngspice failed in stb_no_probe*"
+
+# a square ripple of 0.2 mV amplitude in some windows and 0.35 mV in others reads 0.7 mV peak to peak
+foreach {bench change} {step_fast 30u step_slow 32u func 100u} {
+    foreach {early late} {0.2m 0.35m 0.35m 0.2m} {
+        test ripple-$bench-$early "$bench ripple, $early then $late" -body {
+            set values [control_run $bench ripple_${bench}_$early "early=$early late=$late change=$change boost=0" \
+                [read_case ripple_output.spice]]
+            near [dict get $values ripple_mv] 0.7 0.005
+        } -result 1
+    }
+}
+
+foreach {early boost} {0.2m 0.15m 0.35m -0.15m} {
+    test ripple-startup-$early "startup ripple, worst of the two loads, $early with $boost more at full load" -body {
+        set values [control_run startup ripple_startup_$early "early=$early late=$early change=1 boost=$boost" \
+            [read_case ripple_output.spice]]
+        near [dict get $values ripple_mv] 0.7 0.005
+    } -result 1
+}
+
+test ripple-no-output "a run without vout fails" -body {
+    control_run step_fast ripple_no_output "early=0.2m late=0.2m change=30u boost=0" \
+        [string map {"b_vout vout" "b_vout out" "r_vout vout" "r_vout out"} [read_case ripple_output.spice]]
+} -returnCodes error -match glob -result "ngspice failed in ripple_no_output*"
+
+# comparison and crossings
+
+test corners-read "corners of a limits file, other tables skipped" -body {
+    read_corners $cases/corners.toml
+} -result {tt {process tt vdd 1.80 temp 27 passives typical} ss_hot {process ss vdd 1.70 temp 85 passives high}}
+
+test corners-unequal-passives "res and cap at different corners fail" -body {
+    set path [file join $root build tests corners_unequal.toml]
+    write_file $path [string map {{cap = "high"} {cap = "low"}} [read_case corners.toml]]
+    read_corners $path
+} -returnCodes error -result "corner ss_hot has res high and cap low"
+
+test corners-garbled "a corner without a numeric temperature fails" -body {
+    set path [file join $root build tests corners_garbled.toml]
+    write_file $path [string map {"temp = 85" "temp = hot"} [read_case corners.toml]]
+    read_corners $path
+} -returnCodes error -result "corner ss_hot has no numeric temp"
+
+test corners-missing "a corner without a supply fails" -body {
+    set path [file join $root build tests corners_missing.toml]
+    write_file $path [string map {"vdd = 1.70" ""} [read_case corners.toml]]
+    read_corners $path
+} -returnCodes error -result "a corner in $root/build/tests/corners_missing.toml has no vdd"
+
+test corner-figures-garbled "an unreadable comparison result fails" -body {
+    set path [file join $root build tests figures.txt]
+    write_file $path "design undershoot 187.3\nplain overshoot\n"
+    read_corner_figures $path
+} -returnCodes error -match glob -result "unreadable line in *: plain overshoot"
+
+test comparison-rows "three circuits side by side at a corner" -body {
+    set figures {}
+    foreach circuit {design plain wide} offset {0 1 2} {
+        foreach figure {width_factor idle_tail_ua undershoot overshoot recovery} value {1 5.4 187.3 208.2 0.48} {
+            dict set figures $circuit $figure [expr {$value + $offset}]
+        }
+    }
+    lrange [comparison_rows {tt {vdd 1.80 temp 27 passives typical}} [dict create tt $figures]] 2 3
+} -result {{{} {undershoot (mV)} 187.3 188.3 189.3} {{} {overshoot (mV)} 208.2 209.2 210.2}}
+
+test reads-range "a bench reads rng beyond its own default" -body {
+    list [reads_range ".param vdd=1.8 rng=1\n.param ibn_ua={1.0 + 0.8*rng}\n"] [reads_range ".param vdd=1.8 rng=1\nv1 a 0 {vdd}\n"] \
+        [reads_range [read_file $root/benches/block_ea.sp]] [reads_range [read_file $root/benches/block_miller.sp]]
+} -result {1 0 1 0}
+
+test printed-values "every printed figure is kept, numeric or not" -body {
+    printed_values "gm_us = 99.6\noffset_mv = none\nDoing analysis at TEMP = 27\n"
+} -result {gm_us 99.6 offset_mv none}
+
+test list-table "a list table in reStructuredText" -body {
+    list_table "Title" {A B} {{1 {}}}
+} -result ".. list-table:: Title\n   :header-rows: 1\n\n   * - A\n     - B\n   * - 1\n     -\n"
+
+test pool "jobs run side by side, each status and log in order" -body {
+    set folder [file join $root build tests]
+    set statuses [run_pool [list [list $folder {sh -c "echo one"} $folder/pool_one.log] \
+        [list $folder {sh -c "echo two; exit 3"} $folder/pool_two.log] \
+        [list $folder {sh -c "echo three"} $folder/pool_three.log]] 2]
+    list $statuses [string trim [read_file $folder/pool_one.log]] [lindex [split [read_file $folder/pool_two.log] \n] 0] \
+        [string trim [read_file $folder/pool_three.log]]
+} -result {{0 1 0} one two three}
 
 # schematics typed out from the device lists
 

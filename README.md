@@ -103,7 +103,9 @@ Each block is an xschem leaf cell, typed out from its device list in `cells/` by
 | `make unit` | the Tcl unit tests of the project's own measurement code |
 | `make signoff` | `signoff run signoff/ldo.toml` |
 | `make test` | netlists, unit tests, sign-off and the pending list, as CI runs it |
-| `make layout`, `make model`, `make datasheet`, `make crossings` | not built yet; each stops with a message |
+| `make compare` | runs the fast step at the four locked corners on the design and on two copies of ldo_ea without the positive-feedback devices, one with the fixed tail as drawn and one with it widened to the design's idle tail current, and writes `build/compare/table.rst` |
+| `make crossings` | runs each block bench at the crossings of the specification's ranges, in both ranges where the bench reads `rng`, and writes `build/crossings/table.rst`; not part of CI |
+| `make layout`, `make model`, `make datasheet` | not built yet; each stops with a message |
 
 `CORNER` is the process (tt, ss, ff, sf, fs). Its passives follow the locked corners (ss high, ff low) unless `PASSIVES=` is given to `scripts/sim.tcl`.
 
