@@ -11,7 +11,7 @@ VIN ?= 1.80
 SEED ?= 0
 BENCH ?= $(BENCHES)
 
-.PHONY: all schematics netlist drawn sim unit signoff test layout model datasheet crossings clean
+.PHONY: all schematics netlist drawn sim unit signoff test compare crossings layout model datasheet clean
 
 all: netlist
 
@@ -45,7 +45,13 @@ test: netlist unit signoff
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
-model datasheet crossings:
+compare: netlist
+	tclsh scripts/compare.tcl
+
+crossings: netlist
+	tclsh scripts/crossings.tcl
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 

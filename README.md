@@ -105,7 +105,9 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 | `make test` | netlists, layout, unit tests, sign-off of every configuration and the pending list, as CI runs it |
 | `make drawn` | draws the drawn leaves with `layout/core.tcl` in Magic into `build/layout/` |
 | `make layout` | netlists, `make drawn`, then `signoff run signoff/core.toml` (DRC, LVS, extraction and the block row) |
-| `make model`, `make datasheet`, `make crossings` | not built yet; each stops with a message |
+| `make compare` | runs the fast step at the four locked corners on the design and on two copies of ldo_ea without the positive-feedback devices, one with the fixed tail as drawn and one with it widened to the design's idle tail current, and writes `build/compare/table.rst` |
+| `make crossings` | runs each block bench at the crossings of the specification's ranges, in both ranges where the bench reads `rng`, and writes `build/crossings/table.rst`; not part of CI |
+| `make model`, `make datasheet` | not built yet; each stops with a message |
 
 `CORNER` is the process (tt, ss, ff, sf, fs). Its passives follow the locked corners (ss high, ff low) unless `PASSIVES=` is given to `scripts/sim.tcl`.
 
