@@ -1,36 +1,5 @@
 * slofast-ldo start-up with the reference and bias arriving 20 us after the input ramp
 .include $ROOT/benches/fixture.spice
 .param vdd=1.8 rng=1 bias_late=1
-.param full_ohms={1.4/(2m + 8m*rng)} resistive=0
-
-v_in vin_source 0 pwl(0 0 1u 0 11u {vdd})
-r_in vin_source vin 0.1
-v_range range_source 0 pwl(0 0 1u 0 11u {rng*vdd})
-r_range range_source range 1k
-i_load vout 0 {50u*(1 - resistive)}
-r_load vout 0 {resistive ? full_ohms : 1g}
-x_ldo vin vout 0 vref ibias range ldo
-
-.control
-set t_start = 0
-set vout_peak = 0
-foreach resistive 0 1
-  alterparam resistive = $resistive
-  reset
-  tran 10n 100u
-  * the ramp starts at 1 us; the last time outside 1.400 V +-35 mV ends the start-up
-  let outside = abs(v(vout) - 1.4) gt 0.035
-  let settle = 1e6*(vecmax(outside * time) - 1u)
-  let peak = vecmax(v(vout))
-  echo "resistive $resistive: start-up $&settle us, peak $&peak V"
-  if settle > $t_start
-    set t_start = "$&settle"
-  end
-  if peak > $vout_peak
-    set vout_peak = "$&peak"
-  end
-end
-echo "t_start = $t_start"
-echo "vout_peak = $vout_peak"
-.endc
+.include $ROOT/benches/startup_body.spice
 .end

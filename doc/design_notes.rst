@@ -42,6 +42,60 @@ Oscillation at balance with a one-to-one sense copy
    pull-mirror node lagged the direct path, and the high-frequency loop gain approached
    M/(1 + k). A half-size copy and L = 1 NMOS mirrors halved that node.
 
+Tails beaten by a plain tail of the same current
+   A review of the first cut found that at ss_hot the added tails carried 4.1 of the 5.7 uA idle
+   tail and that a plain tail widened to the same idle current gave a better fast step at every
+   corner (218 / 228 mV against 231 / 233 mV at ss_hot). Their out-of-balance gain stayed below
+   one, so they only multiplied the idle current and slowed the side nodes. The amplifier was
+   redesigned by the four tail rules: each added tail now carries nothing at balance and fires
+   only beyond a threshold, and the loads were shortened from L = 3.5 to 1 um at the same W/L,
+   which cuts the side-node gate area twelvefold. The output sigma at tt rose from 2.4 to 5.2 mV,
+   within the 5.7 mV line of the error budget.
+
+Single-side sensing latches at balance
+   A tail driven from its own side less a fixed current has the same incremental gain at any
+   current above the threshold. Once a burst has raised the tail current, both sides exceed
+   their thresholds at balance and the two loops add to M a / (1 + k), which is above one when
+   the out-of-balance gain reaches the 1.4 that regeneration needs. Each threshold is therefore
+   a mirror of the other side's current, 1.5 times that side against half of its own. At
+   balance both sensing diodes are off whatever the tail current, and the threshold sits at a
+   fixed ratio of the two sides' currents, about 15 mV of input at ss_hot.
+
+Threshold lost to channel-length modulation
+   With the threshold at 1.5 times the sense copy instead of 3, the push sensing diode conducted
+   at balance at ff_cold with 1.95 V. The sense copies work at V_SD of 1.3 to 1.5 V and the loads
+   at 0.5 V, so at L = 1 um the copies carried a third more than their ratio, and the measured
+   load loop gain rose to 1.03 through the half-open push tail. The threshold sink is now three
+   times the sense copy (the threshold at 1.5 times the other side), and every balance loop gain
+   reads below 0.002.
+
+Relay limit cycle at 0.05 mA
+   Without a limit the added tails regenerated until the tail node ran out of headroom, 60 to
+   100 uA at pg. In the slow range at ff_cold with 1.95 V the start-up with the reference and
+   bias 20 us late ended in a limit cycle of 120 mV peak to peak at 0.05 mA with a period near
+   265 ns. Each pull burst dropped pg by 0.28 V and turned the pass device hard on, so vout rose
+   past the push threshold within 25 ns, while after the push burst vout fell at only 0.5 mV/ns.
+   Each added tail now has a series limit gated by ibn (W = 15, L = 0.5 um), which caps the peak
+   near 16 uA at pg in the fast range and 10.5 uA in the slow range and scales with the range.
+   No cycle appeared after light-load kicks (2 mA, 1 mA and release pulses at 0.05 mA) at the
+   four corners, at ff hot, and over 14 mismatch samples at ff_cold. A faster turn-off from a
+   fixed sink on each sensing node was tried first and made the ringing worse (123 mV after the
+   fast step at ss_hot), because it raised the threshold and the tails fired later and harder.
+
+Phase margin with a larger fixed tail
+   The fixed tail sets the gm at balance, since the added tails are off there. Five times ibn
+   gave a fast step of 153 / 84 mV at ss_hot but only 51 degrees of phase margin at ss_cold in
+   the fast range, at 0.2 mA. Four times ibn keeps at least 60 degrees at every corner.
+
+Tails within 20 ns, third attempt
+   The budget asks for 100 uA at pg 20 ns after a 50 mV input step at ss_hot. The redesigned
+   tails give 4.4 uA (push) and 4.8 uA (pull) there. The bench's input ramps over 10 ns through
+   10 kOhm, the sensing node must rise from 0.1 V to the diode's threshold before the added tail
+   conducts, and regeneration starts near 15 ns. The peak is also capped near 16 uA by the
+   series limit that stops the limit cycle above, so 100 uA is out of reach while the light-load
+   cycle must be avoided. The slow-range figures (10 uA within 200 ns) are met at 10.6 and
+   10.9 uA. The fast rows stay pending with these figures after three recorded attempts.
+
 Pass device and Miller network
 -------------------------------
 

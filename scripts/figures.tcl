@@ -11,7 +11,7 @@ set bench_figures {
     iq {iq_ua}
     psrr {psrr_100k}
     startup {t_start vout_peak ripple_mv}
-    startup_late {t_start vout_peak}
+    startup_late {t_start vout_peak ripple_mv}
     func {func_err iq_idle_ua iq_burst_ua iq_burst_excess_ua ripple_mv}
 }
 
