@@ -1,5 +1,5 @@
 # types out an xschem leaf cell (.sch and .sym) from a device list in cells/NAME.tcl
-# usage: tclsh scripts/schematic.tcl cells/ldo_ea.tcl xschem
+# usage: tclsh scripts/schematic.tcl cells/ldo_pass.tcl xschem
 
 set kit_symbols $env(PDK_ROOT)/sky130A/libs.tech/xschem/sky130_fd_pr
 set xschem_devices /usr/local/share/xschem/xschem_library/devices

@@ -4,197 +4,221 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by scripts/schematic.tcl from cells/ldo_ea.tcl} 0 -160 0 0 0.3 0.3 {}
-C {iopin.sym} -200 -80 0 0 {name=p_vin lab=vin}
-C {iopin.sym} -200 -40 0 0 {name=p_gnd lab=gnd}
-C {iopin.sym} -200 0 0 0 {name=p_fb lab=fb}
-C {iopin.sym} -200 40 0 0 {name=p_ref lab=ref}
-C {iopin.sym} -200 80 0 0 {name=p_pg lab=pg}
-C {iopin.sym} -200 120 0 0 {name=p_ibn lab=ibn}
-T {tail bias} 0 -70 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=m_bias W=4 L=4 nf=4}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=gnd}
-T {ibn diode} 0 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=m_tail W=16 L=4 nf=16}
-C {lab_pin.sym} 340 -30 0 0 {name=l5 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 340 30 0 0 {name=l7 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 340 0 0 0 {name=l8 sig_type=std_logic lab=gnd}
-T {four times ibn, sets gm at balance} 320 50 0 0 0.15 0.15 {}
-T {input pair} 0 170 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=m_in_fb W=80 L=1 nf=4}
-C {lab_pin.sym} 20 210 0 0 {name=l9 sig_type=std_logic lab=side_a}
-C {lab_pin.sym} -20 240 0 0 {name=l10 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 20 270 0 0 {name=l11 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 20 240 0 0 {name=l12 sig_type=std_logic lab=gnd}
-T {weak inversion, 80 um2 for offset} 0 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 240 0 0 {name=m_in_ref W=80 L=1 nf=4}
-C {lab_pin.sym} 340 210 0 0 {name=l13 sig_type=std_logic lab=side_b}
-C {lab_pin.sym} 300 240 0 0 {name=l14 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 340 270 0 0 {name=l15 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 340 240 0 0 {name=l16 sig_type=std_logic lab=gnd}
-T {weak inversion, 80 um2 for offset} 320 290 0 0 0.15 0.15 {}
-T {boost load} 0 410 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=m_load_a W=5 L=1 nf=1}
-C {lab_pin.sym} 20 510 0 0 {name=l17 sig_type=std_logic lab=side_a}
-C {lab_pin.sym} -20 480 0 0 {name=l18 sig_type=std_logic lab=side_a}
-C {lab_pin.sym} 20 450 0 0 {name=l19 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 480 0 0 {name=l20 sig_type=std_logic lab=vin}
-T {v_sg 1.2 v at the peak, ss_cold} 0 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 480 0 0 {name=m_load_b W=5 L=1 nf=1}
-C {lab_pin.sym} 340 510 0 0 {name=l21 sig_type=std_logic lab=side_b}
-C {lab_pin.sym} 300 480 0 0 {name=l22 sig_type=std_logic lab=side_b}
-C {lab_pin.sym} 340 450 0 0 {name=l23 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 340 480 0 0 {name=l24 sig_type=std_logic lab=vin}
-T {v_sg 1.2 v at the peak, ss_cold} 320 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 480 0 0 {name=m_cross_a W=2.5 L=1 nf=1}
-C {lab_pin.sym} 660 510 0 0 {name=l25 sig_type=std_logic lab=side_a}
-C {lab_pin.sym} 620 480 0 0 {name=l26 sig_type=std_logic lab=load_gate}
-C {lab_pin.sym} 660 450 0 0 {name=l27 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 660 480 0 0 {name=l28 sig_type=std_logic lab=vin}
-T {k of 0.5} 640 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 480 0 0 {name=m_cross_b W=2.5 L=1 nf=1}
-C {lab_pin.sym} 980 510 0 0 {name=l29 sig_type=std_logic lab=side_b}
-C {lab_pin.sym} 940 480 0 0 {name=l30 sig_type=std_logic lab=side_a}
-C {lab_pin.sym} 980 450 0 0 {name=l31 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 980 480 0 0 {name=l32 sig_type=std_logic lab=vin}
-T {k of 0.5} 960 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_m1.sym} 1280 480 0 0 {name=r_link_load W=0.5 L=0.5}
-C {lab_pin.sym} 1280 450 0 0 {name=l33 sig_type=std_logic lab=side_b}
-C {lab_pin.sym} 1280 510 0 0 {name=l34 sig_type=std_logic lab=load_gate}
-T {load loop break} 1280 530 0 0 0.15 0.15 {}
-T {output mirrors} 0 650 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 720 0 0 {name=m_push W=5 L=1 nf=1}
-C {lab_pin.sym} 20 750 0 0 {name=l35 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -20 720 0 0 {name=l36 sig_type=std_logic lab=side_a}
-C {lab_pin.sym} 20 690 0 0 {name=l37 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 720 0 0 {name=l38 sig_type=std_logic lab=vin}
-T {push, 1 to 1} 0 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 720 0 0 {name=m_pull_copy W=5 L=1 nf=1}
-C {lab_pin.sym} 340 750 0 0 {name=l39 sig_type=std_logic lab=pull_mirror}
-C {lab_pin.sym} 300 720 0 0 {name=l40 sig_type=std_logic lab=side_b}
-C {lab_pin.sym} 340 690 0 0 {name=l41 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 340 720 0 0 {name=l42 sig_type=std_logic lab=vin}
-T {pull copy, 1 to 1} 320 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 720 0 0 {name=m_pull_diode W=2 L=0.5 nf=1}
-C {lab_pin.sym} 660 690 0 0 {name=l43 sig_type=std_logic lab=pull_mirror}
-C {lab_pin.sym} 620 720 0 0 {name=l44 sig_type=std_logic lab=pull_mirror}
-C {lab_pin.sym} 660 750 0 0 {name=l45 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 660 720 0 0 {name=l46 sig_type=std_logic lab=gnd}
-T {pull diode} 640 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 720 0 0 {name=m_pull W=2 L=0.5 nf=1}
-C {lab_pin.sym} 980 690 0 0 {name=l47 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 940 720 0 0 {name=l48 sig_type=std_logic lab=pull_mirror}
-C {lab_pin.sym} 980 750 0 0 {name=l49 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 720 0 0 {name=l50 sig_type=std_logic lab=gnd}
-T {pull, 1 to 1} 960 770 0 0 0.15 0.15 {}
-T {push loop} 0 890 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=m_push_sense_copy W=2.5 L=1 nf=1}
-C {lab_pin.sym} 20 990 0 0 {name=l51 sig_type=std_logic lab=push_sense}
-C {lab_pin.sym} -20 960 0 0 {name=l52 sig_type=std_logic lab=side_a}
-C {lab_pin.sym} 20 930 0 0 {name=l53 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 960 0 0 {name=l54 sig_type=std_logic lab=vin}
-T {half of the push side} 0 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 960 0 0 {name=m_push_threshold W=3 L=0.5 nf=1}
-C {lab_pin.sym} 340 930 0 0 {name=l55 sig_type=std_logic lab=push_sense}
-C {lab_pin.sym} 300 960 0 0 {name=l56 sig_type=std_logic lab=pull_mirror}
-C {lab_pin.sym} 340 990 0 0 {name=l57 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 340 960 0 0 {name=l58 sig_type=std_logic lab=gnd}
-T {1.5 of the pull side, three times the copy} 320 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 960 0 0 {name=m_push_sense W=1 L=0.5 nf=1}
-C {lab_pin.sym} 660 930 0 0 {name=l59 sig_type=std_logic lab=push_sense}
-C {lab_pin.sym} 620 960 0 0 {name=l60 sig_type=std_logic lab=push_sense}
-C {lab_pin.sym} 660 990 0 0 {name=l61 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 660 960 0 0 {name=l62 sig_type=std_logic lab=gnd}
-T {sensing diode} 640 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_m1.sym} 960 960 0 0 {name=r_link_push W=0.5 L=0.5}
-C {lab_pin.sym} 960 930 0 0 {name=l63 sig_type=std_logic lab=push_sense}
-C {lab_pin.sym} 960 990 0 0 {name=l64 sig_type=std_logic lab=push_gate}
-T {push loop break} 960 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 960 0 0 {name=m_push_tail W=4 L=0.5 nf=2}
-C {lab_pin.sym} 1300 930 0 0 {name=l65 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1260 960 0 0 {name=l66 sig_type=std_logic lab=push_gate}
-C {lab_pin.sym} 1300 990 0 0 {name=l67 sig_type=std_logic lab=push_limit}
-C {lab_pin.sym} 1300 960 0 0 {name=l68 sig_type=std_logic lab=gnd}
-T {m of 4, gain 1.5 at 50 mV} 1280 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 960 0 0 {name=m_push_limit W=15 L=0.5 nf=2}
-C {lab_pin.sym} 1620 930 0 0 {name=l69 sig_type=std_logic lab=push_limit}
-C {lab_pin.sym} 1580 960 0 0 {name=l70 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 1620 990 0 0 {name=l71 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1620 960 0 0 {name=l72 sig_type=std_logic lab=gnd}
-T {peak near 30 uA, ends the burst} 1600 1010 0 0 0.15 0.15 {}
-T {pull loop} 0 1370 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1440 0 0 {name=m_side_a_copy W=2.5 L=1 nf=1}
-C {lab_pin.sym} 20 1470 0 0 {name=l73 sig_type=std_logic lab=side_a_copy}
-C {lab_pin.sym} -20 1440 0 0 {name=l74 sig_type=std_logic lab=side_a}
-C {lab_pin.sym} 20 1410 0 0 {name=l75 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 1440 0 0 {name=l76 sig_type=std_logic lab=vin}
-T {half of the push side} 0 1490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1440 0 0 {name=m_side_a_diode W=2 L=0.5 nf=1}
-C {lab_pin.sym} 340 1410 0 0 {name=l77 sig_type=std_logic lab=side_a_copy}
-C {lab_pin.sym} 300 1440 0 0 {name=l78 sig_type=std_logic lab=side_a_copy}
-C {lab_pin.sym} 340 1470 0 0 {name=l79 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 340 1440 0 0 {name=l80 sig_type=std_logic lab=gnd}
-T {push side diode} 320 1490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1440 0 0 {name=m_pull_sense_copy W=2.5 L=1 nf=1}
-C {lab_pin.sym} 660 1470 0 0 {name=l81 sig_type=std_logic lab=pull_sense}
-C {lab_pin.sym} 620 1440 0 0 {name=l82 sig_type=std_logic lab=side_b}
-C {lab_pin.sym} 660 1410 0 0 {name=l83 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 660 1440 0 0 {name=l84 sig_type=std_logic lab=vin}
-T {half of the pull side} 640 1490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1440 0 0 {name=m_pull_threshold W=6 L=0.5 nf=1}
-C {lab_pin.sym} 980 1410 0 0 {name=l85 sig_type=std_logic lab=pull_sense}
-C {lab_pin.sym} 940 1440 0 0 {name=l86 sig_type=std_logic lab=side_a_copy}
-C {lab_pin.sym} 980 1470 0 0 {name=l87 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 1440 0 0 {name=l88 sig_type=std_logic lab=gnd}
-T {1.5 of the push side, three times the copy} 960 1490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 1440 0 0 {name=m_pull_sense W=1 L=0.5 nf=1}
-C {lab_pin.sym} 1300 1410 0 0 {name=l89 sig_type=std_logic lab=pull_sense}
-C {lab_pin.sym} 1260 1440 0 0 {name=l90 sig_type=std_logic lab=pull_sense}
-C {lab_pin.sym} 1300 1470 0 0 {name=l91 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1300 1440 0 0 {name=l92 sig_type=std_logic lab=gnd}
-T {sensing diode} 1280 1490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_generic_m1.sym} 1600 1440 0 0 {name=r_link_pull W=0.5 L=0.5}
-C {lab_pin.sym} 1600 1410 0 0 {name=l93 sig_type=std_logic lab=pull_sense}
-C {lab_pin.sym} 1600 1470 0 0 {name=l94 sig_type=std_logic lab=pull_gate}
-T {pull loop break} 1600 1490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1680 0 0 {name=m_pull_tail W=4 L=0.5 nf=2}
-C {lab_pin.sym} 20 1650 0 0 {name=l95 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -20 1680 0 0 {name=l96 sig_type=std_logic lab=pull_gate}
-C {lab_pin.sym} 20 1710 0 0 {name=l97 sig_type=std_logic lab=pull_limit}
-C {lab_pin.sym} 20 1680 0 0 {name=l98 sig_type=std_logic lab=gnd}
-T {m of 4, gain 1.5 at 50 mV} 0 1730 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1680 0 0 {name=m_pull_limit W=15 L=0.5 nf=2}
-C {lab_pin.sym} 340 1650 0 0 {name=l99 sig_type=std_logic lab=pull_limit}
-C {lab_pin.sym} 300 1680 0 0 {name=l100 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 340 1710 0 0 {name=l101 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 340 1680 0 0 {name=l102 sig_type=std_logic lab=gnd}
-T {peak near 30 uA, ends the burst} 320 1730 0 0 0.15 0.15 {}
-T {wire loads} 0 1850 0 0 0.3 0.3 {}
-C {capa.sym} 0 1920 0 0 {name=c_side_a value=8f}
-C {lab_pin.sym} 0 1890 0 0 {name=l103 sig_type=std_logic lab=side_a}
-C {lab_pin.sym} 0 1950 0 0 {name=l104 sig_type=std_logic lab=gnd}
-T {wire estimate} 0 1970 0 0 0.15 0.15 {}
-C {capa.sym} 320 1920 0 0 {name=c_side_b value=8f}
-C {lab_pin.sym} 320 1890 0 0 {name=l105 sig_type=std_logic lab=side_b}
-C {lab_pin.sym} 320 1950 0 0 {name=l106 sig_type=std_logic lab=gnd}
-T {wire estimate} 320 1970 0 0 0.15 0.15 {}
-C {capa.sym} 640 1920 0 0 {name=c_tail value=6f}
-C {lab_pin.sym} 640 1890 0 0 {name=l107 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 640 1950 0 0 {name=l108 sig_type=std_logic lab=gnd}
-T {wire estimate} 640 1970 0 0 0.15 0.15 {}
-C {capa.sym} 960 1920 0 0 {name=c_push_gate value=4f}
-C {lab_pin.sym} 960 1890 0 0 {name=l109 sig_type=std_logic lab=push_gate}
-C {lab_pin.sym} 960 1950 0 0 {name=l110 sig_type=std_logic lab=gnd}
-T {wire estimate} 960 1970 0 0 0.15 0.15 {}
-C {capa.sym} 1280 1920 0 0 {name=c_pull_gate value=4f}
-C {lab_pin.sym} 1280 1890 0 0 {name=l111 sig_type=std_logic lab=pull_gate}
-C {lab_pin.sym} 1280 1950 0 0 {name=l112 sig_type=std_logic lab=gnd}
-T {wire estimate} 1280 1970 0 0 0.15 0.15 {}
-C {capa.sym} 1600 1920 0 0 {name=c_pull_mirror value=4f}
-C {lab_pin.sym} 1600 1890 0 0 {name=l113 sig_type=std_logic lab=pull_mirror}
-C {lab_pin.sym} 1600 1950 0 0 {name=l114 sig_type=std_logic lab=gnd}
-T {wire estimate} 1600 1970 0 0 0.15 0.15 {}
+T {error amplifier} -1360 -760 0 0 0.4 0.4 {}
+C {iopin.sym} -1360 -620 0 1 {name=p_vin lab=vin}
+C {iopin.sym} -1360 300 0 1 {name=p_gnd lab=gnd}
+C {iopin.sym} -1360 -300 0 1 {name=p_fb lab=fb}
+C {iopin.sym} -1360 -240 0 1 {name=p_ref lab=ref}
+C {iopin.sym} 1440 -140 0 0 {name=p_pg lab=pg}
+C {iopin.sym} -1360 100 0 1 {name=p_ibn lab=ibn}
+C {sky130_fd_pr/nfet_01v8.sym} -1180 180 0 0 {name=m_bias W=4 L=4 nf=4}
+T {ibn diode} -1150 210 0 0 0.15 0.15 {}
+N -1160 180 -1160 210 {}
+N -1160 210 -1160 300 {}
+N -1200 180 -1260 180 {}
+N -1260 180 -1260 100 {}
+N -1360 100 -1260 100 {}
+N -1260 100 -1160 100 {}
+N -1160 100 -1160 150 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -940 -520 0 0 {name=m_side_a_copy W=2.5 L=1 nf=1}
+T {half of the push side} -910 -490 0 0 0.15 0.15 {}
+N -920 -520 -920 -550 {}
+N -920 -550 -920 -620 {}
+C {lab_pin.sym} -960 -520 0 0 {name=l_side_a_1 sig_type=std_logic lab=side_a}
+C {sky130_fd_pr/nfet_01v8.sym} -940 180 0 0 {name=m_side_a_diode W=2 L=0.5 nf=1}
+T {push side diode} -910 210 0 0 0.15 0.15 {}
+N -920 180 -920 210 {}
+N -920 210 -920 300 {}
+N -960 180 -1020 180 {}
+N -1020 180 -1020 100 {}
+N -920 -490 -920 100 {}
+N -920 100 -920 150 {}
+N -1020 100 -920 100 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 180 0 0 {name=m_pull_threshold W=6 L=0.5 nf=1}
+T {1.5 of the push side,
+three times the copy} -670 210 0 0 0.15 0.15 {}
+N -680 180 -680 210 {}
+N -680 210 -680 300 {}
+N -920 100 -780 100 {}
+N -780 100 -780 180 {}
+N -780 180 -720 180 {}
+C {lab_wire.sym} -860 100 0 0 {name=l_side_a_copy_2 sig_type=std_logic lab=side_a_copy}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -520 0 0 {name=m_pull_sense_copy W=2.5 L=1 nf=1}
+T {half of the pull side} -670 -490 0 0 0.15 0.15 {}
+N -680 -520 -680 -550 {}
+N -680 -550 -680 -620 {}
+C {lab_pin.sym} -720 -520 0 0 {name=l_side_b_3 sig_type=std_logic lab=side_b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -460 180 0 0 {name=m_pull_sense W=1 L=0.5 nf=1}
+T {sensing diode} -430 210 0 0 0.15 0.15 {}
+N -440 180 -440 210 {}
+N -440 210 -440 300 {}
+N -680 -490 -680 80 {}
+N -680 80 -680 150 {}
+N -480 180 -540 180 {}
+N -540 180 -540 80 {}
+C {sky130_fd_pr/res_generic_m1.sym} -340 10 2 0 {name=r_link_pull W=0.5 L=0.5}
+T {pull loop break} -325 20 0 0 0.15 0.15 {}
+N -680 80 -540 80 {}
+N -540 80 -440 80 {}
+N -440 80 -340 80 {}
+N -340 80 -340 40 {}
+N -440 150 -440 80 {}
+C {lab_wire.sym} -600 80 0 0 {name=l_pull_sense_4 sig_type=std_logic lab=pull_sense}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -220 -20 0 0 {name=m_pull_tail W=4 L=0.5 nf=2 body=gnd}
+T {m of 4, gain 1.5
+at 50 mV} -190 10 0 0 0.15 0.15 {}
+N -340 -20 -240 -20 {}
+C {lab_wire.sym} -290 -20 0 0 {name=l_pull_gate_5 sig_type=std_logic lab=pull_gate}
+C {sky130_fd_pr/nfet_01v8.sym} -220 180 0 0 {name=m_pull_limit W=15 L=0.5 nf=2}
+T {peak near 30 uA,
+ends the burst} -190 210 0 0 0.15 0.15 {}
+N -200 180 -200 210 {}
+N -200 210 -200 300 {}
+C {lab_pin.sym} -240 180 0 0 {name=l_ibn_6 sig_type=std_logic lab=ibn}
+N -200 10 -200 150 {}
+C {lab_wire.sym} -200 90 0 0 {name=l_pull_limit_7 sig_type=std_logic lab=pull_limit}
+C {sky130_fd_pr/nfet_01v8.sym} 20 180 0 0 {name=m_tail W=16 L=4 nf=16}
+T {four times ibn,
+sets gm at balance} 50 210 0 0 0.15 0.15 {}
+N 40 180 40 210 {}
+N 40 210 40 300 {}
+C {lab_pin.sym} 0 180 0 0 {name=l_ibn_8 sig_type=std_logic lab=ibn}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 300 -20 0 1 {name=m_push_tail W=4 L=0.5 nf=2 body=gnd}
+T {m of 4, gain 1.5
+at 50 mV} 270 10 0 1 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 180 0 0 {name=m_push_limit W=15 L=0.5 nf=2}
+T {peak near 30 uA,
+ends the burst} 290 210 0 0 0.15 0.15 {}
+N 280 180 280 210 {}
+N 280 210 280 300 {}
+C {lab_pin.sym} 240 180 0 0 {name=l_ibn_9 sig_type=std_logic lab=ibn}
+N 280 10 280 150 {}
+C {lab_wire.sym} 280 90 0 0 {name=l_push_limit_10 sig_type=std_logic lab=push_limit}
+C {sky130_fd_pr/res_generic_m1.sym} 420 10 2 1 {name=r_link_push W=0.5 L=0.5}
+T {push loop break} 435 45 0 0 0.15 0.15 {}
+N 420 -20 320 -20 {}
+C {lab_wire.sym} 410 -20 0 0 {name=l_push_gate_11 sig_type=std_logic lab=push_gate}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -300 -240 0 0 {name=m_in_fb W=80 L=1 nf=4 body=gnd}
+T {weak inversion,
+80 um2 for offset} -270 -210 0 0 0.15 0.15 {}
+C {lab_pin.sym} -320 -240 0 0 {name=l_fb_12 sig_type=std_logic lab=fb}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 420 -240 0 0 {name=m_in_ref W=80 L=1 nf=4 body=gnd}
+T {weak inversion,
+80 um2 for offset} 450 -210 0 0 0.15 0.15 {}
+C {lab_pin.sym} 400 -240 0 0 {name=l_ref_13 sig_type=std_logic lab=ref}
+N -280 -210 -280 -140 {}
+N 440 -210 440 -140 {}
+N -280 -140 -200 -140 {}
+N -200 -140 40 -140 {}
+N 40 -140 280 -140 {}
+N 280 -140 440 -140 {}
+N -200 -50 -200 -140 {}
+N 40 150 40 -140 {}
+N 280 -50 280 -140 {}
+C {lab_wire.sym} -80 -140 0 0 {name=l_tail_14 sig_type=std_logic lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -520 0 0 {name=m_load_a W=5 L=1 nf=1}
+T {v_sg 1.2 v at the peak,
+ss_cold} -270 -490 0 0 0.15 0.15 {}
+N -280 -520 -280 -550 {}
+N -280 -550 -280 -620 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -60 -520 0 0 {name=m_cross_a W=2.5 L=1 nf=1}
+T {k of 0.5} -30 -490 0 0 0.15 0.15 {}
+N -40 -520 -40 -550 {}
+N -40 -550 -40 -620 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -520 0 0 {name=m_cross_b W=2.5 L=1 nf=1}
+T {k of 0.5} 210 -490 0 0 0.15 0.15 {}
+N 200 -520 200 -550 {}
+N 200 -550 200 -620 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -520 0 0 {name=m_load_b W=5 L=1 nf=1}
+T {v_sg 1.2 v at the peak,
+ss_cold} 450 -490 0 0 0.15 0.15 {}
+N 440 -520 440 -550 {}
+N 440 -550 440 -620 {}
+N -320 -520 -340 -520 {}
+N -340 -520 -340 -440 {}
+N -340 -440 -280 -440 {}
+N -280 -490 -280 -440 {}
+N -280 -440 -280 -270 {}
+N -40 -490 -40 -440 {}
+N -280 -440 -40 -440 {}
+N -40 -440 140 -440 {}
+N 140 -440 140 -520 {}
+N 140 -520 160 -520 {}
+C {lab_wire.sym} -280 -330 0 0 {name=l_side_a_15 sig_type=std_logic lab=side_a}
+C {sky130_fd_pr/res_generic_m1.sym} 300 -380 0 0 {name=r_link_load W=0.5 L=0.5}
+T {load loop break} 290 -400 0 1 0.15 0.15 {}
+N 200 -490 200 -440 {}
+N 200 -440 300 -440 {}
+N 300 -440 380 -440 {}
+N 380 -440 440 -440 {}
+N 300 -410 300 -440 {}
+N 400 -520 380 -520 {}
+N 380 -520 380 -440 {}
+N 440 -490 440 -440 {}
+N 440 -440 440 -270 {}
+C {lab_wire.sym} 440 -330 0 0 {name=l_side_b_16 sig_type=std_logic lab=side_b}
+N 300 -350 300 -340 {}
+N 300 -340 -100 -340 {}
+N -100 -340 -100 -520 {}
+N -100 -520 -80 -520 {}
+C {lab_wire.sym} 100 -340 0 0 {name=l_load_gate_17 sig_type=std_logic lab=load_gate}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -520 0 0 {name=m_push_sense_copy W=2.5 L=1 nf=1}
+T {half of the push side} 690 -490 0 0 0.15 0.15 {}
+N 680 -520 680 -550 {}
+N 680 -550 680 -620 {}
+C {lab_pin.sym} 640 -520 0 0 {name=l_side_a_18 sig_type=std_logic lab=side_a}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 180 0 0 {name=m_push_sense W=1 L=0.5 nf=1}
+T {sensing diode} 550 210 0 0 0.15 0.15 {}
+N 540 180 540 210 {}
+N 540 210 540 300 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 180 0 1 {name=m_push_threshold W=3 L=0.5 nf=1}
+T {1.5 of the pull side,
+three times the copy} 750 210 0 1 0.15 0.15 {}
+N 760 180 760 210 {}
+N 760 210 760 300 {}
+N 500 180 440 180 {}
+N 440 180 440 80 {}
+N 420 40 420 80 {}
+N 420 80 440 80 {}
+N 440 80 540 80 {}
+N 540 80 680 80 {}
+N 680 80 760 80 {}
+N 760 80 760 150 {}
+N 540 150 540 80 {}
+N 680 -490 680 80 {}
+C {lab_wire.sym} 600 80 0 0 {name=l_push_sense_19 sig_type=std_logic lab=push_sense}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -520 0 0 {name=m_pull_copy W=5 L=1 nf=1}
+T {pull copy, 1 to 1} 1070 -490 0 0 0.15 0.15 {}
+N 1060 -520 1060 -550 {}
+N 1060 -550 1060 -620 {}
+C {lab_pin.sym} 1020 -520 0 0 {name=l_side_b_20 sig_type=std_logic lab=side_b}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 180 0 0 {name=m_pull_diode W=2 L=0.5 nf=1}
+T {pull diode} 1070 210 0 0 0.15 0.15 {}
+N 1060 180 1060 210 {}
+N 1060 210 1060 300 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -520 0 0 {name=m_push W=5 L=1 nf=1}
+T {push, 1 to 1} 1310 -490 0 0 0.15 0.15 {}
+N 1300 -520 1300 -550 {}
+N 1300 -550 1300 -620 {}
+C {lab_pin.sym} 1260 -520 0 0 {name=l_side_a_21 sig_type=std_logic lab=side_a}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 180 0 0 {name=m_pull W=2 L=0.5 nf=1}
+T {pull, 1 to 1} 1310 210 0 0 0.15 0.15 {}
+N 1300 180 1300 210 {}
+N 1300 210 1300 300 {}
+N 1020 180 960 180 {}
+N 960 180 960 100 {}
+N 800 180 880 180 {}
+N 880 180 880 100 {}
+N 880 100 960 100 {}
+N 960 100 1060 100 {}
+N 1060 100 1200 100 {}
+N 1200 100 1200 180 {}
+N 1200 180 1260 180 {}
+N 1060 -490 1060 100 {}
+N 1060 100 1060 150 {}
+C {lab_wire.sym} 1140 100 0 0 {name=l_pull_mirror_22 sig_type=std_logic lab=pull_mirror}
+N 1300 -490 1300 -140 {}
+N 1300 -140 1300 150 {}
+N 1300 -140 1440 -140 {}
+N -1360 -620 1300 -620 {}
+N -1360 300 1300 300 {}

@@ -83,7 +83,7 @@ The tails do not build their current within the budget's 20 ns (see `doc/design_
 
 ## Cells
 
-Each block is an xschem leaf cell with the reason for each size beside its device. ldo_miller is drawn in xschem (`doc/ldo_miller.png`), and the other leaves are typed out from their device lists in `cells/` by `scripts/schematic.tcl`. `spice/ldo_loop.spice` (the leaves, the wire loads between them, and the main loop open at fb) and `spice/ldo.spice` are written by hand.
+Each block is an xschem leaf cell with the reason for each size beside its device. ldo_ea (`doc/ldo_ea.png`) and ldo_miller (`doc/ldo_miller.png`) are drawn in xschem, and the other leaves are typed out from their device lists in `cells/` by `scripts/schematic.tcl`. `spice/ldo_loop.spice` (the leaves, the wire loads between them, and the main loop open at fb) and `spice/ldo.spice` are written by hand.
 
 | Cell | Content |
 |---|---|
@@ -98,7 +98,7 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 | Target | Does |
 |---|---|
 | `make netlist` | netlists each leaf with xschem into `build/netlist/` |
-| `make schematics` | types the regular leaves (all but ldo_miller) out again from `cells/` |
+| `make schematics` | types the regular leaves (all but ldo_ea and ldo_miller) out again from `cells/` |
 | `make sim CORNER=tt TEMP=27 RANGE=fast VIN=1.80` | runs the benches with ngspice at that condition, one folder a bench under `build/sim/`, and prints their figures; `BENCH=` picks benches, `SEED=` a mismatch sample |
 | `make unit` | the Tcl unit tests of the project's own measurement code |
 | `make signoff` | `make drawn`, then `signoff run` on `signoff/ldo.toml` and on `signoff/core.toml` |
