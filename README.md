@@ -2,7 +2,7 @@
 
 slofast-ldo is an output-capacitorless low-dropout regulator on SKY130 for a CMOS image sensor. It makes 1.400 V within 35 mV, untrimmed, from the 1.70 to 1.95 V rail, and recovers from bursts of column loads with only the 100 pF of on-chip load capacitance. A static pin selects the slow range (0.05 to 2 mA, standby) or the fast range (0.05 to 10 mA, readout).
 
-The loop has two stages. A current-mirror error amplifier on an nfet_01v8_lvt pair with a cross-coupled PMOS gain-boost load drives the gate of a segmented pfet_01v8 pass device, a res_high_po divider returns half of the output, and a Miller network (Cc with Rz, and a direct Cd) from the pass gate to the output splits the poles. Two added tail transistors in the amplifier, each driven from a sensing diode that copies one side's current, form positive-feedback loops. At balance each loop's gain stays near 0.5, and out of balance it approaches one, so the tail current grows 10 to 30 times while the pair is steered and pushes or pulls extra current at the pass gate. The fast range adds a 30 uA preload at the output, which holds the pass device out of deep weak inversion, and raises the amplifier's bias by 1.75.
+The loop has two stages. A current-mirror error amplifier on an nfet_01v8_lvt pair with a cross-coupled PMOS gain-boost load drives the gate of a segmented pfet_01v8 pass device, a res_high_po divider returns half of the output, and a Miller network (Cc with Rz, and a direct Cd) from the pass gate to the output splits the poles. Two added tail transistors in the amplifier form positive-feedback loops. Each is driven from a sensing diode that conducts only while its side of the amplifier carries more than 1.5 times the other side's current, so at balance the added tails carry nothing and the loops' gain is below 0.002. Once the input error passes about 15 mV (at ss_hot), that side's sensing diode conducts, the tail current regenerates, and the amplifier pushes or pulls extra current at the pass gate until a series limit gated by the bias caps it. The fast range adds a 30 uA preload at the output, which holds the pass device out of deep weak inversion, and raises the amplifier's bias by 1.75.
 
 ```
             vin ─────────────┬──────────────────────────┐
@@ -69,6 +69,21 @@ The project's own rows from the design review:
 | Pull current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 3.9 uA | ss_hot | missed |
 
 The tails do not build their current within the budget's 20 ns (see `doc/design_notes.rst`), yet the load-step rows that they serve are met at every corner with the amplifier's larger fixed tail.
+
+## Comparison without the positive-feedback devices
+
+`make compare` runs the fast step (0.5 to 10 mA and back in 100 ns) at the four locked corners on the design and on two patched copies of ldo_ea. The first copy lacks every device that serves only the loops: both sense copies, threshold sinks and sensing diodes, the side_a copy and its diode, both links, both added tails and both series limits. The second copy then has its fixed tail widened until it carries the design's idle tail current at that corner. The design's added tails carry under 0.1 nA at balance, so the idle tail is the fixed tail alone and the widened copy is the first copy at a width factor of 1.00.
+
+The table is from `make compare` on the schematic netlists, run on 2026-12-24. Undershoot / overshoot in mV, recovery to 1% in us.
+
+| Corner | Idle tail | Design | Without the loops | Without the loops, tail widened |
+|---|---|---|---|---|
+| tt | 6.29 uA | 130.3 / 95.0, 0.41 | 155.5 / 177.8, 0.60 | 155.5 / 177.8, 0.60 |
+| ss_cold | 6.22 uA | 113.5 / 78.3, 0.43 | 139.4 / 154.5, 0.61 | 139.4 / 154.5, 0.61 |
+| ss_hot | 6.34 uA | 163.4 / 121.2, 0.59 | 196.2 / 209.1, 0.83 | 196.2 / 209.1, 0.83 |
+| ff_cold | 6.23 uA | 102.4 / 81.7, 0.30 | 122.1 / 148.1, 0.45 | 122.1 / 148.1, 0.45 |
+
+The design beats the plain amplifier of equal idle current at every corner, by 16 to 19% on the undershoot and by 42 to 49% on the overshoot.
 
 ## Ports
 
