@@ -1,5 +1,5 @@
 # runs benches at one condition with ngspice, one folder a bench, and prints their figures
-# tclsh scripts/sim.tcl ?-corner tt? ?-temp 27? ?-vin 1.80? ?-range fast? ?-passives typical? ?-seed 0? bench ...
+# tclsh scripts/sim.tcl ?-corner tt? ?-temp 27? ?-vin 1.80? ?-range fast? ?-passives typical? ?-seed 0? ?-view schematic? bench ...
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/corner.tcl
@@ -47,6 +47,23 @@ proc leaf_netlists {{swaps {}}} {
         error "no netlists under build/netlist: run make netlist"
     }
     return $text
+}
+
+# the drawn leaves of signoff/core.toml, each swapped for the netlist that signoff extracted from its layout
+proc extracted_swaps {} {
+    global root
+    if {![regexp {(?n)^cells\s*=\s*\[([^\]]*)\]} [read_file $root/signoff/core.toml] -> listed]} {
+        error "no cells list in signoff/core.toml"
+    }
+    set swaps {}
+    foreach cell [regexp -all -inline {[A-Za-z_]\w*} $listed] {
+        set path $root/build/extracted/$cell.spice
+        if {![file exists $path]} {
+            error "no extracted netlist of $cell: run make extracted"
+        }
+        dict set swaps $root/build/netlist/$cell.spice $path
+    }
+    return $swaps
 }
 
 proc setting {settings key {default ""}} {
@@ -127,7 +144,7 @@ proc run_bench {bench settings folder} {
 
 proc main {arguments} {
     global root
-    set settings {corner tt temp 27 vin 1.80 range fast passives "" seed 0}
+    set settings {corner tt temp 27 vin 1.80 range fast passives "" seed 0 view schematic}
     set benches {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
@@ -149,6 +166,16 @@ proc main {arguments} {
     }
     if {[dict get $settings seed] > 0} {
         append name _seed[dict get $settings seed]
+    }
+    switch -- [dict get $settings view] {
+        schematic {}
+        extracted {
+            dict set settings swaps [extracted_swaps]
+            append name _extracted
+        }
+        default {
+            error "view [dict get $settings view] is neither schematic nor extracted"
+        }
     }
     set failed 0
     foreach bench $benches {
