@@ -12,6 +12,25 @@ array set miller {
     cd_side 27.2
 }
 
+# ldo_ea finger widths and lengths, and the pitch of its metal2 tracks
+array set ea {
+    pair_width 20
+    pair_length 1
+    load_width 2.5
+    load_length 1
+    short_length 0.5
+    sense_width 1
+    side_diode_width 2
+    pull_threshold_width 6
+    push_threshold_width 3
+    mirror_width 2
+    added_width 2
+    limit_width 7.5
+    tail_width 1
+    tail_length 4
+    track 1.0
+}
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 set output $root/build/layout
 
@@ -93,6 +112,123 @@ proc device {cell generator parameters} {
 proc place {cell x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+# bounding box in um of one layer in the loaded cell, or a sliver where it is absent
+proc extent {layer} {
+    select top cell
+    select clear
+    select area $layer
+    set bounds {}
+    foreach value [select bbox] {
+        lappend bounds [expr {$value / 200.0}]
+    }
+    select clear
+    return $bounds
+}
+
+# a row of fingers drawn by the kit, with the centres of its diffusion contacts
+# and gates and the heights of its contact strips and gate pads
+proc island {cell generator parameters} {
+    set parameters [dict merge {guard 0} $parameters]
+    device $cell $generator $parameters
+    set fingers [dict get $parameters nf]
+    lassign [extent ndiffc] left bottom right top
+    if {$right - $left < 0.1} {
+        lassign [extent pdiffc] left bottom right top
+    }
+    set pitch [expr {($right - $left - 0.17) / $fingers}]
+    set contacts {}
+    set gates {}
+    for {set index 0} {$index <= $fingers} {incr index} {
+        lappend contacts [expr {$left + 0.085 + $index * $pitch}]
+        if {$index < $fingers} {
+            lappend gates [expr {$left + 0.085 + ($index + 0.5) * $pitch}]
+        }
+    }
+    lassign [extent polycont] pad_left pad_bottom pad_right pad_top
+    return [dict create cell $cell contacts $contacts gates $gates \
+        strip_low [expr {$bottom - 0.06}] strip_high [expr {$top + 0.06}] \
+        pad_low [expr {$pad_bottom - 0.03}] pad_high [expr {$pad_top + 0.03}] \
+        pad_half [expr {[lindex $gates 0] - $pad_left + 0.06}]]
+}
+
+# places an island with its origin at x y and moves its coordinates with it
+proc put {island x y} {
+    place [dict get $island cell] $x $y
+    foreach key {contacts gates} {
+        set moved {}
+        foreach value [dict get $island $key] {
+            lappend moved [expr {$value + $x}]
+        }
+        dict set island $key $moved
+    }
+    foreach key {strip_low strip_high pad_low pad_high} {
+        dict set island $key [expr {[dict get $island $key] + $y}]
+    }
+    return $island
+}
+
+proc column {island index} {
+    return [lindex [dict get $island contacts] $index]
+}
+
+proc finger {island index} {
+    return [lindex [dict get $island gates] $index]
+}
+
+proc pad {island} {
+    return [expr {([dict get $island pad_low] + [dict get $island pad_high]) / 2.0}]
+}
+
+# metal1 from a strip or pad at x y down or up to a metal2 track
+proc strap {x y track} {
+    wire metal1 $x $y $x $track 0.3
+    contact via1 $x $track
+}
+
+proc track {x1 x2 y} {
+    wire metal2 $x1 $y $x2 $y 0.4
+}
+
+# joins the gate pads of fingers first to last
+proc bar {island first last} {
+    set half [dict get $island pad_half]
+    rect metal1 [expr {[finger $island $first] - $half}] [dict get $island pad_low] \
+        [expr {[finger $island $last] + $half}] [dict get $island pad_high]
+}
+
+# ties a gate pad to the contact strip beside it
+proc diode {island gate contact} {
+    set x [column $island $contact]
+    set low [expr {min([dict get $island pad_low], [dict get $island strip_low])}]
+    set high [expr {max([dict get $island pad_high], [dict get $island strip_high])}]
+    rect metal1 [expr {$x - 0.115}] $low [expr {$x + 0.115}] $high
+    rect metal1 $x [dict get $island pad_low] [finger $island $gate] [dict get $island pad_high]
+}
+
+# substrate or well tie, contacted up to metal1 over its whole length
+proc tap {type x1 y1 x2 y2} {
+    rect $type $x1 $y1 $x2 $y2
+    set left [expr {min($x1, $x2) + 0.15}]
+    set bottom [expr {min($y1, $y2) + 0.15}]
+    set right [expr {max($x1, $x2) - 0.15}]
+    set top [expr {max($y1, $y2) - 0.15}]
+    rect [dict get {psd psc nsd nsc} $type] $left $bottom $right $top
+    rect li [expr {$left - 0.08}] [expr {$bottom - 0.08}] [expr {$right + 0.08}] [expr {$top + 0.08}]
+    rect mcon $left $bottom $right $top
+    rect metal1 [expr {$left - 0.06}] [expr {$bottom - 0.06}] [expr {$right + 0.06}] [expr {$top + 0.06}]
+}
+
+# a res_generic_m1 link of 0.5 by 0.5 um cut into a vertical metal1 line
+proc link {x y} {
+    rect metal1 [expr {$x - 0.25}] [expr {$y - 0.45}] [expr {$x + 0.25}] [expr {$y + 0.45}]
+    rect rmetal1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# a label on a small square of metal already drawn
+proc mark {name layer x y {index ""}} {
+    pin $name $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] $index
 }
 
 # flattens the scratch top into the leaf and writes it
@@ -217,8 +353,318 @@ proc ldo_miller {} {
     finish ldo_miller_parts ldo_miller
 }
 
+# ldo_ea
+# The pfets sit in one n-well row on top with their gates contacted upward and
+# their drains downward. Below the channel of metal2 tracks, the input pair
+# (ABBA with a dummy at each end) takes the left and the sensing and mirror
+# nfets the right, with the added tails and their limits stacked under the
+# sensing diodes. The long tail and the ibn diode fill two rows at the bottom,
+# whose contacts face each other across one shared channel.
+
+proc ldo_ea {} {
+    global ea
+    set lvt sky130_fd_pr__nfet_01v8_lvt
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8_lvt
+    set above {topc 1 botc 0}
+    set below {topc 0 botc 1}
+    set short $ea(short_length)
+    set pitch $ea(track)
+
+    # devices
+    set pair [island ldo_ea_pair $lvt [list w $ea(pair_width) l $ea(pair_length) nf 8 {*}$below]]
+    set dummy [island ldo_ea_dummy $lvt [list w $ea(pair_width) l $ea(pair_length) nf 1 {*}$below]]
+    set load [list w $ea(load_width) l $ea(load_length) {*}$above]
+    set cross [island ldo_ea_cross $pfet [list nf 2 {*}$load]]
+    set loads [island ldo_ea_loads $pfet [list nf 4 {*}$load]]
+    set copy [island ldo_ea_copy $pfet [list nf 1 {*}$load]]
+    set copies [island ldo_ea_copies $pfet [list nf 2 {*}$load]]
+    set output [island ldo_ea_output $pfet [list nf 4 {*}$load]]
+    set side_diode [island ldo_ea_side_diode $nfet \
+        [list w $ea(side_diode_width) l $short nf 1 {*}$below]]
+    set pull_threshold [island ldo_ea_pull_threshold $nfet \
+        [list w $ea(pull_threshold_width) l $short nf 1 {*}$below]]
+    set sense [island ldo_ea_sense $lvt [list w $ea(sense_width) l $short nf 2 {*}$below]]
+    set push_threshold [island ldo_ea_push_threshold $nfet \
+        [list w $ea(push_threshold_width) l $short nf 1 {*}$below]]
+    set mirror [island ldo_ea_mirror $nfet [list w $ea(mirror_width) l $short nf 2 {*}$below]]
+    set added [island ldo_ea_added $lvt [list w $ea(added_width) l $short nf 4 {*}$above]]
+    set limits [island ldo_ea_limits $nfet [list w $ea(limit_width) l $short nf 4 {*}$below]]
+    set tail [list w $ea(tail_width) l $ea(tail_length) nf 12]
+    set upper [island ldo_ea_upper $nfet [list {*}$tail {*}$above]]
+    set lower [island ldo_ea_lower $nfet [list {*}$tail {*}$below]]
+
+    cellname create ldo_ea_parts
+    load ldo_ea_parts
+
+    # channel tracks, counted up from the top of the pair's contacts
+    set tail_y $pitch
+    set side_b_y [expr {2 * $pitch}]
+    set side_a_y [expr {3 * $pitch}]
+    set gnd_y [expr {4 * $pitch}]
+    set upper_b_y [expr {5 * $pitch}]
+    set upper_a_y [expr {6 * $pitch}]
+    set vin_y [expr {7 * $pitch}]
+
+    # input pair and its dummies, 0.5 um of field between the diffusions
+    set pair [put $pair 0 [expr {-[dict get $pair strip_high]}]]
+    set reach [expr {[column $dummy 1] + 0.145}]
+    set y [expr {-[dict get $dummy strip_high]}]
+    set dummy_left [put $dummy [expr {[column $pair 0] - 0.645 - $reach}] $y]
+    set dummy_right [put $dummy [expr {[column $pair 8] + 0.645 + $reach}] $y]
+    set left_tap_x [expr {[column $dummy_left 0] - 0.145 - 0.85}]
+    set right_tap_x [expr {[column $dummy_right 1] + 0.145 + 0.85}]
+    set side_a_x [expr {$left_tap_x - 1.2}]
+    set side_b_x [expr {$side_a_x - 1.2}]
+    set tail_x [expr {$right_tap_x + 1.0}]
+
+    # sensing and mirror nfets, gate pads in one line
+    set pad_y [expr {$gnd_y - 1.0 - [dict get $pull_threshold strip_high] + [pad $pull_threshold]}]
+    set x [expr {$tail_x + 1.0 + [column $side_diode 1] + 0.145}]
+    set side_diode [put $side_diode $x [expr {$pad_y - [pad $side_diode]}]]
+    set x [expr {[column $side_diode 1] + 0.9 + [column $pull_threshold 1] + 0.145}]
+    set pull_threshold [put $pull_threshold $x [expr {$pad_y - [pad $pull_threshold]}]]
+    set x [expr {[column $pull_threshold 1] + 0.9 + [column $sense 2] + 0.145}]
+    set sense [put $sense $x [expr {$pad_y - [pad $sense]}]]
+
+    # pfet row, with its drain contacts above the nfet contacts they meet
+    set y [expr {8 * $pitch - [dict get $loads strip_low]}]
+    set loads [put $loads 0 $y]
+    set x [expr {[column $loads 0] - 1.29 - [column $cross 2]}]
+    set cross [put $cross $x $y]
+    set copy [put $copy [expr {[column $side_diode 1] - [column $copy 0]}] $y]
+    set copies [put $copies [expr {[column $sense 0] - [column $copies 0]}] $y]
+    set output [put $output [expr {[column $copies 2] + 1.3 - [column $output 0]}] $y]
+    set x [expr {[column $copies 2] - [column $push_threshold 0]}]
+    set push_threshold [put $push_threshold $x [expr {$pad_y - [pad $push_threshold]}]]
+    set x [expr {[column $output 4] - [column $mirror 2]}]
+    set mirror [put $mirror $x [expr {$pad_y - [pad $mirror]}]]
+    set gnd_x [expr {[column $mirror 2] + 0.145 + 1.2}]
+    set vin_x [expr {$gnd_x - 0.2}]
+
+    # added tails under the sensing diodes, their limits under them, contact for contact
+    set added_pad [expr {$pad_y - 3.2}]
+    set x [expr {[finger $sense 0] - [finger $added 0]}]
+    set added [put $added $x [expr {$added_pad - [pad $added]}]]
+    set added_tail_y [expr {[dict get $added strip_low] - $pitch}]
+    set limit_y [expr {[dict get $added strip_low] - 2 * $pitch}]
+    set limit_gnd_y [expr {[dict get $added strip_low] - 3 * $pitch}]
+    set y [expr {[dict get $added strip_low] - 4 * $pitch - [dict get $limits strip_high]}]
+    set limits [put $limits $x $y]
+
+    # long tail rows, the right dummy's gate under the gnd spine
+    set fb_y [expr {[pad $pair] - 1.2}]
+    set tail_pad [expr {min($fb_y - 1.2, [pad $limits] - 1.5)}]
+    set x [expr {$gnd_x - [finger $upper 11]}]
+    set upper [put $upper $x [expr {$tail_pad - [pad $upper]}]]
+    set middle_tail_y [expr {[dict get $upper strip_low] - $pitch}]
+    set middle_gnd_y [expr {[dict get $upper strip_low] - 2 * $pitch}]
+    set y [expr {[dict get $upper strip_low] - 3 * $pitch - [dict get $lower strip_high]}]
+    set lower [put $lower $x $y]
+    set bottom_y [expr {[pad $lower] - 1.0}]
+
+    # pair: drains and sources up to the channel, gates down to fb and ref
+    foreach index {0 2 4 6 8} {
+        strap [column $pair $index] 0 $tail_y
+    }
+    foreach index {1 7} {
+        strap [column $pair $index] 0 $side_a_y
+    }
+    foreach index {3 5} {
+        strap [column $pair $index] 0 $side_b_y
+    }
+    track [column $pair 0] $tail_x $tail_y
+    track $side_a_x [column $pair 7] $side_a_y
+    track $side_b_x [column $pair 5] $side_b_y
+    bar $pair 0 1
+    bar $pair 2 5
+    bar $pair 6 7
+    foreach index {1 7} {
+        strap [column $pair $index] [pad $pair] $fb_y
+    }
+    track [column $pair 1] [column $pair 7] $fb_y
+
+    # dummies shorted to the p-taps beside them
+    foreach island [list $dummy_left $dummy_right] {
+        diode $island 0 0
+        diode $island 0 1
+    }
+    foreach {x island index} [list $left_tap_x $dummy_left 0 $right_tap_x $dummy_right 1] {
+        tap psd [expr {$x - 0.25}] [dict get $island pad_low] [expr {$x + 0.25}] 0
+        rect metal1 $x [dict get $island pad_low] [column $island $index] [dict get $island pad_high]
+        strap $x -0.5 $gnd_y
+    }
+
+    # pfet sources and drains down to the channel
+    set low [dict get $loads strip_low]
+    foreach {island index} [list $cross 1 $loads 1 $loads 3 $copy 1 $copies 1 $output 1 $output 3] {
+        strap [column $island $index] $low $vin_y
+    }
+    foreach {island index} [list $cross 0 $loads 0 $loads 4] {
+        strap [column $island $index] $low $upper_a_y
+    }
+    foreach {island index} [list $cross 2 $loads 2] {
+        strap [column $island $index] $low $upper_b_y
+    }
+    strap [column $output 0] $low $upper_a_y
+    strap [column $output 4] $low $upper_a_y
+    strap [column $output 2] $low $upper_b_y
+    track [column $cross 1] $vin_x $vin_y
+    track $side_a_x [column $loads 4] $upper_a_y
+    track $side_b_x [column $loads 2] $upper_b_y
+    track [column $output 0] [column $output 4] $upper_a_y
+    track [column $output 2] [column $mirror 0] $upper_b_y
+
+    # drains that meet one nfet contact run straight down to it
+    foreach {top index bottom contact} [list $copy 0 $side_diode 1 $copies 0 $sense 0 \
+        $copies 2 $push_threshold 0 $output 4 $mirror 2] {
+        set x [column $top $index]
+        wire metal1 $x $low $x [dict get $bottom strip_high] 0.3
+    }
+    strap [column $mirror 0] [dict get $mirror strip_high] $upper_b_y
+
+    # pfet gates up to side_a and side_b, and the load link
+    set gate_y [dict get $loads pad_high]
+    set gate_a_y [expr {$gate_y + 1.4}]
+    set gate_b_y [expr {$gate_a_y + $pitch}]
+    bar $loads 1 2
+    bar $output 1 2
+    foreach {island index} [list $cross 1 $loads 0 $loads 3 $copy 0 $copies 1 $output 0 $output 3] {
+        strap [finger $island $index] [pad $island] $gate_a_y
+    }
+    foreach x [list [column $loads 2] [finger $copies 0] [column $output 2]] {
+        strap $x [pad $loads] $gate_b_y
+    }
+    set x [finger $cross 0]
+    strap $x [pad $cross] $gate_b_y
+    link $x [expr {$gate_y + 0.7}]
+    track $side_a_x [finger $output 3] $gate_a_y
+    track $side_b_x [column $output 2] $gate_b_y
+    foreach {x tracks} [list $side_a_x [list $side_a_y $upper_a_y $gate_a_y] \
+        $side_b_x [list $side_b_y $upper_b_y $gate_b_y]] {
+        wire metal1 $x [lindex $tracks 0] $x [lindex $tracks end] 0.3
+        foreach y $tracks {
+            contact via1 $x $y
+        }
+    }
+
+    # n-well and its tap on vin
+    set well_y [expr {$gate_b_y + 1.0}]
+    tap nsd [expr {$side_b_x - 0.5}] [expr {$well_y - 0.25}] [expr {$vin_x + 0.3}] [expr {$well_y + 0.25}]
+    rect nwell [expr {$side_b_x - 0.9}] [expr {$low - 0.6}] [expr {$vin_x + 0.7}] [expr {$well_y + 0.6}]
+    wire metal1 $vin_x $vin_y $vin_x $well_y 0.3
+    contact via1 $vin_x $vin_y
+
+    # sensing nfets: sources to gnd, shared drains bridged, mirror gates in two bars
+    foreach {island index} [list $side_diode 0 $pull_threshold 0 $sense 1 $push_threshold 1 $mirror 1] {
+        strap [column $island $index] [dict get $island strip_high] $gnd_y
+    }
+    track $left_tap_x $gnd_x $gnd_y
+    set low [dict get $sense strip_low]
+    set high [dict get $sense strip_high]
+    rect metal1 [expr {[column $pull_threshold 1] - 0.115}] $low [expr {[column $sense 0] + 0.115}] $high
+    rect metal1 [expr {[column $sense 2] - 0.115}] $low [expr {[column $push_threshold 0] + 0.115}] $high
+    set half [dict get $sense pad_half]
+    rect metal1 [expr {[finger $side_diode 0] - $half}] [dict get $sense pad_low] \
+        [expr {[finger $pull_threshold 0] + $half}] [dict get $sense pad_high]
+    rect metal1 [expr {[finger $push_threshold 0] - $half}] [dict get $sense pad_low] \
+        [expr {[finger $mirror 1] + $half}] [dict get $sense pad_high]
+    diode $side_diode 0 1
+    diode $sense 0 0
+    diode $sense 1 2
+    diode $mirror 0 0
+
+    # pull and push links from the sensing diodes down to the added tails' gates
+    set pull_x [finger $sense 0]
+    set push_x [finger $sense 1]
+    set link_y [expr {$pad_y - 1.0}]
+    set pull_gate_y [expr {$added_pad + 1.0}]
+    foreach x [list $pull_x $push_x] {
+        wire metal1 $x $pad_y $x $added_pad 0.3
+        link $x $link_y
+    }
+    bar $added 1 2
+    contact via1 $pull_x $pull_gate_y
+    strap [finger $added 3] $added_pad $pull_gate_y
+    track $pull_x [finger $added 3] $pull_gate_y
+
+    # added tails and limits, the limit nodes straight between them
+    set low [dict get $added strip_low]
+    foreach index {0 2 4} {
+        set x [column $added $index]
+        wire metal1 $x $low $x [dict get $limits strip_high] 0.3
+    }
+    foreach index {1 3} {
+        strap [column $added $index] $low $added_tail_y
+        strap [column $limits $index] [dict get $limits strip_high] $limit_gnd_y
+    }
+    contact via1 [column $added 0] $limit_y
+    contact via1 [column $added 4] $limit_y
+    track [column $added 0] [column $added 4] $limit_y
+    track $tail_x [column $added 3] $added_tail_y
+    track [column $limits 1] $gnd_x $limit_gnd_y
+    bar $limits 0 3
+    set x [column $limits 2]
+    wire metal1 $x [pad $limits] $x $tail_pad 0.3
+
+    # gnd spine, a p-tap down the right side that lands on the long tail's dummy gate
+    tap psd [expr {$gnd_x - 0.25}] [expr {$tail_pad + 0.6}] [expr {$gnd_x + 0.25}] [expr {$gnd_y - 0.8}]
+    wire metal1 $gnd_x $tail_pad $gnd_x $gnd_y 0.32
+    contact via1 $gnd_x $limit_gnd_y
+    contact via1 $gnd_x $gnd_y
+
+    # long tail rows: ibn bars with the diode's drain, dummies on gnd, contacts joined across
+    foreach island [list $upper $lower] {
+        bar $island 1 10
+        diode $island 5 6
+        diode $island 0 0
+        diode $island 11 12
+    }
+    for {set index 0} {$index <= 12} {incr index} {
+        set x [column $upper $index]
+        wire metal1 $x [dict get $upper strip_low] $x [dict get $lower strip_high] 0.3
+        if {$index in {2 4 8 10}} {
+            contact via1 $x $middle_tail_y
+        } elseif {$index != 6} {
+            contact via1 $x $middle_gnd_y
+        }
+    }
+    track [column $upper 0] [column $upper 12] $middle_gnd_y
+    track [expr {min($tail_x, [column $upper 2])}] [column $upper 10] $middle_tail_y
+    wire metal2 $tail_x $tail_y $tail_x $middle_tail_y 0.4
+
+    # p-tap under the lower row, tied through its dummy gates
+    tap psd [column $lower 0] [expr {$bottom_y - 0.25}] [column $lower 12] [expr {$bottom_y + 0.25}]
+    foreach index {0 11} {
+        set x [finger $lower $index]
+        wire metal1 $x [pad $lower] $x $bottom_y 0.3
+    }
+
+    # ports in netlist order, then the inner nets that benches probe
+    mark vin metal1 [expr {$vin_x - 1.0}] $well_y 1
+    mark gnd metal2 [expr {$gnd_x - 1.0}] $gnd_y 2
+    mark fb metal2 0 $fb_y 3
+    mark ref metal1 [column $pair 4] [pad $pair] 4
+    mark pg metal2 [finger $output 1] $upper_a_y 5
+    mark ibn metal1 [column $upper 6] [pad $upper] 6
+    mark side_a metal2 [column $pair 4] $side_a_y
+    mark side_b metal2 [column $pair 4] $side_b_y
+    mark tail metal2 [column $pair 4] $tail_y
+    mark load_gate metal1 [finger $cross 0] [expr {$gate_y + 0.1}]
+    mark pull_mirror metal2 [expr {[column $output 2] + 0.5}] $upper_b_y
+    mark push_sense metal1 $push_x [expr {$pad_y - 0.4}]
+    mark push_gate metal1 [column $added 2] [pad $added]
+    mark push_limit metal1 [column $added 2] $limit_y
+    mark side_a_copy metal1 [column $copy 0] [expr {$vin_y + 0.5}]
+    mark pull_sense metal1 $pull_x [expr {$pad_y - 0.4}]
+    mark pull_gate metal2 [expr {($pull_x + [finger $added 3]) / 2.0}] $pull_gate_y
+    mark pull_limit metal1 [column $added 0] [expr {$limit_y - 0.5}]
+
+    finish ldo_ea_parts ldo_ea
+}
+
 # Magic goes on after an error in a script, so every cell runs under catch.
-foreach cell {ldo_miller} {
+foreach cell {ldo_miller ldo_ea} {
     if {[catch {$cell} message]} {
         puts stderr "layout $cell: $message"
         exit 1
