@@ -16,14 +16,14 @@ array set miller {
 array set ea {
     pair_width 20
     pair_length 1
-    load_width 2.5
-    load_length 1
+    load_width 5
+    copy_width 2.5
+    pfet_length 1
     short_length 0.5
     sense_width 1
-    side_diode_width 2
+    diode_width 2
     pull_threshold_width 6
     push_threshold_width 3
-    mirror_width 2
     added_width 2
     limit_width 7.5
     tail_width 1
@@ -360,6 +360,11 @@ proc ldo_miller {} {
 # nfets the right, with the added tails and their limits stacked under the
 # sensing diodes. The long tail and the ibn diode fill two rows at the bottom,
 # whose contacts face each other across one shared channel.
+#
+# Every single-finger device keeps its schematic width in one finger, because
+# the models bin on finger width and two half-width fingers shift the loads
+# enough to cost 11% of gm. Matched single fingers stand side by side with
+# their drains on the same side.
 
 proc ldo_ea {} {
     global ea
@@ -371,23 +376,17 @@ proc ldo_ea {} {
     set short $ea(short_length)
     set pitch $ea(track)
 
-    # devices
+    # devices, each island cell placed once for every device of its size
     set pair [island ldo_ea_pair $lvt [list w $ea(pair_width) l $ea(pair_length) nf 8 {*}$below]]
     set dummy [island ldo_ea_dummy $lvt [list w $ea(pair_width) l $ea(pair_length) nf 1 {*}$below]]
-    set load [list w $ea(load_width) l $ea(load_length) {*}$above]
-    set cross [island ldo_ea_cross $pfet [list nf 2 {*}$load]]
-    set loads [island ldo_ea_loads $pfet [list nf 4 {*}$load]]
-    set copy [island ldo_ea_copy $pfet [list nf 1 {*}$load]]
-    set copies [island ldo_ea_copies $pfet [list nf 2 {*}$load]]
-    set output [island ldo_ea_output $pfet [list nf 4 {*}$load]]
-    set side_diode [island ldo_ea_side_diode $nfet \
-        [list w $ea(side_diode_width) l $short nf 1 {*}$below]]
+    set load [island ldo_ea_load $pfet [list w $ea(load_width) l $ea(pfet_length) nf 1 {*}$above]]
+    set copy [island ldo_ea_copy $pfet [list w $ea(copy_width) l $ea(pfet_length) nf 1 {*}$above]]
+    set diode [island ldo_ea_diode $nfet [list w $ea(diode_width) l $short nf 1 {*}$below]]
     set pull_threshold [island ldo_ea_pull_threshold $nfet \
         [list w $ea(pull_threshold_width) l $short nf 1 {*}$below]]
-    set sense [island ldo_ea_sense $lvt [list w $ea(sense_width) l $short nf 2 {*}$below]]
     set push_threshold [island ldo_ea_push_threshold $nfet \
         [list w $ea(push_threshold_width) l $short nf 1 {*}$below]]
-    set mirror [island ldo_ea_mirror $nfet [list w $ea(mirror_width) l $short nf 2 {*}$below]]
+    set sense [island ldo_ea_sense $lvt [list w $ea(sense_width) l $short nf 1 {*}$below]]
     set added [island ldo_ea_added $lvt [list w $ea(added_width) l $short nf 4 {*}$above]]
     set limits [island ldo_ea_limits $nfet [list w $ea(limit_width) l $short nf 4 {*}$below]]
     set tail [list w $ea(tail_width) l $ea(tail_length) nf 12]
@@ -418,33 +417,40 @@ proc ldo_ea {} {
     set side_b_x [expr {$side_a_x - 1.2}]
     set tail_x [expr {$right_tap_x + 1.0}]
 
-    # sensing and mirror nfets, gate pads in one line
+    # sensing and mirror nfets in one row, gate pads in line, each placed by
+    # the left edge of its diffusion
     set pad_y [expr {$gnd_y - 1.0 - [dict get $pull_threshold strip_high] + [pad $pull_threshold]}]
-    set x [expr {$tail_x + 1.0 + [column $side_diode 1] + 0.145}]
-    set side_diode [put $side_diode $x [expr {$pad_y - [pad $side_diode]}]]
-    set x [expr {[column $side_diode 1] + 0.9 + [column $pull_threshold 1] + 0.145}]
-    set pull_threshold [put $pull_threshold $x [expr {$pad_y - [pad $pull_threshold]}]]
-    set x [expr {[column $pull_threshold 1] + 0.9 + [column $sense 2] + 0.145}]
-    set sense [put $sense $x [expr {$pad_y - [pad $sense]}]]
-
-    # pfet row, with its drain contacts above the nfet contacts they meet
-    set y [expr {8 * $pitch - [dict get $loads strip_low]}]
-    set loads [put $loads 0 $y]
-    set x [expr {[column $loads 0] - 1.29 - [column $cross 2]}]
-    set cross [put $cross $x $y]
-    set copy [put $copy [expr {[column $side_diode 1] - [column $copy 0]}] $y]
-    set copies [put $copies [expr {[column $sense 0] - [column $copies 0]}] $y]
-    set output [put $output [expr {[column $copies 2] + 1.3 - [column $output 0]}] $y]
-    set x [expr {[column $copies 2] - [column $push_threshold 0]}]
-    set push_threshold [put $push_threshold $x [expr {$pad_y - [pad $push_threshold]}]]
-    set x [expr {[column $output 4] - [column $mirror 2]}]
-    set mirror [put $mirror $x [expr {$pad_y - [pad $mirror]}]]
-    set gnd_x [expr {[column $mirror 2] + 0.145 + 1.2}]
+    set row {}
+    set edge [expr {$tail_x + 1.0}]
+    foreach {name island gap} [list side_diode $diode 0.76 pull_threshold $pull_threshold 0.76 \
+        pull_sense $sense 0.5 push_sense $sense 0.76 push_threshold $push_threshold 1.0 \
+        pull_diode $diode 1.0 pull $diode 1.2] {
+        set x [expr {$edge + 0.145 - [column $island 0]}]
+        set placed [put $island $x [expr {$pad_y - [pad $island]}]]
+        dict set row $name $placed
+        set edge [expr {[column $placed 1] + 0.145 + $gap}]
+    }
+    dict with row {}
+    set gnd_x $edge
     set vin_x [expr {$gnd_x - 0.2}]
 
-    # added tails under the sensing diodes, their limits under them, contact for contact
+    # pfet row, every drain on the left; those that meet one nfet contact sit above it
+    set y [expr {8 * $pitch - [dict get $load strip_low]}]
+    set low [expr {8 * $pitch - [dict get $copy strip_low]}]
+    set cross_a [put $copy [expr {-3.2 - [column $copy 1]}] $low]
+    set cross_b [put $copy [expr {[column $cross_a 1] + 0.79 - [column $copy 0]}] $low]
+    set load_a [put $load [expr {[column $cross_b 1] + 0.79 - [column $load 0]}] $y]
+    set load_b [put $load [expr {[column $load_a 1] + 0.79 - [column $load 0]}] $y]
+    set side_copy [put $copy [expr {[column $side_diode 1] - [column $copy 0]}] $low]
+    set pull_copy [put $copy [expr {[column $pull_sense 0] - [column $copy 0]}] $low]
+    set push_copy [put $copy [expr {[column $push_threshold 0] - [column $copy 0]}] $low]
+    set mirror_copy [put $load [expr {[column $pull_diode 0] - [column $load 0]}] $y]
+    set push [put $load [expr {[column $pull 0] - [column $load 0]}] $y]
+    set pfets [list $cross_a $cross_b $load_a $load_b $side_copy $pull_copy $push_copy $mirror_copy $push]
+
+    # added tails under the pull sensing diode, their limits under them, contact for contact
     set added_pad [expr {$pad_y - 3.2}]
-    set x [expr {[finger $sense 0] - [finger $added 0]}]
+    set x [expr {[finger $pull_sense 0] - [finger $added 0]}]
     set added [put $added $x [expr {$added_pad - [pad $added]}]]
     set added_tail_y [expr {[dict get $added strip_low] - $pitch}]
     set limit_y [expr {[dict get $added strip_low] - 2 * $pitch}]
@@ -495,51 +501,42 @@ proc ldo_ea {} {
         strap $x -0.5 $gnd_y
     }
 
-    # pfet sources and drains down to the channel
-    set low [dict get $loads strip_low]
-    foreach {island index} [list $cross 1 $loads 1 $loads 3 $copy 1 $copies 1 $output 1 $output 3] {
-        strap [column $island $index] $low $vin_y
+    # pfet sources and the side drains down to the channel
+    set low [dict get $load_a strip_low]
+    foreach island $pfets {
+        strap [column $island 1] $low $vin_y
     }
-    foreach {island index} [list $cross 0 $loads 0 $loads 4] {
-        strap [column $island $index] $low $upper_a_y
+    foreach island [list $cross_a $load_a] {
+        strap [column $island 0] $low $upper_a_y
     }
-    foreach {island index} [list $cross 2 $loads 2] {
-        strap [column $island $index] $low $upper_b_y
+    foreach island [list $cross_b $load_b] {
+        strap [column $island 0] $low $upper_b_y
     }
-    strap [column $output 0] $low $upper_a_y
-    strap [column $output 4] $low $upper_a_y
-    strap [column $output 2] $low $upper_b_y
-    track [column $cross 1] $vin_x $vin_y
-    track $side_a_x [column $loads 4] $upper_a_y
-    track $side_b_x [column $loads 2] $upper_b_y
-    track [column $output 0] [column $output 4] $upper_a_y
-    track [column $output 2] [column $mirror 0] $upper_b_y
+    track [column $cross_a 1] $vin_x $vin_y
+    track $side_a_x [column $load_a 0] $upper_a_y
+    track $side_b_x [column $load_b 0] $upper_b_y
 
-    # drains that meet one nfet contact run straight down to it
-    foreach {top index bottom contact} [list $copy 0 $side_diode 1 $copies 0 $sense 0 \
-        $copies 2 $push_threshold 0 $output 4 $mirror 2] {
-        set x [column $top $index]
+    # the other drains run straight down to the nfet contact under them
+    foreach {top bottom contact} [list $side_copy $side_diode 1 $pull_copy $pull_sense 0 \
+        $push_copy $push_threshold 0 $mirror_copy $pull_diode 0 $push $pull 0] {
+        set x [column $top 0]
         wire metal1 $x $low $x [dict get $bottom strip_high] 0.3
     }
-    strap [column $mirror 0] [dict get $mirror strip_high] $upper_b_y
 
-    # pfet gates up to side_a and side_b, and the load link
-    set gate_y [dict get $loads pad_high]
-    set gate_a_y [expr {$gate_y + 1.4}]
+    # pfet gates up to side_a and side_b, and the load link on cross_a
+    set gate_a_y [expr {[dict get $load_a pad_high] + 1.4}]
     set gate_b_y [expr {$gate_a_y + $pitch}]
-    bar $loads 1 2
-    bar $output 1 2
-    foreach {island index} [list $cross 1 $loads 0 $loads 3 $copy 0 $copies 1 $output 0 $output 3] {
-        strap [finger $island $index] [pad $island] $gate_a_y
+    foreach island [list $cross_b $load_a $side_copy $push_copy $push] {
+        strap [finger $island 0] [pad $island] $gate_a_y
     }
-    foreach x [list [column $loads 2] [finger $copies 0] [column $output 2]] {
-        strap $x [pad $loads] $gate_b_y
+    foreach island [list $load_b $pull_copy $mirror_copy] {
+        strap [finger $island 0] [pad $island] $gate_b_y
     }
-    set x [finger $cross 0]
-    strap $x [pad $cross] $gate_b_y
-    link $x [expr {$gate_y + 0.7}]
-    track $side_a_x [finger $output 3] $gate_a_y
-    track $side_b_x [column $output 2] $gate_b_y
+    set x [finger $cross_a 0]
+    strap $x [pad $cross_a] $gate_b_y
+    link $x [expr {[dict get $cross_a pad_high] + 0.7}]
+    track $side_a_x [finger $push 0] $gate_a_y
+    track $side_b_x [finger $mirror_copy 0] $gate_b_y
     foreach {x tracks} [list $side_a_x [list $side_a_y $upper_a_y $gate_a_y] \
         $side_b_x [list $side_b_y $upper_b_y $gate_b_y]] {
         wire metal1 $x [lindex $tracks 0] $x [lindex $tracks end] 0.3
@@ -555,28 +552,35 @@ proc ldo_ea {} {
     wire metal1 $vin_x $vin_y $vin_x $well_y 0.3
     contact via1 $vin_x $vin_y
 
-    # sensing nfets: sources to gnd, shared drains bridged, mirror gates in two bars
-    foreach {island index} [list $side_diode 0 $pull_threshold 0 $sense 1 $push_threshold 1 $mirror 1] {
+    # sensing nfets: sources to gnd, mirror gates in two bars, diodes tied
+    foreach island [list $side_diode $pull_threshold $pull_sense $push_sense $push_threshold $pull_diode $pull] {
+        set index [expr {$island eq $side_diode || $island eq $pull_threshold ? 0 : 1}]
         strap [column $island $index] [dict get $island strip_high] $gnd_y
     }
     track $left_tap_x $gnd_x $gnd_y
-    set low [dict get $sense strip_low]
-    set high [dict get $sense strip_high]
-    rect metal1 [expr {[column $pull_threshold 1] - 0.115}] $low [expr {[column $sense 0] + 0.115}] $high
-    rect metal1 [expr {[column $sense 2] - 0.115}] $low [expr {[column $push_threshold 0] + 0.115}] $high
-    set half [dict get $sense pad_half]
-    rect metal1 [expr {[finger $side_diode 0] - $half}] [dict get $sense pad_low] \
-        [expr {[finger $pull_threshold 0] + $half}] [dict get $sense pad_high]
-    rect metal1 [expr {[finger $push_threshold 0] - $half}] [dict get $sense pad_low] \
-        [expr {[finger $mirror 1] + $half}] [dict get $sense pad_high]
+    set half [dict get $diode pad_half]
+    foreach {first last} [list $side_diode $pull_threshold $push_threshold $pull] {
+        rect metal1 [expr {[finger $first 0] - $half}] [dict get $first pad_low] \
+            [expr {[finger $last 0] + $half}] [dict get $first pad_high]
+    }
     diode $side_diode 0 1
-    diode $sense 0 0
-    diode $sense 1 2
-    diode $mirror 0 0
+    diode $pull_sense 0 0
+    diode $push_sense 0 0
+    diode $pull_diode 0 0
+
+    # pull_sense drains side by side in metal1, push_sense drains over a metal2 jumper
+    rect metal1 [expr {[column $pull_threshold 1] - 0.115}] [dict get $pull_sense strip_low] \
+        [expr {[column $pull_sense 0] + 0.115}] [dict get $pull_sense strip_high]
+    set jumper_y [expr {[dict get $push_sense strip_high] + 0.6}]
+    set x [column $push_sense 0]
+    wire metal1 $x [dict get $push_sense strip_high] $x $jumper_y 0.3
+    contact via1 $x $jumper_y
+    contact via1 [column $push_threshold 0] $jumper_y
+    track $x [column $push_threshold 0] $jumper_y
 
     # pull and push links from the sensing diodes down to the added tails' gates
-    set pull_x [finger $sense 0]
-    set push_x [finger $sense 1]
+    set pull_x [finger $pull_sense 0]
+    set push_x [finger $push_sense 0]
     set link_y [expr {$pad_y - 1.0}]
     set pull_gate_y [expr {$added_pad + 1.0}]
     foreach x [list $pull_x $push_x] {
@@ -645,17 +649,17 @@ proc ldo_ea {} {
     mark gnd metal2 [expr {$gnd_x - 1.0}] $gnd_y 2
     mark fb metal2 0 $fb_y 3
     mark ref metal1 [column $pair 4] [pad $pair] 4
-    mark pg metal2 [finger $output 1] $upper_a_y 5
+    mark pg metal1 [column $push 0] $upper_a_y 5
     mark ibn metal1 [column $upper 6] [pad $upper] 6
     mark side_a metal2 [column $pair 4] $side_a_y
     mark side_b metal2 [column $pair 4] $side_b_y
     mark tail metal2 [column $pair 4] $tail_y
-    mark load_gate metal1 [finger $cross 0] [expr {$gate_y + 0.1}]
-    mark pull_mirror metal2 [expr {[column $output 2] + 0.5}] $upper_b_y
+    mark load_gate metal1 [finger $cross_a 0] [expr {[dict get $cross_a pad_high] + 0.1}]
+    mark pull_mirror metal1 [column $mirror_copy 0] $upper_a_y
     mark push_sense metal1 $push_x [expr {$pad_y - 0.4}]
     mark push_gate metal1 [column $added 2] [pad $added]
     mark push_limit metal1 [column $added 2] $limit_y
-    mark side_a_copy metal1 [column $copy 0] [expr {$vin_y + 0.5}]
+    mark side_a_copy metal1 [column $side_copy 0] $upper_a_y
     mark pull_sense metal1 $pull_x [expr {$pad_y - 0.4}]
     mark pull_gate metal2 [expr {($pull_x + [finger $added 3]) / 2.0}] $pull_gate_y
     mark pull_limit metal1 [column $added 0] [expr {$limit_y - 0.5}]
