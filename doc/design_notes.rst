@@ -131,6 +131,33 @@ Fast-range ratio on its limit
    The first fast leg gave exactly 1.80 times the slow-range ibn, so mismatch would exceed the
    1.8 bound about half the time. The legs are now 4, 4 and 3 units, which gives 1.75.
 
+Layout
+------
+
+Loads split into half-width fingers
+   The first ldo_ea layout drew the single-finger W = 5 um loads and output mirror pfets as two
+   2.5 um fingers for an interdigitated ABBA row. LVS matched after merging, but the models bin
+   on finger width, so the extracted block bench lost 11% of gm (179 against 202 uS at tt) and
+   the side nodes rose by 10 mV. Every single-finger device is now one finger of its schematic
+   width, and matched single fingers stand side by side with their drains on the same side.
+   Multi-finger devices keep W/nf of their schematic.
+
+Gap under the pfet well
+   Magic and KLayout reported nwell.2a and hvi.5 between the pfet islands. The common n-well
+   stopped 5 nm above the lower edge of the wells that the generator draws round each island,
+   which left slivers of spacing between them. The common well now reaches 0.6 um below the
+   contact strips.
+
+Notch above the pair's p-taps
+   met1.2 fired where the straps from the p-taps beside the pair's dummies started at the top
+   of the tap diffusion, 0.09 um above the tap's metal1. The straps now start inside it.
+
+Heights from an unplaced cell
+   The pfet row was first placed with the offsets of the 5 um cell for both pfet widths, and the
+   n-well with the unplaced cell's heights. DRC then failed on the n-well and taps, and after
+   that fix LVS found the 2.5 um pfets' sources and drains open, since their strips began above
+   the straps. Each island is now placed by its own contact strips.
+
 Benches
 -------
 

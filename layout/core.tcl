@@ -354,17 +354,14 @@ proc ldo_miller {} {
 }
 
 # ldo_ea
-# The pfets sit in one n-well row on top with their gates contacted upward and
-# their drains downward. Below the channel of metal2 tracks, the input pair
-# (ABBA with a dummy at each end) takes the left and the sensing and mirror
-# nfets the right, with the added tails and their limits stacked under the
-# sensing diodes. The long tail and the ibn diode fill two rows at the bottom,
-# whose contacts face each other across one shared channel.
-#
-# Every single-finger device keeps its schematic width in one finger, because
-# the models bin on finger width and two half-width fingers shift the loads
-# enough to cost 11% of gm. Matched single fingers stand side by side with
-# their drains on the same side.
+# The pfets share one n-well row on top, gates contacted upward and drains
+# downward. Under the track channel the ABBA input pair takes the left and the
+# sensing and mirror nfets the right, with the added tails and their limits
+# under the sensing diodes. The long tail and the ibn diode fill two rows at the
+# bottom whose contacts face each other across one channel.
+# Single-finger devices keep their schematic width in one finger, because the
+# models bin on finger width and two half-width loads cost 11% of gm. Matched
+# single fingers stand side by side with their drains on the same side.
 
 proc ldo_ea {} {
     global ea
@@ -376,7 +373,7 @@ proc ldo_ea {} {
     set short $ea(short_length)
     set pitch $ea(track)
 
-    # devices, each island cell placed once for every device of its size
+    # devices, one cell for each size
     set pair [island ldo_ea_pair $lvt [list w $ea(pair_width) l $ea(pair_length) nf 8 {*}$below]]
     set dummy [island ldo_ea_dummy $lvt [list w $ea(pair_width) l $ea(pair_length) nf 1 {*}$below]]
     set load [island ldo_ea_load $pfet [list w $ea(load_width) l $ea(pfet_length) nf 1 {*}$above]]
@@ -396,7 +393,7 @@ proc ldo_ea {} {
     cellname create ldo_ea_parts
     load ldo_ea_parts
 
-    # channel tracks, counted up from the top of the pair's contacts
+    # channel tracks above the pair
     set tail_y $pitch
     set side_b_y [expr {2 * $pitch}]
     set side_a_y [expr {3 * $pitch}]
@@ -405,7 +402,7 @@ proc ldo_ea {} {
     set upper_a_y [expr {6 * $pitch}]
     set vin_y [expr {7 * $pitch}]
 
-    # input pair and its dummies, 0.5 um of field between the diffusions
+    # input pair and dummies
     set pair [put $pair 0 [expr {-[dict get $pair strip_high]}]]
     set reach [expr {[column $dummy 1] + 0.145}]
     set y [expr {-[dict get $dummy strip_high]}]
@@ -417,8 +414,7 @@ proc ldo_ea {} {
     set side_b_x [expr {$side_a_x - 1.2}]
     set tail_x [expr {$right_tap_x + 1.0}]
 
-    # sensing and mirror nfets in one row, gate pads in line, each placed by
-    # the left edge of its diffusion
+    # sensing and mirror row
     set pad_y [expr {$gnd_y - 1.0 - [dict get $pull_threshold strip_high] + [pad $pull_threshold]}]
     set row {}
     set edge [expr {$tail_x + 1.0}]
@@ -434,7 +430,8 @@ proc ldo_ea {} {
     set gnd_x $edge
     set vin_x [expr {$gnd_x - 0.2}]
 
-    # pfet row, every drain on the left; those that meet one nfet contact sit above it
+    # pfet row
+    # A drain that meets a single nfet contact sits straight above it.
     set y [expr {8 * $pitch - [dict get $load strip_low]}]
     set low [expr {8 * $pitch - [dict get $copy strip_low]}]
     set cross_a [put $copy [expr {-3.2 - [column $copy 1]}] $low]
@@ -448,7 +445,7 @@ proc ldo_ea {} {
     set push [put $load [expr {[column $pull 0] - [column $load 0]}] $y]
     set pfets [list $cross_a $cross_b $load_a $load_b $side_copy $pull_copy $push_copy $mirror_copy $push]
 
-    # added tails under the pull sensing diode, their limits under them, contact for contact
+    # added tails and limits
     set added_pad [expr {$pad_y - 3.2}]
     set x [expr {[finger $pull_sense 0] - [finger $added 0]}]
     set added [put $added $x [expr {$added_pad - [pad $added]}]]
@@ -458,7 +455,7 @@ proc ldo_ea {} {
     set y [expr {[dict get $added strip_low] - 4 * $pitch - [dict get $limits strip_high]}]
     set limits [put $limits $x $y]
 
-    # long tail rows, the right dummy's gate under the gnd spine
+    # long tail rows
     set fb_y [expr {[pad $pair] - 1.2}]
     set tail_pad [expr {min($fb_y - 1.2, [pad $limits] - 1.5)}]
     set x [expr {$gnd_x - [finger $upper 11]}]
@@ -469,7 +466,7 @@ proc ldo_ea {} {
     set lower [put $lower $x $y]
     set bottom_y [expr {[pad $lower] - 1.0}]
 
-    # pair: drains and sources up to the channel, gates down to fb and ref
+    # pair wiring
     foreach index {0 2 4 6 8} {
         strap [column $pair $index] 0 $tail_y
     }
@@ -490,7 +487,7 @@ proc ldo_ea {} {
     }
     track [column $pair 1] [column $pair 7] $fb_y
 
-    # dummies shorted to the p-taps beside them
+    # dummies to the p-taps
     foreach island [list $dummy_left $dummy_right] {
         diode $island 0 0
         diode $island 0 1
@@ -501,7 +498,7 @@ proc ldo_ea {} {
         strap $x -0.5 $gnd_y
     }
 
-    # pfet sources and the side drains down to the channel
+    # pfet sources and side drains
     set low [dict get $load_a strip_low]
     foreach island $pfets {
         strap [column $island 1] $low $vin_y
@@ -516,14 +513,14 @@ proc ldo_ea {} {
     track $side_a_x [column $load_a 0] $upper_a_y
     track $side_b_x [column $load_b 0] $upper_b_y
 
-    # the other drains run straight down to the nfet contact under them
+    # straight drains
     foreach {top bottom contact} [list $side_copy $side_diode 1 $pull_copy $pull_sense 0 \
         $push_copy $push_threshold 0 $mirror_copy $pull_diode 0 $push $pull 0] {
         set x [column $top 0]
         wire metal1 $x $low $x [dict get $bottom strip_high] 0.3
     }
 
-    # pfet gates up to side_a and side_b, and the load link on cross_a
+    # pfet gates and the load link
     set gate_a_y [expr {[dict get $load_a pad_high] + 1.4}]
     set gate_b_y [expr {$gate_a_y + $pitch}]
     foreach island [list $cross_b $load_a $side_copy $push_copy $push] {
@@ -545,16 +542,16 @@ proc ldo_ea {} {
         }
     }
 
-    # n-well and its tap on vin
+    # n-well and its tap
     set well_y [expr {$gate_b_y + 1.0}]
     tap nsd [expr {$side_b_x - 0.5}] [expr {$well_y - 0.25}] [expr {$vin_x + 0.3}] [expr {$well_y + 0.25}]
     rect nwell [expr {$side_b_x - 0.9}] [expr {$low - 0.6}] [expr {$vin_x + 0.7}] [expr {$well_y + 0.6}]
     wire metal1 $vin_x $vin_y $vin_x $well_y 0.3
     contact via1 $vin_x $vin_y
 
-    # sensing nfets: sources to gnd, mirror gates in two bars, diodes tied
-    foreach island [list $side_diode $pull_threshold $pull_sense $push_sense $push_threshold $pull_diode $pull] {
-        set index [expr {$island eq $side_diode || $island eq $pull_threshold ? 0 : 1}]
+    # sensing row sources, gate bars and diodes
+    foreach {island index} [list $side_diode 0 $pull_threshold 0 $pull_sense 1 $push_sense 1 \
+        $push_threshold 1 $pull_diode 1 $pull 1] {
         strap [column $island $index] [dict get $island strip_high] $gnd_y
     }
     track $left_tap_x $gnd_x $gnd_y
@@ -568,7 +565,8 @@ proc ldo_ea {} {
     diode $push_sense 0 0
     diode $pull_diode 0 0
 
-    # pull_sense drains side by side in metal1, push_sense drains over a metal2 jumper
+    # shared sensing drains
+    # A gnd strip lies between the two push_sense drains, so they are joined in metal2.
     rect metal1 [expr {[column $pull_threshold 1] - 0.115}] [dict get $pull_sense strip_low] \
         [expr {[column $pull_sense 0] + 0.115}] [dict get $pull_sense strip_high]
     set jumper_y [expr {[dict get $push_sense strip_high] + 0.6}]
@@ -578,7 +576,7 @@ proc ldo_ea {} {
     contact via1 [column $push_threshold 0] $jumper_y
     track $x [column $push_threshold 0] $jumper_y
 
-    # pull and push links from the sensing diodes down to the added tails' gates
+    # pull and push links
     set pull_x [finger $pull_sense 0]
     set push_x [finger $push_sense 0]
     set link_y [expr {$pad_y - 1.0}]
@@ -592,7 +590,7 @@ proc ldo_ea {} {
     strap [finger $added 3] $added_pad $pull_gate_y
     track $pull_x [finger $added 3] $pull_gate_y
 
-    # added tails and limits, the limit nodes straight between them
+    # added tail and limit wiring
     set low [dict get $added strip_low]
     foreach index {0 2 4} {
         set x [column $added $index]
@@ -611,13 +609,14 @@ proc ldo_ea {} {
     set x [column $limits 2]
     wire metal1 $x [pad $limits] $x $tail_pad 0.3
 
-    # gnd spine, a p-tap down the right side that lands on the long tail's dummy gate
+    # gnd spine
+    # The p-tap down the right side lands on the long tail's right dummy gate, which is on gnd.
     tap psd [expr {$gnd_x - 0.25}] [expr {$tail_pad + 0.6}] [expr {$gnd_x + 0.25}] [expr {$gnd_y - 0.8}]
     wire metal1 $gnd_x $tail_pad $gnd_x $gnd_y 0.32
     contact via1 $gnd_x $limit_gnd_y
     contact via1 $gnd_x $gnd_y
 
-    # long tail rows: ibn bars with the diode's drain, dummies on gnd, contacts joined across
+    # long tail wiring
     foreach island [list $upper $lower] {
         bar $island 1 10
         diode $island 5 6
@@ -637,32 +636,34 @@ proc ldo_ea {} {
     track [expr {min($tail_x, [column $upper 2])}] [column $upper 10] $middle_tail_y
     wire metal2 $tail_x $tail_y $tail_x $middle_tail_y 0.4
 
-    # p-tap under the lower row, tied through its dummy gates
+    # p-tap under the lower row
     tap psd [column $lower 0] [expr {$bottom_y - 0.25}] [column $lower 12] [expr {$bottom_y + 0.25}]
     foreach index {0 11} {
         set x [finger $lower $index]
         wire metal1 $x [pad $lower] $x $bottom_y 0.3
     }
 
-    # ports in netlist order, then the inner nets that benches probe
+    # ports in netlist order
     mark vin metal1 [expr {$vin_x - 1.0}] $well_y 1
     mark gnd metal2 [expr {$gnd_x - 1.0}] $gnd_y 2
     mark fb metal2 0 $fb_y 3
     mark ref metal1 [column $pair 4] [pad $pair] 4
     mark pg metal1 [column $push 0] $upper_a_y 5
     mark ibn metal1 [column $upper 6] [pad $upper] 6
+
+    # probed inner nets
     mark side_a metal2 [column $pair 4] $side_a_y
     mark side_b metal2 [column $pair 4] $side_b_y
     mark tail metal2 [column $pair 4] $tail_y
     mark load_gate metal1 [finger $cross_a 0] [expr {[dict get $cross_a pad_high] + 0.1}]
-    mark pull_mirror metal1 [column $mirror_copy 0] $upper_a_y
-    mark push_sense metal1 $push_x [expr {$pad_y - 0.4}]
+    mark pull_mirror metal1 [column $mirror_copy 0] [expr {$gnd_y - 2.5}]
+    mark push_sense metal2 [expr {([column $push_sense 0] + [column $push_threshold 0]) / 2.0}] $jumper_y
     mark push_gate metal1 [column $added 2] [pad $added]
     mark push_limit metal1 [column $added 2] $limit_y
     mark side_a_copy metal1 [column $side_copy 0] $upper_a_y
     mark pull_sense metal1 $pull_x [expr {$pad_y - 0.4}]
     mark pull_gate metal2 [expr {($pull_x + [finger $added 3]) / 2.0}] $pull_gate_y
-    mark pull_limit metal1 [column $added 0] [expr {$limit_y - 0.5}]
+    mark pull_limit metal1 [column $limits 0] [expr {[dict get $limits strip_high] - 2.0}]
 
     finish ldo_ea_parts ldo_ea
 }

@@ -113,18 +113,19 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 
 ## Layout
 
-`layout/core.tcl` draws each drawn leaf with the PDK's own Magic device generators and flattens it into `build/layout/CELL.mag`. ldo_miller is the only one so far (`doc/ldo_miller_layout.png`, 87.4 by 55.9 um). Cd and the Rz strips share the left column and the four Cc units fill a two by two array to the right. Every MIM unit has its bottom plate on vout, so one metal3 sheet joins them, and the Cc top plates are joined in metal4 above the array. Rz is four straight res_high_po strips of 1.41 by 18.3 um inside one guard ring, joined in series in metal1, and the guard ring carries gnd. The ports (pg, vout, gnd) and the inner nets (cc_plate, rz_tap_1 to rz_tap_3) are labelled in the cell.
+`layout/core.tcl` draws each drawn leaf with the PDK's own Magic device generators and flattens it into `build/layout/CELL.mag`. Two leaves are drawn, ldo_miller (`doc/ldo_miller_layout.png`) and ldo_ea (`doc/core_layout.png`). In ldo_miller, Cd and the Rz strips share the left column and the four Cc units fill a two by two array to the right. Every MIM unit has its bottom plate on vout, so one metal3 sheet joins them, and the Cc top plates are joined in metal4 above the array. Rz is four straight res_high_po strips of 1.41 by 18.3 um inside one guard ring, joined in series in metal1, and the guard ring carries gnd. The ports (pg, vout, gnd) and the inner nets (cc_plate, rz_tap_1 to rz_tap_3) are labelled in the cell.
 
-`signoff/core.toml` is the configuration of kind `analog` for the drawn leaves. It runs DRC (Magic and KLayout), LVS against the xschem netlist and extraction, holds the direct capacitor from `benches/block_miller.sp` between 1 and 2 pF, and plants `tests/faults/miller_rz_open_via.patch`, which LVS catches. `signoff/ldo.toml` simulates the extracted ldo_miller in the whole-circuit benches through its `layout` key.
+`signoff/core.toml` is the configuration of kind `analog` for the drawn leaves. It runs DRC (Magic and KLayout), LVS against the xschem netlist and extraction, holds the direct capacitor from `benches/block_miller.sp` between 1 and 2 pF and the input pair's V_DS at balance from `benches/block_ea.sp` at 0.2 V or more in both ranges, and plants `tests/faults/miller_rz_open_via.patch`, which LVS catches. `signoff/ldo.toml` simulates both extracted leaves in the whole-circuit benches through their `layout` keys.
 
-| Figure | Value |
-|---|---|
-| DRC, Magic and KLayout | no violation |
-| LVS | 9 devices and 3 ports match |
-| Direct capacitor, extracted | 1.39 to 1.74 pF over the four corners |
-| Wiring capacitance, extracted | 394 fF |
+| Figure | ldo_miller | ldo_ea |
+|---|---|---|
+| Size | 87.4 by 55.9 um | 52.3 by 47.0 um |
+| DRC, Magic and KLayout | no violation | no violation |
+| LVS | 9 devices and 3 ports match | 27 devices and 6 ports match |
+| Block row, extracted, four corners | direct capacitor 1.39 to 1.74 pF | pair V_DS at balance 0.77 to 1.17 V |
+| Wiring capacitance, extracted | 394 fF | 176 fF |
 
-The picture is made with `klayout -zz -r layout/picture.py -rd gds=build/extracted/ldo_miller.gds -rd png=doc/ldo_miller_layout.png` after `signoff extract signoff/core.toml ldo_miller`.
+The pictures are made with `klayout -zz -r layout/picture.py -rd gds=build/extracted/ldo_miller.gds -rd png=doc/ldo_miller_layout.png` and the same with `ldo_ea.gds` and `doc/core_layout.png`, after `signoff extract signoff/core.toml ldo_miller ldo_ea`.
 
 ## Required tools
 
@@ -132,4 +133,4 @@ ngspice, xschem, Magic, Tcl with tcltest, GNU make, the SKY130A PDK under `$PDK_
 
 ## Pending
 
-`signoff/pending` lists what is not met or not built yet, with the reason: the behavioural model and its agreement row, the drawn ldo_ea and the whole-circuit rows on the extracted core, the datasheet, the crossing runs, the second circuit fault, the recorded fast step without the positive-feedback devices, and the tails' 20 ns figure. `make test` prints it.
+`signoff/pending` lists what is not met or not built yet, with the reason: the behavioural model and its agreement row, the whole-circuit rows on the extracted core, the datasheet, the crossing runs, the second circuit fault, the recorded fast step without the positive-feedback devices, and the tails' 20 ns figure. `make test` prints it.
