@@ -12,6 +12,25 @@ array set miller {
     cd_side 27.2
 }
 
+# ldo_ea finger widths and lengths, and the pitch of its metal2 tracks
+array set ea {
+    pair_width 20
+    pair_length 1
+    load_width 5
+    copy_width 2.5
+    pfet_length 1
+    short_length 0.5
+    sense_width 1
+    diode_width 2
+    pull_threshold_width 6
+    push_threshold_width 3
+    added_width 2
+    limit_width 7.5
+    tail_width 1
+    tail_length 4
+    track 1.0
+}
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 set output $root/build/layout
 
@@ -93,6 +112,123 @@ proc device {cell generator parameters} {
 proc place {cell x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+# bounding box in um of one layer in the loaded cell, or a sliver where it is absent
+proc extent {layer} {
+    select top cell
+    select clear
+    select area $layer
+    set bounds {}
+    foreach value [select bbox] {
+        lappend bounds [expr {$value / 200.0}]
+    }
+    select clear
+    return $bounds
+}
+
+# a row of fingers drawn by the kit, with the centres of its diffusion contacts
+# and gates and the heights of its contact strips and gate pads
+proc island {cell generator parameters} {
+    set parameters [dict merge {guard 0} $parameters]
+    device $cell $generator $parameters
+    set fingers [dict get $parameters nf]
+    lassign [extent ndiffc] left bottom right top
+    if {$right - $left < 0.1} {
+        lassign [extent pdiffc] left bottom right top
+    }
+    set pitch [expr {($right - $left - 0.17) / $fingers}]
+    set contacts {}
+    set gates {}
+    for {set index 0} {$index <= $fingers} {incr index} {
+        lappend contacts [expr {$left + 0.085 + $index * $pitch}]
+        if {$index < $fingers} {
+            lappend gates [expr {$left + 0.085 + ($index + 0.5) * $pitch}]
+        }
+    }
+    lassign [extent polycont] pad_left pad_bottom pad_right pad_top
+    return [dict create cell $cell contacts $contacts gates $gates \
+        strip_low [expr {$bottom - 0.06}] strip_high [expr {$top + 0.06}] \
+        pad_low [expr {$pad_bottom - 0.03}] pad_high [expr {$pad_top + 0.03}] \
+        pad_half [expr {[lindex $gates 0] - $pad_left + 0.06}]]
+}
+
+# places an island with its origin at x y and moves its coordinates with it
+proc put {island x y} {
+    place [dict get $island cell] $x $y
+    foreach key {contacts gates} {
+        set moved {}
+        foreach value [dict get $island $key] {
+            lappend moved [expr {$value + $x}]
+        }
+        dict set island $key $moved
+    }
+    foreach key {strip_low strip_high pad_low pad_high} {
+        dict set island $key [expr {[dict get $island $key] + $y}]
+    }
+    return $island
+}
+
+proc column {island index} {
+    return [lindex [dict get $island contacts] $index]
+}
+
+proc finger {island index} {
+    return [lindex [dict get $island gates] $index]
+}
+
+proc pad {island} {
+    return [expr {([dict get $island pad_low] + [dict get $island pad_high]) / 2.0}]
+}
+
+# metal1 from a strip or pad at x y down or up to a metal2 track
+proc strap {x y track} {
+    wire metal1 $x $y $x $track 0.3
+    contact via1 $x $track
+}
+
+proc track {x1 x2 y} {
+    wire metal2 $x1 $y $x2 $y 0.4
+}
+
+# joins the gate pads of fingers first to last
+proc bar {island first last} {
+    set half [dict get $island pad_half]
+    rect metal1 [expr {[finger $island $first] - $half}] [dict get $island pad_low] \
+        [expr {[finger $island $last] + $half}] [dict get $island pad_high]
+}
+
+# ties a gate pad to the contact strip beside it
+proc diode {island gate contact} {
+    set x [column $island $contact]
+    set low [expr {min([dict get $island pad_low], [dict get $island strip_low])}]
+    set high [expr {max([dict get $island pad_high], [dict get $island strip_high])}]
+    rect metal1 [expr {$x - 0.115}] $low [expr {$x + 0.115}] $high
+    rect metal1 $x [dict get $island pad_low] [finger $island $gate] [dict get $island pad_high]
+}
+
+# substrate or well tie, contacted up to metal1 over its whole length
+proc tap {type x1 y1 x2 y2} {
+    rect $type $x1 $y1 $x2 $y2
+    set left [expr {min($x1, $x2) + 0.15}]
+    set bottom [expr {min($y1, $y2) + 0.15}]
+    set right [expr {max($x1, $x2) - 0.15}]
+    set top [expr {max($y1, $y2) - 0.15}]
+    rect [dict get {psd psc nsd nsc} $type] $left $bottom $right $top
+    rect li [expr {$left - 0.08}] [expr {$bottom - 0.08}] [expr {$right + 0.08}] [expr {$top + 0.08}]
+    rect mcon $left $bottom $right $top
+    rect metal1 [expr {$left - 0.06}] [expr {$bottom - 0.06}] [expr {$right + 0.06}] [expr {$top + 0.06}]
+}
+
+# a res_generic_m1 link of 0.5 by 0.5 um cut into a vertical metal1 line
+proc link {x y} {
+    rect metal1 [expr {$x - 0.25}] [expr {$y - 0.45}] [expr {$x + 0.25}] [expr {$y + 0.45}]
+    rect rmetal1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# a label on a small square of metal already drawn
+proc mark {name layer x y {index ""}} {
+    pin $name $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] $index
 }
 
 # flattens the scratch top into the leaf and writes it
@@ -217,8 +353,323 @@ proc ldo_miller {} {
     finish ldo_miller_parts ldo_miller
 }
 
+# ldo_ea
+# The pfets share one n-well row on top, gates contacted upward and drains
+# downward. Under the track channel the ABBA input pair takes the left and the
+# sensing and mirror nfets the right, with the added tails and their limits
+# under the sensing diodes. The long tail and the ibn diode fill two rows at the
+# bottom whose contacts face each other across one channel.
+# Single-finger devices keep their schematic width in one finger, because the
+# models bin on finger width and two half-width loads cost 11% of gm. Matched
+# single fingers stand side by side with their drains on the same side.
+
+proc ldo_ea {} {
+    global ea
+    set lvt sky130_fd_pr__nfet_01v8_lvt
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8_lvt
+    set above {topc 1 botc 0}
+    set below {topc 0 botc 1}
+    set short $ea(short_length)
+    set pitch $ea(track)
+
+    # devices, one cell for each size
+    set pair [island ldo_ea_pair $lvt [list w $ea(pair_width) l $ea(pair_length) nf 8 {*}$below]]
+    set dummy [island ldo_ea_dummy $lvt [list w $ea(pair_width) l $ea(pair_length) nf 1 {*}$below]]
+    set load [island ldo_ea_load $pfet [list w $ea(load_width) l $ea(pfet_length) nf 1 {*}$above]]
+    set copy [island ldo_ea_copy $pfet [list w $ea(copy_width) l $ea(pfet_length) nf 1 {*}$above]]
+    set diode [island ldo_ea_diode $nfet [list w $ea(diode_width) l $short nf 1 {*}$below]]
+    set pull_threshold [island ldo_ea_pull_threshold $nfet \
+        [list w $ea(pull_threshold_width) l $short nf 1 {*}$below]]
+    set push_threshold [island ldo_ea_push_threshold $nfet \
+        [list w $ea(push_threshold_width) l $short nf 1 {*}$below]]
+    set sense [island ldo_ea_sense $lvt [list w $ea(sense_width) l $short nf 1 {*}$below]]
+    set added [island ldo_ea_added $lvt [list w $ea(added_width) l $short nf 4 {*}$above]]
+    set limits [island ldo_ea_limits $nfet [list w $ea(limit_width) l $short nf 4 {*}$below]]
+    set tail [list w $ea(tail_width) l $ea(tail_length) nf 12]
+    set upper [island ldo_ea_upper $nfet [list {*}$tail {*}$above]]
+    set lower [island ldo_ea_lower $nfet [list {*}$tail {*}$below]]
+
+    cellname create ldo_ea_parts
+    load ldo_ea_parts
+
+    # channel tracks above the pair
+    set tail_y $pitch
+    set side_b_y [expr {2 * $pitch}]
+    set side_a_y [expr {3 * $pitch}]
+    set gnd_y [expr {4 * $pitch}]
+    set upper_b_y [expr {5 * $pitch}]
+    set upper_a_y [expr {6 * $pitch}]
+    set vin_y [expr {7 * $pitch}]
+
+    # input pair and dummies
+    set pair [put $pair 0 [expr {-[dict get $pair strip_high]}]]
+    set reach [expr {[column $dummy 1] + 0.145}]
+    set y [expr {-[dict get $dummy strip_high]}]
+    set dummy_left [put $dummy [expr {[column $pair 0] - 0.645 - $reach}] $y]
+    set dummy_right [put $dummy [expr {[column $pair 8] + 0.645 + $reach}] $y]
+    set left_tap_x [expr {[column $dummy_left 0] - 0.145 - 0.85}]
+    set right_tap_x [expr {[column $dummy_right 1] + 0.145 + 0.85}]
+    set side_a_x [expr {$left_tap_x - 1.2}]
+    set side_b_x [expr {$side_a_x - 1.2}]
+    set tail_x [expr {$right_tap_x + 1.0}]
+
+    # sensing and mirror row
+    set pad_y [expr {$gnd_y - 1.0 - [dict get $pull_threshold strip_high] + [pad $pull_threshold]}]
+    set row {}
+    set edge [expr {$tail_x + 1.0}]
+    foreach {name island gap} [list side_diode $diode 0.76 pull_threshold $pull_threshold 0.76 \
+        pull_sense $sense 0.5 push_sense $sense 0.76 push_threshold $push_threshold 1.0 \
+        pull_diode $diode 1.0 pull $diode 1.2] {
+        set x [expr {$edge + 0.145 - [column $island 0]}]
+        set placed [put $island $x [expr {$pad_y - [pad $island]}]]
+        dict set row $name $placed
+        set edge [expr {[column $placed 1] + 0.145 + $gap}]
+    }
+    dict with row {}
+    set gnd_x $edge
+    set vin_x [expr {$gnd_x - 0.2}]
+
+    # pfet row
+    # A drain that meets a single nfet contact sits straight above it.
+    set y [expr {8 * $pitch - [dict get $load strip_low]}]
+    set low [expr {8 * $pitch - [dict get $copy strip_low]}]
+    set cross_a [put $copy [expr {-3.2 - [column $copy 1]}] $low]
+    set cross_b [put $copy [expr {[column $cross_a 1] + 0.79 - [column $copy 0]}] $low]
+    set load_a [put $load [expr {[column $cross_b 1] + 0.79 - [column $load 0]}] $y]
+    set load_b [put $load [expr {[column $load_a 1] + 0.79 - [column $load 0]}] $y]
+    set side_copy [put $copy [expr {[column $side_diode 1] - [column $copy 0]}] $low]
+    set pull_copy [put $copy [expr {[column $pull_sense 0] - [column $copy 0]}] $low]
+    set push_copy [put $copy [expr {[column $push_threshold 0] - [column $copy 0]}] $low]
+    set mirror_copy [put $load [expr {[column $pull_diode 0] - [column $load 0]}] $y]
+    set push [put $load [expr {[column $pull 0] - [column $load 0]}] $y]
+    set pfets [list $cross_a $cross_b $load_a $load_b $side_copy $pull_copy $push_copy $mirror_copy $push]
+
+    # added tails and limits
+    set added_pad [expr {$pad_y - 3.2}]
+    set x [expr {[finger $pull_sense 0] - [finger $added 0]}]
+    set added [put $added $x [expr {$added_pad - [pad $added]}]]
+    set added_tail_y [expr {[dict get $added strip_low] - $pitch}]
+    set limit_y [expr {[dict get $added strip_low] - 2 * $pitch}]
+    set limit_gnd_y [expr {[dict get $added strip_low] - 3 * $pitch}]
+    set y [expr {[dict get $added strip_low] - 4 * $pitch - [dict get $limits strip_high]}]
+    set limits [put $limits $x $y]
+
+    # long tail rows
+    set fb_y [expr {[pad $pair] - 1.2}]
+    set tail_pad [expr {min($fb_y - 1.2, [pad $limits] - 1.5)}]
+    set x [expr {$gnd_x - [finger $upper 11]}]
+    set upper [put $upper $x [expr {$tail_pad - [pad $upper]}]]
+    set middle_tail_y [expr {[dict get $upper strip_low] - $pitch}]
+    set middle_gnd_y [expr {[dict get $upper strip_low] - 2 * $pitch}]
+    set y [expr {[dict get $upper strip_low] - 3 * $pitch - [dict get $lower strip_high]}]
+    set lower [put $lower $x $y]
+    set bottom_y [expr {[pad $lower] - 1.0}]
+
+    # pair wiring
+    foreach index {0 2 4 6 8} {
+        strap [column $pair $index] 0 $tail_y
+    }
+    foreach index {1 7} {
+        strap [column $pair $index] 0 $side_a_y
+    }
+    foreach index {3 5} {
+        strap [column $pair $index] 0 $side_b_y
+    }
+    track [column $pair 0] $tail_x $tail_y
+    track $side_a_x [column $pair 7] $side_a_y
+    track $side_b_x [column $pair 5] $side_b_y
+    bar $pair 0 1
+    bar $pair 2 5
+    bar $pair 6 7
+    foreach index {1 7} {
+        strap [column $pair $index] [pad $pair] $fb_y
+    }
+    track [column $pair 1] [column $pair 7] $fb_y
+
+    # dummies to the p-taps
+    foreach island [list $dummy_left $dummy_right] {
+        diode $island 0 0
+        diode $island 0 1
+    }
+    foreach {x island index} [list $left_tap_x $dummy_left 0 $right_tap_x $dummy_right 1] {
+        tap psd [expr {$x - 0.25}] [dict get $island pad_low] [expr {$x + 0.25}] 0
+        rect metal1 $x [dict get $island pad_low] [column $island $index] [dict get $island pad_high]
+        strap $x -0.5 $gnd_y
+    }
+
+    # pfet sources and side drains
+    set low [dict get $load_a strip_low]
+    foreach island $pfets {
+        strap [column $island 1] $low $vin_y
+    }
+    foreach island [list $cross_a $load_a] {
+        strap [column $island 0] $low $upper_a_y
+    }
+    foreach island [list $cross_b $load_b] {
+        strap [column $island 0] $low $upper_b_y
+    }
+    track [column $cross_a 1] $vin_x $vin_y
+    track $side_a_x [column $load_a 0] $upper_a_y
+    track $side_b_x [column $load_b 0] $upper_b_y
+
+    # straight drains
+    foreach {top bottom contact} [list $side_copy $side_diode 1 $pull_copy $pull_sense 0 \
+        $push_copy $push_threshold 0 $mirror_copy $pull_diode 0 $push $pull 0] {
+        set x [column $top 0]
+        wire metal1 $x $low $x [dict get $bottom strip_high] 0.3
+    }
+
+    # pfet gates and the load link
+    set gate_a_y [expr {[dict get $load_a pad_high] + 1.4}]
+    set gate_b_y [expr {$gate_a_y + $pitch}]
+    foreach island [list $cross_b $load_a $side_copy $push_copy $push] {
+        strap [finger $island 0] [pad $island] $gate_a_y
+    }
+    foreach island [list $load_b $pull_copy $mirror_copy] {
+        strap [finger $island 0] [pad $island] $gate_b_y
+    }
+    set x [finger $cross_a 0]
+    strap $x [pad $cross_a] $gate_b_y
+    link $x [expr {[dict get $cross_a pad_high] + 0.7}]
+    track $side_a_x [finger $push 0] $gate_a_y
+    track $side_b_x [finger $mirror_copy 0] $gate_b_y
+    foreach {x tracks} [list $side_a_x [list $side_a_y $upper_a_y $gate_a_y] \
+        $side_b_x [list $side_b_y $upper_b_y $gate_b_y]] {
+        wire metal1 $x [lindex $tracks 0] $x [lindex $tracks end] 0.3
+        foreach y $tracks {
+            contact via1 $x $y
+        }
+    }
+
+    # n-well and its tap
+    set well_y [expr {$gate_b_y + 1.0}]
+    tap nsd [expr {$side_b_x - 0.5}] [expr {$well_y - 0.25}] [expr {$vin_x + 0.3}] [expr {$well_y + 0.25}]
+    rect nwell [expr {$side_b_x - 0.9}] [expr {$low - 0.6}] [expr {$vin_x + 0.7}] [expr {$well_y + 0.6}]
+    wire metal1 $vin_x $vin_y $vin_x $well_y 0.3
+    contact via1 $vin_x $vin_y
+
+    # sensing row sources, gate bars and diodes
+    foreach {island index} [list $side_diode 0 $pull_threshold 0 $pull_sense 1 $push_sense 1 \
+        $push_threshold 1 $pull_diode 1 $pull 1] {
+        strap [column $island $index] [dict get $island strip_high] $gnd_y
+    }
+    track $left_tap_x $gnd_x $gnd_y
+    set half [dict get $diode pad_half]
+    foreach {first last} [list $side_diode $pull_threshold $push_threshold $pull] {
+        rect metal1 [expr {[finger $first 0] - $half}] [dict get $first pad_low] \
+            [expr {[finger $last 0] + $half}] [dict get $first pad_high]
+    }
+    diode $side_diode 0 1
+    diode $pull_sense 0 0
+    diode $push_sense 0 0
+    diode $pull_diode 0 0
+
+    # shared sensing drains
+    # A gnd strip lies between the two push_sense drains, so they are joined in metal2.
+    rect metal1 [expr {[column $pull_threshold 1] - 0.115}] [dict get $pull_sense strip_low] \
+        [expr {[column $pull_sense 0] + 0.115}] [dict get $pull_sense strip_high]
+    set jumper_y [expr {[dict get $push_sense strip_high] + 0.6}]
+    set x [column $push_sense 0]
+    wire metal1 $x [dict get $push_sense strip_high] $x $jumper_y 0.3
+    contact via1 $x $jumper_y
+    contact via1 [column $push_threshold 0] $jumper_y
+    track $x [column $push_threshold 0] $jumper_y
+
+    # pull and push links
+    set pull_x [finger $pull_sense 0]
+    set push_x [finger $push_sense 0]
+    set link_y [expr {$pad_y - 1.0}]
+    set pull_gate_y [expr {$added_pad + 1.0}]
+    foreach x [list $pull_x $push_x] {
+        wire metal1 $x $pad_y $x $added_pad 0.3
+        link $x $link_y
+    }
+    bar $added 1 2
+    contact via1 $pull_x $pull_gate_y
+    strap [finger $added 3] $added_pad $pull_gate_y
+    track $pull_x [finger $added 3] $pull_gate_y
+
+    # added tail and limit wiring
+    set low [dict get $added strip_low]
+    foreach index {0 2 4} {
+        set x [column $added $index]
+        wire metal1 $x $low $x [dict get $limits strip_high] 0.3
+    }
+    foreach index {1 3} {
+        strap [column $added $index] $low $added_tail_y
+        strap [column $limits $index] [dict get $limits strip_high] $limit_gnd_y
+    }
+    contact via1 [column $added 0] $limit_y
+    contact via1 [column $added 4] $limit_y
+    track [column $added 0] [column $added 4] $limit_y
+    track $tail_x [column $added 3] $added_tail_y
+    track [column $limits 1] $gnd_x $limit_gnd_y
+    bar $limits 0 3
+    set x [column $limits 2]
+    wire metal1 $x [pad $limits] $x $tail_pad 0.3
+
+    # gnd spine
+    # The p-tap down the right side lands on the long tail's right dummy gate, which is on gnd.
+    tap psd [expr {$gnd_x - 0.25}] [expr {$tail_pad + 0.6}] [expr {$gnd_x + 0.25}] [expr {$gnd_y - 0.8}]
+    wire metal1 $gnd_x $tail_pad $gnd_x $gnd_y 0.32
+    contact via1 $gnd_x $limit_gnd_y
+    contact via1 $gnd_x $gnd_y
+
+    # long tail wiring
+    foreach island [list $upper $lower] {
+        bar $island 1 10
+        diode $island 5 6
+        diode $island 0 0
+        diode $island 11 12
+    }
+    for {set index 0} {$index <= 12} {incr index} {
+        set x [column $upper $index]
+        wire metal1 $x [dict get $upper strip_low] $x [dict get $lower strip_high] 0.3
+        if {$index in {2 4 8 10}} {
+            contact via1 $x $middle_tail_y
+        } elseif {$index != 6} {
+            contact via1 $x $middle_gnd_y
+        }
+    }
+    track [column $upper 0] [column $upper 12] $middle_gnd_y
+    track [expr {min($tail_x, [column $upper 2])}] [column $upper 10] $middle_tail_y
+    wire metal2 $tail_x $tail_y $tail_x $middle_tail_y 0.4
+
+    # p-tap under the lower row
+    tap psd [column $lower 0] [expr {$bottom_y - 0.25}] [column $lower 12] [expr {$bottom_y + 0.25}]
+    foreach index {0 11} {
+        set x [finger $lower $index]
+        wire metal1 $x [pad $lower] $x $bottom_y 0.3
+    }
+
+    # ports in netlist order
+    mark vin metal1 [expr {$vin_x - 1.0}] $well_y 1
+    mark gnd metal2 [expr {$gnd_x - 1.0}] $gnd_y 2
+    mark fb metal2 0 $fb_y 3
+    mark ref metal1 [column $pair 4] [pad $pair] 4
+    mark pg metal1 [column $push 0] $upper_a_y 5
+    mark ibn metal1 [column $upper 6] [pad $upper] 6
+
+    # probed inner nets
+    mark side_a metal2 [column $pair 4] $side_a_y
+    mark side_b metal2 [column $pair 4] $side_b_y
+    mark tail metal2 [column $pair 4] $tail_y
+    mark load_gate metal1 [finger $cross_a 0] [expr {[dict get $cross_a pad_high] + 0.1}]
+    mark pull_mirror metal1 [column $mirror_copy 0] [expr {$gnd_y - 2.5}]
+    mark push_sense metal2 [expr {([column $push_sense 0] + [column $push_threshold 0]) / 2.0}] $jumper_y
+    mark push_gate metal1 [column $added 2] [pad $added]
+    mark push_limit metal1 [column $added 2] $limit_y
+    mark side_a_copy metal1 [column $side_copy 0] $upper_a_y
+    mark pull_sense metal1 $pull_x [expr {$pad_y - 0.4}]
+    mark pull_gate metal2 [expr {($pull_x + [finger $added 3]) / 2.0}] $pull_gate_y
+    mark pull_limit metal1 [column $limits 0] [expr {[dict get $limits strip_high] - 2.0}]
+
+    finish ldo_ea_parts ldo_ea
+}
+
 # Magic goes on after an error in a script, so every cell runs under catch.
-foreach cell {ldo_miller} {
+foreach cell {ldo_miller ldo_ea} {
     if {[catch {$cell} message]} {
         puts stderr "layout $cell: $message"
         exit 1
