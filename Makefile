@@ -9,9 +9,10 @@ TEMP ?= 27
 RANGE ?= fast
 VIN ?= 1.80
 SEED ?= 0
+VIEW ?= schematic
 BENCH ?= $(BENCHES)
 
-.PHONY: all schematics netlist drawn sim unit signoff test compare crossings layout model datasheet clean
+.PHONY: all schematics netlist drawn extracted sim unit signoff test compare crossings layout model datasheet clean
 
 all: netlist
 
@@ -28,11 +29,17 @@ drawn:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
 	for cell in $(DRAWN); do test -f build/layout/$$cell.mag || { echo "no layout of $$cell"; exit 1; }; done
 
+# the drawn leaves' netlists for make sim VIEW=extracted
+extracted: netlist drawn
+	signoff extract signoff/core.toml
+
+# the drawn configuration, then the whole regulator with the drawn leaves extracted
 layout: netlist drawn
 	signoff run signoff/core.toml
+	signoff run signoff/ldo.toml
 
 sim: netlist
-	tclsh scripts/sim.tcl -corner $(CORNER) -temp $(TEMP) -vin $(VIN) -range $(RANGE) -seed $(SEED) $(BENCH)
+	tclsh scripts/sim.tcl -corner $(CORNER) -temp $(TEMP) -vin $(VIN) -range $(RANGE) -seed $(SEED) -view $(VIEW) $(BENCH)
 
 unit:
 	tclsh tests/all.tcl
