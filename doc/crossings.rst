@@ -62,27 +62,27 @@ rows on block benches.
      - 5.5 to 7.5 pF in the gm budget
      - below the budget's range, listed
    * - Slow push current 200 ns after a 50 mV step (block_ea)
-     - 9.73 uA at ff_hot, 9.96 uA at ff_cold
-     - at least 10 uA (row ``tail_push_slow``, judged at ss_hot)
-     - missed at two crossings, listed
+     - 11.05 uA at ff_hot
+     - at least 10 uA
+     - met, now a row
    * - Slow pull current 200 ns after a 50 mV step (block_ea)
-     - 10.19 uA at ff_hot
-     - at least 10 uA (row ``tail_pull_slow``, judged at ss_hot)
-     - met
+     - 11.44 uA at ff_hot
+     - at least 10 uA
+     - met, now a row
    * - Fast push and pull current 20 ns after a 50 mV step (block_ea)
-     - 4.57 and 4.86 uA with ss and the passives low
+     - 4.44 and 4.78 uA with ss and the passives low
      - at least 100 uA (rows ``tail_push_fast`` and ``tail_pull_fast``)
      - missed, as at every locked corner (pending)
    * - Tail V_DS at the peak current (block_ea, fast)
-     - 0.150 V at ss_cold
+     - 0.143 V at ss_cold
      - at least 0.15 V (headroom rule)
-     - met with no margin
+     - missed, listed
    * - Pair V_DS at balance (block_ea)
-     - 0.766 V at ss_cold, fast
+     - 0.774 V at ss_cold, fast
      - at least 0.2 V
      - met
    * - Load V_SG at the peak (block_ea)
-     - 0.957 V at ss_cold, fast
+     - 0.990 V at ss_cold, fast
      - below 1.35 V
      - met
    * - Pass gate at 10 mA (block_pass)
@@ -113,22 +113,24 @@ does not run, ff hot at 1.70 V with the passives low, with ``scripts/sim.tcl -co
      - Gain margin
      - Fast step undershoot / overshoot
    * - fast
-     - 71.5 deg
-     - 4.24 MHz
-     - 12.5 dB
-     - 153.8 / 129.7 mV
+     - 76.2 deg
+     - 3.12 MHz
+     - 14.1 dB
+     - 154.6 / 126.3 mV
    * - slow
-     - 70.4 deg
-     - 1.38 MHz
-     - 14.9 dB
-     - 153.8 / 129.7 mV
+     - 73.9 deg
+     - 1.09 MHz
+     - 16.4 dB
+     - 154.6 / 126.3 mV
 
-The slow-range push current is set by the series limit gated by ibn and by the push tail's
-gate drive, and it falls by about 9% from ss to ff at the low supply. The architecture sets the
-10 uA figure at ss_hot, where the fast tails are slowest, but in the slow range the ff crossings
-are the weaker ones. The case stands in the pending list as ``tail_slow_ff_crossing`` with its
-figures. It was not mended here, because any change to the tails' sizes reruns every locked
-row and the drawn amplifier.
+The first runs of the crossings, with the series limits of the added tails at W = 15 um, gave a
+slow-range push current of 9.73 uA at ff_hot and 9.96 uA at ff_cold, and 8.99 and 9.62 uA once
+the loads had two fingers. The limits were widened to 22 um (design notes), and the rows ``tail_push_slow_ff`` and ``tail_pull_slow_ff`` now hold both
+currents at ff with 1.70 V, hot and cold, in every CI run. The wider limits let the fast-range
+peak draw the tail node lower, so at ss_cold the tail's V_DS at the peak falls from 0.151 to
+0.143 V, below the 0.15 V of the headroom rule. The load-step rows at ss_cold keep a wide margin
+(114.1 / 70.3 mV on the schematic), and the case stands in the pending list as
+``tail_headroom_peak`` with its figure.
 
 Every figure
 ------------
@@ -322,84 +324,84 @@ The table is the unedited output of the same run (``build/crossings/table.rst``,
    * - block_ea
      - slow
      - gm_us
-     - 129.82
-     - 132.073
-     - 110.477
-     - 148.137
-     - 104.068
-     - 158.034
+     - 111.281
+     - 118.103
+     - 95.8911
+     - 123.468
+     - 94.2152
+     - 130.708
    * - block_ea
      - slow
      - offset_v
-     - 7.014345e-01
-     - 7.013022e-01
-     - 7.018207e-01
-     - 7.012908e-01
-     - 7.017321e-01
-     - 7.012314e-01
+     - 7.015065e-01
+     - 7.013050e-01
+     - 7.019087e-01
+     - 7.014248e-01
+     - 7.017010e-01
+     - 7.013565e-01
    * - block_ea
      - slow
      - offset_mv
-     - 1.4345
-     - 1.3022
-     - 1.8207
-     - 1.2908
-     - 1.7321
-     - 1.2314
+     - 1.5065
+     - 1.305
+     - 1.9087
+     - 1.4248
+     - 1.701
+     - 1.3565
    * - block_ea
      - slow
      - iq_balance
-     - 1.023724e-05
-     - 9.849377e-06
-     - 1.029523e-05
-     - 9.952697e-06
-     - 1.012546e-05
-     - 1.044034e-05
+     - 1.007078e-05
+     - 9.721343e-06
+     - 1.016562e-05
+     - 9.777029e-06
+     - 1.001114e-05
+     - 1.022526e-05
    * - block_ea
      - slow
      - side_a_balance
-     - 1.277234e+00
-     - 1.010503e+00
-     - 1.359117e+00
-     - 1.180752e+00
-     - 1.190764e+00
-     - 1.429176e+00
+     - 1.286901e+00
+     - 1.018754e+00
+     - 1.368441e+00
+     - 1.191479e+00
+     - 1.197807e+00
+     - 1.439893e+00
    * - block_ea
      - slow
      - side_b_balance
-     - 1.277234e+00
-     - 1.010503e+00
-     - 1.359117e+00
-     - 1.180752e+00
-     - 1.190764e+00
-     - 1.429176e+00
+     - 1.286901e+00
+     - 1.018754e+00
+     - 1.368441e+00
+     - 1.191479e+00
+     - 1.197807e+00
+     - 1.439893e+00
    * - block_ea
      - slow
      - tail_balance
-     - 2.766498e-01
-     - 2.215838e-01
-     - 3.383302e-01
-     - 2.595757e-01
-     - 2.995908e-01
-     - 2.611659e-01
+     - 2.767379e-01
+     - 2.216636e-01
+     - 3.384172e-01
+     - 2.596753e-01
+     - 2.996583e-01
+     - 2.612576e-01
    * - block_ea
      - slow
      - iq_ea_ua
-     - 10.2372
-     - 9.84938
-     - 10.2952
-     - 9.9527
-     - 10.1255
-     - 10.4403
+     - 10.0708
+     - 9.72134
+     - 10.1656
+     - 9.77703
+     - 10.0111
+     - 10.2253
    * - block_ea
      - slow
      - pair_vds
-     - 1.00058
-     - 0.788919
-     - 1.02079
-     - 0.921176
-     - 0.891173
-     - 1.16801
+     - 1.01016
+     - 0.79709
+     - 1.03002
+     - 0.931804
+     - 0.898149
+     - 1.17864
    * - block_ea
      - slow
      - balance_ripple_ua
@@ -412,192 +414,192 @@ The table is the unedited output of the same run (``build/crossings/table.rst``,
    * - block_ea
      - slow
      - push_peak_ua
-     - 10.6765
-     - 10.3794
-     - 9.79751
-     - 9.9861
-     - 10.5752
-     - 10.6494
+     - 13.2055
+     - 13.2353
+     - 11.181
+     - 12.2323
+     - 13.1559
+     - 13.033
    * - block_ea
      - slow
      - pull_peak_ua
-     - 11.0572
-     - 10.6713
-     - 10.1954
-     - 10.4325
-     - 10.9135
-     - 11.0789
+     - 13.4471
+     - 13.3179
+     - 11.4484
+     - 12.5857
+     - 13.3394
+     - 13.3422
    * - block_ea
      - slow
      - load_vsg_peak
-     - 0.734118
-     - 0.87324
-     - 0.569084
-     - 0.712033
-     - 0.73452
-     - 0.716644
+     - 0.751398
+     - 0.896834
+     - 0.572238
+     - 0.722686
+     - 0.758811
+     - 0.728311
    * - block_ea
      - slow
      - tail_vds_peak
-     - 0.220085
-     - 0.170463
-     - 0.277077
-     - 0.209533
-     - 0.235909
-     - 0.210614
+     - 0.212704
+     - 0.162865
+     - 0.271633
+     - 0.203276
+     - 0.227232
+     - 0.204113
    * - block_ea
      - slow
      - push_due
-     - 1.065011e-05
-     - 1.035812e-05
-     - 9.728620e-06
-     - 9.955034e-06
-     - 1.055984e-05
-     - 1.061445e-05
+     - 1.315931e-05
+     - 1.319832e-05
+     - 1.104902e-05
+     - 1.218258e-05
+     - 1.311020e-05
+     - 1.297573e-05
    * - block_ea
      - slow
      - pull_due
-     - 1.105586e-05
-     - 1.066178e-05
-     - 1.018579e-05
-     - 1.042735e-05
-     - 1.091310e-05
-     - 1.107213e-05
+     - 1.344573e-05
+     - 1.330367e-05
+     - 1.144048e-05
+     - 1.258027e-05
+     - 1.333940e-05
+     - 1.333430e-05
    * - block_ea
      - slow
      - push_due_ua
-     - 10.6501
-     - 10.3581
-     - 9.72862
-     - 9.95503
-     - 10.5598
-     - 10.6145
+     - 13.1593
+     - 13.1983
+     - 11.049
+     - 12.1826
+     - 13.1102
+     - 12.9757
    * - block_ea
      - slow
      - pull_due_ua
-     - 11.0559
-     - 10.6618
-     - 10.1858
-     - 10.4274
-     - 10.9131
-     - 11.0721
+     - 13.4457
+     - 13.3037
+     - 11.4405
+     - 12.5803
+     - 13.3394
+     - 13.3343
    * - block_ea
      - slow
      - push_cross
-     - 2.026976e-06
-     - 2.025059e-06
-     - 2.030498e-06
-     - 2.023706e-06
-     - 2.032387e-06
-     - 2.023224e-06
+     - 2.030753e-06
+     - 2.028319e-06
+     - 2.034341e-06
+     - 2.027101e-06
+     - 2.036522e-06
+     - 2.026493e-06
    * - block_ea
      - slow
      - pull_cross
-     - 1.003166e-05
+     - 1.003532e-05
+     - 1.003357e-05
+     - 1.003835e-05
+     - 1.003128e-05
+     - 1.004174e-05
      - 1.003050e-05
-     - 1.003478e-05
-     - 1.002801e-05
-     - 1.003780e-05
-     - 1.002735e-05
    * - block_ea
      - slow
      - push_delay_ns
-     - 26.976
-     - 25.059
-     - 30.498
-     - 23.706
-     - 32.387
-     - 23.224
+     - 30.753
+     - 28.319
+     - 34.341
+     - 27.101
+     - 36.522
+     - 26.493
    * - block_ea
      - slow
      - pull_delay_ns
-     - 31.66
+     - 35.32
+     - 33.57
+     - 38.35
+     - 31.28
+     - 41.74
      - 30.5
-     - 34.78
-     - 28.01
-     - 37.8
-     - 27.35
    * - block_ea
      - fast
      - gm_us
-     - 201.897
-     - 205.732
-     - 175.691
-     - 227.728
-     - 166.636
-     - 239.485
+     - 179.083
+     - 190.794
+     - 155.269
+     - 197.826
+     - 153.482
+     - 206.641
    * - block_ea
      - fast
      - offset_v
-     - 7.012566e-01
-     - 7.011386e-01
-     - 7.015708e-01
-     - 7.011592e-01
-     - 7.014695e-01
-     - 7.011085e-01
+     - 7.012784e-01
+     - 7.010990e-01
+     - 7.016333e-01
+     - 7.012281e-01
+     - 7.014313e-01
+     - 7.011680e-01
    * - block_ea
      - fast
      - offset_mv
-     - 1.2566
-     - 1.1386
-     - 1.5708
-     - 1.1592
-     - 1.4695
-     - 1.1085
+     - 1.2784
+     - 1.099
+     - 1.6333
+     - 1.2281
+     - 1.4313
+     - 1.168
    * - block_ea
      - fast
      - iq_balance
-     - 1.718556e-05
-     - 1.664096e-05
-     - 1.730340e-05
-     - 1.682489e-05
-     - 1.705662e-05
-     - 1.742066e-05
+     - 1.696165e-05
+     - 1.648035e-05
+     - 1.712240e-05
+     - 1.658913e-05
+     - 1.690368e-05
+     - 1.713205e-05
    * - block_ea
      - fast
      - side_a_balance
-     - 1.233767e+00
-     - 9.721523e-01
-     - 1.310144e+00
-     - 1.140106e+00
-     - 1.143994e+00
-     - 1.389030e+00
+     - 1.243447e+00
+     - 9.797559e-01
+     - 1.320169e+00
+     - 1.150688e+00
+     - 1.151182e+00
+     - 1.399612e+00
    * - block_ea
      - fast
      - side_b_balance
-     - 1.233767e+00
-     - 9.721523e-01
-     - 1.310144e+00
-     - 1.140106e+00
-     - 1.143994e+00
-     - 1.389030e+00
+     - 1.243447e+00
+     - 9.797559e-01
+     - 1.320169e+00
+     - 1.150688e+00
+     - 1.151182e+00
+     - 1.399612e+00
    * - block_ea
      - fast
      - tail_balance
-     - 2.587793e-01
-     - 2.056599e-01
-     - 3.175591e-01
-     - 2.435496e-01
-     - 2.789111e-01
-     - 2.454541e-01
+     - 2.588691e-01
+     - 2.057351e-01
+     - 3.176537e-01
+     - 2.436506e-01
+     - 2.789806e-01
+     - 2.455474e-01
    * - block_ea
      - fast
      - iq_ea_ua
-     - 17.1856
-     - 16.641
-     - 17.3034
-     - 16.8249
-     - 17.0566
-     - 17.4207
+     - 16.9616
+     - 16.4803
+     - 17.1224
+     - 16.5891
+     - 16.9037
+     - 17.1321
    * - block_ea
      - fast
      - pair_vds
-     - 0.974988
-     - 0.766492
-     - 0.992585
-     - 0.896556
-     - 0.865083
-     - 1.14358
+     - 0.984578
+     - 0.774021
+     - 1.00252
+     - 0.907037
+     - 0.872201
+     - 1.15406
    * - block_ea
      - fast
      - balance_ripple_ua
@@ -610,111 +612,111 @@ The table is the unedited output of the same run (``build/crossings/table.rst``,
    * - block_ea
      - fast
      - push_peak_ua
-     - 18.9591
-     - 18.6758
-     - 16.9177
-     - 18.0233
-     - 18.5335
-     - 18.9676
+     - 23.491
+     - 23.601
+     - 18.9617
+     - 22.1587
+     - 22.7898
+     - 23.3503
    * - block_ea
      - fast
      - pull_peak_ua
-     - 19.091
-     - 18.3701
-     - 17.1625
-     - 18.3929
-     - 18.484
-     - 19.2794
+     - 23.0129
+     - 22.2991
+     - 18.906
+     - 22.1706
+     - 22.032
+     - 23.2295
    * - block_ea
      - fast
      - load_vsg_peak
-     - 0.828421
-     - 0.957184
-     - 0.669773
-     - 0.800632
-     - 0.834689
-     - 0.804841
+     - 0.855124
+     - 0.990193
+     - 0.674392
+     - 0.819047
+     - 0.867502
+     - 0.824405
    * - block_ea
      - fast
      - tail_vds_peak
-     - 0.1971
-     - 0.150216
-     - 0.251566
-     - 0.18787
-     - 0.211027
-     - 0.189151
+     - 0.189544
+     - 0.143087
+     - 0.246266
+     - 0.181234
+     - 0.20277
+     - 0.182255
    * - block_ea
      - fast
      - push_due
-     - 6.703741e-06
-     - 8.207948e-06
-     - 4.787947e-06
-     - 9.187534e-06
-     - 4.565270e-06
-     - 1.004623e-05
+     - 5.698307e-06
+     - 7.063432e-06
+     - 4.448815e-06
+     - 7.687782e-06
+     - 4.435270e-06
+     - 8.461189e-06
    * - block_ea
      - fast
      - pull_due
-     - 5.468747e-06
-     - 5.566189e-06
-     - 4.905255e-06
-     - 5.994497e-06
-     - 4.864137e-06
-     - 6.485091e-06
+     - 5.364467e-06
+     - 5.514052e-06
+     - 4.824424e-06
+     - 5.672809e-06
+     - 4.776327e-06
+     - 5.975135e-06
    * - block_ea
      - fast
      - push_due_ua
-     - 6.70374
-     - 8.20795
-     - 4.78795
-     - 9.18753
-     - 4.56527
-     - 10.0462
+     - 5.69831
+     - 7.06343
+     - 4.44881
+     - 7.68778
+     - 4.43527
+     - 8.46119
    * - block_ea
      - fast
      - pull_due_ua
-     - 5.46875
-     - 5.56619
-     - 4.90526
-     - 5.9945
-     - 4.86414
-     - 6.48509
+     - 5.36447
+     - 5.51405
+     - 4.82442
+     - 5.67281
+     - 4.77633
+     - 5.97513
    * - block_ea
      - fast
      - push_cross
-     - 2.022359e-06
-     - 2.020794e-06
-     - 2.024971e-06
-     - 2.019871e-06
-     - 2.026265e-06
-     - 2.019616e-06
+     - 2.025239e-06
+     - 2.023092e-06
+     - 2.027864e-06
+     - 2.022438e-06
+     - 2.029425e-06
+     - 2.022122e-06
    * - block_ea
      - fast
      - pull_cross
-     - 1.002523e-05
-     - 1.002422e-05
-     - 1.002733e-05
-     - 1.002264e-05
-     - 1.002932e-05
-     - 1.002227e-05
+     - 1.002754e-05
+     - 1.002594e-05
+     - 1.002956e-05
+     - 1.002475e-05
+     - 1.003170e-05
+     - 1.002434e-05
    * - block_ea
      - fast
      - push_delay_ns
-     - 22.359
-     - 20.794
-     - 24.971
-     - 19.871
-     - 26.265
-     - 19.616
+     - 25.239
+     - 23.092
+     - 27.864
+     - 22.438
+     - 29.425
+     - 22.122
    * - block_ea
      - fast
      - pull_delay_ns
-     - 25.23
-     - 24.22
-     - 27.33
-     - 22.64
-     - 29.32
-     - 22.27
+     - 27.54
+     - 25.94
+     - 29.56
+     - 24.75
+     - 31.7
+     - 24.34
    * - block_miller
      - any
      - cc_pf

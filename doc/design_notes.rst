@@ -82,6 +82,18 @@ Relay limit cycle at 0.05 mA
    fixed sink on each sensing node was tried first and made the ringing worse (123 mV after the
    fast step at ss_hot), because it raised the threshold and the tails fired later and harder.
 
+Slow tails weak at the ff crossings
+   ``make crossings`` gave a slow-range push current of 9.73 uA at pg 200 ns after a 50 mV step
+   at ff hot with 1.70 V, and 8.99 uA once the loads had two fingers, against the 10 uA that the
+   budget sets at ss_hot. The series limits, not the loops, set this plateau, and they pass
+   less current at ff with 1.70 V than at ss. The limits were widened from W = 15 to
+   22 um, which gives 11.05 uA at ff hot and raises the fast-range peak on the block bench at
+   ss_hot from 18 to 23 uA. Two rows hold the slow-range currents at ff with 1.70 V, hot and cold.
+   The larger peak draws the tail node lower, and at ss_cold the tail's V_DS at the fast-range
+   peak fell from 0.151 to 0.143 V, below the 0.15 V of the headroom rule. W = 18 um still gave
+   only 9.89 uA at ff hot, and at 15 um the V_DS had 1 mV of margin, so no width was found that
+   meets both, and the headroom case is listed as pending.
+
 Phase margin with a larger fixed tail
    The fixed tail sets the gm at balance, since the added tails are off there. Five times ibn
    gave a fast step of 153 / 84 mV at ss_hot but only 51 degrees of phase margin at ss_cold in
@@ -135,12 +147,16 @@ Layout
 ------
 
 Loads split into half-width fingers
-   The first ldo_ea layout drew the single-finger W = 5 um loads and output mirror pfets as two
-   2.5 um fingers for an interdigitated ABBA row. LVS matched after merging, but the models bin
-   on finger width, so the extracted block bench lost 11% of gm (179 against 202 uS at tt) and
-   the side nodes rose by 10 mV. Every single-finger device is now one finger of its schematic
-   width, and matched single fingers stand side by side with their drains on the same side.
-   Multi-finger devices keep W/nf of their schematic.
+   The first ldo_ea layout drew the W = 5 um loads and output mirror pfets (m_load_a, m_load_b,
+   m_push, m_pull_copy) as two 2.5 um fingers each, so that the loads and the output mirrors
+   could be interdigitated. LVS matched after merging the parallel fingers, but the models bin
+   on finger width, so the extracted block bench lost 11% of gm (179 against 202 uS at tt)
+   against a schematic drawn with one 5 um finger. A second layout kept every single finger at
+   its schematic width, which left the loads side by side and not interdigitated. The schematic
+   now gives these four devices two fingers (nf = 2), the same finger width as the sense copies
+   and the cross-coupled pair, so every pfet ratio is a count of equal fingers and the drawn
+   ABBA rows are what is simulated. On the schematic this moved the ss_hot fast step from
+   163.4 / 121.2 to 164.9 / 125.5 mV and the lowest phase margin at ss_cold from 60.8 to 67.2 deg.
 
 Gap under the pfet well
    Magic and KLayout reported nwell.2a and hvi.5 between the pfet islands. The common n-well

@@ -16,16 +16,16 @@ array set miller {
 array set ea {
     pair_width 20
     pair_length 1
-    load_width 5
-    copy_width 2.5
-    pfet_length 1
+    load_width 2.5
+    load_length 1
     short_length 0.5
     sense_width 1
-    diode_width 2
+    side_diode_width 2
     pull_threshold_width 6
     push_threshold_width 3
+    mirror_width 2
     added_width 2
-    limit_width 7.5
+    limit_width 11
     tail_width 1
     tail_length 4
     track 1.0
@@ -359,9 +359,6 @@ proc ldo_miller {} {
 # sensing and mirror nfets the right, with the added tails and their limits
 # under the sensing diodes. The long tail and the ibn diode fill two rows at the
 # bottom whose contacts face each other across one channel.
-# Single-finger devices keep their schematic width in one finger, because the
-# models bin on finger width and two half-width loads cost 11% of gm. Matched
-# single fingers stand side by side with their drains on the same side.
 
 proc ldo_ea {} {
     global ea
@@ -373,17 +370,23 @@ proc ldo_ea {} {
     set short $ea(short_length)
     set pitch $ea(track)
 
-    # devices, one cell for each size
+    # devices
     set pair [island ldo_ea_pair $lvt [list w $ea(pair_width) l $ea(pair_length) nf 8 {*}$below]]
     set dummy [island ldo_ea_dummy $lvt [list w $ea(pair_width) l $ea(pair_length) nf 1 {*}$below]]
-    set load [island ldo_ea_load $pfet [list w $ea(load_width) l $ea(pfet_length) nf 1 {*}$above]]
-    set copy [island ldo_ea_copy $pfet [list w $ea(copy_width) l $ea(pfet_length) nf 1 {*}$above]]
-    set diode [island ldo_ea_diode $nfet [list w $ea(diode_width) l $short nf 1 {*}$below]]
+    set load [list w $ea(load_width) l $ea(load_length) {*}$above]
+    set cross [island ldo_ea_cross $pfet [list nf 2 {*}$load]]
+    set loads [island ldo_ea_loads $pfet [list nf 4 {*}$load]]
+    set copy [island ldo_ea_copy $pfet [list nf 1 {*}$load]]
+    set copies [island ldo_ea_copies $pfet [list nf 2 {*}$load]]
+    set output [island ldo_ea_output $pfet [list nf 4 {*}$load]]
+    set side_diode [island ldo_ea_side_diode $nfet \
+        [list w $ea(side_diode_width) l $short nf 1 {*}$below]]
     set pull_threshold [island ldo_ea_pull_threshold $nfet \
         [list w $ea(pull_threshold_width) l $short nf 1 {*}$below]]
+    set sense [island ldo_ea_sense $lvt [list w $ea(sense_width) l $short nf 2 {*}$below]]
     set push_threshold [island ldo_ea_push_threshold $nfet \
         [list w $ea(push_threshold_width) l $short nf 1 {*}$below]]
-    set sense [island ldo_ea_sense $lvt [list w $ea(sense_width) l $short nf 1 {*}$below]]
+    set mirror [island ldo_ea_mirror $nfet [list w $ea(mirror_width) l $short nf 2 {*}$below]]
     set added [island ldo_ea_added $lvt [list w $ea(added_width) l $short nf 4 {*}$above]]
     set limits [island ldo_ea_limits $nfet [list w $ea(limit_width) l $short nf 4 {*}$below]]
     set tail [list w $ea(tail_width) l $ea(tail_length) nf 12]
@@ -393,7 +396,7 @@ proc ldo_ea {} {
     cellname create ldo_ea_parts
     load ldo_ea_parts
 
-    # channel tracks above the pair
+    # channel tracks, counted up from the top of the pair's contacts
     set tail_y $pitch
     set side_b_y [expr {2 * $pitch}]
     set side_a_y [expr {3 * $pitch}]
@@ -402,7 +405,7 @@ proc ldo_ea {} {
     set upper_a_y [expr {6 * $pitch}]
     set vin_y [expr {7 * $pitch}]
 
-    # input pair and dummies
+    # input pair and its dummies, 0.5 um of field between the diffusions
     set pair [put $pair 0 [expr {-[dict get $pair strip_high]}]]
     set reach [expr {[column $dummy 1] + 0.145}]
     set y [expr {-[dict get $dummy strip_high]}]
@@ -414,40 +417,33 @@ proc ldo_ea {} {
     set side_b_x [expr {$side_a_x - 1.2}]
     set tail_x [expr {$right_tap_x + 1.0}]
 
-    # sensing and mirror row
+    # sensing and mirror nfets, gate pads in one line
     set pad_y [expr {$gnd_y - 1.0 - [dict get $pull_threshold strip_high] + [pad $pull_threshold]}]
-    set row {}
-    set edge [expr {$tail_x + 1.0}]
-    foreach {name island gap} [list side_diode $diode 0.76 pull_threshold $pull_threshold 0.76 \
-        pull_sense $sense 0.5 push_sense $sense 0.76 push_threshold $push_threshold 1.0 \
-        pull_diode $diode 1.0 pull $diode 1.2] {
-        set x [expr {$edge + 0.145 - [column $island 0]}]
-        set placed [put $island $x [expr {$pad_y - [pad $island]}]]
-        dict set row $name $placed
-        set edge [expr {[column $placed 1] + 0.145 + $gap}]
-    }
-    dict with row {}
-    set gnd_x $edge
+    set x [expr {$tail_x + 1.0 + [column $side_diode 1] + 0.145}]
+    set side_diode [put $side_diode $x [expr {$pad_y - [pad $side_diode]}]]
+    set x [expr {[column $side_diode 1] + 0.9 + [column $pull_threshold 1] + 0.145}]
+    set pull_threshold [put $pull_threshold $x [expr {$pad_y - [pad $pull_threshold]}]]
+    set x [expr {[column $pull_threshold 1] + 0.9 + [column $sense 2] + 0.145}]
+    set sense [put $sense $x [expr {$pad_y - [pad $sense]}]]
+
+    # pfet row, with its drain contacts above the nfet contacts they meet
+    set y [expr {8 * $pitch - [dict get $loads strip_low]}]
+    set loads [put $loads 0 $y]
+    set x [expr {[column $loads 0] - 1.29 - [column $cross 2]}]
+    set cross [put $cross $x $y]
+    set copy [put $copy [expr {[column $side_diode 1] - [column $copy 0]}] $y]
+    set copies [put $copies [expr {[column $sense 0] - [column $copies 0]}] $y]
+    set output [put $output [expr {[column $copies 2] + 1.3 - [column $output 0]}] $y]
+    set x [expr {[column $copies 2] - [column $push_threshold 0]}]
+    set push_threshold [put $push_threshold $x [expr {$pad_y - [pad $push_threshold]}]]
+    set x [expr {[column $output 4] - [column $mirror 2]}]
+    set mirror [put $mirror $x [expr {$pad_y - [pad $mirror]}]]
+    set gnd_x [expr {[column $mirror 2] + 0.145 + 1.2}]
     set vin_x [expr {$gnd_x - 0.2}]
 
-    # pfet row
-    # A drain that meets a single nfet contact sits straight above it.
-    set y [expr {8 * $pitch - [dict get $load strip_low]}]
-    set low [expr {8 * $pitch - [dict get $copy strip_low]}]
-    set cross_a [put $copy [expr {-3.2 - [column $copy 1]}] $low]
-    set cross_b [put $copy [expr {[column $cross_a 1] + 0.79 - [column $copy 0]}] $low]
-    set load_a [put $load [expr {[column $cross_b 1] + 0.79 - [column $load 0]}] $y]
-    set load_b [put $load [expr {[column $load_a 1] + 0.79 - [column $load 0]}] $y]
-    set side_copy [put $copy [expr {[column $side_diode 1] - [column $copy 0]}] $low]
-    set pull_copy [put $copy [expr {[column $pull_sense 0] - [column $copy 0]}] $low]
-    set push_copy [put $copy [expr {[column $push_threshold 0] - [column $copy 0]}] $low]
-    set mirror_copy [put $load [expr {[column $pull_diode 0] - [column $load 0]}] $y]
-    set push [put $load [expr {[column $pull 0] - [column $load 0]}] $y]
-    set pfets [list $cross_a $cross_b $load_a $load_b $side_copy $pull_copy $push_copy $mirror_copy $push]
-
-    # added tails and limits
+    # added tails under the sensing diodes, their limits under them, contact for contact
     set added_pad [expr {$pad_y - 3.2}]
-    set x [expr {[finger $pull_sense 0] - [finger $added 0]}]
+    set x [expr {[finger $sense 0] - [finger $added 0]}]
     set added [put $added $x [expr {$added_pad - [pad $added]}]]
     set added_tail_y [expr {[dict get $added strip_low] - $pitch}]
     set limit_y [expr {[dict get $added strip_low] - 2 * $pitch}]
@@ -455,7 +451,7 @@ proc ldo_ea {} {
     set y [expr {[dict get $added strip_low] - 4 * $pitch - [dict get $limits strip_high]}]
     set limits [put $limits $x $y]
 
-    # long tail rows
+    # long tail rows, the right dummy's gate under the gnd spine
     set fb_y [expr {[pad $pair] - 1.2}]
     set tail_pad [expr {min($fb_y - 1.2, [pad $limits] - 1.5)}]
     set x [expr {$gnd_x - [finger $upper 11]}]
@@ -466,7 +462,7 @@ proc ldo_ea {} {
     set lower [put $lower $x $y]
     set bottom_y [expr {[pad $lower] - 1.0}]
 
-    # pair wiring
+    # pair: drains and sources up to the channel, gates down to fb and ref
     foreach index {0 2 4 6 8} {
         strap [column $pair $index] 0 $tail_y
     }
@@ -487,7 +483,7 @@ proc ldo_ea {} {
     }
     track [column $pair 1] [column $pair 7] $fb_y
 
-    # dummies to the p-taps
+    # dummies shorted to the p-taps beside them
     foreach island [list $dummy_left $dummy_right] {
         diode $island 0 0
         diode $island 0 1
@@ -498,42 +494,51 @@ proc ldo_ea {} {
         strap $x -0.5 $gnd_y
     }
 
-    # pfet sources and side drains
-    set low [dict get $load_a strip_low]
-    foreach island $pfets {
-        strap [column $island 1] $low $vin_y
+    # pfet sources and drains down to the channel
+    set low [dict get $loads strip_low]
+    foreach {island index} [list $cross 1 $loads 1 $loads 3 $copy 1 $copies 1 $output 1 $output 3] {
+        strap [column $island $index] $low $vin_y
     }
-    foreach island [list $cross_a $load_a] {
-        strap [column $island 0] $low $upper_a_y
+    foreach {island index} [list $cross 0 $loads 0 $loads 4] {
+        strap [column $island $index] $low $upper_a_y
     }
-    foreach island [list $cross_b $load_b] {
-        strap [column $island 0] $low $upper_b_y
+    foreach {island index} [list $cross 2 $loads 2] {
+        strap [column $island $index] $low $upper_b_y
     }
-    track [column $cross_a 1] $vin_x $vin_y
-    track $side_a_x [column $load_a 0] $upper_a_y
-    track $side_b_x [column $load_b 0] $upper_b_y
+    strap [column $output 0] $low $upper_a_y
+    strap [column $output 4] $low $upper_a_y
+    strap [column $output 2] $low $upper_b_y
+    track [column $cross 1] $vin_x $vin_y
+    track $side_a_x [column $loads 4] $upper_a_y
+    track $side_b_x [column $loads 2] $upper_b_y
+    track [column $output 0] [column $output 4] $upper_a_y
+    track [column $output 2] [column $mirror 0] $upper_b_y
 
-    # straight drains
-    foreach {top bottom contact} [list $side_copy $side_diode 1 $pull_copy $pull_sense 0 \
-        $push_copy $push_threshold 0 $mirror_copy $pull_diode 0 $push $pull 0] {
-        set x [column $top 0]
+    # drains that meet one nfet contact run straight down to it
+    foreach {top index bottom contact} [list $copy 0 $side_diode 1 $copies 0 $sense 0 \
+        $copies 2 $push_threshold 0 $output 4 $mirror 2] {
+        set x [column $top $index]
         wire metal1 $x $low $x [dict get $bottom strip_high] 0.3
     }
+    strap [column $mirror 0] [dict get $mirror strip_high] $upper_b_y
 
-    # pfet gates and the load link
-    set gate_a_y [expr {[dict get $load_a pad_high] + 1.4}]
+    # pfet gates up to side_a and side_b, and the load link
+    set gate_y [dict get $loads pad_high]
+    set gate_a_y [expr {$gate_y + 1.4}]
     set gate_b_y [expr {$gate_a_y + $pitch}]
-    foreach island [list $cross_b $load_a $side_copy $push_copy $push] {
-        strap [finger $island 0] [pad $island] $gate_a_y
+    bar $loads 1 2
+    bar $output 1 2
+    foreach {island index} [list $cross 1 $loads 0 $loads 3 $copy 0 $copies 1 $output 0 $output 3] {
+        strap [finger $island $index] [pad $island] $gate_a_y
     }
-    foreach island [list $load_b $pull_copy $mirror_copy] {
-        strap [finger $island 0] [pad $island] $gate_b_y
+    foreach x [list [column $loads 2] [finger $copies 0] [column $output 2]] {
+        strap $x [pad $loads] $gate_b_y
     }
-    set x [finger $cross_a 0]
-    strap $x [pad $cross_a] $gate_b_y
-    link $x [expr {[dict get $cross_a pad_high] + 0.7}]
-    track $side_a_x [finger $push 0] $gate_a_y
-    track $side_b_x [finger $mirror_copy 0] $gate_b_y
+    set x [finger $cross 0]
+    strap $x [pad $cross] $gate_b_y
+    link $x [expr {$gate_y + 0.7}]
+    track $side_a_x [finger $output 3] $gate_a_y
+    track $side_b_x [column $output 2] $gate_b_y
     foreach {x tracks} [list $side_a_x [list $side_a_y $upper_a_y $gate_a_y] \
         $side_b_x [list $side_b_y $upper_b_y $gate_b_y]] {
         wire metal1 $x [lindex $tracks 0] $x [lindex $tracks end] 0.3
@@ -542,43 +547,35 @@ proc ldo_ea {} {
         }
     }
 
-    # n-well and its tap
+    # n-well and its tap on vin
     set well_y [expr {$gate_b_y + 1.0}]
     tap nsd [expr {$side_b_x - 0.5}] [expr {$well_y - 0.25}] [expr {$vin_x + 0.3}] [expr {$well_y + 0.25}]
     rect nwell [expr {$side_b_x - 0.9}] [expr {$low - 0.6}] [expr {$vin_x + 0.7}] [expr {$well_y + 0.6}]
     wire metal1 $vin_x $vin_y $vin_x $well_y 0.3
     contact via1 $vin_x $vin_y
 
-    # sensing row sources, gate bars and diodes
-    foreach {island index} [list $side_diode 0 $pull_threshold 0 $pull_sense 1 $push_sense 1 \
-        $push_threshold 1 $pull_diode 1 $pull 1] {
+    # sensing nfets: sources to gnd, shared drains bridged, mirror gates in two bars
+    foreach {island index} [list $side_diode 0 $pull_threshold 0 $sense 1 $push_threshold 1 $mirror 1] {
         strap [column $island $index] [dict get $island strip_high] $gnd_y
     }
     track $left_tap_x $gnd_x $gnd_y
-    set half [dict get $diode pad_half]
-    foreach {first last} [list $side_diode $pull_threshold $push_threshold $pull] {
-        rect metal1 [expr {[finger $first 0] - $half}] [dict get $first pad_low] \
-            [expr {[finger $last 0] + $half}] [dict get $first pad_high]
-    }
+    set low [dict get $sense strip_low]
+    set high [dict get $sense strip_high]
+    rect metal1 [expr {[column $pull_threshold 1] - 0.115}] $low [expr {[column $sense 0] + 0.115}] $high
+    rect metal1 [expr {[column $sense 2] - 0.115}] $low [expr {[column $push_threshold 0] + 0.115}] $high
+    set half [dict get $sense pad_half]
+    rect metal1 [expr {[finger $side_diode 0] - $half}] [dict get $sense pad_low] \
+        [expr {[finger $pull_threshold 0] + $half}] [dict get $sense pad_high]
+    rect metal1 [expr {[finger $push_threshold 0] - $half}] [dict get $sense pad_low] \
+        [expr {[finger $mirror 1] + $half}] [dict get $sense pad_high]
     diode $side_diode 0 1
-    diode $pull_sense 0 0
-    diode $push_sense 0 0
-    diode $pull_diode 0 0
+    diode $sense 0 0
+    diode $sense 1 2
+    diode $mirror 0 0
 
-    # shared sensing drains
-    # A gnd strip lies between the two push_sense drains, so they are joined in metal2.
-    rect metal1 [expr {[column $pull_threshold 1] - 0.115}] [dict get $pull_sense strip_low] \
-        [expr {[column $pull_sense 0] + 0.115}] [dict get $pull_sense strip_high]
-    set jumper_y [expr {[dict get $push_sense strip_high] + 0.6}]
-    set x [column $push_sense 0]
-    wire metal1 $x [dict get $push_sense strip_high] $x $jumper_y 0.3
-    contact via1 $x $jumper_y
-    contact via1 [column $push_threshold 0] $jumper_y
-    track $x [column $push_threshold 0] $jumper_y
-
-    # pull and push links
-    set pull_x [finger $pull_sense 0]
-    set push_x [finger $push_sense 0]
+    # pull and push links from the sensing diodes down to the added tails' gates
+    set pull_x [finger $sense 0]
+    set push_x [finger $sense 1]
     set link_y [expr {$pad_y - 1.0}]
     set pull_gate_y [expr {$added_pad + 1.0}]
     foreach x [list $pull_x $push_x] {
@@ -590,7 +587,7 @@ proc ldo_ea {} {
     strap [finger $added 3] $added_pad $pull_gate_y
     track $pull_x [finger $added 3] $pull_gate_y
 
-    # added tail and limit wiring
+    # added tails and limits, the limit nodes straight between them
     set low [dict get $added strip_low]
     foreach index {0 2 4} {
         set x [column $added $index]
@@ -609,14 +606,13 @@ proc ldo_ea {} {
     set x [column $limits 2]
     wire metal1 $x [pad $limits] $x $tail_pad 0.3
 
-    # gnd spine
-    # The p-tap down the right side lands on the long tail's right dummy gate, which is on gnd.
+    # gnd spine, a p-tap down the right side that lands on the long tail's dummy gate
     tap psd [expr {$gnd_x - 0.25}] [expr {$tail_pad + 0.6}] [expr {$gnd_x + 0.25}] [expr {$gnd_y - 0.8}]
     wire metal1 $gnd_x $tail_pad $gnd_x $gnd_y 0.32
     contact via1 $gnd_x $limit_gnd_y
     contact via1 $gnd_x $gnd_y
 
-    # long tail wiring
+    # long tail rows: ibn bars with the diode's drain, dummies on gnd, contacts joined across
     foreach island [list $upper $lower] {
         bar $island 1 10
         diode $island 5 6
@@ -636,34 +632,32 @@ proc ldo_ea {} {
     track [expr {min($tail_x, [column $upper 2])}] [column $upper 10] $middle_tail_y
     wire metal2 $tail_x $tail_y $tail_x $middle_tail_y 0.4
 
-    # p-tap under the lower row
+    # p-tap under the lower row, tied through its dummy gates
     tap psd [column $lower 0] [expr {$bottom_y - 0.25}] [column $lower 12] [expr {$bottom_y + 0.25}]
     foreach index {0 11} {
         set x [finger $lower $index]
         wire metal1 $x [pad $lower] $x $bottom_y 0.3
     }
 
-    # ports in netlist order
+    # ports in netlist order, then the inner nets that benches probe
     mark vin metal1 [expr {$vin_x - 1.0}] $well_y 1
     mark gnd metal2 [expr {$gnd_x - 1.0}] $gnd_y 2
     mark fb metal2 0 $fb_y 3
     mark ref metal1 [column $pair 4] [pad $pair] 4
-    mark pg metal1 [column $push 0] $upper_a_y 5
+    mark pg metal2 [finger $output 1] $upper_a_y 5
     mark ibn metal1 [column $upper 6] [pad $upper] 6
-
-    # probed inner nets
     mark side_a metal2 [column $pair 4] $side_a_y
     mark side_b metal2 [column $pair 4] $side_b_y
     mark tail metal2 [column $pair 4] $tail_y
-    mark load_gate metal1 [finger $cross_a 0] [expr {[dict get $cross_a pad_high] + 0.1}]
-    mark pull_mirror metal1 [column $mirror_copy 0] [expr {$gnd_y - 2.5}]
-    mark push_sense metal2 [expr {([column $push_sense 0] + [column $push_threshold 0]) / 2.0}] $jumper_y
+    mark load_gate metal1 [finger $cross 0] [expr {$gate_y + 0.1}]
+    mark pull_mirror metal2 [expr {[column $output 2] + 0.5}] $upper_b_y
+    mark push_sense metal1 $push_x [expr {$pad_y - 0.4}]
     mark push_gate metal1 [column $added 2] [pad $added]
     mark push_limit metal1 [column $added 2] $limit_y
-    mark side_a_copy metal1 [column $side_copy 0] $upper_a_y
+    mark side_a_copy metal1 [column $copy 0] [expr {$vin_y + 0.5}]
     mark pull_sense metal1 $pull_x [expr {$pad_y - 0.4}]
     mark pull_gate metal2 [expr {($pull_x + [finger $added 3]) / 2.0}] $pull_gate_y
-    mark pull_limit metal1 [column $limits 0] [expr {[dict get $limits strip_high] - 2.0}]
+    mark pull_limit metal1 [column $added 0] [expr {$limit_y - 0.5}]
 
     finish ldo_ea_parts ldo_ea
 }

@@ -236,8 +236,13 @@ test tian-positive "a positive loop of gain 0.5 reads 0.5" -body {
 
 # control blocks of the benches on known signals
 
+# the bench's control block, or that of a bench file it includes
 proc bench_control {bench} {
-    if {![regexp {\n(\.control\n.*\n\.endc)\n} [read_file $::root/benches/$bench.sp] -> control]} {
+    set text [read_file $::root/benches/$bench.sp]
+    foreach {line path} [regexp -all -inline -line {^\.include\s+\$ROOT/(benches/\S+)} $text] {
+        append text \n [read_file $::root/$path]
+    }
+    if {![regexp {\n(\.control\n.*?\n\.endc)\n} $text -> control]} {
         error "no control block in $bench"
     }
     return $control

@@ -65,13 +65,13 @@ N -340 80 -340 40 {}
 N -440 150 -440 80 {}
 C {lab_wire.sym} -600 80 0 0 {name=l_pull_sense_4 sig_type=std_logic lab=pull_sense}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -220 -20 0 0 {name=m_pull_tail W=4 L=0.5 nf=2 body=gnd}
-T {m of 4, gain 1.5
-at 50 mV} -190 10 0 0 0.15 0.15 {}
+T {four times its
+sensing diode} -190 10 0 0 0.15 0.15 {}
 N -340 -20 -240 -20 {}
 C {lab_wire.sym} -290 -20 0 0 {name=l_pull_gate_5 sig_type=std_logic lab=pull_gate}
-C {sky130_fd_pr/nfet_01v8.sym} -220 180 0 0 {name=m_pull_limit W=15 L=0.5 nf=2}
-T {peak near 30 uA,
-ends the burst} -190 210 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -220 180 0 0 {name=m_pull_limit W=22 L=0.5 nf=2}
+T {10 uA at pg in slow
+at ff hot, ends the burst} -190 210 0 0 0.15 0.15 {}
 N -200 180 -200 210 {}
 N -200 210 -200 300 {}
 C {lab_pin.sym} -240 180 0 0 {name=l_ibn_6 sig_type=std_logic lab=ibn}
@@ -84,11 +84,11 @@ N 40 180 40 210 {}
 N 40 210 40 300 {}
 C {lab_pin.sym} 0 180 0 0 {name=l_ibn_8 sig_type=std_logic lab=ibn}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 300 -20 0 1 {name=m_push_tail W=4 L=0.5 nf=2 body=gnd}
-T {m of 4, gain 1.5
-at 50 mV} 270 10 0 1 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 180 0 0 {name=m_push_limit W=15 L=0.5 nf=2}
-T {peak near 30 uA,
-ends the burst} 290 210 0 0 0.15 0.15 {}
+T {four times its
+sensing diode} 270 10 0 1 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 180 0 0 {name=m_push_limit W=22 L=0.5 nf=2}
+T {10 uA at pg in slow
+at ff hot, ends the burst} 290 210 0 0 0.15 0.15 {}
 N 280 180 280 210 {}
 N 280 210 280 300 {}
 C {lab_pin.sym} 240 180 0 0 {name=l_ibn_9 sig_type=std_logic lab=ibn}
@@ -116,9 +116,10 @@ N -200 -50 -200 -140 {}
 N 40 150 40 -140 {}
 N 280 -50 280 -140 {}
 C {lab_wire.sym} -80 -140 0 0 {name=l_tail_14 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -520 0 0 {name=m_load_a W=5 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -520 0 0 {name=m_load_a W=5 L=1 nf=2}
 T {v_sg 1.2 v at the peak,
-ss_cold} -270 -490 0 0 0.15 0.15 {}
+ss_cold; fingers as
+the copies} -270 -490 0 0 0.15 0.15 {}
 N -280 -520 -280 -550 {}
 N -280 -550 -280 -620 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -60 -520 0 0 {name=m_cross_a W=2.5 L=1 nf=1}
@@ -129,9 +130,10 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -520 0 0 {name=m_cross_b W=2.5 L=1 nf=1}
 T {k of 0.5} 210 -490 0 0 0.15 0.15 {}
 N 200 -520 200 -550 {}
 N 200 -550 200 -620 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -520 0 0 {name=m_load_b W=5 L=1 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 -520 0 0 {name=m_load_b W=5 L=1 nf=2}
 T {v_sg 1.2 v at the peak,
-ss_cold} 450 -490 0 0 0.15 0.15 {}
+ss_cold; fingers as
+the copies} 450 -490 0 0 0.15 0.15 {}
 N 440 -520 440 -550 {}
 N 440 -550 440 -620 {}
 N -320 -520 -340 -520 {}
@@ -187,8 +189,9 @@ N 760 80 760 150 {}
 N 540 150 540 80 {}
 N 680 -490 680 80 {}
 C {lab_wire.sym} 600 80 0 0 {name=l_push_sense_19 sig_type=std_logic lab=push_sense}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -520 0 0 {name=m_pull_copy W=5 L=1 nf=1}
-T {pull copy, 1 to 1} 1070 -490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -520 0 0 {name=m_pull_copy W=5 L=1 nf=2}
+T {pull copy, 1 to 1,
+fingers as the load} 1070 -490 0 0 0.15 0.15 {}
 N 1060 -520 1060 -550 {}
 N 1060 -550 1060 -620 {}
 C {lab_pin.sym} 1020 -520 0 0 {name=l_side_b_20 sig_type=std_logic lab=side_b}
@@ -196,8 +199,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 1040 180 0 0 {name=m_pull_diode W=2 L=0.5 nf=1}
 T {pull diode} 1070 210 0 0 0.15 0.15 {}
 N 1060 180 1060 210 {}
 N 1060 210 1060 300 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -520 0 0 {name=m_push W=5 L=1 nf=1}
-T {push, 1 to 1} 1310 -490 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -520 0 0 {name=m_push W=5 L=1 nf=2}
+T {push, 1 to 1,
+fingers as the load} 1310 -490 0 0 0.15 0.15 {}
 N 1300 -520 1300 -550 {}
 N 1300 -550 1300 -620 {}
 C {lab_pin.sym} 1260 -520 0 0 {name=l_side_a_21 sig_type=std_logic lab=side_a}

@@ -78,12 +78,12 @@ The table is from `make compare` on the schematic netlists, run on 2026-12-24. U
 
 | Corner | Idle tail | Design | Without the loops | Without the loops, tail widened |
 |---|---|---|---|---|
-| tt | 6.29 uA | 130.3 / 95.0, 0.41 | 155.5 / 177.8, 0.60 | 155.5 / 177.8, 0.60 |
-| ss_cold | 6.22 uA | 113.5 / 78.3, 0.43 | 139.4 / 154.5, 0.61 | 139.4 / 154.5, 0.61 |
-| ss_hot | 6.34 uA | 163.4 / 121.2, 0.59 | 196.2 / 209.1, 0.83 | 196.2 / 209.1, 0.83 |
-| ff_cold | 6.23 uA | 102.4 / 81.7, 0.30 | 122.1 / 148.1, 0.45 | 122.1 / 148.1, 0.45 |
+| tt | 6.29 uA | 131.2 / 89.1, 0.45 | 156.3 / 178.4, 0.63 | 156.3 / 178.4, 0.63 |
+| ss_cold | 6.22 uA | 114.1 / 70.3, 0.46 | 139.6 / 155.2, 0.64 | 139.6 / 155.2, 0.64 |
+| ss_hot | 6.34 uA | 164.3 / 118.4, 0.62 | 196.7 / 209.5, 0.86 | 196.7 / 209.5, 0.86 |
+| ff_cold | 6.23 uA | 103.4 / 79.0, 0.33 | 123.2 / 149.0, 0.47 | 123.2 / 149.0, 0.47 |
 
-The design beats the plain amplifier of equal idle current at every corner, by 16 to 19% on the undershoot and by 42 to 49% on the overshoot.
+The design beats the plain amplifier of equal idle current at every corner, by 16 to 18% on the undershoot and by 43 to 55% on the overshoot.
 
 ## Ports
 
@@ -98,7 +98,7 @@ The design beats the plain amplifier of equal idle current at every corner, by 1
 
 ## Cells
 
-Each block is an xschem leaf cell with the reason for each size beside its device. ldo_ea (`doc/ldo_ea.png`) and ldo_miller (`doc/ldo_miller.png`) are drawn in xschem, and the other leaves are typed out from their device lists in `cells/` by `scripts/schematic.tcl`. `spice/ldo_loop.spice` (the leaves, the wire loads between them, and the main loop open at fb) and `spice/ldo.spice` are written by hand.
+Each block is an xschem leaf cell with the reason for each size beside its device. ldo_ea (`doc/ldo_ea.png`) and ldo_miller (`doc/ldo_miller.png`) are drawn in xschem, and the other leaves are typed out from their device lists in `cells/` by `scripts/schematic.tcl`. `spice/ldo_loop.spice` (the leaves, the wire loads between them, and the main loop open at fb) and `spice/ldo.spice` are written by hand. The schematic pictures are xschem's SVG (`xschem -x -q --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc --preinit 'set dark_colorscheme 0' --svg --plotfile FILE.svg CELL.sch`), turned into PNG with `rsvg-convert` and ImageMagick.
 
 | Cell | Content |
 |---|---|
@@ -114,12 +114,13 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 |---|---|
 | `make netlist` | netlists each leaf with xschem into `build/netlist/` |
 | `make schematics` | types the regular leaves (all but ldo_ea and ldo_miller) out again from `cells/` |
-| `make sim CORNER=tt TEMP=27 RANGE=fast VIN=1.80` | runs the benches with ngspice at that condition, one folder a bench under `build/sim/`, and prints their figures; `BENCH=` picks benches, `SEED=` a mismatch sample |
+| `make sim CORNER=tt TEMP=27 RANGE=fast VIN=1.80` | runs the benches with ngspice at that condition, one folder a bench under `build/sim/`, and prints their figures; `BENCH=` picks benches, `SEED=` a mismatch sample, `VIEW=extracted` the drawn leaves as extracted |
 | `make unit` | the Tcl unit tests of the project's own measurement code |
 | `make signoff` | `make drawn`, then `signoff run` on `signoff/ldo.toml` and on `signoff/core.toml` |
 | `make test` | netlists, layout, unit tests, sign-off of every configuration and the pending list, as CI runs it |
 | `make drawn` | draws the drawn leaves with `layout/core.tcl` in Magic into `build/layout/` |
-| `make layout` | netlists, `make drawn`, then `signoff run signoff/core.toml` (DRC, LVS, extraction and the block row) |
+| `make extracted` | `make drawn`, then `signoff extract signoff/core.toml`, which writes the drawn leaves' netlists into `build/extracted/` for `make sim VIEW=extracted` |
+| `make layout` | netlists, `make drawn`, `signoff run signoff/core.toml` (DRC, LVS, extraction and the block rows), then `signoff run signoff/ldo.toml` on the whole regulator with the drawn leaves extracted |
 | `make compare` | runs the fast step at the four locked corners on the design and on two copies of ldo_ea without the positive-feedback devices, one with the fixed tail as drawn and one with it widened to the design's idle tail current, and writes `build/compare/table.rst` |
 | `make crossings` | runs each block bench at the crossings of the specification's ranges, in both ranges where the bench reads `rng`, and writes `build/crossings/table.rst`; not part of CI |
 | `make model`, `make datasheet` | not built yet; each stops with a message |
@@ -128,17 +129,21 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 
 ## Layout
 
-`layout/core.tcl` draws each drawn leaf with the PDK's own Magic device generators and flattens it into `build/layout/CELL.mag`. Two leaves are drawn, ldo_miller (`doc/ldo_miller_layout.png`) and ldo_ea (`doc/core_layout.png`). In ldo_miller, Cd and the Rz strips share the left column and the four Cc units fill a two by two array to the right. Every MIM unit has its bottom plate on vout, so one metal3 sheet joins them, and the Cc top plates are joined in metal4 above the array. Rz is four straight res_high_po strips of 1.41 by 18.3 um inside one guard ring, joined in series in metal1, and the guard ring carries gnd. The ports (pg, vout, gnd) and the inner nets (cc_plate, rz_tap_1 to rz_tap_3) are labelled in the cell.
+`layout/core.tcl` draws each drawn leaf with the PDK's own Magic device generators and flattens it into `build/layout/CELL.mag`. Two leaves are drawn, ldo_miller (`doc/ldo_miller_layout.png`) and ldo_ea (`doc/core_layout.png`). Side by side they take about 140 by 56 um.
+
+In ldo_ea the pfets share one n-well row on vin at the top. The loads and the output mirrors are interdigitated in 2.5 um fingers (load_a and load_b in one ABBA row, push and pull_copy in another), and the cross-coupled pair and the sense copies stand beside them in the same orientation. The input pair is one row of W = 20 um fingers in the order A A B B B B A A with a dummy finger at each end and its common source on tail. The fixed tail and the ibn diode are interdigitated in two rows of 1 um fingers whose contacts face each other, with gnd dummies at the ends, and the added tails and their series limits sit contact for contact under the sensing diodes. The three loop links are metal1 resistors (rm1), which extract as res_generic_m1 between their labelled nets. Every port and every net that a bench probes is labelled.
+
+In ldo_miller, Cd and the Rz strips share the left column and the four Cc units fill a two by two array to the right. Every MIM unit has its bottom plate on vout, so one metal3 sheet joins them, and the Cc top plates are joined in metal4 above the array. Rz is four straight res_high_po strips of 1.41 by 18.3 um inside one guard ring, joined in series in metal1, and the guard ring carries gnd. The ports (pg, vout, gnd) and the inner nets (cc_plate, rz_tap_1 to rz_tap_3) are labelled in the cell.
 
 `signoff/core.toml` is the configuration of kind `analog` for the drawn leaves. It runs DRC (Magic and KLayout), LVS against the xschem netlist and extraction, holds the direct capacitor from `benches/block_miller.sp` between 1 and 2 pF and the input pair's V_DS at balance from `benches/block_ea.sp` at 0.2 V or more in both ranges, and plants `tests/faults/miller_rz_open_via.patch`, which LVS catches. `signoff/ldo.toml` simulates both extracted leaves in the whole-circuit benches through their `layout` keys.
 
 | Figure | ldo_miller | ldo_ea |
 |---|---|---|
-| Size | 87.4 by 55.9 um | 52.3 by 47.0 um |
+| Size | 87.4 by 55.9 um | 52.3 by 47.4 um |
 | DRC, Magic and KLayout | no violation | no violation |
 | LVS | 9 devices and 3 ports match | 27 devices and 6 ports match |
-| Block row, extracted, four corners | direct capacitor 1.39 to 1.74 pF | pair V_DS at balance 0.77 to 1.17 V |
-| Wiring capacitance, extracted | 394 fF | 176 fF |
+| Block row, extracted, four corners | direct capacitor 1.39 to 1.74 pF | pair V_DS at balance 0.77 to 1.18 V |
+| Wiring capacitance, extracted | 394 fF | 169 fF |
 
 The pictures are made with `klayout -zz -r layout/picture.py -rd gds=build/extracted/ldo_miller.gds -rd png=doc/ldo_miller_layout.png` and the same with `ldo_ea.gds` and `doc/core_layout.png`, after `signoff extract signoff/core.toml ldo_miller ldo_ea`.
 
