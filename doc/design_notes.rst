@@ -76,7 +76,8 @@ Relay limit cycle at 0.05 mA
    265 ns. Each pull burst dropped pg by 0.28 V and turned the pass device hard on, so vout rose
    past the push threshold within 25 ns, while after the push burst vout fell at only 0.5 mV/ns.
    Each added tail now has a series limit gated by ibn (W = 15, L = 0.5 um), which caps the peak
-   near 16 uA at pg in the fast range and 10.5 uA in the slow range and scales with the range.
+   near 16 uA at pg in the fast range and 10.5 uA in the slow range and scales with the range
+   (widened to 22 um later, see the slow tails at the ff crossings).
    No cycle appeared after light-load kicks (2 mA, 1 mA and release pulses at 0.05 mA) at the
    four corners, at ff hot, and over 14 mismatch samples at ff_cold. A faster turn-off from a
    fixed sink on each sensing node was tried first and made the ringing worse (123 mV after the
@@ -107,6 +108,8 @@ Tails within 20 ns, third attempt
    series limit that stops the limit cycle above, so 100 uA is out of reach while the light-load
    cycle must be avoided. The slow-range figures (10 uA within 200 ns) are met at 10.6 and
    10.9 uA. The fast rows stay pending with these figures after three recorded attempts.
+   With the drawn leaves extracted, the loads in two fingers and the limits at 22 um, the last
+   CI run gives 3.92 and 4.25 uA, and the peak on the block bench is near 23 uA.
 
 Pass device and Miller network
 -------------------------------
@@ -202,6 +205,13 @@ Measure time given as an expression
    The amplifier bench first computed its 20 ns and 200 ns deadlines with let and passed them to
    meas as at=, which ngspice read as an unnamed expression and failed. The deadlines are now
    .csparam values, evaluated from rng before the run.
+
+Tail loop gain at a held error reads below one
+   pfloop holds fb 50 and 150 mV from vref and reads each tail loop with a tian probe. With the
+   expansive sensing every such reading lies between 0.22 and 0.45 (last CI run), because a
+   held operating point of a loop that regenerates can only be stable on its series limit, where
+   the added tail has little gain left. The figures are printed as a record and judge nothing.
+   Regeneration is judged on the block bench instead, by the peak current at pg and its delay.
 
 Gain margin read from an empty range
    The stability bench compared the ac plot's frequency vector, which is complex, with the

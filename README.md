@@ -22,53 +22,64 @@ The loop has two stages. A current-mirror error amplifier on an nfet_01v8_lvt pa
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem leaves with estimated wire loads), in `signoff run signoff/ldo.toml` on the committed sources. Corners are tt (1.80 V, 27 C), ss_cold (1.70 V, -20 C, passives high), ss_hot (1.70 V, 85 C, passives high) and ff_cold (1.95 V, -20 C, passives low). Mismatch rows use 30 fixed-seed samples at tt. The worst value over the row's corners and conditions is given.
+The figures below are those of the last CI run (`.ci/run` on a clean clone, 2026-12-24), from `signoff run signoff/ldo.toml` on the committed sources. Every row was simulated with the drawn leaves (ldo_ea, ldo_miller) extracted from their layout, capacitance only, and the other leaves (ldo_bias, ldo_pass, ldo_divider) from their schematic netlists with the estimated wire loads of `spice/ldo_loop.spice`. Corners are tt (1.80 V, 27 C), ss_cold (1.70 V, -20 C, passives high), ss_hot (1.70 V, 85 C, passives high) and ff_cold (1.95 V, -20 C, passives low). Mismatch rows use 30 fixed-seed samples at tt, and at ss_hot where named. The worst value over the row's corners and conditions is given.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Output, lowest over loads, supply and range | at least 1.365 V | 1.3999 V | ss_cold, fast, 1.70 V | met |
-| Output, highest over loads, supply and range | at most 1.435 V | 1.4051 V | ss_hot, slow, 1.95 V | met |
-| Output, mean and 3 sigma of mismatch | 1.365 to 1.435 V | 1.3956 to 1.4100 V | tt, slow | met |
-| Output mismatch sigma (stretch) | at most 11.7 mV | 2.38 mV | tt, slow | met |
-| Output error goal, offset plus 3 sigma | at most 35 mV | 12.3 mV | | met |
-| Phase margin, 0.05 mA to full load | at least 45 deg | 53.2 deg | tt, fast | met |
-| Pull positive-feedback loop gain | at most 0.999 | 0.54 | ss_hot, slow | met |
-| Push positive-feedback loop gain | at most 0.999 | 0.56 | ss_hot, slow | met |
-| Cross-coupled load loop gain | at most 0.999 | 0.10 | ss_hot, slow | met |
-| Start-up from the input ramp | at most 50 us | 10.8 us | ss_hot, slow | met |
-| Fast undershoot, 0.5 to 10 mA in 100 ns | at most 250 mV | 230.9 mV | ss_hot | met |
-| Fast overshoot, 10 to 0.5 mA in 100 ns | at most 250 mV | 232.8 mV | ss_hot | met |
-| Slow undershoot, 0.05 to 2 mA in 1 us | at most 200 mV | 124.3 mV | ss_hot | met |
-| Slow overshoot, 2 to 0.05 mA in 1 us | at most 200 mV | 117.3 mV | ss_hot | met |
-| Line step, 1.95 to 1.70 V at full load | at most 10 mV | 1.43 mV | ff_cold, slow | met |
-| Output noise, 100 Hz to 1 MHz, 10 mA | at most 200 uV | 92.4 uV | ss_hot | met |
-| Ground current, slow range, 0.05 mA | at most 25 uA | 14.3 uA | tt | met |
-| Ground current, fast range, 0.05 mA | at most 80 uA | 47.0 uA | tt | met |
-| Use case, worst settled error | at most 35 mV | 3.9 mV | ff_cold | met |
-| Model undershoot against transistors | at most 20% | | | not built |
-| Supply rejection at 100 kHz (stretch) | at least 20 dB | 17.0 dB | ss_hot, slow | missed |
-| Fast step recovery to 1% (stretch) | at most 2 us | 0.69 us | ss_hot | met |
+| Row | Limit | Worst | Where | Status | From |
+|---|---|---|---|---|---|
+| Output, lowest over loads, supply and range | at least 1.365 V | 1.3989 V | ss_cold, fast, 1.70 V | met | extracted core |
+| Output, highest over loads, supply and range | at most 1.435 V | 1.4082 V | ss_hot, slow, 1.95 V | met | extracted core |
+| Output, mean and 3 sigma of mismatch | 1.365 to 1.435 V | 1.3895 to 1.4232 V | tt, slow | met | extracted core |
+| Output mismatch sigma (stretch) | at most 11.7 mV | 5.61 mV | tt, slow | met | extracted core |
+| Output error goal, offset plus 3 sigma | at most 35 mV | 25.0 mV |  | met | extracted core |
+| Phase margin, 0.05 mA to full load | at least 45 deg | 66.0 deg | ss_cold, fast | met | extracted core |
+| Pull positive-feedback loop gain | at most 0.999 | 0.0019 | ff_cold, slow | met | extracted core |
+| Push positive-feedback loop gain | at most 0.999 | 0.0025 | ff_cold, slow | met | extracted core |
+| Cross-coupled load loop gain | at most 0.999 | 0.22 | ss_cold, slow | met | extracted core |
+| Start-up from the input ramp | at most 50 us | 10.1 us | ss_hot, slow | met | extracted core |
+| Fast undershoot, 0.5 to 10 mA in 100 ns | at most 250 mV | 173.6 mV | ss_hot | met | extracted core |
+| Fast overshoot, 10 to 0.5 mA in 100 ns | at most 250 mV | 126.8 mV | ss_hot | met | extracted core |
+| Slow undershoot, 0.05 to 2 mA in 1 us | at most 200 mV | 88.9 mV | ss_hot | met | extracted core |
+| Slow overshoot, 2 to 0.05 mA in 1 us | at most 200 mV | 71.3 mV | ss_hot | met | extracted core |
+| Line step, 1.95 to 1.70 V at full load | at most 10 mV | 2.38 mV | ff_cold, slow | met | extracted core |
+| Output noise, 100 Hz to 1 MHz, 10 mA | at most 200 uV | 118.0 uV | ss_hot | met | extracted core |
+| Ground current, slow range, 0.05 mA | at most 25 uA | 16.1 uA | tt | met | extracted core |
+| Ground current, fast range, 0.05 mA | at most 80 uA | 50.5 uA | tt | met | extracted core |
+| Use case, worst settled error | at most 35 mV | 5.9 mV | ss_hot | met | extracted core |
+| Model undershoot against transistors | at most 20% |  |  | not built |  |
+| Supply rejection at 100 kHz (stretch) | at least 20 dB | 17.2 dB | ss_hot, slow | missed | extracted core |
+| Fast step recovery to 1% (stretch) | at most 2 us | 0.64 us | ss_hot | met | extracted core |
 
-The project's own rows from the design review:
+The project's own rows from the design reviews:
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Start-up with vref and ibias 20 us late | at most 50 us | 26.8 us | ss_cold, slow | met |
-| Pull loop gain over mismatch | at most 0.999 | 0.58 | tt, slow | met |
-| Push loop gain over mismatch | at most 0.999 | 0.60 | tt, slow | met |
-| Fast undershoot over mismatch | at most 250 mV | 198.7 mV | tt | met |
-| Fast overshoot over mismatch | at most 250 mV | 220.5 mV | tt | met |
-| Ground current 5 us after the burst, above idle | at most 3 uA | 0 uA | tt | met |
-| Fast undershoot, ss at 1.95 V | at most 250 mV | 228.3 mV | ss_hot | met |
-| Fast overshoot, ss at 1.95 V | at most 250 mV | 239.4 mV | ss_hot | met |
-| Slow undershoot, ss at 1.95 V | at most 200 mV | 123.2 mV | ss_hot | met |
-| Slow overshoot, ss at 1.95 V | at most 200 mV | 115.1 mV | ss_hot | met |
-| Push current at pg 20 ns after a 50 mV step, fast | at least 100 uA | 0.52 uA | ss_hot | missed |
-| Pull current at pg 20 ns after a 50 mV step, fast | at least 100 uA | 0.71 uA | ss_hot | missed |
-| Push current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 3.8 uA | ss_hot | missed |
-| Pull current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 3.9 uA | ss_hot | missed |
+| Row | Limit | Worst | Where | Status | From |
+|---|---|---|---|---|---|
+| Start-up with vref and ibias 20 us late | at most 50 us | 26.2 us | ss_cold, slow | met | extracted core |
+| Pull loop gain over mismatch | at most 0.999 | 0.0021 | tt, slow | met | extracted core |
+| Push loop gain over mismatch | at most 0.999 | 0.0028 | tt, slow | met | extracted core |
+| Fast undershoot over mismatch | at most 250 mV | 145.7 mV | tt | met | extracted core |
+| Fast overshoot over mismatch | at most 250 mV | 113.4 mV | tt | met | extracted core |
+| Fast undershoot over mismatch, ss_hot at 1.70 and 1.95 V | at most 250 mV | 181.3 mV | ss_hot, 1.70 V | met | extracted core |
+| Fast overshoot over mismatch, ss_hot at 1.70 and 1.95 V | at most 250 mV | 130.6 mV | ss_hot, 1.95 V | met | extracted core |
+| Ground current 5 us after the burst, above idle | at most 3 uA | 0 uA | tt | met | extracted core |
+| Fast undershoot, ss at 1.95 V | at most 250 mV | 172.2 mV | ss_hot | met | extracted core |
+| Fast overshoot, ss at 1.95 V | at most 250 mV | 126.5 mV | ss_hot | met | extracted core |
+| Slow undershoot, ss at 1.95 V | at most 200 mV | 88.7 mV | ss_hot | met | extracted core |
+| Slow overshoot, ss at 1.95 V | at most 200 mV | 68.9 mV | ss_hot | met | extracted core |
+| Push current at pg 20 ns after a 50 mV step, fast | at least 100 uA | 3.92 uA | ss_hot | missed | extracted core |
+| Pull current at pg 20 ns after a 50 mV step, fast | at least 100 uA | 4.25 uA | ss_hot | missed | extracted core |
+| Push current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 13.3 uA | ss_hot | met | extracted core |
+| Pull current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 13.6 uA | ss_hot | met | extracted core |
+| Push current at pg 200 ns, slow, ff at 1.70 V, -20 and 85 C | at least 10 uA | 10.9 uA | ff, 85 C | met | extracted core |
+| Pull current at pg 200 ns, slow, ff at 1.70 V, -20 and 85 C | at least 10 uA | 11.3 uA | ff, 85 C | met | extracted core |
+| Ripple after the fast step | at most 1 mV | 0.0003 mV | ss_hot | met | extracted core |
+| Ripple after the slow step | at most 1 mV | 0.00002 mV | ss_cold | met | extracted core |
+| Ripple after start-up | at most 1 mV | 0 mV |  | met | extracted core |
+| Ripple after the late start-up | at most 1 mV | 0.000001 mV | tt, fast | met | extracted core |
+| Ripple after the column burst | at most 1 mV | 0.000003 mV | ss_hot | met | extracted core |
+| Idle tail over the fixed tail | at most 4 | 1.00 | every corner | met | extracted core |
+| Idle tail over the fixed tail, over mismatch | at most 4 | 1.00 | tt, every sample | met | extracted core |
 
-The tails do not build their current within the budget's 20 ns (see `doc/design_notes.rst`), yet the load-step rows that they serve are met at every corner with the amplifier's larger fixed tail.
+The tails do not build their current within the budget's 20 ns (see `doc/design_notes.rst`), yet the load-step rows that they serve are met at every corner and over mismatch at ss_hot. The drawn configuration `signoff/core.toml` ends with SIGNOFF PASS (see Layout).
 
 ## Comparison without the positive-feedback devices
 
