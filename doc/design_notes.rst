@@ -208,10 +208,11 @@ Measure time given as an expression
 
 Tail loop gain at a held error reads below one
    pfloop holds fb 50 and 150 mV from vref and reads each tail loop with a tian probe. With the
-   expansive sensing every such reading lies between 0.22 and 0.45 (last CI run), because a
-   held operating point of a loop that regenerates can only be stable on its series limit, where
-   the added tail has little gain left. The figures are printed as a record and judge nothing.
-   Regeneration is judged on the block bench instead, by the peak current at pg and its delay.
+   expansive sensing every such reading lies between 0.22 and 0.45 at the four corners and
+   between 0.17 and 0.52 over the mismatch samples (last CI run). A held operating point of a
+   loop that regenerates can only be stable on its series limit, where the added tail has little
+   gain left. The figures are printed as a record and judge nothing. Regeneration is judged on
+   the block bench instead, by the peak current at pg and its delay.
 
 Gain margin read from an empty range
    The stability bench compared the ac plot's frequency vector, which is complex, with the
