@@ -164,4 +164,4 @@ ngspice, xschem, Magic, Tcl with tcltest, GNU make, the SKY130A PDK under `$PDK_
 
 ## Pending
 
-`signoff/pending` lists what is not met or not built yet, with the reason: the behavioural model and its agreement row, the whole-circuit rows on the extracted core, the datasheet, the crossing runs, the second circuit fault, the recorded fast step without the positive-feedback devices, and the tails' 20 ns figure. `make test` prints it.
+`signoff/pending` lists what is not met or not built yet, with the reason: the behavioural model and its agreement row, the datasheet, the second circuit fault, the tails' 20 ns figure, and the tail's headroom at the fast-range peak at ss_cold, which the crossings showed (`doc/crossings.rst`). `make test` prints it.
