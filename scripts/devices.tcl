@@ -74,6 +74,18 @@ proc role_nodes {body role} {
     return [lindex [dict values $found] 0]
 }
 
+# {index name nodes model} of every element line of a body, flat
+proc body_elements {body} {
+    set elements {}
+    for {set index 0} {$index < [llength $body]} {incr index} {
+        set line [lindex $body $index]
+        if {[is_element $line]} {
+            lappend elements $index {*}[element_parts $line]
+        }
+    }
+    return $elements
+}
+
 # the res_generic_m1 link between two roles, as {line_index first_node second_node}
 proc find_link {body first second} {
     foreach role [list $first $second] {
@@ -84,12 +96,7 @@ proc find_link {body first second} {
     set first_nodes [role_nodes $body $first]
     set second_nodes [role_nodes $body $second]
     set found {}
-    for {set index 0} {$index < [llength $body]} {incr index} {
-        set line [lindex $body $index]
-        if {![is_element $line]} {
-            continue
-        }
-        lassign [element_parts $line] name nodes model
+    foreach {index name nodes model} [body_elements $body] {
         if {![string match *res_generic_m1 $model] || [llength $nodes] < 2} {
             continue
         }
@@ -119,12 +126,7 @@ proc find_tails {body gates {tail tail}} {
         lappend gate_nodes {*}[role_nodes $body $gate]
     }
     set found {}
-    for {set index 0} {$index < [llength $body]} {incr index} {
-        set line [lindex $body $index]
-        if {![is_element $line]} {
-            continue
-        }
-        lassign [element_parts $line] name nodes model
+    foreach {index name nodes model} [body_elements $body] {
         if {![string match *nfet* $model] || [llength $nodes] != 4 || [lindex $nodes 1] ni $gate_nodes} {
             continue
         }
