@@ -21,17 +21,6 @@ proc reads_range {text} {
     return [regexp -nocase {\mrng\M} $rest]
 }
 
-# name -> value as printed, numeric or not
-proc printed_values {text} {
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set found [string tolower $name] $value
-        }
-    }
-    return $found
-}
-
 # rows {bench range figure} in first-seen order, and their cells by condition
 proc crossing_rows {results} {
     set rows {}

@@ -20,18 +20,30 @@ proc is_number {word} {
         && ![string match -nocase *nan* $word] && ![string match -nocase *inf* $word]}]
 }
 
-# name -> value of every line "name = value"; a value that is no finite number is an error
-proc read_figures {text} {
-    set found {}
+# name value pairs of every line "name = value" in order, numeric or not
+proc printed_pairs {text} {
+    set pairs {}
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![is_number $value]} {
-                error "figure $name has no numeric value: $value"
-            }
-            dict set found [string tolower $name] $value
+            lappend pairs [string tolower $name] $value
         }
     }
-    return $found
+    return $pairs
+}
+
+proc printed_values {text} {
+    return [dict create {*}[printed_pairs $text]]
+}
+
+# name -> value, where a value that is no finite number is an error
+proc read_figures {text} {
+    set pairs [printed_pairs $text]
+    foreach {name value} $pairs {
+        if {![is_number $value]} {
+            error "figure $name has no numeric value: $value"
+        }
+    }
+    return [dict create {*}$pairs]
 }
 
 # the named figures from a log, each required; of a group such as {gain_margin phase_min_above_unity}
