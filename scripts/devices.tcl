@@ -19,6 +19,17 @@ proc subcircuit_range {lines cell} {
     error "no subcircuit $cell"
 }
 
+# a netlist as {head body rest} lists of lines, the body being the cell's subcircuit
+proc subcircuit_parts {text cell} {
+    set lines [split [join_continuations $text] \n]
+    lassign [subcircuit_range $lines $cell] start end
+    return [list [lrange $lines 0 $start-1] [lrange $lines $start $end] [lrange $lines $end+1 end]]
+}
+
+proc join_parts {head body rest} {
+    return [join [concat $head $body $rest] \n]
+}
+
 # {name nodes model} of an element line; the model is the last word before the first parameter
 proc element_parts {line} {
     set words [regexp -all -inline {\S+} $line]
@@ -148,9 +159,7 @@ proc replace_word {line position word} {
 # a 0 V source between the tail net and each matched device, to read its current
 # as the sum of the returned sources
 proc sense_tails {text cell gates prefix} {
-    set lines [split [join_continuations $text] \n]
-    lassign [subcircuit_range $lines $cell] start end
-    set body [lrange $lines $start $end]
+    lassign [subcircuit_parts $text $cell] head body rest
     set sources {}
     set count 0
     foreach match [find_tails $body $gates] {
@@ -160,28 +169,24 @@ proc sense_tails {text cell gates prefix} {
         lappend sources $source
         incr count
     }
-    return [list [join [concat [lrange $lines 0 $start-1] $body [lrange $lines $end+1 end]] \n] $sources]
+    return [list [join_parts $head $body $rest] $sources]
 }
 
 # the netlist with one link replaced by a tian probe: the series source points at the
 # driven gate and the test current goes into it, as at the main loop's fb break
 proc swap_link {text cell sensing driven} {
-    set lines [split [join_continuations $text] \n]
-    lassign [subcircuit_range $lines $cell] start end
-    set body [lrange $lines $start $end]
+    lassign [subcircuit_parts $text $cell] head body rest
     lassign [find_link $body $sensing $driven] index sensing_node driven_node
     lset body $index "v_loop_probe $driven_node $sensing_node dc 0 ac {probe_v}\ni_loop_probe 0 $driven_node dc 0 ac {probe_i}"
-    set text [join [concat [lrange $lines 0 $start-1] $body [lrange $lines $end+1 end]] \n]
-    return [list $text $sensing_node $driven_node]
+    return [list [join_parts $head $body $rest] $sensing_node $driven_node]
 }
 
 # the netlist without the named devices; a netlisted subcircuit instance carries an extra x
 proc remove_devices {text cell names} {
-    set lines [split [join_continuations $text] \n]
-    lassign [subcircuit_range $lines $cell] start end
+    lassign [subcircuit_parts $text $cell] head body rest
     set kept {}
     set removed {}
-    foreach line [lrange $lines $start $end] {
+    foreach line $body {
         set name [lindex [element_parts $line] 0]
         set match ""
         foreach wanted $names {
@@ -204,14 +209,12 @@ proc remove_devices {text cell names} {
     if {[llength $missing]} {
         error "no device [join $missing {, }] in $cell"
     }
-    return [join [concat [lrange $lines 0 $start-1] $kept [lrange $lines $end+1 end]] \n]
+    return [join_parts $head $kept $rest]
 }
 
 # the one nfet from tail with its gate on the role, its width scaled
 proc scale_tail {text cell gate factor} {
-    set lines [split [join_continuations $text] \n]
-    lassign [subcircuit_range $lines $cell] start end
-    set body [lrange $lines $start $end]
+    lassign [subcircuit_parts $text $cell] head body rest
     set tails [find_tails $body [list $gate]]
     if {[llength $tails] != 1} {
         error "[llength $tails] tail devices with the gate on $gate, expected one"
@@ -227,5 +230,5 @@ proc scale_tail {text cell gate factor} {
         error "width factor $factor is no positive number"
     }
     lset body $index [replace_word $line $position W=[format %.6g [expr {$width * $factor}]]]
-    return [join [concat [lrange $lines 0 $start-1] $body [lrange $lines $end+1 end]] \n]
+    return [join_parts $head $body $rest]
 }
