@@ -214,6 +214,11 @@ Tail loop gain at a held error reads below one
    gain left. The figures are printed as a record and judge nothing. Regeneration is judged on
    the block bench instead, by the peak current at pg and its delay.
 
+Control block moved into an included file
+   Once the two start-up decks shared one body, the unit tests that run the start-up control
+   block on a known circuit failed with "no control block in startup", because they read only
+   the bench file. They now also read the bench files that it includes.
+
 Gain margin read from an empty range
    The stability bench compared the ac plot's frequency vector, which is complex, with the
    unity-gain frequency. The comparison was false at every point, so the gain margin came from
