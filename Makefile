@@ -2,7 +2,6 @@ CELLS := ldo_bias ldo_ea ldo_pass ldo_miller ldo_divider
 DRAWN := ldo_miller ldo_ea
 CONFIGS := ldo core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BENCHES := dc stb pfloop step_fast step_slow line noise iq psrr startup startup_late func
 
 CORNER ?= tt
 TEMP ?= 27
@@ -10,7 +9,9 @@ RANGE ?= fast
 VIN ?= 1.80
 SEED ?= 0
 VIEW ?= schematic
-BENCH ?= $(BENCHES)
+BENCH ?= stb step_$(RANGE) line noise
+MISMATCH ?= dc
+SAMPLES ?= 10
 
 .PHONY: all schematics netlist drawn extracted sim unit signoff test compare crossings layout model datasheet clean
 
@@ -39,7 +40,8 @@ layout: netlist drawn
 	signoff run signoff/ldo.toml
 
 sim: netlist
-	tclsh scripts/sim.tcl -corner $(CORNER) -temp $(TEMP) -vin $(VIN) -range $(RANGE) -seed $(SEED) -view $(VIEW) $(BENCH)
+	tclsh scripts/sim.tcl -corner $(CORNER) -temp $(TEMP) -vin $(VIN) -range $(RANGE) -seed $(SEED) -view $(VIEW) \
+		-mismatch $(MISMATCH) -samples $(SAMPLES) $(BENCH)
 
 unit:
 	tclsh tests/all.tcl

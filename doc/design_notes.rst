@@ -93,7 +93,19 @@ Slow tails weak at the ff crossings
    The larger peak draws the tail node lower, and at ss_cold the tail's V_DS at the fast-range
    peak fell from 0.151 to 0.143 V, below the 0.15 V of the headroom rule. W = 18 um still gave
    only 9.89 uA at ff hot, and at 15 um the V_DS had 1 mV of margin, so no width was found that
-   meets both, and the headroom case is listed as pending.
+   meets both.
+
+Tail headroom at the fast-range peak
+   At the peak the whole tail current flows in one input device, so the tail node sits at vref
+   less that device's V_GS, and only a smaller peak or a wider pair can raise it. The limit width
+   sets the peak and is held by the slow-range rows at ff (above). A wider pair was tried on the
+   schematic block bench at ss_cold in the fast range. W = 120, 140 and 160 um at L = 1 um gave
+   0.154, 0.158 and 0.161 V, against 0.143 V at 80 um, but the larger gate capacitance on fb and
+   ref slowed the tails, so the push current at pg 20 ns after the step fell from 7.06 uA to 5.07,
+   4.76 and 4.50 uA, and the pull current from 5.51 uA to 5.18, 4.94 and 4.69 uA. The tails'
+   20 ns rows are already missed, so the pair stays at 80 um. The case is the row
+   ``tail_headroom_peak``, missed only at ss_cold in the fast range (0.143 V on the extracted
+   core, 0.16 V or more everywhere else), and is listed with its four attempts.
 
 Phase margin with a larger fixed tail
    The fixed tail sets the gm at balance, since the added tails are off there. Five times ibn

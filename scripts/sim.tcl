@@ -1,5 +1,6 @@
 # runs benches at one condition with ngspice, one folder a bench, and prints their figures
-# tclsh scripts/sim.tcl ?-corner tt? ?-temp 27? ?-vin 1.80? ?-range fast? ?-passives typical? ?-seed 0? ?-view schematic? bench ...
+# tclsh scripts/sim.tcl ?-corner tt? ?-temp 27? ?-vin 1.80? ?-range fast? ?-passives typical? ?-seed 0? ?-view schematic?
+#     ?-mismatch dc? ?-samples 10? bench ...
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/corner.tcl
@@ -142,9 +143,48 @@ proc run_bench {bench settings folder} {
     return [read_figures $log]
 }
 
+# mean, sample sigma, least and largest of a figure over mismatch samples
+proc sample_statistics {values} {
+    if {[llength $values] < 2} {
+        error "a mismatch run needs at least two samples, got [llength $values]"
+    }
+    foreach value $values {
+        if {![is_number $value]} {
+            error "not a number: $value"
+        }
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / ([llength $values] - 1))}]
+    return [list mean $mean sigma $sigma min [tcl::mathfunc::min {*}$values] max [tcl::mathfunc::max {*}$values]]
+}
+
+# one bench over seeds 1 to samples at the run's condition, each figure's statistics printed
+proc mismatch_run {bench samples settings name} {
+    global root
+    set figures {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        dict set settings seed $seed
+        set values [run_bench $bench $settings $root/build/sim/$name/mismatch_${bench}_seed$seed]
+        dict for {figure value} $values {
+            dict lappend figures $figure $value
+        }
+    }
+    dict for {figure values} $figures {
+        set statistics [sample_statistics $values]
+        dict with statistics {
+            puts [format "%-12s %-16s mean %.6g sigma %.4g min %.6g max %.6g (seeds 1 to %d)" \
+                mismatch $figure $mean $sigma $min $max $samples]
+        }
+    }
+}
+
 proc main {arguments} {
     global root
-    set settings {corner tt temp 27 vin 1.80 range fast passives "" seed 0 view schematic}
+    set settings {corner tt temp 27 vin 1.80 range fast passives "" seed 0 view schematic mismatch "" samples 0}
     set benches {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
@@ -186,6 +226,16 @@ proc main {arguments} {
         }
         dict for {figure value} $values {
             puts [format "%-12s %-16s %s" $bench $figure $value]
+        }
+    }
+
+    # fixed-seed mismatch run, unless one sample was asked for
+    set mismatch [dict get $settings mismatch]
+    set samples [dict get $settings samples]
+    if {$mismatch ne "" && $samples > 0 && [dict get $settings seed] == 0} {
+        if {[catch {mismatch_run $mismatch $samples $settings $name} message]} {
+            puts "mismatch: FAILED $message"
+            incr failed
         }
     }
     exit [expr {$failed > 0}]

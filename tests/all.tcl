@@ -387,6 +387,28 @@ test pool "jobs run side by side, each status and log in order" -body {
         [string trim [read_file $folder/pool_three.log]]
 } -result {{0 1 0} one two three}
 
+# mismatch statistics
+
+test statistics-known "mean, sample sigma and both ends of four values" -body {
+    set statistics [sample_statistics {1.0 4.0 2.0 3.0}]
+    list [dict get $statistics mean] [format %.4f [dict get $statistics sigma]] \
+        [dict get $statistics min] [dict get $statistics max]
+} -result {2.5 1.2910 1.0 4.0}
+
+test statistics-order "the ends do not depend on the order" -body {
+    set rising [sample_statistics {1.39 1.41}]
+    set falling [sample_statistics {1.41 1.39}]
+    list [dict get $rising min] [dict get $falling min] [dict get $rising max] [dict get $falling max]
+} -result {1.39 1.39 1.41 1.41}
+
+test statistics-garbled "a sample that is no number fails" -body {
+    sample_statistics {1.40 nan 1.41}
+} -returnCodes error -result "not a number: nan"
+
+test statistics-one "one sample is no mismatch run" -body {
+    sample_statistics {1.40}
+} -returnCodes error -match glob -result "*at least two samples*"
+
 # schematics typed out from the device lists
 
 test schematics-current "each typed-out schematic is what its device list in cells/ types out" -body {
