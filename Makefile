@@ -58,9 +58,14 @@ compare: netlist
 crossings: netlist
 	tclsh scripts/crossings.tcl
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
+
+# reads the last sign-off reports, so after make test; doc/outside.csv comes from make outside
+datasheet: extracted
+	$(MAKE) model CORNER=tt
+	tclsh scripts/datasheet.tcl
 
 clean:
 	rm -rf build
