@@ -499,7 +499,8 @@ proc read_report {name} {
     set folder $root/build/signoff/$name
     set hint "run make test, or signoff run signoff/$name.toml"
     set source [relative $folder]
-    if {[catch {json::json2dict [required_text $folder/report.json $hint]} report]} {
+    set text [required_text $folder/report.json $hint]
+    if {[catch {json::json2dict $text} report]} {
         error "unreadable $source/report.json: $report"
     }
     foreach key {verdict figures checks} {
@@ -887,7 +888,7 @@ proc outside_words {cases} {
             [format %.3f [dict get $case after]] [dict get $case recovers] [dict get $case hazard]]
         set highest [tcl::mathfunc::max [dict get $case during] [dict get $case peak] [dict get $case after]]
         if {([dict get $case hazard] eq "yes") != ($highest > $hazard_volts)} {
-            error "doc/outside.csv: case [dict get $case case] is marked hazard [dict get $case hazard] with vout up to $highest V"
+            error "doc/outside.csv: case [dict get $case case] is marked hazard [dict get $case hazard] with vout up to [format %.3f $highest] V"
         }
         if {$highest > $hazard_volts} {
             lappend hazards "In the case [dict get $case case] ([dict get $case condition], [dict get $case corner])\

@@ -9,6 +9,7 @@ source $root/scripts/sim.tcl
 source $root/benches/pfloop.tcl
 source $root/scripts/crossings.tcl
 source $root/scripts/compare.tcl
+source $root/scripts/datasheet.tcl
 
 file mkdir $root/build/tests
 spiceinit $root/build/tests
@@ -386,6 +387,118 @@ test pool "jobs run side by side, each status and log in order" -body {
     list $statuses [string trim [read_file $folder/pool_one.log]] [lindex [split [read_file $folder/pool_two.log] \n] 0] \
         [string trim [read_file $folder/pool_three.log]]
 } -result {{0 1 0} one two three}
+
+# datasheet
+
+test spread-lower "least, worst at tt and greatest of a lower limit, in either order" -body {
+    set entries {{"tt rng=0 vdd=1.7" 1.4022} {"ss_cold rng=1 vdd=1.7" 1.3989} {"tt rng=1 vdd=1.7" 1.4004}
+        {"ff_cold rng=0 vdd=1.95" 1.4054}}
+    list [spread $entries {1.365 ""}] [spread [lreverse $entries] {1.365 ""}]
+} -result {{1.3989 1.4004 1.4054} {1.3989 1.4004 1.4054}}
+
+test spread-upper "the worst at tt of an upper limit is the largest there, in either order" -body {
+    set entries {{"tt sample 1" 145.7} {"ss_hot" 181.3} {"tt sample 2" 133.3} {"ff_cold" 103.4}}
+    list [spread $entries {"" 250}] [spread [lreverse $entries] {"" 250}]
+} -result {{103.4 145.7 181.3} {103.4 145.7 181.3}}
+
+test spread-both "the worst of a two-sided limit is the nearest to either side" -body {
+    set entries {{"tt rng=0, 3sigma of 30 samples" 1.3895} {"tt rng=0, 3sigma of 30 samples" 1.4232}}
+    list [spread $entries {1.365 1.435}] [spread [lreverse $entries] {1.365 1.435}]
+} -result {{1.3895 1.4232 1.4232} {1.3895 1.4232 1.4232}}
+
+test spread-no-typical "a row that never ran at tt has no typical value" -body {
+    spread {{"ss_hot rng=1" 3.92}} {100 ""}
+} -result {3.92 {} 3.92}
+
+test spread-garbled "a value that is no number fails" -body {
+    spread {{tt 1.4} {ss_hot 1.4x}} {1.365 ""}
+} -returnCodes error -result "not a number: 1.4x"
+
+test limit-garbled "a limit that is not read fails" -body {
+    limit_bounds "below 250"
+} -returnCodes error -result "unreadable limit: below 250"
+
+set datasheet_row {name fast_undershoot about "Fast undershoot" figure step_fast.undershoot limit "at most 250"
+    unit mV where ss_hot status "met on the schematic" file signoff/ldo.limits.toml
+    values {{tt 138.2 schematic} {ss_hot 173.6 schematic} {ff_cold 108.0 schematic}}}
+
+test characteristic-row "the run and the view reach the table row" -body {
+    characteristic_row $datasheet_row "signoff run signoff/ldo.toml" "extracted core"
+} -result {{Fast undershoot} 108 138.2 173.6 mV {at most 250 mV} ss_hot met {signoff run signoff/ldo.toml, extracted core}}
+
+test characteristic-model "a row of the model bench is tagged model" -body {
+    lindex [characteristic_row [dict merge $datasheet_row {figure model.model_err_pct}] "signoff run signoff/ldo.toml" "extracted core"] end
+} -result {signoff run signoff/ldo.toml, model}
+
+test characteristic-layout "a value on a layout netlist is tagged extracted, pending rows say so" -body {
+    set row [dict merge $datasheet_row {values {{tt 1.56 layout}} pending "not yet"}]
+    lrange [characteristic_row $row "signoff run signoff/core.toml" schematic] end-1 end
+} -result {{met, pending} {signoff run signoff/core.toml, extracted}}
+
+test characteristic-netlist "a value on an unknown netlist fails" -body {
+    characteristic_row [dict merge $datasheet_row {values {{tt 1.56 spice}}}] "signoff run signoff/ldo.toml" schematic
+} -returnCodes error -result "row fast_undershoot has a value on an unknown netlist spice"
+
+test circuit-view "the drawn leaves are extracted unless the report lists them as SPICE netlists" -body {
+    set note ": simulated from the SPICE netlist, with no layout extracted"
+    list [circuit_view [dict create checks [dict create spec [dict create notes [list "ldo_bias, ldo_pass$note"]]]]] \
+        [circuit_view [dict create checks [dict create spec [dict create notes [list "ldo_bias, ldo_ea$note"]]]]]
+} -result {{extracted core} schematic}
+
+test report-missing "a missing report fails" -body {
+    read_report absent
+} -returnCodes error -result "no build/signoff/absent/report.json (run make test, or signoff run signoff/absent.toml)"
+
+test values-read "values with a comma inside quotes are read" -body {
+    lindex [parse_values "row,where,value,unit,netlist\nvout_mismatch,\"tt rng=0, 3sigma of 30 samples\",1.4232,V,schematic\n" values.csv] 0
+} -result {vout_mismatch {{{tt rng=0, 3sigma of 30 samples} 1.4232 schematic}}}
+
+test values-garbled "a garbled value line fails" -body {
+    parse_values "row,where,value,unit,netlist\nvout_low,tt,1.40,V,schematic\nvout_low,ss_cold,1.3x,V,schematic\n" values.csv
+} -returnCodes error -result "unreadable line 3 in values.csv: vout_low,ss_cold,1.3x,V,schematic"
+
+test values-header "values without their header fail" -body {
+    parse_values "vout_low,tt,1.40,V,schematic\n" values.csv
+} -returnCodes error -result "values.csv has no header row,where,value,unit,netlist"
+
+test table-garbled "a table line with a cell missing fails" -body {
+    parse_table "$table_header\n|---|---|---|---|---|---|---|---|\n| Output | at most 1.435 | 1.4082 | V | ss_hot | 1.4016 | met |\n" table.md
+} -returnCodes error -result "unreadable line 3 in table.md: | Output | at most 1.435 | 1.4082 | V | ss_hot | 1.4016 | met |"
+
+test model-garbled "a model figure line of another form fails" -body {
+    parse_assignments "model_err_pct = 8.5\nreadout_pulses: 1000\n" figures.txt
+} -returnCodes error -result "unreadable line 2 in figures.txt: readout_pulses: 1000"
+
+test model-missing "a missing model run fails" -body {
+    read_model [file join $root build tests absent_model]
+} -returnCodes error -result "no build/tests/absent_model/figures.txt (run make model)"
+
+test series-garbled "a waveform line without two numbers fails" -body {
+    parse_series "time_s,vout_v\n1e-9,1.40\n2e-9\n" step.csv 2
+} -returnCodes error -result "unreadable line 3 in step.csv: 2e-9"
+
+set outside_text "# written by make outside (scripts/outside.tcl)\n$outside_header\nvref_zero,vref at 0 V,tt,0.000,0.020,1.400,yes,no\nstartup,normal start-up,tt,1.400,1.480,1.400,yes,yes\n"
+
+test outside-hazard "each hazard is stated with its value" -body {
+    lindex [outside_words [parse_outside $outside_text outside.csv]] 1
+} -result "In the case startup (normal start-up, tt) vout reaches 1.480 V, above the 1.435 V upper limit of the output."
+
+test outside-garbled "a case line with a garbled voltage fails" -body {
+    parse_outside [string map {0.020 0.02O} $outside_text] outside.csv
+} -returnCodes error -result "unreadable line 3 in outside.csv: vref_zero,vref at 0 V,tt,0.000,0.02O,1.400,yes,no"
+
+test outside-generator "a file without its generator line fails" -body {
+    parse_outside [join [lrange [split $outside_text \n] 1 end] \n] outside.csv
+} -returnCodes error -result "outside.csv does not begin with its generator line"
+
+test outside-flag "a hazard flag that disagrees with the voltages fails" -body {
+    outside_words [parse_outside [string map {1.480,1.400,yes,yes 1.480,1.400,yes,no} $outside_text] outside.csv]
+} -returnCodes error -result "doc/outside.csv: case startup is marked hazard no with vout up to 1.480 V"
+
+test deck-anchor "lines go after the anchor, and a missing anchor fails" -body {
+    list [add_lines "tran 2n 36u\nmeas x" "tran 2n 36u" {"wrdata step.txt v(vout)"}] \
+        [catch {add_lines "tran 1n 10u" "tran 2n 36u" {wrdata}} message] $message
+} -result [list "tran 2n 36u\nwrdata step.txt v(vout)\nmeas x" 1 {0 lines "tran 2n 36u" in the deck, expected one}]
 
 # schematics typed out from the device lists
 
