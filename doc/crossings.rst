@@ -45,10 +45,9 @@ part of CI.
 Findings
 --------
 
-The run below is ``make crossings`` on the schematic netlists of the committed leaves, made on
-2026-12-24. Every bench ran and printed every figure at every crossing, so no block stops
-working there. The figures were read against the budgets of the architecture and the project's
-rows on block benches.
+The table below reads ``make crossings`` on the schematic netlists of the committed leaves
+against the budgets of the architecture and the project's rows on block benches. Every bench
+runs and prints every figure at every crossing, so no block stops working there.
 
 .. list-table::
    :header-rows: 1
@@ -64,11 +63,11 @@ rows on block benches.
    * - Slow push current 200 ns after a 50 mV step (block_ea)
      - 11.05 uA at ff_hot
      - at least 10 uA
-     - met, now a row
+     - met, held by a row
    * - Slow pull current 200 ns after a 50 mV step (block_ea)
      - 11.44 uA at ff_hot
      - at least 10 uA
-     - met, now a row
+     - met, held by a row
    * - Fast push and pull current 20 ns after a 50 mV step (block_ea)
      - 4.44 and 4.78 uA with ss and the passives low
      - at least 100 uA (rows ``tail_push_fast`` and ``tail_pull_fast``)
@@ -123,11 +122,11 @@ does not run, ff hot at 1.70 V with the passives low, with ``scripts/sim.tcl -co
      - 16.4 dB
      - 154.6 / 126.3 mV
 
-The first runs of the crossings, with the series limits of the added tails at W = 15 um, gave a
-slow-range push current of 9.73 uA at ff_hot and 9.96 uA at ff_cold, and 8.99 and 9.62 uA once
-the loads had two fingers. The limits were widened to 22 um (design notes), and the rows ``tail_push_slow_ff`` and ``tail_pull_slow_ff`` now hold both
-currents at ff with 1.70 V, hot and cold, in every CI run. The wider limits let the fast-range
-peak draw the tail node lower, so at ss_cold the tail's V_DS at the peak falls from 0.151 to
+With the series limits of the added tails at W = 15 um, the crossings gave a slow-range push
+current of 9.73 uA at ff_hot and 9.96 uA at ff_cold, and 8.99 and 9.62 uA with the loads in two
+fingers. The limits are therefore 22 um wide (design notes, Slow tails weak at the ff crossings),
+and the rows ``tail_push_slow_ff`` and ``tail_pull_slow_ff`` hold both currents at ff with
+1.70 V, hot and cold. The wider limits let the fast-range peak draw the tail node lower, so at ss_cold the tail's V_DS at the peak falls from 0.151 to
 0.143 V, below the 0.15 V of the headroom rule. The load-step rows at ss_cold keep a wide margin
 (114.1 / 70.3 mV on the schematic), and the case stands in the pending list as
 ``tail_headroom_peak`` with its figure.

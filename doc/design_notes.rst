@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the regulator, with its cause and the fix.
-Figures are from schematic simulations.
+Each entry is a design failure with its cause and its fix. Figures are from schematic
+simulations unless an entry names another run.
 
 Error amplifier
 ---------------
@@ -108,8 +108,8 @@ Tails within 20 ns, third attempt
    series limit that stops the limit cycle above, so 100 uA is out of reach while the light-load
    cycle must be avoided. The slow-range figures (10 uA within 200 ns) are met at 10.6 and
    10.9 uA. The fast rows stay pending with these figures after three recorded attempts.
-   With the drawn leaves extracted, the loads in two fingers and the limits at 22 um, the last
-   CI run gives 3.92 and 4.25 uA, and the peak on the block bench is near 23 uA.
+   With the loads in two fingers and the limits at 22 um, ``signoff run signoff/ldo.toml`` gives
+   3.92 and 4.25 uA on the extracted core, and the peak on the block bench is near 23 uA.
 
 Pass device and Miller network
 -------------------------------
@@ -209,10 +209,11 @@ Measure time given as an expression
 Tail loop gain at a held error reads below one
    pfloop holds fb 50 and 150 mV from vref and reads each tail loop with a tian probe. With the
    expansive sensing every such reading lies between 0.22 and 0.45 at the four corners and
-   between 0.17 and 0.52 over the mismatch samples (last CI run). A held operating point of a
-   loop that regenerates can only be stable on its series limit, where the added tail has little
-   gain left. The figures are printed as a record and judge nothing. Regeneration is judged on
-   the block bench instead, by the peak current at pg and its delay.
+   between 0.17 and 0.52 over the mismatch samples (``signoff run signoff/ldo.toml``, extracted
+   core). A held operating point of a loop that regenerates can only be stable on its series
+   limit, where the added tail has little gain left. The figures are printed as a record and
+   judge nothing. Regeneration is judged on the block bench instead, by the peak current at pg
+   and its delay.
 
 Control block moved into an included file
    Once the two start-up decks shared one body, the unit tests that run the start-up control

@@ -5,9 +5,9 @@ The plan was reviewed twice before design work, by readers who had only the requ
 the plan and who worked concrete cases through it. The first cut was then reviewed on copies of
 its netlists, and the changes that followed were reviewed again. The tables keep each fault that
 held, its severity, the fix or the reason for none, and the test or run that covers it with
-today's result. Results are from the last CI run (``signoff run signoff/ldo.toml`` with ldo_ea
-and ldo_miller extracted from their layout and the other leaves from their schematic netlists),
-whose figures the README lists, unless a row names another run.
+its result. Results are from ``signoff run signoff/ldo.toml`` with ldo_ea and ldo_miller
+extracted from their layout and the other leaves from their schematic netlists, whose figures
+the README and the datasheet list, unless a row names another run.
 
 First review
 ------------

@@ -124,7 +124,7 @@ proc run_benches {corners} {
 
 proc gnuplot_preamble {name {height 440}} {
     return [join [list \
-        "set terminal png size 800,$height font \"DejaVu Sans,10\" noenhanced" \
+        "set terminal png size 800,$height font \"DejaVu Sans,10\" noenhanced notruecolor" \
         "set output \"$name.png\"" \
         "set grid lc rgb \"#d8d8d8\"" \
         "set key top right box lc rgb \"#a0a0a0\""] \n]
@@ -206,6 +206,7 @@ proc noise_plot {} {
         "set format x \"%.0s%c\""
         "set xlabel \"frequency (Hz)\""
         "set ylabel \"output noise (nV/sqrt(Hz))\""
+        "unset key"
         "plot \"noise/density.txt\" every ::1 using 1:($2*1e9) with lines lw 2 lc rgb \"#1f5fbf\" notitle"
     } \n]
 }
@@ -239,6 +240,7 @@ proc readout_plot {folder} {
         "set xlabel \"pulse\"" \
         "set ylabel \"dip below the settled output (mV)\"" \
         "set yrange \[0:*\]" \
+        "unset key" \
         "plot \"$folder/readout.csv\" skip 1 using 1:2 with points pt 7 ps 0.4 lc rgb \"#1f5fbf\" notitle"] \n]
 }
 
@@ -1000,8 +1002,10 @@ proc document {parts} {
     append text [list_table "Drawn core (signoff run signoff/core.toml, extracted)" \
         {Cell "Area (um2)" DRC LVS "Wiring capacitance (fF)"} $layout] \n
     append text [figure_block core_layout.png "ldo_ea as drawn, from the GDS that ``make extracted`` writes\
-        (layout/picture.py in KLayout). The input pair is the row of fingers in the middle, in common centroid with\
-        a dummy at each end."] \n
+        (layout/picture.py in KLayout). The pfets share the n-well on vin at the top, the input pair is the row of\
+        tall fingers on the left (A A B B B B A A with a dummy at each end), the added tails and their series limits\
+        stand under the sensing diodes on the right, and the fixed tail and the ibn diode are the two rows at the\
+        bottom."] \n
 
     append text [heading "Typical characteristics" -] \n
     append text [wrap "The plots are from copies of the sign-off testbenches that ``make datasheet`` runs $extracted,\

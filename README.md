@@ -22,7 +22,9 @@ The loop has two stages. A current-mirror error amplifier on an nfet_01v8_lvt pa
 
 ## Results
 
-The figures below are those of the last CI run (`.ci/run` on a clean clone, 2026-12-24), from `signoff run signoff/ldo.toml` on the committed sources. Every row was simulated with the drawn leaves (ldo_ea, ldo_miller) extracted from their layout, capacitance only, and the other leaves (ldo_bias, ldo_pass, ldo_divider) from their schematic netlists with the estimated wire loads of `spice/ldo_loop.spice`. Corners are tt (1.80 V, 27 C), ss_cold (1.70 V, -20 C, passives high), ss_hot (1.70 V, 85 C, passives high) and ff_cold (1.95 V, -20 C, passives low). Mismatch rows use 30 fixed-seed samples at tt, and at ss_hot where named. The worst value over the row's corners and conditions is given.
+The figures below are from `signoff run signoff/ldo.toml` on the committed sources, as `make test` runs it. Every row was simulated with the drawn leaves (ldo_ea, ldo_miller) extracted from their layout, capacitance only, and the other leaves (ldo_bias, ldo_pass, ldo_divider) from their schematic netlists with the estimated wire loads of `spice/ldo_loop.spice`. Corners are tt (1.80 V, 27 C), ss_cold (1.70 V, -20 C, passives high), ss_hot (1.70 V, 85 C, passives high) and ff_cold (1.95 V, -20 C, passives low). Mismatch rows use 30 fixed-seed samples at tt, and at ss_hot where named. The worst value over the row's corners and conditions is given.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its minimum, typical and maximum over the corners, the drawn core's rows and layout, plots of the load step, loop gain, supply rejection, noise and start-up, the comparison below, the model's agreement and readout record, the behaviour outside the specification, and what is not met. `make datasheet` writes it from the last sign-off reports and its own runs.
 
 | Row | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|
@@ -79,13 +81,13 @@ The project's own rows from the design reviews:
 | Idle tail over the fixed tail | at most 4 | 1.00 | every corner | met | extracted core |
 | Idle tail over the fixed tail, over mismatch | at most 4 | 1.00 | tt, every sample | met | extracted core |
 
-The tails do not build their current within the budget's 20 ns (see `doc/design_notes.rst`), yet the load-step rows that they serve are met at every corner and over mismatch at ss_hot. The drawn configuration `signoff/core.toml` ends with SIGNOFF PASS (see Layout).
+The tails do not build their current within the budget's 20 ns (design notes, Error amplifier), while the load-step rows that they serve are met at every corner and over mismatch at ss_hot. The drawn configuration `signoff/core.toml` ends with SIGNOFF PASS (see Layout).
 
 ## Comparison without the positive-feedback devices
 
 `make compare` runs the fast step (0.5 to 10 mA and back in 100 ns) at the four locked corners on the design and on two patched copies of ldo_ea. The first copy lacks every device that serves only the loops: both sense copies, threshold sinks and sensing diodes, the side_a copy and its diode, both links, both added tails and both series limits. The second copy then has its fixed tail widened until it carries the design's idle tail current at that corner. The design's added tails carry under 0.1 nA at balance, so the idle tail is the fixed tail alone and the widened copy is the first copy at a width factor of 1.00.
 
-The table is from `make compare` on the schematic netlists, run on 2026-12-24. Undershoot / overshoot in mV, recovery to 1% in us.
+The table is from `make compare` on the schematic netlists. Undershoot / overshoot in mV, recovery to 1% in us.
 
 | Corner | Idle tail | Design | Without the loops | Without the loops, tail widened |
 |---|---|---|---|---|
@@ -134,7 +136,8 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 | `make layout` | netlists, `make drawn`, `signoff run signoff/core.toml` (DRC, LVS, extraction and the block rows), then `signoff run signoff/ldo.toml` on the whole regulator with the drawn leaves extracted |
 | `make compare` | runs the fast step at the four locked corners on the design and on two copies of ldo_ea without the positive-feedback devices, one with the fixed tail as drawn and one with it widened to the design's idle tail current, and writes `build/compare/table.rst` |
 | `make crossings` | runs each block bench at the crossings of the specification's ranges, in both ranges where the bench reads `rng`, and writes `build/crossings/table.rst`; not part of CI |
-| `make model`, `make datasheet` | not built yet; each stops with a message |
+| `make model` | not built yet; stops with a message |
+| `make datasheet` | after `make test`: reads the last reports of both sign-off configurations, runs `make model CORNER=tt`, the plot testbenches with the drawn leaves extracted and `make compare`'s corners, two ngspice runs at a time, and writes `doc/datasheet.rst` with its plots; it reads `doc/outside.csv` from `make outside`, and `.ci/run` checks that it leaves `doc/` unchanged |
 
 `CORNER` is the process (tt, ss, ff, sf, fs). Its passives follow the locked corners (ss high, ff low) unless `PASSIVES=` is given to `scripts/sim.tcl`.
 
@@ -156,12 +159,12 @@ In ldo_miller, Cd and the Rz strips share the left column and the four Cc units 
 | Block row, extracted, four corners | direct capacitor 1.39 to 1.74 pF | pair V_DS at balance 0.77 to 1.18 V |
 | Wiring capacitance, extracted | 394 fF | 169 fF |
 
-The pictures are made with `klayout -zz -r layout/picture.py -rd gds=build/extracted/ldo_miller.gds -rd png=doc/ldo_miller_layout.png` and the same with `ldo_ea.gds` and `doc/core_layout.png`, after `signoff extract signoff/core.toml ldo_miller ldo_ea`.
+The pictures are made with `klayout -zz -r layout/picture.py -rd gds=build/extracted/ldo_miller.gds -rd png=doc/ldo_miller_layout.png` and the same with `ldo_ea.gds` and `doc/core_layout.png`, after `signoff extract signoff/core.toml ldo_miller ldo_ea`. `make datasheet` draws `doc/core_layout.png` this way.
 
 ## Required tools
 
-ngspice, xschem, Magic, Tcl with tcltest, GNU make, the SKY130A PDK under `$PDK_ROOT`, and `signoff`. `signoff run signoff/ldo.toml` judges the design against the locked limits in `signoff/ldo.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. `.ci/run` installs the Debian packages it needs and runs `make test`.
+ngspice, xschem, Magic, KLayout, Tcl with tcltest and tcllib (json, csv), gnuplot (Debian's gnuplot-nox), GNU make, the SKY130A PDK under `$PDK_ROOT`, and `signoff`. `signoff run signoff/ldo.toml` judges the design against the locked limits in `signoff/ldo.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. `.ci/run` installs the Debian packages it needs, runs `make test`, then `make datasheet`, and fails when the datasheet or its plots differ from the committed ones.
 
 ## Pending
 
-`signoff/pending` lists what is not met or not built yet, with the reason: the behavioural model and its agreement row, the datasheet, the second circuit fault, the tails' 20 ns figure, and the tail's headroom at the fast-range peak at ss_cold, which the crossings showed (`doc/crossings.rst`). `make test` prints it.
+`signoff/pending` lists each row or part that is not met or not built, with its reason: the behavioural model and its agreement row, the datasheet's inputs from `make model` and `make outside`, the second circuit fault, the tails' 20 ns figure, the tail's headroom at the fast-range peak at ss_cold, which the crossings showed (Crossings, Findings), make sim's default mismatch run, and the drawn ldo_bias. `make test` prints it, and the datasheet's Not met section gives each with its figure.
