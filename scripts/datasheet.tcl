@@ -1,5 +1,4 @@
-# doc/datasheet.rst and its plots from the last sign-off reports, the plot benches, the model run,
-# the comparison and the cases outside the specification
+# doc/datasheet.rst and its plots
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/sim.tcl
@@ -7,16 +6,16 @@ source $root/scripts/pool.tcl
 source $root/scripts/tables.tcl
 source $root/scripts/compare.tcl
 package require json
+package require csv
 
 set parallel_runs 2
 set work $root/build/datasheet
-set plot_corner tt
 set model_corner tt
 set hazard_volts 1.435
 set colours {tt #1f5fbf ss_cold #2e8b3e ss_hot #c83232 ff_cold #8a4fb0}
 
-# plot benches: a copy of each deck with wrdata lines added after an anchor line of its control block;
-# the fast step also runs at every other corner
+# plot benches, each a copy of a deck with wrdata lines added after an anchor line of its control
+# block, and the fast step at every corner
 set step_run {bench step_fast range fast anchor "tran 2n 36u" lines {"wrdata step.txt v(vout)"}}
 set plot_runs {
     loop {bench stb corner tt range fast anchor "let loop_phase = 180/pi*cph(loop)" lines {"wrdata loop_{$step}.txt loop_db loop_phase"}}
@@ -246,7 +245,7 @@ proc readout_plot {folder} {
 
 # model run
 
-# name = value lines, every line of them; a line of another form or a value that is no number fails
+# name = value lines, where a line of another form or a value that is no number fails
 proc parse_assignments {text source} {
     set values {}
     set number 0
@@ -405,8 +404,6 @@ proc parse_pending {text} {
 
 # sign-off reports
 
-package require csv
-
 # [[spec]] rows of a configuration and of the files it includes, in the order that its report lists them
 proc config_rows {path} {
     global root
@@ -441,14 +438,13 @@ proc config_rows {path} {
     return $rows
 }
 
-# spec/values.csv as name -> list of {where value netlist}, and each name's unit
+# spec/values.csv as name -> list of {where value netlist}
 proc parse_values {text source} {
     set lines [split [string trim $text] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$source has no header row,where,value,unit,netlist"
     }
     set values {}
-    set units {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
@@ -460,12 +456,11 @@ proc parse_values {text source} {
             error "unreadable line $number in $source: $line"
         }
         dict lappend values $name [list $where $value $netlist]
-        dict set units $name $unit
     }
     if {![dict size $values]} {
         error "$source holds no values"
     }
-    return [list $values $units]
+    return $values
 }
 
 set table_header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
@@ -514,7 +509,7 @@ proc read_report {name} {
         error "$source/report.json has no spec check"
     }
     set table [parse_table [required_text $folder/spec/table.md $hint] $source/spec/table.md]
-    lassign [parse_values [required_text $folder/spec/values.csv $hint] $source/spec/values.csv] values units
+    set values [parse_values [required_text $folder/spec/values.csv $hint] $source/spec/values.csv]
 
     set items {}
     foreach item [dict get $report checks spec items] {
@@ -531,7 +526,10 @@ proc read_report {name} {
         }
         set row [dict merge $line $row]
         set row_name [dict get $row name]
-        dict set row values [expr {[dict exists $values $row_name] ? [dict get $values $row_name] : {}}]
+        dict set row values {}
+        if {[dict exists $values $row_name]} {
+            dict set row values [dict get $values $row_name]
+        }
         if {[dict exists $items $row_name pending]} {
             dict set row pending [dict get $items $row_name pending]
         }
@@ -578,7 +576,7 @@ proc figure_tag {row netlist view} {
     error "row [dict get $row name] has a value on an unknown netlist $netlist"
 }
 
-# {low high} of a limit such as "at least 1.365, at most 1.435"; an open side is empty
+# {low high} of a limit such as "at least 1.365, at most 1.435", empty on an open side
 proc limit_bounds {text} {
     set low ""
     set high ""
@@ -608,8 +606,8 @@ proc margin {value bounds} {
     return [tcl::mathfunc::min {*}$margins]
 }
 
-# least, worst at the typical corner and greatest of {where value ...} entries; the worst is the one
-# nearest a limit, and a row that never ran at that corner has no typical value
+# least, worst at the typical corner, and greatest of {where value ...} entries. The worst is the one
+# nearest a limit, and a row that never ran at that corner has no typical value.
 proc spread {entries bounds {typical tt}} {
     if {![llength $entries]} {
         error "no values"
@@ -973,8 +971,8 @@ proc document {parts} {
         lappend corner_rows [list $name [dict get $corner process] "[format %.2f [dict get $corner vdd]] V" \
             "[dict get $corner temp] C" [dict get $corner passives]]
     }
-    append text [wrap "Sign-off runs every row at the four corners of the specification's limits, and rows with\
-        samples over 30 fixed-seed mismatch samples."] \n
+    append text [wrap "The specification's limits set four corners. Sign-off runs each row at all four unless the\
+        row names fewer, and a row with samples over 30 fixed-seed mismatch samples."] \n
     append text [list_table "Corners" {Corner Process vin Temperature Passives} $corner_rows] \n
 
     append text [heading "Electrical characteristics" -] \n

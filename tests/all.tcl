@@ -450,7 +450,7 @@ test report-missing "a missing report fails" -body {
 } -returnCodes error -result "no build/signoff/absent/report.json (run make test, or signoff run signoff/absent.toml)"
 
 test values-read "values with a comma inside quotes are read" -body {
-    lindex [parse_values "row,where,value,unit,netlist\nvout_mismatch,\"tt rng=0, 3sigma of 30 samples\",1.4232,V,schematic\n" values.csv] 0
+    parse_values "row,where,value,unit,netlist\nvout_mismatch,\"tt rng=0, 3sigma of 30 samples\",1.4232,V,schematic\n" values.csv
 } -result {vout_mismatch {{{tt rng=0, 3sigma of 30 samples} 1.4232 schematic}}}
 
 test values-garbled "a garbled value line fails" -body {
