@@ -58,7 +58,11 @@ compare: netlist
 crossings: netlist
 	tclsh scripts/crossings.tcl
 
-model datasheet:
+# behavioural model at a locked corner (CORNER=tt ss_cold ss_hot ff_cold) with the drawn leaves extracted
+model: extracted
+	tclsh scripts/model.tcl -corner $(CORNER)
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending"
 	@exit 1
 

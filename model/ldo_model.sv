@@ -399,7 +399,8 @@ module ldo_model #(
         slope_gate = (into_gate + c_miller * slope_out) / c_gate;
         slope_fb = (into_fb + c_ff * slope_out) / c_fb;
 
-        v_gate += slope_gate * STEP;
+        // the amplifier's output stops at its rails
+        v_gate = clip(v_gate + slope_gate * STEP, 0, vin);
         v_out += slope_out * STEP;
         v_fb += slope_fb * STEP;
         v_cc += i_zero / miller_cc * STEP;

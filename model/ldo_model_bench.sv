@@ -57,16 +57,19 @@ module ldo_model_bench;
             $fatal(1, "ldo_model_bench: %s needs at least two rows", path);
     endtask
 
+    function automatic real clip(real share);
+        return share < 0 ? 0 : (share > 1 ? 1 : share);
+    endfunction
+
     // inputs at a time, linear between rows, range held from the earlier row
     task automatic apply(real at);
         real share;
         while (next_row < row_time.size() - 1 && row_time[next_row] <= at)
             next_row++;
-        share = (at - row_time[next_row - 1]) / (row_time[next_row] - row_time[next_row - 1]);
-        if (row_time[next_row] == row_time[next_row - 1] || share > 1)
+        if (row_time[next_row] > row_time[next_row - 1])
+            share = clip((at - row_time[next_row - 1]) / (row_time[next_row] - row_time[next_row - 1]));
+        else
             share = 1;
-        if (share < 0)
-            share = 0;
         load_current = row_load[next_row - 1] + share * (row_load[next_row] - row_load[next_row - 1]);
         vin = row_vin[next_row - 1] + share * (row_vin[next_row] - row_vin[next_row - 1]);
         vref = row_vref[next_row - 1] + share * (row_vref[next_row] - row_vref[next_row - 1]);

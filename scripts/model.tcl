@@ -418,10 +418,11 @@ proc readout_load {} {
     return $points
 }
 
-# each pulse's dip in mV, the worst over its rise and its release, and the worst settled error in mV;
-# levels are taken over the last 0.5 us before a rise and the last 0.3 us before a release
+# each pulse's dip in mV (the larger of its rise and its release), the worst dip, and the worst settled
+# error in mV; levels are taken over the last 0.5 us before a rise and the last 0.3 us before a release
 proc readout_figures {rows pulses start width period edge target} {
     set dips {}
+    set worst 0.0
     set settled 0.0
     for {set pulse 0} {$pulse < $pulses} {incr pulse} {
         set rise [expr {$start + $pulse * $period}]
@@ -432,9 +433,10 @@ proc readout_figures {rows pulses start width period edge target} {
         set dip [expr {max($low_level - [window_low $rows $rise $release], \
             $high_level - [window_low $rows $release $next], 0)}]
         lappend dips [expr {1000 * $dip}]
+        set worst [expr {max($worst, 1000 * $dip)}]
         set settled [expr {max($settled, abs($low_level - $target), abs($high_level - $target))}]
     }
-    return [list $dips [expr {1000 * $settled}]]
+    return [list $dips $worst [expr {1000 * $settled}]]
 }
 
 # the fast-step bench on the run's cells, with vout written out; returns its undershoot and waveform
@@ -492,7 +494,7 @@ proc model_check {folder header cells vdd about} {
     return [list $result $binary]
 }
 
-proc main {arguments} {
+proc model_main {arguments} {
     global root readout_pulses readout_width readout_period readout_edge readout_start readout_target \
         record_interval_readout
     set name tt
@@ -524,8 +526,7 @@ proc main {arguments} {
     set rows [run_model $binary $folder readout $folder/ldo_model.par [stimulus_text [readout_load] $vdd 0.7 1] \
         $record_interval_readout]
     lassign [readout_figures $rows $readout_pulses $readout_start $readout_width $readout_period $readout_edge \
-        $readout_target] dips settled
-    set worst [lindex [lsort -real $dips] end]
+        $readout_target] dips worst settled
     set pulse_rows {}
     foreach dip $dips {
         lappend pulse_rows [list [expr {[llength $pulse_rows] + 1}] [format %.4f $dip]]
@@ -545,7 +546,7 @@ proc main {arguments} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "model.tcl" && [file tail [file dirname $argv0]] eq "scripts"} {
-    if {[catch {main $argv} message]} {
+    if {[catch {model_main $argv} message]} {
         puts stderr "model: $message"
         exit 1
     }

@@ -405,6 +405,8 @@ test schematics-current "each typed-out schematic is what its device list in cel
     set stale
 } -result {}
 
+source $root/tests/model.tcl
+
 set failed [llength $tcltest::numTests(Failed)]
 puts "[set tcltest::numTests(Passed)] passed, [set tcltest::numTests(Failed)] failed"
 exit [expr {$tcltest::numTests(Failed) > 0}]

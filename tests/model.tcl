@@ -1,0 +1,233 @@
+# behavioural model: fit, measurement and the model itself on known cases
+
+source $root/scripts/model.tcl
+
+set model_folder [file join $root build tests model]
+file delete -force $model_folder
+file mkdir $model_folder
+
+# a model that reduces to one RC at vout: the pass device is 1 kohm whatever its gate, nothing couples pg to
+# vout, and the divider is 2 Mohm, so tau = 100 pF x (1 kohm || 2 Mohm); pg alone sees 1 pF and the clipped amplifier
+set rc_parameters {}
+foreach range {slow fast} {
+    dict set rc_parameters amp_gm_$range 1.0
+    dict set rc_parameters amp_gain_$range 1e9
+    dict set rc_parameters amp_pole_$range 1e9
+    dict set rc_parameters amp_cin_$range 0
+    dict set rc_parameters amp_cout_$range 0
+    dict set rc_parameters amp_offset_$range 0
+    dict set rc_parameters push_current_$range 10e-6
+    dict set rc_parameters pull_current_$range 30e-6
+    dict set rc_parameters preload_current_$range 0
+}
+dict set rc_parameters ground_current_slow 16e-6
+dict set rc_parameters ground_current_fast 51e-6
+foreach {name value} {amp_hold 0.9 miller_cc 1e-15 miller_cd 0 miller_rz 1e12 divider_top 1e6 divider_bottom 1e6
+        divider_cff 0 divider_cout 0 divider_cfb 1e-12 load_cap 100e-12 wire_pg 0 wire_vout 0 wire_fb 0} {
+    dict set rc_parameters $name $value
+}
+set rc_pass {vsg_step 2.0 vsd_step 2.0 table {{0 2e-3} {0 2e-3}} caps {2.0 {{0 1e-12 0 0} {2.0 1e-12 0 0}}}}
+write_file $model_folder/rc.par [parameter_text "one RC" $rc_parameters $rc_pass]
+
+if {[catch {build_model $model_folder} model_binary]} {
+    set model_binary ""
+}
+
+proc model_case {name parameters points interval} {
+    global model_binary model_folder
+    set stimulus ""
+    foreach point $points {
+        append stimulus [join $point " "] \n
+    }
+    run_model $model_binary $model_folder $name $parameters $stimulus $interval
+}
+
+# last row at or before a time
+proc record_at {rows at} {
+    return [lindex $rows [expr {[record_index $rows $at] - 1}]]
+}
+
+proc model_ground_current {name} {
+    if {![regexp {ground current (\S+) A} [read_file $::model_folder/$name.log] -> current]} {
+        error "no ground current in $name.log"
+    }
+    return $current
+}
+
+test model-builds "verilator builds the model and its bench" -body {
+    file executable $model_binary
+} -result 1
+
+test model-rc "a load step into one RC reaches 1 - 1/e of its change after one time constant" -body {
+    set rows [model_case rc $model_folder/rc.par {
+        {0 0.3e-3 1.8 0.5 1} {1e-6 0.3e-3 1.8 0.5 1} {1.000001e-6 0.8e-3 1.8 0.5 1} {2e-6 0.8e-3 1.8 0.5 1}
+    } 1e-9]
+    set resistance [expr {1.0 / (1 / 1e3 + 1 / 2e6)}]
+    set start [expr {1.8 * $resistance / 1e3 - 0.3e-3 * $resistance}]
+    set final [expr {1.8 * $resistance / 1e3 - 0.8e-3 * $resistance}]
+    set tau [expr {100e-12 * $resistance}]
+    set share [expr {($start - [lindex [record_at $rows [expr {1e-6 + $tau}]] 1]) / ($start - $final)}]
+    list [near [lindex [record_at $rows 1e-6] 1] $start 1e-4] [near $share [expr {1 - exp(-1)}] 0.01] \
+        [near [lindex $rows end 1] $final 1e-3] [near [model_ground_current rc] 51e-6 1e-9]
+} -result {1 1 1 1}
+
+test model-slew "pull lowers pg at 30 uA into 1 pF, push raises it at 10 uA, in the slow range" -body {
+    set rows [model_case slew $model_folder/rc.par {
+        {0 0.3e-3 1.8 0.5 0} {100e-9 0.3e-3 1.8 0.5 0} {100.001e-9 0.3e-3 1.8 1.0 0} {120e-9 0.3e-3 1.8 1.0 0}
+        {120.001e-9 0.3e-3 1.8 0.5 0} {150e-9 0.3e-3 1.8 0.5 0}
+    } 1e-9]
+    set pull [expr {([lindex [record_at $rows 115e-9] 4] - [lindex [record_at $rows 105e-9] 4]) / 10e-9}]
+    set push [expr {([lindex [record_at $rows 145e-9] 4] - [lindex [record_at $rows 125e-9] 4]) / 20e-9}]
+    list [near [lindex [record_at $rows 99e-9] 4] 1.8 1e-6] [near $pull -30e6 0.3e6] [near $push 10e6 0.1e6] \
+        [near [model_ground_current slew] 16e-6 1e-9]
+} -result {1 1 1 1}
+
+test model-missing-file "a missing parameter file stops the model" -body {
+    model_case missing $cases/absent.par {{0 0.3e-3 1.8 0.5 1} {10e-9 0.3e-3 1.8 0.5 1}} 1e-9
+} -returnCodes error -match glob -result "model run missing failed: *cannot open parameter file*"
+
+test model-garbled-file "an unreadable value stops the model" -body {
+    model_case garbled $cases/model_garbled.par {{0 0.3e-3 1.8 0.5 1} {10e-9 0.3e-3 1.8 0.5 1}} 1e-9
+} -returnCodes error -match glob -result "model run garbled failed: *unreadable line*amp_pole_slow = 1.0e9x*"
+
+test model-lacking-parameter "a parameter file without Rz stops the model" -body {
+    write_file $model_folder/no_rz.par [parameter_text "no Rz" [dict remove $rc_parameters miller_rz] $rc_pass]
+    model_case no_rz $model_folder/no_rz.par {{0 0.3e-3 1.8 0.5 1} {10e-9 0.3e-3 1.8 0.5 1}} 1e-9
+} -returnCodes error -match glob -result "model run no_rz failed: *has no miller_rz*"
+
+test model-short-table "a pass table with an entry missing stops the model" -body {
+    set text [parameter_text "short table" $rc_parameters $rc_pass]
+    write_file $model_folder/short.par [regsub -line {^pass_current 1 1 = .*\n} $text ""]
+    model_case short $model_folder/short.par {{0 0.3e-3 1.8 0.5 1} {10e-9 0.3e-3 1.8 0.5 1}} 1e-9
+} -returnCodes error -match glob -result "model run short failed: *lacks pass current 3 of 4*"
+
+# fit from block figures
+
+test model-ea-figures "the amplifier deck's figures are read by name" -body {
+    set values [bench_values [read_case model_ea.log] {amp_gm_s amp_gout_s amp_pole_hz amp_offset_v}]
+    list [dict get $values amp_gm_s] [dict get $values amp_gout_s] [dict get $values amp_pole_hz]
+} -result {0.0002 5E-07 15000000}
+
+proc known_figures {} {
+    set figures {}
+    foreach {range push pull gm} {slow 12 14 1e-4 fast 20 25 2e-4} {
+        dict set figures $range [dict create amp_offset_v 0.0012 amp_pg_hold_v 1.0 ibn_ua 1.6 preload_ua 30 \
+            supply_ua 18 ibias_pin_ua 1 amp_gm_s $gm amp_pole_hz 1.5e7 amp_cin_f 3e-13 amp_gout_s 5e-7 \
+            amp_cout_f 1e-14 push_peak_ua $push pull_peak_ua $pull]
+    }
+    dict set figures miller {cc_pf 5.5 cd_pf 1.5 rz_kohm 18}
+    dict set figures passives {divider_top_ohm 200e3 divider_bottom_ohm 150e3 divider_cff_f 1e-12 divider_cout_f 6e-14
+        divider_cfb_f 1e-13 load_cap_f 1e-10}
+    dict set figures wires {pg 4e-14 vout_pass 6e-14 fb_amp 1.5e-14}
+    return $figures
+}
+
+test model-fit-known "gain, slew currents, ground current and passives from known block figures" -body {
+    set parameters [fit_parameters [known_figures]]
+    list [near [dict get $parameters amp_gain_fast] 400 1e-9] [near [dict get $parameters amp_gain_slow] 200 1e-9] \
+        [near [dict get $parameters push_current_fast] 20e-6 1e-15] \
+        [near [dict get $parameters pull_current_fast] 25e-6 1e-15] \
+        [near [dict get $parameters ground_current_fast] 53e-6 1e-12] [near [dict get $parameters miller_rz] 18e3 1e-6] \
+        [near [dict get $parameters miller_cc] 5.5e-12 1e-20] [near [dict get $parameters divider_top] 200e3 1e-6] \
+        [near [dict get $parameters wire_vout] 6e-14 1e-22]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test model-fit-bad-gain "an output conductance that is not positive fails the fit" -body {
+    set figures [known_figures]
+    dict set figures fast amp_gout_s -1e-7
+    fit_parameters $figures
+} -returnCodes error -match glob -result "*output conductance * fast range is not positive"
+
+test model-printed-units "parameters print in engineering units under named suffixes" -body {
+    dict filter [parameter_figures [fit_parameters [known_figures]]] key {amp_gm_fast_*} {push_current_slow_*} \
+        {miller_rz_*}
+} -result {push_current_slow_ua 12 amp_gm_fast_us 200 miller_rz_kohm 18}
+
+test model-pass-table "the pass sweep, V_SG inner, is read as rows of V_SG" -body {
+    pass_table [read_case model_pass_table.txt] 0.5 3 2
+} -result {{0.0000000000e+00 1.0000000000e-03} {1.0000000000e-02 1.1000000000e-02} {2.0000000000e-02 2.1000000000e-02}}
+
+test model-pass-table-short "a pass sweep with a row missing fails" -body {
+    pass_table [read_case model_pass_table.txt] 0.5 3 3
+} -returnCodes error -result "pass table has 6 rows, expected 9"
+
+test model-pass-table-grid "a pass sweep off its grid fails" -body {
+    pass_table [read_case model_pass_table.txt] 0.25 3 2
+} -returnCodes error -result "pass table row 1 is at 5.0000000000e-01 V, expected 0.25 V"
+
+test model-pass-table-garbled "an unreadable pass sweep line fails" -body {
+    pass_table [string map {1.1000000000e-02 1.1x} [read_case model_pass_table.txt]] 0.5 3 2
+} -returnCodes error -match glob -result "unreadable pass table line:*"
+
+test model-pass-grid "the printed grid is read, and its absence fails" -body {
+    list [printed_grid [read_case model_pass.log] pass_grid] [catch {printed_grid "pass_cap 0 1 2 3" pass_grid} message] \
+        $message
+} -result {{0.5 3 0.25 2} 1 {no pass_grid grid printed}}
+
+test model-pass-caps "pass capacitances on a grid from zero" -body {
+    lassign [pass_capacitances [read_case model_pass.log]] step rows
+    list [near $step 0.05 1e-12] [llength $rows] [lindex $rows 2]
+} -result {1 3 {0.10 7.7E-13 7.9E-14 4.12E-13}}
+
+test model-pass-caps-uneven "pass capacitances off a uniform grid fail" -body {
+    pass_capacitances [string map {"pass_cap 0.10" "pass_cap 0.15"} [read_case model_pass.log]]
+} -returnCodes error -result "pass capacitances are not on a uniform grid from zero at 0.15 V"
+
+test model-wire-loads "the loop's wire loads by net, in farads" -body {
+    set loads [wire_loads "c_wire_pg pg gnd 40f\nc_wire_ibn ibn gnd 15f\nc_wire_fb fb_amp gnd 0.015p\nc_wire_vout vout_pass gnd 60f\n"]
+    list [dict keys $loads] [near [dict get $loads pg] 40e-15 1e-24] [near [dict get $loads fb_amp] 15e-15 1e-24] \
+        [near [dict get $loads vout_pass] 60e-15 1e-24]
+} -result {{pg ibn fb_amp vout_pass} 1 1 1}
+
+test model-wire-missing "a loop without a wire load on pg fails" -body {
+    wire_loads "c_wire_fb fb_amp gnd 15f\nc_wire_vout vout_pass gnd 60f\n"
+} -returnCodes error -result "no wire load on pg"
+
+# measurement on known records
+
+# uniform 10 ns rows {time mean min max pg}, vout at level with a one-row dip or spike at given times
+proc known_record {from to level events} {
+    set rows {}
+    for {set step 1} {$from + $step * 10e-9 <= $to + 1e-12} {incr step} {
+        set time [expr {$from + $step * 10e-9}]
+        set value $level
+        foreach {start end shift} $events {
+            if {$time > $start + 1e-12 && $time <= $end + 1e-12} {
+                set value [expr {$value + $shift}]
+            }
+        }
+        lappend rows [list $time $value $value $value 1.0]
+    }
+    return $rows
+}
+
+foreach {first second} {0.150 0.100 0.100 0.150} {
+    test model-undershoot-$first "the larger of two unequal dips below the settled level, $first V first" -body {
+        set rows [known_record 18e-6 36e-6 1.40 [list 25e-6 36e-6 -0.01 20.05e-6 20.06e-6 -$first \
+            30.5e-6 30.51e-6 -$second 25e-6 25.01e-6 0.2]]
+        near [undershoot_mv $rows {20e-6 30e-6}] [expr {1000 * max($first, $second)}] 1e-6
+    } -result 1
+}
+
+test model-undershoot-short "a record that ends before the window fails" -body {
+    undershoot_mv [known_record 25e-6 26e-6 1.40 {}] {20e-6}
+} -returnCodes error -match glob -result "no record between *"
+
+test model-readout "each pulse's larger dip, the worst dip and the worst settled error" -body {
+    set rows [known_record 19e-6 32e-6 1.402 {20.1e-6 21.1e-6 -0.003 24.1e-6 25.1e-6 -0.003 28.1e-6 29.1e-6 -0.003
+        20.2e-6 20.21e-6 -0.010 24.2e-6 24.21e-6 -0.030 28.2e-6 28.21e-6 -0.020 29.3e-6 29.31e-6 -0.030}]
+    lassign [readout_figures $rows 3 20e-6 1e-6 4e-6 0.1e-6 1.400] dips worst settled
+    list [lmap dip $dips {format %.3f $dip}] [format %.3f $worst] [format %.3f $settled]
+} -result {{13.000 33.000 27.000} 33.000 2.000}
+
+test model-record-header "a model record without its header fails" -body {
+    read_record "0,1.4,1.4,1.4,1.0\n1e-9,1.4,1.4,1.4,1.0\n"
+} -returnCodes error -result "model record has no header"
+
+test model-record-garbled "an unreadable model record line fails" -body {
+    read_record "time,vout_mean,vout_min,vout_max,pg\n0,1.4,1.4,1.4,1.0\n1e-9,1.4,nan,1.4,1.0\n"
+} -returnCodes error -result "unreadable model record line: 1e-9,1.4,nan,1.4,1.0"
+
+test model-error "the model's error is taken against the transistors either side" -body {
+    list [error_pct 90 100] [error_pct 110 100] [catch {error_pct 90 0}]
+} -result {10.0 10.0 1}
