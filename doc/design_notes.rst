@@ -240,3 +240,53 @@ Ripple lost to the precision of meas
 Comparison read as a redirection
    In a let line of the control language, ``<`` is taken as an input redirection. Comparisons
    inside let use ``lt`` and ``ge``.
+
+Behavioural model
+-----------------
+
+Block benches fed a larger bias than the regulator
+   The sum of the block benches' supply currents gave a fast-range ground current of 59.2 uA at
+   tt, against 50.5 uA from the whole-circuit iq bench. The ldo_bias block bench sources ibias
+   from vin through its 10 MOhm, which delivers 1.10 uA, while the whole-circuit benches sink
+   1.00 uA from the pin through 10 MOhm to ground, which delivers 0.92 uA. Every mirrored current
+   (ibn, the preload, the amplifier) was therefore 19% high. The model's amplifier deck now
+   feeds ldo_bias from the benches' own bias source and passes the ibn that it measures to the
+   amplifier's block bench, and the sum agrees with the iq bench within 0.1 uA in both ranges.
+
+Output admittance from one point of two
+   ``ac lin 2 1k 1meg`` left a vector that the control language treated as a scalar, so indexing
+   its two points failed and the amplifier's output conductance came out empty. The deck now
+   runs one single-point ac analysis at each frequency.
+
+Loop counter lost to the next analysis
+   The pass device's capacitance sweep first counted V_SG with a vector, which belongs to the
+   plot of the analysis that was current when it was set and is gone after the first ac run. The
+   sweep now steps through a listed set of values with foreach and keeps its readings in
+   variables.
+
+Capacitances read with the wrong sign
+   The pass deck sets the gate and drain through sources from vin, so an ac excitation moves the
+   node by minus one and every capacitance first read negative. The signs now follow the
+   sources' orientation.
+
+Gate-drain coupling that is not reciprocal
+   In saturation the pass device's gate responds to its drain through about 0.03 pF at tt, while
+   its drain current responds to the gate through about 0.4 pF. The model takes the gate's
+   response (the derivative of gate charge with drain voltage) as the Miller coupling at pg,
+   since that is what moves pg during a load step. The drain's larger share only adds a current
+   of about 1 uA at vout.
+
+Unreadable values that parsed
+   Verilator's ``$sscanf`` reads ``1.2x`` as 1.2 and reports a full match, and it returns -1, not
+   the count, when a format holds more fields than the line. The model therefore checks each
+   line twice, once for the expected fields and once with a trailing ``%s`` that must find
+   nothing, so a garbled value stops the run.
+
+Model undershoot shallower than the transistors
+   With the drawn leaves extracted, the model's fast undershoot is 8.6 to 10.8% below the
+   transistors' at the four locked corners. The transistor waveforms show why: the pass current
+   at every instant matches the fitted table within 0.1%, but the amplifier pulls only 5 to 7 uA
+   (its fixed tail) for the first 30 ns and its added tails regenerate to 20 uA near 40 ns,
+   while the one-pole transconductor reaches its gm times the error within about 10 ns. The
+   model therefore pulls pg down earlier. The error is within the specification's 20%, so the
+   model keeps its single pole and its clip at the tails' peak current.
