@@ -246,7 +246,7 @@ Behavioural model
 
 Block benches fed a larger bias than the regulator
    The sum of the block benches' supply currents gave a fast-range ground current of 59.2 uA at
-   tt, against 50.5 uA from the whole-circuit iq bench. The ldo_bias block bench sources ibias
+   tt, against 50.5 uA from the whole-circuit iq bench (make sim, drawn leaves extracted). The ldo_bias block bench sources ibias
    from vin through its 10 MOhm, which delivers 1.10 uA, while the whole-circuit benches sink
    1.00 uA from the pin through 10 MOhm to ground, which delivers 0.92 uA. Every mirrored current
    (ibn, the preload, the amplifier) was therefore 19% high. The model's amplifier deck now
@@ -283,8 +283,8 @@ Unreadable values that parsed
    nothing, so a garbled value stops the run.
 
 Model undershoot shallower than the transistors
-   With the drawn leaves extracted, the model's fast undershoot is 8.6 to 10.8% below the
-   transistors' at the four locked corners. The transistor waveforms show why: the pass current
+   The model bench (signoff sim at each locked corner, drawn leaves extracted) puts the model's
+   fast undershoot 8.6 to 10.8% below the transistors'. The transistor waveforms at tt show why: the pass current
    at every instant matches the fitted table within 0.1%, but the amplifier pulls only 5 to 7 uA
    (its fixed tail) for the first 30 ns and its added tails regenerate to 20 uA near 40 ns,
    while the one-pole transconductor reaches its gm times the error within about 10 ns. The

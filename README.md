@@ -96,6 +96,31 @@ The table is from `make compare` on the schematic netlists, run on 2026-12-24. U
 
 The design beats the plain amplifier of equal idle current at every corner, by 16 to 18% on the undershoot and by 43 to 55% on the overshoot.
 
+## Behavioural model
+
+`model/ldo_model.sv` is a real-number SystemVerilog model of the regulator for the chip's own simulations, run in Verilator with `--timing`. Its state is the voltage on pg, on vout, across Cc and on fb, and the amplifier's output current. The amplifier is a transconductor with one pole, clipped at the push and pull currents of the tails, with its output conductance and capacitance at pg. The pass device is a table of current over V_SG and V_SD on a 5 by 25 mV grid, with its gate and drain capacitances over V_SG. Cc with Rz, Cd, the divider with Cff, the bench's 100 pF load and the wire loads are plain capacitors and resistors, and the preload and the ground current are constants for each range. It integrates with one fixed step of 50 ps (`STEP_NS`), and a missing, unreadable or incomplete parameter file stops it with `$fatal`.
+
+| Port | Type | Function |
+|---|---|---|
+| vin | input real | input rail in V |
+| vref | input real | reference in V |
+| range | input logic | 0 slow, 1 fast |
+| load_current | input real | current drawn from vout in A |
+| vout | output real | output in V |
+| ground_current | output real | ground current of the range in A |
+| PARAMETERS | parameter string | parameter file, or `+ldo_parameters=` when empty |
+
+`scripts/model.tcl` writes the parameter file at one corner from the block simulations: `benches/model_ea.sp` (ldo_bias feeding ldo_ea: gm and its fall, output conductance and capacitance at pg, input capacitance, offset, supply currents), `benches/block_ea.sp` at that ibn (push and pull currents), `benches/model_pass.sp` (the pass table and capacitances), `benches/block_miller.sp`, `benches/model_passives.sp` (divider, Cff and the bench's load) and the wire loads of `spice/ldo_loop.spice`. The `model` bench of `signoff/ldo.toml` does the same on the sign-off netlist at each locked corner and prints the model's error in fast undershoot against `benches/step_fast.sp` on the same netlist. The figures below are from `signoff sim signoff/ldo.toml model --corner NAME` on each corner with the drawn leaves extracted.
+
+| Corner | Model undershoot | Transistor undershoot | Error |
+|---|---|---|---|
+| tt | 125.2 mV | 138.2 mV | 9.4% |
+| ss_cold | 108.1 mV | 121.2 mV | 10.8% |
+| ss_hot | 157.1 mV | 173.6 mV | 9.5% |
+| ff_cold | 98.7 mV | 108.0 mV | 8.6% |
+
+The model reads shallower at every corner because its transconductor pulls pg at once, while the transistors' added tails regenerate some 30 ns after the edge (design notes, Behavioural model). `make model` also runs 1,000 pulses from 0.5 to 10 mA with 100 ns edges, 1 us at 10 mA in every 4 us row, on the model alone. At ss_hot the worst dip is 157.1 mV and the worst settled error 6.1 mV against 1.400 V (model).
+
 ## Ports
 
 | Port | Direction | Function |
@@ -134,7 +159,8 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 | `make layout` | netlists, `make drawn`, `signoff run signoff/core.toml` (DRC, LVS, extraction and the block rows), then `signoff run signoff/ldo.toml` on the whole regulator with the drawn leaves extracted |
 | `make compare` | runs the fast step at the four locked corners on the design and on two copies of ldo_ea without the positive-feedback devices, one with the fixed tail as drawn and one with it widened to the design's idle tail current, and writes `build/compare/table.rst` |
 | `make crossings` | runs each block bench at the crossings of the specification's ranges, in both ranges where the bench reads `rng`, and writes `build/crossings/table.rst`; not part of CI |
-| `make model`, `make datasheet` | not built yet; each stops with a message |
+| `make model CORNER=ss_hot` | fits the behavioural model at a locked corner (tt, ss_cold, ss_hot or ff_cold) from block simulations with the drawn leaves extracted, runs its fast step beside the transistors' and a readout of 1,000 column-load pulses on the model alone, and writes `build/model/CORNER/` (`figures.txt`, `step_model.csv`, `step_transistors.csv`, `readout.csv`) |
+| `make datasheet` | not built yet; it stops with a message |
 
 `CORNER` is the process (tt, ss, ff, sf, fs). Its passives follow the locked corners (ss high, ff low) unless `PASSIVES=` is given to `scripts/sim.tcl`.
 
@@ -160,8 +186,8 @@ The pictures are made with `klayout -zz -r layout/picture.py -rd gds=build/extra
 
 ## Required tools
 
-ngspice, xschem, Magic, Tcl with tcltest, GNU make, the SKY130A PDK under `$PDK_ROOT`, and `signoff`. `signoff run signoff/ldo.toml` judges the design against the locked limits in `signoff/ldo.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. `.ci/run` installs the Debian packages it needs and runs `make test`.
+ngspice, xschem, Magic, Verilator 5, Tcl with tcltest, GNU make, the SKY130A PDK under `$PDK_ROOT`, and `signoff`. `signoff run signoff/ldo.toml` judges the design against the locked limits in `signoff/ldo.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. `.ci/run` installs the Debian packages it needs and runs `make test`.
 
 ## Pending
 
-`signoff/pending` lists what is not met or not built yet, with the reason: the behavioural model and its agreement row, the datasheet, the second circuit fault, the tails' 20 ns figure, and the tail's headroom at the fast-range peak at ss_cold, which the crossings showed (`doc/crossings.rst`). `make test` prints it.
+`signoff/pending` lists what is not met or not built yet, with the reason: the datasheet, the second circuit fault, the tails' 20 ns figure, and the tail's headroom at the fast-range peak at ss_cold, which the crossings showed (`doc/crossings.rst`). `make test` prints it.
