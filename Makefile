@@ -60,9 +60,9 @@ compare: netlist
 crossings: netlist
 	tclsh scripts/crossings.tcl
 
-model:
-	@echo "make $@: not built yet, see signoff/pending"
-	@exit 1
+# behavioural model at a locked corner (CORNER=tt ss_cold ss_hot ff_cold) with the drawn leaves extracted
+model: extracted
+	tclsh scripts/model.tcl -corner $(CORNER)
 
 # reads the last sign-off reports, so after make test; doc/outside.csv comes from make outside
 datasheet: extracted
