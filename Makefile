@@ -16,9 +16,9 @@ BENCH ?= $(BENCHES)
 
 all: netlist
 
-# regular leaves only, the others are drawn in xschem
+# the regular leaves, each typed out by the script beside it; the others are drawn in xschem
 schematics:
-	for source in cells/*.tcl; do tclsh scripts/schematic.tcl $$source xschem || exit 1; done
+	for script in xschem/*.tcl; do tclsh $$script || exit 1; done
 
 netlist:
 	tclsh scripts/netlist.tcl $(CELLS)

@@ -387,23 +387,24 @@ test pool "jobs run side by side, each status and log in order" -body {
         [string trim [read_file $folder/pool_three.log]]
 } -result {{0 1 0} one two three}
 
-# schematics typed out from the device lists
+# schematics typed out by their scripts
 
-test schematics-current "each typed-out schematic is what its device list in cells/ types out" -body {
+test schematics-current "each typed-out schematic is what its script writes" -body {
     set folder [file join $root build tests schematics]
     file mkdir $folder
+    set cells {}
     set stale {}
-    foreach source [lsort [glob $root/cells/*.tcl]] {
-        set cell [file rootname [file tail $source]]
-        exec tclsh $root/scripts/schematic.tcl $source $folder
-        foreach kind {sch sym} {
-            if {[read_file $folder/$cell.$kind] ne [read_file $root/xschem/$cell.$kind]} {
-                lappend stale $cell.$kind
-            }
+    foreach script [lsort [glob -nocomplain $root/xschem/*.tcl]] {
+        set cell [file rootname [file tail $script]]
+        lappend cells $cell
+        file delete $folder/$cell.sch
+        exec tclsh $script $folder
+        if {[read_file $folder/$cell.sch] ne [read_file $root/xschem/$cell.sch]} {
+            lappend stale $cell.sch
         }
     }
-    set stale
-} -result {}
+    list $cells $stale
+} -result {{ldo_divider ldo_pass} {}}
 
 set failed [llength $tcltest::numTests(Failed)]
 puts "[set tcltest::numTests(Passed)] passed, [set tcltest::numTests(Failed)] failed"

@@ -4,123 +4,143 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by scripts/schematic.tcl from cells/ldo_bias.tcl} 0 -160 0 0 0.3 0.3 {}
-C {iopin.sym} -200 -80 0 0 {name=p_vin lab=vin}
-C {iopin.sym} -200 -40 0 0 {name=p_gnd lab=gnd}
-C {iopin.sym} -200 0 0 0 {name=p_ibias lab=ibias}
-C {iopin.sym} -200 40 0 0 {name=p_range lab=range}
-C {iopin.sym} -200 80 0 0 {name=p_ibn lab=ibn}
-C {iopin.sym} -200 120 0 0 {name=p_vout lab=vout}
-T {input diode} 0 -70 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=m_in W=2 L=16 nf=1}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=gnd}
-T {32 um2 in strong inversion} 0 50 0 0 0.15 0.15 {}
-T {nmos mirror} 0 170 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=m_sink_ref W=2 L=16 nf=1}
-C {lab_pin.sym} 20 210 0 0 {name=l5 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} -20 240 0 0 {name=l6 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 270 0 0 {name=l7 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 20 240 0 0 {name=l8 sig_type=std_logic lab=gnd}
-T {matches the input diode} 0 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 240 0 0 {name=m_sink_cas W=2 L=16 nf=1}
-C {lab_pin.sym} 340 210 0 0 {name=l9 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 300 240 0 0 {name=l10 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 340 270 0 0 {name=l11 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 340 240 0 0 {name=l12 sig_type=std_logic lab=gnd}
-T {cascode bias leg} 320 290 0 0 0.15 0.15 {}
-T {pmos cascode mirror} 0 410 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 480 0 0 {name=m_ref W=4 L=10 nf=4}
-C {lab_pin.sym} 20 510 0 0 {name=l13 sig_type=std_logic lab=ref_mid}
-C {lab_pin.sym} -20 480 0 0 {name=l14 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 20 450 0 0 {name=l15 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 480 0 0 {name=l16 sig_type=std_logic lab=vin}
-T {40 um2 reference} 0 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 480 0 0 {name=m_ref_cas W=4 L=2 nf=4}
-C {lab_pin.sym} 340 510 0 0 {name=l17 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 300 480 0 0 {name=l18 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 340 450 0 0 {name=l19 sig_type=std_logic lab=ref_mid}
-C {lab_pin.sym} 340 480 0 0 {name=l20 sig_type=std_logic lab=vin}
-T {low-voltage cascode} 320 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 480 0 0 {name=m_casc_bias W=1 L=10 nf=1}
-C {lab_pin.sym} 660 510 0 0 {name=l21 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 620 480 0 0 {name=l22 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 660 450 0 0 {name=l23 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 660 480 0 0 {name=l24 sig_type=std_logic lab=vin}
-T {sets the mirror vsd} 640 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 480 0 0 {name=m_out W=4 L=10 nf=4}
-C {lab_pin.sym} 980 510 0 0 {name=l25 sig_type=std_logic lab=out_mid}
-C {lab_pin.sym} 940 480 0 0 {name=l26 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 980 450 0 0 {name=l27 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 980 480 0 0 {name=l28 sig_type=std_logic lab=vin}
-T {40 um2 for ibn} 960 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 480 0 0 {name=m_out_cas W=4 L=2 nf=4}
-C {lab_pin.sym} 1300 510 0 0 {name=l29 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 1260 480 0 0 {name=l30 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1300 450 0 0 {name=l31 sig_type=std_logic lab=out_mid}
-C {lab_pin.sym} 1300 480 0 0 {name=l32 sig_type=std_logic lab=vin}
-T {output resistance} 1280 530 0 0 0.15 0.15 {}
-T {fast range leg} 0 650 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=m_fast_sw W=3 L=0.15 nf=1}
-C {lab_pin.sym} 20 750 0 0 {name=l33 sig_type=std_logic lab=fast_src}
-C {lab_pin.sym} -20 720 0 0 {name=l34 sig_type=std_logic lab=range_b}
-C {lab_pin.sym} 20 690 0 0 {name=l35 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 720 0 0 {name=l36 sig_type=std_logic lab=vin}
-T {wide so its drop stays near 1 mv} 0 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 720 0 0 {name=m_fast W=3 L=10 nf=3}
-C {lab_pin.sym} 340 750 0 0 {name=l37 sig_type=std_logic lab=fast_mid}
-C {lab_pin.sym} 300 720 0 0 {name=l38 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 340 690 0 0 {name=l39 sig_type=std_logic lab=fast_src}
-C {lab_pin.sym} 340 720 0 0 {name=l40 sig_type=std_logic lab=vin}
-T {three quarters of ibn more} 320 770 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 720 0 0 {name=m_fast_cas W=3 L=2 nf=3}
-C {lab_pin.sym} 660 750 0 0 {name=l41 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 620 720 0 0 {name=l42 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 660 690 0 0 {name=l43 sig_type=std_logic lab=fast_mid}
-C {lab_pin.sym} 660 720 0 0 {name=l44 sig_type=std_logic lab=vin}
-T {output resistance} 640 770 0 0 0.15 0.15 {}
-T {preload} 0 890 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=m_pre W=60 L=16 nf=30}
-C {lab_pin.sym} 20 930 0 0 {name=l45 sig_type=std_logic lab=pre_mid}
-C {lab_pin.sym} -20 960 0 0 {name=l46 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 20 990 0 0 {name=l47 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 20 960 0 0 {name=l48 sig_type=std_logic lab=gnd}
-T {30 units of the input diode} 0 1010 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 960 0 0 {name=m_pre_sw W=4 L=0.5 nf=1}
-C {lab_pin.sym} 340 930 0 0 {name=l49 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 300 960 0 0 {name=l50 sig_type=std_logic lab=range}
-C {lab_pin.sym} 340 990 0 0 {name=l51 sig_type=std_logic lab=pre_mid}
-C {lab_pin.sym} 340 960 0 0 {name=l52 sig_type=std_logic lab=gnd}
-T {switch, a cascode when on} 320 1010 0 0 0.15 0.15 {}
-T {range inverter} 0 1130 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=m_inv_p W=1 L=0.5 nf=1}
-C {lab_pin.sym} 20 1230 0 0 {name=l53 sig_type=std_logic lab=range_b}
-C {lab_pin.sym} -20 1200 0 0 {name=l54 sig_type=std_logic lab=range}
-C {lab_pin.sym} 20 1170 0 0 {name=l55 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 1200 0 0 {name=l56 sig_type=std_logic lab=vin}
-T {range complement} 0 1250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1200 0 0 {name=m_inv_n W=0.5 L=0.5 nf=1}
-C {lab_pin.sym} 340 1170 0 0 {name=l57 sig_type=std_logic lab=range_b}
-C {lab_pin.sym} 300 1200 0 0 {name=l58 sig_type=std_logic lab=range}
-C {lab_pin.sym} 340 1230 0 0 {name=l59 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 340 1200 0 0 {name=l60 sig_type=std_logic lab=gnd}
-T {range complement} 320 1250 0 0 0.15 0.15 {}
-T {wiring} 0 1370 0 0 0.3 0.3 {}
-C {capa.sym} 0 1440 0 0 {name=c_wire_ibias value=5f}
-C {lab_pin.sym} 0 1410 0 0 {name=l61 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 0 1470 0 0 {name=l62 sig_type=std_logic lab=gnd}
-T {wire estimate} 0 1490 0 0 0.15 0.15 {}
-C {capa.sym} 320 1440 0 0 {name=c_wire_vbp value=5f}
-C {lab_pin.sym} 320 1410 0 0 {name=l63 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 320 1470 0 0 {name=l64 sig_type=std_logic lab=gnd}
-T {wire estimate} 320 1490 0 0 0.15 0.15 {}
-C {capa.sym} 640 1440 0 0 {name=c_wire_vbpc value=5f}
-C {lab_pin.sym} 640 1410 0 0 {name=l65 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 640 1470 0 0 {name=l66 sig_type=std_logic lab=gnd}
-T {wire estimate} 640 1490 0 0 0.15 0.15 {}
-C {capa.sym} 960 1440 0 0 {name=c_wire_range value=3f}
-C {lab_pin.sym} 960 1410 0 0 {name=l67 sig_type=std_logic lab=range_b}
-C {lab_pin.sym} 960 1470 0 0 {name=l68 sig_type=std_logic lab=gnd}
-T {wire estimate} 960 1490 0 0 0.15 0.15 {}
+T {bias mirror} -1100 -780 0 0 0.4 0.4 {}
+C {iopin.sym} -1100 -640 0 1 {name=p_vin lab=vin}
+C {iopin.sym} -1100 160 0 1 {name=p_gnd lab=gnd}
+C {iopin.sym} -1100 -20 0 1 {name=p_ibias lab=ibias}
+C {iopin.sym} -1100 -300 0 1 {name=p_range lab=range}
+C {iopin.sym} 760 -240 0 0 {name=p_ibn lab=ibn}
+C {iopin.sym} 760 -120 0 0 {name=p_vout lab=vout}
+C {sky130_fd_pr/nfet_01v8.sym} -900 80 0 0 {name=m_in W=2 L=16 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} -460 80 0 0 {name=m_sink_ref W=2 L=16 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} -700 80 0 0 {name=m_sink_cas W=2 L=16 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -460 -560 0 0 {name=m_ref W=4 L=10 nf=4}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} -460 -440 0 0 {name=m_ref_cas W=4 L=2 nf=4 body=vin}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -560 0 0 {name=m_casc_bias W=1 L=10 nf=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -560 0 0 {name=m_out W=4 L=10 nf=4}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 260 -440 0 0 {name=m_out_cas W=4 L=2 nf=4 body=vin}
+C {sky130_fd_pr/pfet_01v8.sym} 20 -560 0 0 {name=m_fast_sw W=3 L=0.15 nf=1}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 20 -440 0 0 {name=m_fast W=3 L=10 nf=3 body=vin}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 20 -320 0 0 {name=m_fast_cas W=3 L=2 nf=3 body=vin}
+C {sky130_fd_pr/nfet_01v8.sym} 540 80 0 0 {name=m_pre W=60 L=16 nf=30}
+C {sky130_fd_pr/nfet3_01v8.sym} 540 -40 0 0 {name=m_pre_sw W=4 L=0.5 nf=1 body=gnd}
+C {sky130_fd_pr/pfet_01v8.sym} -220 -560 0 0 {name=m_inv_p W=1 L=0.5 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} -220 -440 0 0 {name=m_inv_n W=0.5 L=0.5 nf=1}
+C {capa.sym} -1000 50 0 0 {name=c_wire_ibias value=5f}
+C {capa.sym} -380 -50 0 0 {name=c_wire_vbp value=5f}
+C {capa.sym} -620 -50 0 0 {name=c_wire_vbpc value=5f}
+C {capa.sym} -120 -320 0 0 {name=c_wire_range value=3f}
+N -1100 -640 280 -640 {}
+N -1100 160 560 160 {}
+T {32 um2 in strong
+inversion} -870 110 0 0 0.15 0.15 {}
+N -880 80 -880 110 {}
+N -880 110 -880 160 {}
+N -1100 -20 -1000 -20 {}
+N -1000 -20 -940 -20 {}
+N -940 -20 -880 -20 {}
+N -880 -20 -880 50 {}
+N -920 80 -940 80 {}
+N -940 80 -940 -20 {}
+T {wire estimate} -990 20 0 0 0.15 0.15 {}
+N -1000 -20 -1000 20 {}
+N -1000 80 -1000 160 {}
+T {sets the mirror's
+v_sd} -670 -530 0 0 0.15 0.15 {}
+N -680 -560 -680 -590 {}
+N -680 -590 -680 -640 {}
+N -720 -560 -740 -560 {}
+N -740 -560 -740 -500 {}
+N -740 -500 -680 -500 {}
+N -680 -530 -680 -500 {}
+N -680 -500 -680 -440 {}
+N -680 -440 -680 -80 {}
+N -680 -80 -680 50 {}
+C {lab_wire.sym} -680 -200 0 0 {name=l_vbpc sig_type=std_logic lab=vbpc}
+T {cascode bias leg,
+as the input diode} -670 110 0 0 0.15 0.15 {}
+N -680 80 -680 110 {}
+N -680 110 -680 160 {}
+C {lab_pin.sym} -720 80 0 0 {name=l_ibias_1 sig_type=std_logic lab=ibias}
+T {wire estimate} -610 -80 0 0 0.15 0.15 {}
+N -680 -80 -620 -80 {}
+N -620 -20 -620 160 {}
+N -680 -440 -480 -440 {}
+T {40 um2 reference} -430 -530 0 0 0.15 0.15 {}
+N -440 -560 -440 -590 {}
+N -440 -590 -440 -640 {}
+C {lab_pin.sym} -480 -560 0 0 {name=l_vbp_1 sig_type=std_logic lab=vbp}
+T {low-voltage cascode} -430 -410 0 0 0.15 0.15 {}
+N -440 -530 -440 -470 {}
+C {lab_wire.sym} -440 -500 0 0 {name=l_ref_mid sig_type=std_logic lab=ref_mid}
+N -440 -410 -440 -80 {}
+N -440 -80 -440 50 {}
+C {lab_wire.sym} -440 -200 0 0 {name=l_vbp sig_type=std_logic lab=vbp}
+T {matches the input
+diode} -430 110 0 0 0.15 0.15 {}
+N -440 80 -440 110 {}
+N -440 110 -440 160 {}
+C {lab_pin.sym} -480 80 0 0 {name=l_ibias_2 sig_type=std_logic lab=ibias}
+T {wire estimate} -370 -80 0 0 0.15 0.15 {}
+N -440 -80 -380 -80 {}
+N -380 -20 -380 160 {}
+T {range complement} -190 -530 0 0 0.15 0.15 {}
+N -200 -560 -200 -590 {}
+N -200 -590 -200 -640 {}
+T {range complement} -190 -410 0 0 0.15 0.15 {}
+N -200 -440 -200 -410 {}
+N -200 -410 -200 160 {}
+N -240 -560 -260 -560 {}
+N -260 -560 -260 -500 {}
+N -260 -500 -260 -440 {}
+N -260 -440 -240 -440 {}
+C {lab_pin.sym} -260 -500 0 0 {name=l_range_1 sig_type=std_logic lab=range}
+N -200 -530 -200 -500 {}
+N -200 -500 -200 -470 {}
+N -200 -500 -120 -500 {}
+N -120 -500 -20 -500 {}
+C {lab_wire.sym} -60 -500 0 0 {name=l_range_b sig_type=std_logic lab=range_b}
+T {wire estimate} -110 -380 0 0 0.15 0.15 {}
+N -120 -500 -120 -350 {}
+N -120 -290 -120 160 {}
+T {wide, so that its drop
+stays near 1 mV} 50 -530 0 0 0.15 0.15 {}
+N 40 -560 40 -590 {}
+N 40 -590 40 -640 {}
+N -20 -500 -20 -560 {}
+N -20 -560 0 -560 {}
+T {three quarters of ibn
+more in the fast range} 50 -410 0 0 0.15 0.15 {}
+N 40 -530 40 -470 {}
+C {lab_wire.sym} 40 -500 0 0 {name=l_fast_src sig_type=std_logic lab=fast_src}
+C {lab_pin.sym} 0 -440 0 0 {name=l_vbp_2 sig_type=std_logic lab=vbp}
+T {output resistance} 50 -290 0 0 0.15 0.15 {}
+N 40 -410 40 -350 {}
+C {lab_wire.sym} 40 -380 0 0 {name=l_fast_mid sig_type=std_logic lab=fast_mid}
+C {lab_pin.sym} 0 -320 0 0 {name=l_vbpc_1 sig_type=std_logic lab=vbpc}
+T {40 um2 for ibn} 290 -530 0 0 0.15 0.15 {}
+N 280 -560 280 -590 {}
+N 280 -590 280 -640 {}
+C {lab_pin.sym} 240 -560 0 0 {name=l_vbp_3 sig_type=std_logic lab=vbp}
+T {output resistance} 290 -410 0 0 0.15 0.15 {}
+N 280 -530 280 -470 {}
+C {lab_wire.sym} 280 -500 0 0 {name=l_out_mid sig_type=std_logic lab=out_mid}
+C {lab_pin.sym} 240 -440 0 0 {name=l_vbpc_2 sig_type=std_logic lab=vbpc}
+N 40 -290 40 -240 {}
+N 40 -240 280 -240 {}
+N 280 -410 280 -240 {}
+N 280 -240 760 -240 {}
+C {lab_wire.sym} 520 -240 0 0 {name=l_ibn sig_type=std_logic lab=ibn}
+T {switch, and a cascode
+when on} 570 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 520 -40 0 0 {name=l_range_2 sig_type=std_logic lab=range}
+N 560 -70 560 -120 {}
+N 560 -120 760 -120 {}
+T {30 units of the input
+diode, preload of the
+fast range} 570 110 0 0 0.15 0.15 {}
+N 560 -10 560 50 {}
+C {lab_wire.sym} 560 20 0 0 {name=l_pre_mid sig_type=std_logic lab=pre_mid}
+N 560 80 560 110 {}
+N 560 110 560 160 {}
+C {lab_pin.sym} 520 80 0 0 {name=l_ibias_3 sig_type=std_logic lab=ibias}

@@ -4,109 +4,96 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by scripts/schematic.tcl from cells/ldo_pass.tcl} 0 -160 0 0 0.3 0.3 {}
-C {iopin.sym} -200 -80 0 0 {name=p_vin lab=vin}
-C {iopin.sym} -200 -40 0 0 {name=p_pg lab=pg}
-C {iopin.sym} -200 0 0 0 {name=p_vout lab=vout}
-T {pass segments} 0 -70 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=m_seg_01 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=vout}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 0 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=m_seg_02 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 340 30 0 0 {name=l5 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 340 -30 0 0 {name=l7 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 340 0 0 0 {name=l8 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 320 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=m_seg_03 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 660 30 0 0 {name=l9 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 660 -30 0 0 {name=l11 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 660 0 0 0 {name=l12 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 640 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=m_seg_04 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 980 30 0 0 {name=l13 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 980 -30 0 0 {name=l15 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 960 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=m_seg_05 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 1300 30 0 0 {name=l17 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1300 -30 0 0 {name=l19 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1300 0 0 0 {name=l20 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 1280 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=m_seg_06 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 1620 30 0 0 {name=l21 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1620 -30 0 0 {name=l23 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1620 0 0 0 {name=l24 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 1600 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 240 0 0 {name=m_seg_07 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 20 270 0 0 {name=l25 sig_type=std_logic lab=vout}
-C {lab_pin.sym} -20 240 0 0 {name=l26 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 20 210 0 0 {name=l27 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 240 0 0 {name=l28 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 0 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 240 0 0 {name=m_seg_08 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 340 270 0 0 {name=l29 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 300 240 0 0 {name=l30 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 340 210 0 0 {name=l31 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 340 240 0 0 {name=l32 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 320 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 240 0 0 {name=m_seg_09 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 660 270 0 0 {name=l33 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 620 240 0 0 {name=l34 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 660 210 0 0 {name=l35 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 660 240 0 0 {name=l36 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 640 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 240 0 0 {name=m_seg_10 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 980 270 0 0 {name=l37 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 940 240 0 0 {name=l38 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 980 210 0 0 {name=l39 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 980 240 0 0 {name=l40 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 960 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 240 0 0 {name=m_seg_11 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 1300 270 0 0 {name=l41 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 1260 240 0 0 {name=l42 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1300 210 0 0 {name=l43 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1300 240 0 0 {name=l44 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 1280 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 240 0 0 {name=m_seg_12 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 1620 270 0 0 {name=l45 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 1580 240 0 0 {name=l46 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1620 210 0 0 {name=l47 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 1620 240 0 0 {name=l48 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 1600 290 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=m_seg_13 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 20 510 0 0 {name=l49 sig_type=std_logic lab=vout}
-C {lab_pin.sym} -20 480 0 0 {name=l50 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 20 450 0 0 {name=l51 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 480 0 0 {name=l52 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 0 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 480 0 0 {name=m_seg_14 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 340 510 0 0 {name=l53 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 300 480 0 0 {name=l54 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 340 450 0 0 {name=l55 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 340 480 0 0 {name=l56 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 320 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 480 0 0 {name=m_seg_15 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 660 510 0 0 {name=l57 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 620 480 0 0 {name=l58 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 660 450 0 0 {name=l59 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 660 480 0 0 {name=l60 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 640 530 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 480 0 0 {name=m_seg_16 W=72 L=0.15 nf=16}
-C {lab_pin.sym} 980 510 0 0 {name=l61 sig_type=std_logic lab=vout}
-C {lab_pin.sym} 940 480 0 0 {name=l62 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 980 450 0 0 {name=l63 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 980 480 0 0 {name=l64 sig_type=std_logic lab=vin}
-T {12 mA at 0.25 V dropout, ss_cold} 960 530 0 0 0.15 0.15 {}
-T {wiring} 0 650 0 0 0.3 0.3 {}
-C {capa.sym} 0 720 0 0 {name=c_wire_pg value=20f}
-C {lab_pin.sym} 0 690 0 0 {name=l65 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 0 750 0 0 {name=l66 sig_type=std_logic lab=vin}
-T {wire estimate} 0 770 0 0 0.15 0.15 {}
+T {pass device} -300 -300 0 0 0.4 0.4 {}
+T {written by xschem/ldo_pass.tcl, edit the script and rerun it} -300 -250 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -120 0 1 {name=p_vin lab=vin}
+C {iopin.sym} -300 0 0 1 {name=p_pg lab=pg}
+C {iopin.sym} 3320 120 0 0 {name=p_vout lab=vout}
+N -300 -120 3220 -120 {}
+N 220 120 3320 120 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=m_seg_01 W=72 L=0.15 nf=16}
+N 220 -120 220 -30 {}
+N 220 -30 220 0 {}
+N 220 30 220 120 {}
+C {lab_pin.sym} 180 0 0 0 {name=l_pg_1 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=m_seg_02 W=72 L=0.15 nf=16}
+N 420 -120 420 -30 {}
+N 420 -30 420 0 {}
+N 420 30 420 120 {}
+C {lab_pin.sym} 380 0 0 0 {name=l_pg_2 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=m_seg_03 W=72 L=0.15 nf=16}
+N 620 -120 620 -30 {}
+N 620 -30 620 0 {}
+N 620 30 620 120 {}
+C {lab_pin.sym} 580 0 0 0 {name=l_pg_3 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=m_seg_04 W=72 L=0.15 nf=16}
+N 820 -120 820 -30 {}
+N 820 -30 820 0 {}
+N 820 30 820 120 {}
+C {lab_pin.sym} 780 0 0 0 {name=l_pg_4 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=m_seg_05 W=72 L=0.15 nf=16}
+N 1020 -120 1020 -30 {}
+N 1020 -30 1020 0 {}
+N 1020 30 1020 120 {}
+C {lab_pin.sym} 980 0 0 0 {name=l_pg_5 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=m_seg_06 W=72 L=0.15 nf=16}
+N 1220 -120 1220 -30 {}
+N 1220 -30 1220 0 {}
+N 1220 30 1220 120 {}
+C {lab_pin.sym} 1180 0 0 0 {name=l_pg_6 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=m_seg_07 W=72 L=0.15 nf=16}
+N 1420 -120 1420 -30 {}
+N 1420 -30 1420 0 {}
+N 1420 30 1420 120 {}
+C {lab_pin.sym} 1380 0 0 0 {name=l_pg_7 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=m_seg_08 W=72 L=0.15 nf=16}
+N 1620 -120 1620 -30 {}
+N 1620 -30 1620 0 {}
+N 1620 30 1620 120 {}
+C {lab_pin.sym} 1580 0 0 0 {name=l_pg_8 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=m_seg_09 W=72 L=0.15 nf=16}
+N 1820 -120 1820 -30 {}
+N 1820 -30 1820 0 {}
+N 1820 30 1820 120 {}
+C {lab_pin.sym} 1780 0 0 0 {name=l_pg_9 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=m_seg_10 W=72 L=0.15 nf=16}
+N 2020 -120 2020 -30 {}
+N 2020 -30 2020 0 {}
+N 2020 30 2020 120 {}
+C {lab_pin.sym} 1980 0 0 0 {name=l_pg_10 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=m_seg_11 W=72 L=0.15 nf=16}
+N 2220 -120 2220 -30 {}
+N 2220 -30 2220 0 {}
+N 2220 30 2220 120 {}
+C {lab_pin.sym} 2180 0 0 0 {name=l_pg_11 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=m_seg_12 W=72 L=0.15 nf=16}
+N 2420 -120 2420 -30 {}
+N 2420 -30 2420 0 {}
+N 2420 30 2420 120 {}
+C {lab_pin.sym} 2380 0 0 0 {name=l_pg_12 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=m_seg_13 W=72 L=0.15 nf=16}
+N 2620 -120 2620 -30 {}
+N 2620 -30 2620 0 {}
+N 2620 30 2620 120 {}
+C {lab_pin.sym} 2580 0 0 0 {name=l_pg_13 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=m_seg_14 W=72 L=0.15 nf=16}
+N 2820 -120 2820 -30 {}
+N 2820 -30 2820 0 {}
+N 2820 30 2820 120 {}
+C {lab_pin.sym} 2780 0 0 0 {name=l_pg_14 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 0 0 0 {name=m_seg_15 W=72 L=0.15 nf=16}
+N 3020 -120 3020 -30 {}
+N 3020 -30 3020 0 {}
+N 3020 30 3020 120 {}
+C {lab_pin.sym} 2980 0 0 0 {name=l_pg_15 sig_type=std_logic lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 0 0 0 {name=m_seg_16 W=72 L=0.15 nf=16}
+N 3220 -120 3220 -30 {}
+N 3220 -30 3220 0 {}
+N 3220 30 3220 120 {}
+C {lab_pin.sym} 3180 0 0 0 {name=l_pg_16 sig_type=std_logic lab=pg}
+T {each segment carries 0.75 mA of the 12 mA at 0.25 V dropout at ss_cold} 200 60 0 0 0.2 0.2 {}
+C {capa.sym} -120 -60 2 0 {name=c_wire_pg value=20f}
+T {wire estimate} -100 -60 0 0 0.15 0.15 {}
+N -120 -120 -120 -90 {}
+N -120 -30 -120 0 {}
+N -300 0 -120 0 {}
