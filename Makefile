@@ -12,7 +12,7 @@ SEED ?= 0
 VIEW ?= schematic
 BENCH ?= $(BENCHES)
 
-.PHONY: all schematics netlist drawn extracted sim unit signoff test compare crossings layout model datasheet clean
+.PHONY: all schematics netlist drawn extracted sim unit signoff test compare crossings outside layout model datasheet clean
 
 all: netlist
 
@@ -57,6 +57,10 @@ compare: netlist
 
 crossings: netlist
 	tclsh scripts/crossings.tcl
+
+# cases outside the specification, once at tt on the extracted core; writes doc/outside.csv
+outside: extracted
+	tclsh scripts/outside.tcl
 
 model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"
