@@ -146,6 +146,14 @@ Fast-range ratio on its limit
    The first fast leg gave exactly 1.80 times the slow-range ibn, so mismatch would exceed the
    1.8 bound about half the time. The legs are now 4, 4 and 3 units, which gives 1.75.
 
+Mismatch draws follow the netlist order
+   The redrawn ldo_bias first listed its devices in drawing order. Its netlist held the same
+   devices, sizes and nets as the typed-out one, and the dc bench at tt (ldo_ea and ldo_miller
+   extracted) gave the same output without mismatch, but its 30-sample run moved (sigma 5.609
+   to 5.614 mV in the slow range) because each mismatch draw goes to the instance in that place
+   of the netlist. The drawn schematic now keeps the instances in the typed-out order, and its
+   netlist is the same file.
+
 Layout
 ------
 
@@ -240,3 +248,20 @@ Ripple lost to the precision of meas
 Comparison read as a redirection
    In a let line of the control language, ``<`` is taken as an input redirection. Comparisons
    inside let use ``lt`` and ``ge``.
+
+Current-sink load below ground
+   The first decks of ``make outside`` loaded vout with the 0.05 mA current sink of the
+   start-up bench. Where the input ramp comes late, the sink drove vout to -0.67 V before the
+   input rose, held there by the preload switch's drain junction. Those decks load vout with
+   28 kOhm instead, which draws 0.05 mA at 1.400 V and nothing without an input.
+
+Planted faults
+--------------
+
+Output mirror error absorbed by the boost load
+   The push mirror drawn at half its ratio was tried first as the fault that moves a figure of
+   the model. It raised vout only from 1.4036 to 1.4224 V at tt on the schematic (slow range),
+   inside the 1.435 V limit, because with the cross-coupled load at k = 0.5 a 2 to 1 output ratio
+   needs only a 1.25 to 1 imbalance of the pair, about 10 mV at the input. The planted fault
+   draws the cross-coupled pair at 0.5 um instead, which lifts the load loop gain from 0.22 to
+   between 1.88 and 3.31 at the four corners (extracted) and fails its row at each of them.

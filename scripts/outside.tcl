@@ -11,7 +11,7 @@ set outside_cases {
     vref_before_vin {reference at 0.700 V for 19 us before the input ramp begins}
     range_floating {range pin left open until 40 us then driven to vin}
 }
-set outside_figures {vout_during vout_peak vout_after vout_after_min vout_after_max}
+set outside_figures {vout_during vout_peak vout_peak_us vout_after vout_after_min vout_after_max}
 set outside_columns {case condition corner vout_during_v vout_peak_v vout_after_v recovers hazard}
 
 # the specification's output window
@@ -35,7 +35,8 @@ proc outside_row {name condition corner log} {
     set recovers [expr {$vout_after_min >= $window_low && $vout_after_max <= $window_high ? "yes" : "no"}]
     set hazard ""
     if {$vout_peak > $window_high} {
-        set hazard [format "vout peaks at %.3f V above the %.3f V top of the output window" $vout_peak $window_high]
+        set hazard [format "vout peaks at %.3f V at %.1f us above the %.3f V top of the output window" \
+            $vout_peak $vout_peak_us $window_high]
     }
     return [join [list $name $condition $corner [format %.3f $vout_during] [format %.3f $vout_peak] \
         [format %.3f $vout_after] $recovers $hazard] ,]

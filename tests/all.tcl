@@ -392,21 +392,21 @@ test pool "jobs run side by side, each status and log in order" -body {
 
 test outside-measures "the outside cases' measures on a known output" -body {
     set values [control_run outside/startup outside_known "vdd=1.8" [read_case outside_output.spice]]
-    list [near [dict get $values vout_during] 0.25 1e-3] [near [dict get $values vout_peak] 1.5 1e-3] \
+    list [near [dict get $values vout_during] 0.25 1e-3] [near [dict get $values vout_peak] 1.5 1e-3] [near [dict get $values vout_peak_us] 45 0.05] \
         [near [dict get $values vout_after] 1.41 1e-3] [near [dict get $values vout_after_min] 1.39 1e-3] \
         [near [dict get $values vout_after_max] 1.41 1e-3]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test outside-measures-no-output "a run without vout fails" -body {
     control_run outside/startup outside_no_output "vdd=1.8" [string map {"v_vout vout" "v_vout out" "r_vout vout" "r_vout out"} \
         [read_case outside_output.spice]]
 } -returnCodes error -match glob -result "ngspice failed in outside_no_output*"
 
-set outside_log "vout_during = 0.2512\nvout_peak = 1.4823\nvout_after = 1.4031\nvout_after_min = 1.4029\nvout_after_max = 1.4034\n"
+set outside_log "vout_during = 0.2512\nvout_peak = 1.4823\nvout_peak_us = 8.21\nvout_after = 1.4031\nvout_after_min = 1.4029\nvout_after_max = 1.4034\n"
 
 test outside-row "a case that peaks above the window and recovers" -body {
     outside_row startup "normal start-up" tt $outside_log
-} -result "startup,normal start-up,tt,0.251,1.482,1.403,yes,vout peaks at 1.482 V above the 1.435 V top of the output window"
+} -result "startup,normal start-up,tt,0.251,1.482,1.403,yes,vout peaks at 1.482 V at 8.2 us above the 1.435 V top of the output window"
 
 test outside-row-low "a case that stays low neither recovers nor names a hazard" -body {
     outside_row vref_zero "reference at 0 V" tt [string map {1.4823 1.4349 1.4029 0.7012 1.4034 1.3651} $outside_log]
@@ -414,7 +414,7 @@ test outside-row-low "a case that stays low neither recovers nor names a hazard"
 
 test outside-row-high "a case that settles above the window does not recover" -body {
     outside_row range_floating "range open" tt [string map {1.4034 1.4351} $outside_log]
-} -result "range_floating,range open,tt,0.251,1.482,1.403,no,vout peaks at 1.482 V above the 1.435 V top of the output window"
+} -result "range_floating,range open,tt,0.251,1.482,1.403,no,vout peaks at 1.482 V at 8.2 us above the 1.435 V top of the output window"
 
 test outside-row-missing "a figure that was not printed fails" -body {
     outside_row startup "normal start-up" tt [string map {"vout_peak = 1.4823\n" ""} $outside_log]

@@ -30,8 +30,8 @@ s_range range_source range range_enable 0 range_driver
 .model range_driver sw(vt=0.5 ron=1k roff=1t)
 c_range_pin range 0 1p
 
-* light load and the 100 pF of mim at the output
-i_load vout 0 50u
+* light load, 0.05 mA at 1.400 V, resistive so that vout stays near 0 V without an input
+r_load vout 0 28k
 x_load_cap vout 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=80
 x_ldo vin vout 0 vref ibias range ldo
 
@@ -42,8 +42,10 @@ meas tran vout_after find v(vout) at=100u
 meas tran vout_after_min min v(vout) from=95u to=100u
 meas tran vout_after_max max v(vout) from=95u to=100u
 let vout_peak = vecmax(v(vout))
+let vout_peak_us = 1e6 * vecmax(time * (v(vout) ge vout_peak))
 echo "vout_during = $&vout_during"
 echo "vout_peak = $&vout_peak"
+echo "vout_peak_us = $&vout_peak_us"
 echo "vout_after = $&vout_after"
 echo "vout_after_min = $&vout_after_min"
 echo "vout_after_max = $&vout_after_max"
