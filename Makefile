@@ -13,13 +13,13 @@ BENCH ?= stb step_$(RANGE) line noise
 MISMATCH ?= dc
 SAMPLES ?= 10
 
-.PHONY: all schematics netlist drawn extracted sim unit signoff test compare crossings layout model datasheet clean
+.PHONY: all schematics netlist drawn extracted sim unit signoff test compare crossings outside layout model datasheet clean
 
 all: netlist
 
-# regular leaves only, the others are drawn in xschem
+# the regular leaves, each typed out by the script beside it; the others are drawn in xschem
 schematics:
-	for source in cells/*.tcl; do tclsh scripts/schematic.tcl $$source xschem || exit 1; done
+	for script in xschem/*.tcl; do tclsh $$script || exit 1; done
 
 netlist:
 	tclsh scripts/netlist.tcl $(CELLS)
@@ -68,6 +68,10 @@ model: extracted
 datasheet: extracted
 	$(MAKE) model CORNER=tt
 	tclsh scripts/datasheet.tcl
+
+# cases outside the specification, once at tt on the extracted core; writes doc/outside.csv
+outside: extracted
+	tclsh scripts/outside.tcl
 
 clean:
 	rm -rf build
