@@ -57,7 +57,9 @@ First review
      - A direct Cd of 1.5 pF from pg to vout carries the first nanoseconds. The tails must give
        100 uA at pg within 20 ns at ss_hot.
      - fast_undershoot met (173.6 mV worst, ss_hot). The tails' 20 ns figure is unmet (3.9 uA)
-       and pending, see the second review's first case.
+       and pending, see the second review's first case. The tails' V_DS floor at the peak is the
+       row tail_headroom_peak, met except at ss_cold in the fast range (0.143 V against 0.15 V),
+       unmet and pending after four attempts (design notes).
    * - DR-6
      - medium
      - A peak from 1/(1 - M) with M near 0.97 either latches or halves under mismatch.
@@ -111,8 +113,9 @@ Second review
        schematic is judged.
      - ldo_ea and ldo_miller are drawn in Magic. signoff/core.toml runs their DRC, LVS and
        extraction, and signoff/ldo.toml simulates every row with both extracted.
-     - Every locked row met at every corner with the extracted core (model_agreement is not
-       built yet). vout 1.3989 to 1.4082 V, phase margin 66.0 deg, loop gains at most 0.22.
+     - Every locked row met at every corner with the extracted core, model_agreement included
+       (10.8% worst, ss_cold). vout 1.3989 to 1.4082 V, phase margin 66.0 deg, loop gains at most
+       0.22.
    * - R2-3
      - high
      - Load release is never run on slow silicon at 1.95 V, where overshoot is worst.

@@ -303,8 +303,8 @@ proc figure_like {values pattern} {
     return [list $name [dict get $values $name] [lindex [split $name _] end]]
 }
 
-set model_figures {undershoot_model_mv undershoot_transistors_mv model_err_pct readout_pulses
-    readout_worst_dip_mv readout_settled_err_mv}
+set model_figures {undershoot_model_mv undershoot_transistors_mv model_err_pct overshoot_model_mv
+    overshoot_transistors_mv readout_pulses readout_worst_dip_mv readout_settled_err_mv}
 
 proc read_model {folder} {
     global model_figures
@@ -370,10 +370,8 @@ proc parse_outside {text source} {
                 error "unreadable line $number in $source: $line"
             }
         }
-        foreach flag [list $recovers $hazard] {
-            if {$flag ni {yes no}} {
-                error "unreadable line $number in $source: $line"
-            }
+        if {$recovers ni {yes no}} {
+            error "unreadable line $number in $source: $line"
         }
         if {$name eq ""} {
             error "unreadable line $number in $source: $line"
@@ -885,10 +883,11 @@ proc outside_words {cases} {
     foreach case $cases {
         lappend rows [list [dict get $case case] [dict get $case condition] [dict get $case corner] \
             [format %.3f [dict get $case during]] [format %.3f [dict get $case peak]] \
-            [format %.3f [dict get $case after]] [dict get $case recovers] [dict get $case hazard]]
+            [format %.3f [dict get $case after]] [dict get $case recovers] \
+            [expr {[dict get $case hazard] eq "" ? "none" : [dict get $case hazard]}]]
         set highest [tcl::mathfunc::max [dict get $case during] [dict get $case peak] [dict get $case after]]
-        if {([dict get $case hazard] eq "yes") != ($highest > $hazard_volts)} {
-            error "doc/outside.csv: case [dict get $case case] is marked hazard [dict get $case hazard] with vout up to [format %.3f $highest] V"
+        if {([dict get $case hazard] ne "") != ($highest > $hazard_volts)} {
+            error "doc/outside.csv: case [dict get $case case] [expr {[dict get $case hazard] eq "" ? "names no hazard" : "names a hazard"}] with vout up to [format %.3f $highest] V"
         }
         if {$highest > $hazard_volts} {
             lappend hazards "In the case [dict get $case case] ([dict get $case condition], [dict get $case corner])\
@@ -1060,7 +1059,11 @@ proc document {parts} {
     append text [wrap "At tt, ``make model CORNER=tt`` gives an undershoot of\
         [format %.1f [dict get $model_values undershoot_model_mv]] mV for the model and\
         [format %.1f [dict get $model_values undershoot_transistors_mv]] mV for the transistors, an error of\
-        [format %.1f [dict get $model_values model_err_pct]]%."] \n
+        [format %.1f [dict get $model_values model_err_pct]]%. Only the undershoot is held to the\
+        specification's 20%. The release is not, and there the model overshoots by\
+        [format %.1f [dict get $model_values overshoot_model_mv]] mV against the transistors'\
+        [format %.1f [dict get $model_values overshoot_transistors_mv]] mV. A chip simulation that needs\
+        the overshoot takes it from the transistors."] \n
     append text [figure_block model_step.png "Fast-range load step at tt, model against transistors (make model\
         CORNER=tt)."] \n
     lassign [dict get $model width] width_name width width_unit

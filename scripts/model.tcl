@@ -392,6 +392,32 @@ proc window_low {rows from to} {
     return $low
 }
 
+# highest vout over the intervals that overlap a window
+proc window_high {rows from to} {
+    set first [expr {max([record_index $rows $from], 0)}]
+    set last [expr {min([record_index $rows $to], [llength $rows] - 1)}]
+    if {$last < $first} {
+        error "no record between $from and $to s"
+    }
+    set high [lindex $rows $first 3]
+    for {set index $first} {$index <= $last} {incr index} {
+        set high [expr {max($high, [lindex $rows $index 3])}]
+    }
+    return $high
+}
+
+# largest rise above the level settled before each edge, in mV, as the fast-step bench measures it
+proc overshoot_mv {rows edges} {
+    global level_window low_window
+    set worst 0.0
+    foreach edge $edges {
+        set level [window_level $rows [expr {$edge - $level_window}] $edge]
+        set high [window_high $rows $edge [expr {$edge + $low_window}]]
+        set worst [expr {max($worst, $high - $level)}]
+    }
+    return [expr {1000 * $worst}]
+}
+
 # largest fall below the level settled before each edge, in mV, as the fast-step bench measures it
 proc undershoot_mv {rows edges} {
     global level_window low_window
@@ -446,7 +472,7 @@ proc transistor_step {folder header cells vdd} {
         error "no tran line in the fast-step bench"
     }
     set log [run_spice $folder step_transistors $deck]
-    set values [bench_values $log {undershoot}]
+    set values [bench_values $log {undershoot overshoot}]
     set samples {}
     foreach line [split [string trim [read_file $folder/step_transistors.txt]] \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -455,7 +481,7 @@ proc transistor_step {folder header cells vdd} {
         }
         lappend samples $words
     }
-    return [list [dict get $values undershoot] $samples]
+    return [list [dict get $values undershoot] [dict get $values overshoot] $samples]
 }
 
 proc error_pct {model transistors} {
@@ -484,13 +510,15 @@ proc model_check {folder header cells vdd about} {
     set rows [run_model $binary $folder step_model $folder/ldo_model.par \
         [stimulus_text $step_load $vdd 0.7 1] $record_interval_step]
     set model_mv [undershoot_mv $rows $step_edges]
-    lassign [transistor_step $folder $header $cells $vdd] transistors_mv samples
+    set model_over_mv [overshoot_mv $rows $step_edges]
+    lassign [transistor_step $folder $header $cells $vdd] transistors_mv transistors_over_mv samples
 
     write_file $folder/step_model.csv [csv_text "time_s,vout_v" [lmap row $rows {lrange $row 0 1}]]
     write_file $folder/step_transistors.csv [csv_text "time_s,vout_v" $samples]
     set result [parameter_figures $parameters]
     lappend result undershoot_model_mv [format %.6g $model_mv] undershoot_transistors_mv $transistors_mv \
-        model_err_pct [format %.4g [error_pct $model_mv $transistors_mv]]
+        model_err_pct [format %.4g [error_pct $model_mv $transistors_mv]] \
+        overshoot_model_mv [format %.6g $model_over_mv] overshoot_transistors_mv $transistors_over_mv
     return [list $result $binary]
 }
 
@@ -534,7 +562,7 @@ proc model_main {arguments} {
     write_file $folder/readout.csv [csv_text "pulse,dip_mv" $pulse_rows]
     lappend figures readout_pulses $readout_pulses readout_width_us [expr {$readout_width * 1e6}] \
         readout_period_us [expr {$readout_period * 1e6}] readout_worst_dip_mv [format %.4g $worst] \
-        readout_settled_err_mv [format %.4g $settled] check_seconds [format %.1f $seconds]
+        readout_settled_err_mv [format %.4g $settled]
 
     set lines {}
     foreach {figure value} $figures {
@@ -542,6 +570,7 @@ proc model_main {arguments} {
     }
     write_file $folder/figures.txt "[join $lines \n]\n"
     puts [join $lines \n]
+    puts "check time: [format %.1f $seconds] s"
     puts "files: build/model/$name/figures.txt, step_model.csv, step_transistors.csv, readout.csv"
 }
 

@@ -500,7 +500,7 @@ test series-garbled "a waveform line without two numbers fails" -body {
     parse_series "time_s,vout_v\n1e-9,1.40\n2e-9\n" step.csv 2
 } -returnCodes error -result "unreadable line 3 in step.csv: 2e-9"
 
-set outside_text "# written by make outside (scripts/outside.tcl)\n$outside_header\nvref_zero,vref at 0 V,tt,0.000,0.020,1.400,yes,no\nstartup,normal start-up,tt,1.400,1.480,1.400,yes,yes\n"
+set outside_text "# written by make outside (scripts/outside.tcl)\n$outside_header\nvref_zero,vref at 0 V,tt,0.000,0.020,1.400,yes,\nstartup,normal start-up,tt,1.400,1.480,1.400,yes,vout peaks at 1.480 V\n"
 
 test outside-hazard "each hazard is stated with its value" -body {
     lindex [outside_words [parse_outside $outside_text outside.csv]] 1
@@ -508,15 +508,20 @@ test outside-hazard "each hazard is stated with its value" -body {
 
 test outside-garbled "a case line with a garbled voltage fails" -body {
     parse_outside [string map {0.020 0.02O} $outside_text] outside.csv
-} -returnCodes error -result "unreadable line 3 in outside.csv: vref_zero,vref at 0 V,tt,0.000,0.02O,1.400,yes,no"
+} -returnCodes error -result "unreadable line 3 in outside.csv: vref_zero,vref at 0 V,tt,0.000,0.02O,1.400,yes,"
 
 test outside-generator "a file without its generator line fails" -body {
     parse_outside [join [lrange [split $outside_text \n] 1 end] \n] outside.csv
 } -returnCodes error -result "outside.csv does not begin with its generator line"
 
-test outside-flag "a hazard flag that disagrees with the voltages fails" -body {
-    outside_words [parse_outside [string map {1.480,1.400,yes,yes 1.480,1.400,yes,no} $outside_text] outside.csv]
-} -returnCodes error -result "doc/outside.csv: case startup is marked hazard no with vout up to 1.480 V"
+test outside-flag "a hazard that disagrees with the voltages fails, either way" -body {
+    list [catch {outside_words [parse_outside [string map {",yes,vout peaks at 1.480 V" ",yes,"} $outside_text] outside.csv]} message] $message \
+        [catch {outside_words [parse_outside [string map {"1.400,yes,\n" "1.400,yes,vout high\n"} $outside_text] outside.csv]} message] $message
+} -result {1 {doc/outside.csv: case startup names no hazard with vout up to 1.480 V} 1 {doc/outside.csv: case vref_zero names a hazard with vout up to 1.400 V}}
+
+test outside-recovers "a recovery flag that is neither yes nor no fails" -body {
+    parse_outside [string map {"1.480,1.400,yes," "1.480,1.400,maybe,"} $outside_text] outside.csv
+} -returnCodes error -match glob -result "unreadable line 4 in outside.csv: *"
 
 test deck-anchor "lines go after the anchor, and a missing anchor fails" -body {
     list [add_lines "tran 2n 36u\nmeas x" "tran 2n 36u" {"wrdata step.txt v(vout)"}] \

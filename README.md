@@ -47,7 +47,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its 
 | Ground current, slow range, 0.05 mA | at most 25 uA | 16.1 uA | tt | met | extracted core |
 | Ground current, fast range, 0.05 mA | at most 80 uA | 50.5 uA | tt | met | extracted core |
 | Use case, worst settled error | at most 35 mV | 5.9 mV | ss_hot | met | extracted core |
-| Model undershoot against transistors | at most 20% |  |  | not built |  |
+| Model undershoot against transistors | at most 20% | 10.8% | ss_cold | met | model and extracted core |
 | Supply rejection at 100 kHz (stretch) | at least 20 dB | 17.2 dB | ss_hot, slow | missed | extracted core |
 | Fast step recovery to 1% (stretch) | at most 2 us | 0.64 us | ss_hot | met | extracted core |
 
@@ -73,6 +73,7 @@ The project's own rows from the design reviews:
 | Pull current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 13.6 uA | ss_hot | met | extracted core |
 | Push current at pg 200 ns, slow, ff at 1.70 V, -20 and 85 C | at least 10 uA | 10.9 uA | ff, 85 C | met | extracted core |
 | Pull current at pg 200 ns, slow, ff at 1.70 V, -20 and 85 C | at least 10 uA | 11.3 uA | ff, 85 C | met | extracted core |
+| Tail node at the peak tail current after a 50 mV step | at least 0.15 V | 0.143 V | ss_cold, fast | missed | extracted core |
 | Ripple after the fast step | at most 1 mV | 0.0003 mV | ss_hot | met | extracted core |
 | Ripple after the slow step | at most 1 mV | 0.00002 mV | ss_cold | met | extracted core |
 | Ripple after start-up | at most 1 mV | 0 mV |  | met | extracted core |
@@ -121,7 +122,7 @@ The design beats the plain amplifier of equal idle current at every corner, by 1
 | ss_hot | 157.1 mV | 173.6 mV | 9.5% |
 | ff_cold | 98.7 mV | 108.0 mV | 8.6% |
 
-The model reads shallower at every corner because its transconductor pulls pg at once, while the transistors' added tails regenerate some 30 ns after the edge (design notes, Behavioural model). `make model` also runs 1,000 pulses from 0.5 to 10 mA with 100 ns edges, 1 us at 10 mA in every 4 us row, on the model alone. At ss_hot the worst dip is 157.1 mV and the worst settled error 6.1 mV against 1.400 V (model).
+The model reads shallower at every corner because its transconductor pulls pg at once, while the transistors' added tails regenerate some 30 ns after the edge (design notes, Behavioural model). `make model` also runs 1,000 pulses from 0.5 to 10 mA with 100 ns edges, 1 us at 10 mA in every 4 us row, on the model alone. Only the undershoot is held to the specification's 20%. At tt the model overshoots by 145.7 mV on the release against the transistors' 104.0 mV (make model CORNER=tt), so a chip simulation that needs the overshoot takes it from the transistors. At ss_hot the worst dip is 157.1 mV and the worst settled error 6.1 mV against 1.400 V (model).
 
 ## Ports
 
@@ -136,7 +137,7 @@ The model reads shallower at every corner because its transconductor pulls pg at
 
 ## Cells
 
-Each block is an xschem leaf cell with the reason for each size beside its device. ldo_ea (`doc/ldo_ea.png`) and ldo_miller (`doc/ldo_miller.png`) are drawn in xschem, and the other leaves are typed out from their device lists in `cells/` by `scripts/schematic.tcl`. `spice/ldo_loop.spice` (the leaves, the wire loads between them, and the main loop open at fb) and `spice/ldo.spice` are written by hand. The schematic pictures are xschem's SVG (`xschem -x -q --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc --preinit 'set dark_colorscheme 0' --svg --plotfile FILE.svg CELL.sch`), turned into PNG with `rsvg-convert` and ImageMagick.
+Each block is an xschem leaf cell with the reason for each size beside its device. ldo_ea (`doc/ldo_ea.png`), ldo_miller (`doc/ldo_miller.png`) and ldo_bias (`doc/ldo_bias.png`) are drawn in xschem. The regular leaves, ldo_pass and ldo_divider, are typed out by `xschem/ldo_pass.tcl` and `xschem/ldo_divider.tcl`, which sit beside the schematics they write. `spice/ldo_loop.spice` (the leaves, the wire loads between them, and the main loop open at fb) and `spice/ldo.spice` are written by hand. The schematic pictures are xschem's SVG (`xschem -x -q --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc --preinit 'set dark_colorscheme 0' --svg --plotfile FILE.svg CELL.sch`), turned into PNG with `rsvg-convert` and ImageMagick.
 
 | Cell | Content |
 |---|---|
@@ -151,8 +152,8 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 | Target | Does |
 |---|---|
 | `make netlist` | netlists each leaf with xschem into `build/netlist/` |
-| `make schematics` | types the regular leaves (all but ldo_ea and ldo_miller) out again from `cells/` |
-| `make sim CORNER=tt TEMP=27 RANGE=fast VIN=1.80` | runs the benches with ngspice at that condition, one folder a bench under `build/sim/`, and prints their figures; `BENCH=` picks benches, `SEED=` a mismatch sample, `VIEW=extracted` the drawn leaves as extracted |
+| `make schematics` | types the regular leaves (ldo_pass, ldo_divider) out again with their scripts in `xschem/` |
+| `make sim CORNER=ss TEMP=-20 RANGE=fast VIN=1.70` | runs loop AC (stb), the load step of that range, the line step and noise with ngspice at that condition, then the dc bench over the fixed seeds 1 to 10 of the mismatch models, one folder a run under `build/sim/`, and prints the figures, with the mean, sigma and both ends of each mismatch figure; `BENCH=` picks other benches, `SAMPLES=` the number of seeds (0 for none), `SEED=` one mismatch sample of every bench, `VIEW=extracted` the drawn leaves as extracted |
 | `make unit` | the Tcl unit tests of the project's own measurement code |
 | `make signoff` | `make drawn`, then `signoff run` on `signoff/ldo.toml` and on `signoff/core.toml` |
 | `make test` | netlists, layout, unit tests, sign-off of every configuration and the pending list, as CI runs it |
@@ -162,6 +163,7 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 | `make compare` | runs the fast step at the four locked corners on the design and on two copies of ldo_ea without the positive-feedback devices, one with the fixed tail as drawn and one with it widened to the design's idle tail current, and writes `build/compare/table.rst` |
 | `make crossings` | runs each block bench at the crossings of the specification's ranges, in both ranges where the bench reads `rng`, and writes `build/crossings/table.rst`; not part of CI |
 | `make model CORNER=ss_hot` | fits the behavioural model at a locked corner (tt, ss_cold, ss_hot or ff_cold) from block simulations with the drawn leaves extracted, runs its fast step beside the transistors' and a readout of 1,000 column-load pulses on the model alone, and writes `build/model/CORNER/` (`figures.txt`, `step_model.csv`, `step_transistors.csv`, `readout.csv`) |
+| `make outside` | runs the cases outside the specification at tt with the drawn leaves extracted (ibias absent, vref at 0 V, vref before vin, range floating, and the normal start-up) and writes `doc/outside.csv`; not part of CI |
 | `make datasheet` | after `make test`: reads the last reports of both sign-off configurations, runs `make model CORNER=tt`, the plot testbenches with the drawn leaves extracted and `make compare`'s corners, two ngspice runs at a time, and writes `doc/datasheet.rst` with its plots; it reads `doc/outside.csv` from `make outside`, and `.ci/run` checks that it leaves `doc/` unchanged |
 
 `CORNER` is the process (tt, ss, ff, sf, fs). Its passives follow the locked corners (ss high, ff low) unless `PASSIVES=` is given to `scripts/sim.tcl`.
