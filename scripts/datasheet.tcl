@@ -365,10 +365,8 @@ proc parse_outside {text source} {
             error "unreadable line $number in $source: $line"
         }
         lassign $fields name condition corner during peak after recovers hazard
-        foreach value [list $during $peak $after] {
-            if {![is_number $value]} {
-                error "unreadable line $number in $source: $line"
-            }
+        if {![numeric_words [list $during $peak $after] 3]} {
+            error "unreadable line $number in $source: $line"
         }
         if {$recovers ni {yes no}} {
             error "unreadable line $number in $source: $line"

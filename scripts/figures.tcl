@@ -20,6 +20,19 @@ proc is_number {word} {
         && ![string match -nocase *nan* $word] && ![string match -nocase *inf* $word]}]
 }
 
+# true when a list holds exactly count words and every one is a number
+proc numeric_words {words count} {
+    if {[llength $words] != $count} {
+        return 0
+    }
+    foreach word $words {
+        if {![is_number $word]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # name value pairs of every line "name = value" in order, numeric or not
 proc printed_pairs {text} {
     set pairs {}

@@ -97,10 +97,8 @@ proc printed_grid {text name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(.*)\$" $text -> words] || ![llength $words]} {
         error "no $name grid printed"
     }
-    foreach word $words {
-        if {![is_number $word]} {
-            error "$name grid has no numeric value: $words"
-        }
+    if {![numeric_words $words [llength $words]]} {
+        error "$name grid has no numeric value: $words"
     }
     return $words
 }
@@ -111,7 +109,7 @@ proc pass_table {text vsg_step vsg_count vsd_count} {
     set row 0
     foreach line [split [string trim $text] \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 || ![is_number [lindex $words 0]] || ![is_number [lindex $words 1]]} {
+        if {![numeric_words $words 2]} {
             error "unreadable pass table line: $line"
         }
         lassign $words vsg current
@@ -144,13 +142,8 @@ proc pass_capacitances {text} {
             continue
         }
         set words [regexp -all -inline {\S+} $words]
-        if {[llength $words] != 4} {
+        if {![numeric_words $words 4]} {
             error "unreadable pass capacitance line: $line"
-        }
-        foreach word $words {
-            if {![is_number $word]} {
-                error "unreadable pass capacitance line: $line"
-            }
         }
         lappend rows $words
     }
@@ -340,13 +333,8 @@ proc read_record {text} {
     set rows {}
     foreach line [lrange $lines 1 end] {
         set row [split $line ,]
-        if {[llength $row] != 5} {
+        if {![numeric_words $row 5]} {
             error "unreadable model record line: $line"
-        }
-        foreach value $row {
-            if {![is_number $value]} {
-                error "unreadable model record line: $line"
-            }
         }
         lappend rows $row
     }
@@ -476,7 +464,7 @@ proc transistor_step {folder header cells vdd} {
     set samples {}
     foreach line [split [string trim [read_file $folder/step_transistors.txt]] \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 || ![is_number [lindex $words 0]] || ![is_number [lindex $words 1]]} {
+        if {![numeric_words $words 2]} {
             error "unreadable transistor waveform line: $line"
         }
         lappend samples $words
