@@ -328,3 +328,22 @@ Output mirror error absorbed by the boost load
    needs only a 1.25 to 1 imbalance of the pair, about 10 mV at the input. The planted fault
    draws the cross-coupled pair at 0.5 um instead, which lifts the load loop gain from 0.22 to
    between 1.88 and 3.31 at the four corners (extracted) and fails its row at each of them.
+
+Datasheet
+---------
+
+A run time in the model's figures
+   The first datasheet listed the model check's run time among the fitted parameters, so no two
+   runs of ``make datasheet`` wrote the same file. ``make model`` now prints the run time only on
+   its console and keeps it out of ``build/model/CORNER/figures.txt``.
+
+Hazard column read as a flag
+   The datasheet first read the hazard column of doc/outside.csv as yes or no, while
+   ``make outside`` writes a sentence naming the peak, or nothing. The reader now takes an empty
+   field as no hazard and a sentence as one, and still fails when either disagrees with the
+   voltages.
+
+gnuplot on an empty HOME
+   With HOME empty, gnuplot 6.0 crashes at start, so the clean-clone run failed its tool check
+   before any bench ran. ``.ci/run`` now makes its own HOME before the tool checks instead of
+   after them.

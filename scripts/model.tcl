@@ -12,7 +12,7 @@ set ranges {slow 0 fast 1}
 set step_load {0 0.5e-3 20e-6 0.5e-3 20.1e-6 10e-3 30e-6 10e-3 30.1e-6 0.5e-3 36e-6 0.5e-3}
 set step_edges {20e-6 30e-6}
 set level_window 1e-6
-set low_window 5e-6
+set edge_window 5e-6
 
 # readout: one column-load pulse in every row of a sensor read at 4 us a row
 set readout_pulses 1000
@@ -366,56 +366,34 @@ proc window_level {rows from to} {
     return [expr {$total / ($last - $first + 1)}]
 }
 
-# lowest vout over the intervals that overlap a window
-proc window_low {rows from to} {
+# lowest (side low) or highest (side high) vout over the intervals that overlap a window
+proc window_extreme {rows from to side} {
     set first [expr {max([record_index $rows $from], 0)}]
     set last [expr {min([record_index $rows $to], [llength $rows] - 1)}]
     if {$last < $first} {
         error "no record between $from and $to s"
     }
-    set low [lindex $rows $first 2]
+    lassign [dict get {low {2 min} high {3 max}} $side] column pick
+    set extreme [lindex $rows $first $column]
     for {set index $first} {$index <= $last} {incr index} {
-        set low [expr {min($low, [lindex $rows $index 2])}]
+        set extreme [tcl::mathfunc::$pick $extreme [lindex $rows $index $column]]
     }
-    return $low
+    return $extreme
 }
 
-# highest vout over the intervals that overlap a window
-proc window_high {rows from to} {
-    set first [expr {max([record_index $rows $from], 0)}]
-    set last [expr {min([record_index $rows $to], [llength $rows] - 1)}]
-    if {$last < $first} {
-        error "no record between $from and $to s"
-    }
-    set high [lindex $rows $first 3]
-    for {set index $first} {$index <= $last} {incr index} {
-        set high [expr {max($high, [lindex $rows $index 3])}]
-    }
-    return $high
-}
-
-# largest rise above the level settled before each edge, in mV, as the fast-step bench measures it
-proc overshoot_mv {rows edges} {
-    global level_window low_window
-    set worst 0.0
+# largest fall below and largest rise above the level settled before each edge, in mV, as the
+# fast-step bench measures undershoot and overshoot
+proc excursions_mv {rows edges} {
+    global level_window edge_window
+    set under 0.0
+    set over 0.0
     foreach edge $edges {
         set level [window_level $rows [expr {$edge - $level_window}] $edge]
-        set high [window_high $rows $edge [expr {$edge + $low_window}]]
-        set worst [expr {max($worst, $high - $level)}]
+        set after [expr {$edge + $edge_window}]
+        set under [expr {max($under, $level - [window_extreme $rows $edge $after low])}]
+        set over [expr {max($over, [window_extreme $rows $edge $after high] - $level)}]
     }
-    return [expr {1000 * $worst}]
-}
-
-# largest fall below the level settled before each edge, in mV, as the fast-step bench measures it
-proc undershoot_mv {rows edges} {
-    global level_window low_window
-    set worst 0.0
-    foreach edge $edges {
-        set level [window_level $rows [expr {$edge - $level_window}] $edge]
-        set low [window_low $rows $edge [expr {$edge + $low_window}]]
-        set worst [expr {max($worst, $level - $low)}]
-    }
-    return [expr {1000 * $worst}]
+    return [list [expr {1000 * $under}] [expr {1000 * $over}]]
 }
 
 # load points of the readout record
@@ -444,8 +422,8 @@ proc readout_figures {rows pulses start width period edge target} {
         set next [expr {$rise + $period}]
         set low_level [window_level $rows [expr {$rise - 0.5e-6}] $rise]
         set high_level [window_level $rows [expr {$release - 0.3e-6}] $release]
-        set dip [expr {max($low_level - [window_low $rows $rise $release], \
-            $high_level - [window_low $rows $release $next], 0)}]
+        set dip [expr {max($low_level - [window_extreme $rows $rise $release low], \
+            $high_level - [window_extreme $rows $release $next low], 0)}]
         lappend dips [expr {1000 * $dip}]
         set worst [expr {max($worst, 1000 * $dip)}]
         set settled [expr {max($settled, abs($low_level - $target), abs($high_level - $target))}]
@@ -497,8 +475,7 @@ proc model_check {folder header cells vdd about} {
     set binary [build_model $folder]
     set rows [run_model $binary $folder step_model $folder/ldo_model.par \
         [stimulus_text $step_load $vdd 0.7 1] $record_interval_step]
-    set model_mv [undershoot_mv $rows $step_edges]
-    set model_over_mv [overshoot_mv $rows $step_edges]
+    lassign [excursions_mv $rows $step_edges] model_mv model_over_mv
     lassign [transistor_step $folder $header $cells $vdd] transistors_mv transistors_over_mv samples
 
     write_file $folder/step_model.csv [csv_text "time_s,vout_v" [lmap row $rows {lrange $row 0 1}]]

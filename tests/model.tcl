@@ -205,7 +205,7 @@ foreach {first second} {0.150 0.100 0.100 0.150} {
     test model-undershoot-$first "the larger of two unequal dips below the settled level, $first V first" -body {
         set rows [known_record 18e-6 36e-6 1.40 [list 25e-6 36e-6 -0.01 20.05e-6 20.06e-6 -$first \
             30.5e-6 30.51e-6 -$second 25e-6 25.01e-6 0.2]]
-        near [undershoot_mv $rows {20e-6 30e-6}] [expr {1000 * max($first, $second)}] 1e-6
+        near [lindex [excursions_mv $rows {20e-6 30e-6}] 0] [expr {1000 * max($first, $second)}] 1e-6
     } -result 1
 }
 
@@ -213,12 +213,12 @@ foreach {first second} {0.12 0.05 0.05 0.12} {
     test model-overshoot-$first "the larger of two unequal rises above the settled level, $first V first" -body {
         set rows [known_record 18e-6 36e-6 1.40 [list 20.05e-6 20.06e-6 $first 30.5e-6 30.51e-6 $second \
             25e-6 25.01e-6 -0.2]]
-        near [overshoot_mv $rows {20e-6 30e-6}] [expr {1000 * max($first, $second)}] 1e-6
+        near [lindex [excursions_mv $rows {20e-6 30e-6}] 1] [expr {1000 * max($first, $second)}] 1e-6
     } -result 1
 }
 
 test model-undershoot-short "a record that ends before the window fails" -body {
-    undershoot_mv [known_record 25e-6 26e-6 1.40 {}] {20e-6}
+    excursions_mv [known_record 25e-6 26e-6 1.40 {}] {20e-6}
 } -returnCodes error -match glob -result "no record between *"
 
 test model-readout "each pulse's larger dip, the worst dip and the worst settled error" -body {
