@@ -132,8 +132,8 @@ N 280 -410 280 -240 {}
 N 280 -240 760 -240 {}
 C {lab_wire.sym} 520 -240 0 0 {name=l_ibn sig_type=std_logic lab=ibn}
 T {switch, and a cascode
-when on} 570 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 520 -40 0 0 {name=l_range_2 sig_type=std_logic lab=range}
+when on; its gate ramps} 570 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 520 -40 0 0 {name=l_pre_gate_1 sig_type=std_logic lab=pre_gate}
 N 560 -70 560 -120 {}
 N 560 -120 760 -120 {}
 T {30 units of the input
@@ -144,3 +144,39 @@ C {lab_wire.sym} 560 20 0 0 {name=l_pre_mid sig_type=std_logic lab=pre_mid}
 N 560 80 560 110 {}
 N 560 110 560 160 {}
 C {lab_pin.sym} 520 80 0 0 {name=l_ibias_3 sig_type=std_logic lab=ibias}
+T {preload soft start} 960 -780 0 0 0.3 0.3 {}
+C {lab_pin.sym} 1000 -640 0 0 {name=l_vin_soft sig_type=std_logic lab=vin}
+N 1000 -640 1240 -640 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -560 0 0 {name=m_soft_src W=1 L=10 nf=1}
+T {a quarter of ibias charges
+the switch gate, so the preload
+comes on over some 100 ns} 1130 -530 0 0 0.15 0.15 {}
+N 1120 -590 1120 -640 {}
+N 1120 -560 1120 -590 {}
+C {lab_pin.sym} 1080 -560 0 0 {name=l_vbp_soft sig_type=std_logic lab=vbp}
+N 1120 -530 1120 -470 {}
+C {lab_wire.sym} 1120 -500 0 0 {name=l_soft_src sig_type=std_logic lab=soft_src}
+C {sky130_fd_pr/pfet3_01v8.sym} 1100 -440 0 0 {name=m_soft_on W=0.5 L=0.5 nf=1 body=vin}
+T {on in the fast range} 1130 -410 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1080 -440 0 0 {name=l_range_b_soft_1 sig_type=std_logic lab=range_b}
+N 1120 -410 1120 -110 {}
+C {lab_wire.sym} 1120 -300 0 0 {name=l_pre_gate_2 sig_type=std_logic lab=pre_gate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -200 0 0 {name=c_soft W=15 L=15 MF=1}
+T {0.5 pF ramp capacitor} 1260 -200 0 0 0.15 0.15 {}
+N 1120 -260 1240 -260 {}
+N 1240 -260 1240 -230 {}
+N 1240 -170 1240 160 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1100 -80 0 0 {name=m_soft_off W=0.5 L=0.5 nf=1 body=gnd}
+T {on in the slow range} 1130 -50 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1080 -80 0 0 {name=l_range_b_soft_2 sig_type=std_logic lab=range_b}
+N 1120 -50 1120 10 {}
+C {lab_wire.sym} 1120 -20 0 0 {name=l_soft_sink sig_type=std_logic lab=soft_sink}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 40 0 0 {name=m_soft_sink W=1 L=16 nf=1}
+T {half of ibias discharges it,
+so the preload also goes
+off gradually} 1130 70 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1080 40 0 0 {name=l_ibias_soft sig_type=std_logic lab=ibias}
+N 1120 40 1120 70 {}
+N 1120 70 1120 160 {}
+N 1000 160 1240 160 {}
+C {lab_pin.sym} 1000 160 0 0 {name=l_gnd_soft sig_type=std_logic lab=gnd}
