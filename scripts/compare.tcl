@@ -1,12 +1,5 @@
 # the fast step with and without the positive-feedback devices at the locked corners
 
-# devices of ldo_ea that serve only the positive-feedback loops; this list must follow the amplifier
-set loop_only_devices {
-    m_push_sense_copy m_push_threshold m_push_sense r_link_push m_push_tail m_push_limit
-    m_side_a_copy m_side_a_diode
-    m_pull_sense_copy m_pull_threshold m_pull_sense r_link_pull m_pull_tail m_pull_limit
-}
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/sim.tcl
 source $root/scripts/devices.tcl
@@ -104,7 +97,7 @@ proc fast_step {folder settings amplifier} {
 
 # one corner, three circuits, written as "circuit figure value" lines
 proc corner_run {name corner} {
-    global root loop_only_devices fixed_gate
+    global root fixed_gate
     set folder $root/build/compare/$name
     file delete -force $folder
     file mkdir $folder
@@ -113,7 +106,7 @@ proc corner_run {name corner} {
 
     # copies of the built amplifier, each kept in the run's folder
     set design [join_continuations [read_file $root/build/netlist/ldo_ea.spice]]
-    set plain [remove_devices $design ldo_ea $loop_only_devices]
+    lassign [plain_amplifier $design] plain
 
     set target [balance $folder/design $settings $design]
     set plain_tail [balance $folder/plain $settings $plain]

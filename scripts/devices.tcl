@@ -156,13 +156,33 @@ proc replace_word {line position word} {
     return [string replace $line $from $to $word]
 }
 
-# a 0 V source between the tail net and each matched device, to read its current
-# as the sum of the returned sources
-proc sense_tails {text cell gates prefix} {
+# a 0 V source between the tail net and each matched device, to read their current as the sum of the
+# returned sources; shared gives the whole group one source, v_PREFIX, into a node of that name
+proc sense_tails {text cell gates prefix {shared 0}} {
     lassign [subcircuit_parts $text $cell] head body rest
+    set matches [find_tails $body $gates]
+    if {$shared} {
+        if {![llength $matches]} {
+            return [list $text {}]
+        }
+        set nodes [lsort -unique [lmap match $matches {lindex $match 2}]]
+        if {[llength $nodes] > 1} {
+            error "the devices with the gate on [join $gates { or }] sit on [llength $nodes] pieces of the tail net:\
+                [join $nodes {, }]"
+        }
+        if {[llength [role_nodes $body $prefix]]} {
+            error "$cell already has a net $prefix"
+        }
+        foreach match $matches {
+            lassign $match index position
+            lset body $index [replace_word [lindex $body $index] $position $prefix]
+        }
+        set body [linsert $body end-1 "v_$prefix [lindex $nodes 0] $prefix 0"]
+        return [list [join_parts $head $body $rest] [list v_$prefix]]
+    }
     set sources {}
     set count 0
-    foreach match [find_tails $body $gates] {
+    foreach match $matches {
         lassign $match index position node
         set source v_${prefix}_$count
         lset body $index "[replace_word [lindex $body $index] $position ${prefix}_$count]\n$source $node ${prefix}_$count 0"
@@ -170,6 +190,28 @@ proc sense_tails {text cell gates prefix} {
         incr count
     }
     return [list [join_parts $head $body $rest] $sources]
+}
+
+# the added tails that the benches read, each group through one source named after its node
+set tail_groups {pull_tail_sense pull_gate push_tail_sense push_gate}
+
+# the amplifier with both groups of added tails sensed; a copy without the loops (loops 0) gets a source
+# that carries nothing for each, so that the benches run on it unchanged
+proc sensed_amplifier {text {loops 1} {cell ldo_ea}} {
+    global tail_groups
+    foreach {prefix gate} $tail_groups {
+        lassign [sense_tails $text $cell [list $gate] $prefix 1] text sources
+        if {[llength $sources]} {
+            continue
+        }
+        if {$loops} {
+            error "no device from tail has its gate on $gate in $cell"
+        }
+        lassign [subcircuit_parts $text $cell] head body rest
+        set body [linsert $body end-1 "v_$prefix $prefix gnd 0"]
+        set text [join_parts $head $body $rest]
+    }
+    return $text
 }
 
 # the netlist with one link replaced by a tian probe: the series source points at the
@@ -181,54 +223,117 @@ proc swap_link {text cell sensing driven} {
     return [list [join_parts $head $body $rest] $sensing_node $driven_node]
 }
 
-# the netlist without the named devices; a netlisted subcircuit instance carries an extra x
-proc remove_devices {text cell names} {
+# nets that serve only the positive-feedback loops; every net named clamp_* does too
+set loop_only_nets {pull_sense pull_gate pull_limit push_sense push_gate push_limit side_a_copy}
+
+proc is_loop_only {node} {
+    global loop_only_nets
+    foreach role $loop_only_nets {
+        if {[net_base $node $role] ne ""} {
+            return 1
+        }
+    }
+    return [regexp {^(x\S*_)?clamp_\w*?(__\w+)?$} [string tolower $node]]
+}
+
+# the amplifier without every element that has a terminal on a loop-only net, and the names removed
+proc plain_amplifier {text {cell ldo_ea}} {
     lassign [subcircuit_parts $text $cell] head body rest
     set kept {}
     set removed {}
     foreach line $body {
-        set name [lindex [element_parts $line] 0]
-        set match ""
-        foreach wanted $names {
-            if {$name eq [string tolower $wanted] || $name eq "x[string tolower $wanted]"} {
-                set match $wanted
+        if {[is_element $line]} {
+            lassign [element_parts $line] name nodes
+            set loop_only 0
+            foreach node $nodes {
+                if {[is_loop_only $node]} {
+                    set loop_only 1
+                }
+            }
+            if {$loop_only} {
+                lappend removed $name
+                continue
             }
         }
-        if {[is_element $line] && $match ne ""} {
-            lappend removed $match
-        } else {
-            lappend kept $line
-        }
+        lappend kept $line
     }
-    set missing {}
-    foreach wanted $names {
-        if {$wanted ni $removed} {
-            lappend missing $wanted
-        }
+    if {![llength $removed]} {
+        error "no element of $cell has a terminal on a loop-only net"
     }
-    if {[llength $missing]} {
-        error "no device [join $missing {, }] in $cell"
-    }
-    return [join_parts $head $kept $rest]
+    return [list [join_parts $head $kept $rest] $removed]
 }
 
-# the one nfet from tail with its gate on the role, its width scaled
+# cell:net of every loop-only net in a subcircuit other than the amplifier
+proc loop_nets_outside {text {cell ldo_ea}} {
+    set found {}
+    set inside ""
+    foreach line [split $text \n] {
+        set words [string tolower [regexp -all -inline {\S+} $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [lindex $words 1]
+            set nodes [lrange $words 2 end]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside ""
+            continue
+        } elseif {$inside ne "" && [is_element $line]} {
+            set nodes [lindex [element_parts $line] 1]
+        } else {
+            continue
+        }
+        if {$inside eq [string tolower $cell]} {
+            continue
+        }
+        foreach node $nodes {
+            if {[is_loop_only $node] && "$inside:$node" ni $found} {
+                lappend found $inside:$node
+            }
+        }
+    }
+    return $found
+}
+
+# every nfet from tail with its gate on the role, its width scaled; an extracted tail is many fingers,
+# whose junction areas and perimeters scale with the width where they are numbers
 proc scale_tail {text cell gate factor} {
-    lassign [subcircuit_parts $text $cell] head body rest
-    set tails [find_tails $body [list $gate]]
-    if {[llength $tails] != 1} {
-        error "[llength $tails] tail devices with the gate on $gate, expected one"
-    }
-    set index [lindex $tails 0 0]
-    set line [lindex $body $index]
-    set words [regexp -all -inline {\S+} $line]
-    set position [lsearch -regexp $words {^[Ww]=}]
-    if {$position < 0 || ![string is double -strict [set width [string range [lindex $words $position] 2 end]]]} {
-        error "tail device has no numeric width: $line"
-    }
     if {![string is double -strict $factor] || $factor <= 0} {
         error "width factor $factor is no positive number"
     }
-    lset body $index [replace_word $line $position W=[format %.6g [expr {$width * $factor}]]]
+    lassign [subcircuit_parts $text $cell] head body rest
+    set tails [find_tails $body [list $gate]]
+    if {![llength $tails]} {
+        error "no device from tail has its gate on $gate"
+    }
+    foreach match $tails {
+        set index [lindex $match 0]
+        set line [lindex $body $index]
+        set words [regexp -all -inline {\S+} $line]
+        set position [lsearch -regexp $words {^[Ww]=}]
+        if {$position < 0 || ![string is double -strict [string range [lindex $words $position] 2 end]]} {
+            error "tail device has no numeric width: $line"
+        }
+        for {set position 0} {$position < [llength $words]} {incr position} {
+            if {[regexp {^([Ww]|ad|as|pd|ps)=(.*)$} [lindex $words $position] -> key value]
+                && [string is double -strict $value]} {
+                set line [replace_word $line $position $key=[format %.6g [expr {$value * $factor}]]]
+            }
+        }
+        lset body $index $line
+    }
+    return [join_parts $head $body $rest]
+}
+
+# the cell drawing its port's current through a 0 V source, v_supply_sense, from a new port net supply_pin
+proc sense_supply {text {cell ldo_ea} {port vin}} {
+    lassign [subcircuit_parts $text $cell] head body rest
+    set words [string tolower [regexp -all -inline {\S+} [lindex $body 0]]]
+    set position [lsearch -exact [lrange $words 2 end] $port]
+    if {$position < 0} {
+        error "$cell has no port $port"
+    }
+    if {[llength [role_nodes $body supply_pin]]} {
+        error "$cell already has a net supply_pin"
+    }
+    lset body 0 [replace_word [lindex $body 0] [expr {$position + 2}] supply_pin]
+    set body [linsert $body end-1 "v_supply_sense supply_pin $port 0"]
     return [join_parts $head $body $rest]
 }

@@ -20,6 +20,10 @@ proc read_case {name} {
     return [read_file $::cases/$name]
 }
 
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
 # figure reading
 
 test figures-known "figures are read by name" -body {
@@ -133,27 +137,55 @@ test extracted-ambiguous "two flattened tail nets and no tail of that name fail"
 
 # copies without the loops
 
-test remove-devices "named devices go, netlisted ones with their extra x" -body {
-    set text [remove_devices [read_case link_cell.spice] loop_cell {m_diode r_link_a}]
-    list [regexp -line {^Xm_diode } $text] [regexp -line {^r_link_a } $text] [regexp -line {^Xm_tail } $text] \
-        [regexp -line {^r_link_b } $text]
-} -result {0 0 1 1}
+test loop-only-nets "loop-only nets by name, flattened, in pieces and as clamp nets" -body {
+    lmap node {pull_gate pull_gate__2 x1_push_sense side_a_copy clamp_bias x4_clamp_gate__1 side_a pull_mirror
+        tail clampx xclamp_gate} {is_loop_only $node}
+} -result {1 1 1 1 1 1 0 0 0 0 0}
 
-test remove-missing "a device that is gone fails by name" -body {
-    remove_devices [read_case link_cell.spice] loop_cell {m_diode m_push_sense r_link_pull}
-} -returnCodes error -result "no device m_push_sense, r_link_pull in loop_cell"
+test plain-copy "every element on a loop-only net goes, parasitic capacitors and clamp devices too" -body {
+    set text [string map [list "X14 x3_tail" "X15 clamp_gate ibn gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=1\nX14 x3_tail"] \
+        [read_case extracted_ea.spice]]
+    lassign [plain_amplifier $text] plain removed
+    list [lsort $removed] [regexp -line {^X0 ibn ibn } $plain] [regexp -line {^R0 load_gate side_b } $plain] \
+        [regexp -line {^C1 tail__1 gnd } $plain] [regexp -line {^X14 x3_tail } $plain]
+} -result {{c0 r1 r2 x10 x11 x12 x13 x15 x8 x9} 1 1 1 1}
 
-test scale-tail "the fixed tail keeps one device and scales its width" -body {
+test plain-copy-none "a cell without loop-only nets fails" -body {
+    plain_amplifier [read_case link_cell.spice] loop_cell
+} -returnCodes error -result "no element of loop_cell has a terminal on a loop-only net"
+
+test loop-nets-outside "loop-only nets in another leaf are found, the amplifier's own are not" -body {
+    set text "[read_case extracted_ea.spice]\n.subckt ldo_bias vin gnd ibn clamp_bias\nX0 clamp_bias ibn gnd gnd nfet w=1 l=1\n.ends\n"
+    list [loop_nets_outside [read_case extracted_ea.spice]] [loop_nets_outside $text]
+} -result {{} ldo_bias:clamp_bias}
+
+test scale-tail "the fixed tail scales its width and leaves other devices alone" -body {
     set text [scale_tail [read_case extracted_ea.spice] ldo_ea ibn 2.5]
-    list [regexp -line {^X1 gnd ibn tail gnd sky130_fd_pr__nfet_01v8 W=10 l=4$} $text] \
-        [regexp -line {^X0 ibn ibn gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=4$} $text]
+    list [regexp -line {^X1 gnd ibn tail gnd sky130_fd_pr__nfet_01v8 w=10 l=4$} $text] \
+        [regexp -line {^X0 ibn ibn gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=4$} $text] \
+        [regexp -line {^X14 x3_tail ibn gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=4$} $text]
+} -result {1 1 1}
+
+test scale-tail-fingers "every finger of an extracted tail scales, its junctions with it" -body {
+    set finger "X15 tail ibn gnd gnd sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=4"
+    set text [scale_tail [string map [list "X2 side_a" "$finger\nX2 side_a"] [read_case extracted_ea.spice]] ldo_ea ibn 2]
+    list [regexp -line {^X1 gnd ibn tail gnd sky130_fd_pr__nfet_01v8 w=8 l=4$} $text] \
+        [regexp -line {^X15 tail ibn gnd gnd sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=2 l=4$} $text]
 } -result {1 1}
 
-test scale-tail-two "two fixed tail devices fail" -body {
-    set text [string map [list "X2 side_a" "X15 tail ibn gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=4\nX2 side_a"] \
-        [read_case extracted_ea.spice]]
-    scale_tail $text ldo_ea ibn 2
-} -returnCodes error -result "2 tail devices with the gate on ibn, expected one"
+test scale-tail-none "a gate with no tail device fails" -body {
+    scale_tail [read_case extracted_ea.spice] ldo_ea spare_gate 2
+} -returnCodes error -result "no device from tail has its gate on spare_gate"
+
+test supply-sense "the amplifier draws vin through its own source" -body {
+    set text [sense_supply [read_case extracted_ea.spice]]
+    list [regexp -line {^\.subckt ldo_ea supply_pin gnd fb ref pg ibn$} $text] \
+        [regexp -line {^v_supply_sense supply_pin vin 0$} $text] [regexp -line {^X4 side_a side_a vin vin } $text]
+} -result {1 1 1}
+
+test supply-sense-no-port "a cell without the port fails" -body {
+    sense_supply [read_case extracted_ea.spice] ldo_ea vdd
+} -returnCodes error -result "ldo_ea has no port vdd"
 
 test scale-tail-garbled "a tail without a numeric width fails" -body {
     scale_tail [string map {"ibn tail gnd sky130_fd_pr__nfet_01v8 w=4" "ibn tail gnd sky130_fd_pr__nfet_01v8 w=wide"} \
@@ -163,6 +195,50 @@ test scale-tail-garbled "a tail without a numeric width fails" -body {
 test scale-tail-factor "a factor that is no positive number fails" -body {
     scale_tail [read_case extracted_ea.spice] ldo_ea ibn -2
 } -returnCodes error -result "width factor -2 is no positive number"
+
+test tail-sense-shared "each group of added tails shares one source, on its own piece of the tail net" -body {
+    set text [sensed_amplifier [read_case extracted_ea.spice]]
+    list [regexp -line {^X13 gnd pull_gate pull_tail_sense gnd } $text] \
+        [regexp -line {^v_pull_tail_sense tail pull_tail_sense 0$} $text] \
+        [regexp -line {^X10 push_tail_sense push_gate gnd gnd } $text] \
+        [regexp -line {^v_push_tail_sense tail__1 push_tail_sense 0$} $text] \
+        [regexp -line {^X1 gnd ibn tail gnd } $text]
+} -result {1 1 1 1 1}
+
+test tail-sense-fingers "two fingers of one tail are joined through one source" -body {
+    set finger "X15 tail pull_gate gnd gnd sky130_fd_pr__nfet_01v8_lvt w=22 l=1"
+    set text [sensed_amplifier [string map [list "X14 x3_tail" "$finger\nX14 x3_tail"] [read_case extracted_ea.spice]]]
+    list [regexp -line {^X15 pull_tail_sense pull_gate gnd gnd } $text] [regexp -line {^X13 gnd pull_gate pull_tail_sense } $text] \
+        [llength [regexp -all -line -inline {^v_pull_tail_sense } $text]]
+} -result {1 1 1}
+
+test tail-sense-pieces "fingers of one group on two pieces of the tail net fail" -body {
+    set finger "X15 tail__1 pull_gate gnd gnd sky130_fd_pr__nfet_01v8_lvt w=22 l=1"
+    sensed_amplifier [string map [list "X14 x3_tail" "$finger\nX14 x3_tail"] [read_case extracted_ea.spice]]
+} -returnCodes error -result "the devices with the gate on pull_gate sit on 2 pieces of the tail net: tail, tail__1"
+
+test tail-sense-absent "an amplifier without a push tail fails" -body {
+    sensed_amplifier [string map {"X10 tail__1 push_gate" "X10 tail__1 spare_gate"} [read_case extracted_ea.spice]]
+} -returnCodes error -result "no device from tail has its gate on push_gate in ldo_ea"
+
+test tail-sense-plain "a copy without the loops gets sources that carry nothing" -body {
+    lassign [plain_amplifier [read_case extracted_ea.spice]] plain
+    set text [sensed_amplifier $plain 0]
+    list [regexp -line {^v_pull_tail_sense pull_tail_sense gnd 0$} $text] \
+        [regexp -line {^v_push_tail_sense push_tail_sense gnd 0$} $text]
+} -result {1 1}
+
+test tail-sense-twice "an amplifier sensed twice fails" -body {
+    sensed_amplifier [sensed_amplifier [read_case extracted_ea.spice]]
+} -returnCodes error -result "no device from tail has its gate on pull_gate in ldo_ea"
+
+test tail-sense-known "shared sources read set tail currents of 1.5 and 0.5 uA with their sign" -body {
+    set text [sensed_amplifier [read_case tail_currents.spice] 1 tail_cell]
+    set control "op\nlet pull = 1e6*i(v.x_cell.v_pull_tail_sense)\nlet push = 1e6*i(v.x_cell.v_push_tail_sense)\n"
+    append control "echo \"pull_ua = \$&pull\"\necho \"push_ua = \$&push\""
+    set values [run_deck [file join $::root build tests] sensed_known [bench_deck "" $text "" "" "x_cell 0 tail_cell" $control]]
+    list [near [dict get $values pull_ua] 1.5 1e-6] [near [dict get $values push_ua] 0.5 1e-6]
+} -result {1 1}
 
 test tail-sense "the driven tail's drain gets a sensing source" -body {
     lassign [swap_link [read_case link_cell.spice] loop_cell sense gate] text
@@ -273,10 +349,6 @@ proc zero_unity_mhz {gain zero} {
 proc zero_lowest_phase {zero} {
     set x [expr {sqrt($zero * (2 * $zero - 1) / double($zero - 2))}]
     return [expr {[degrees [expr {atan($x / $zero)}]] - 2 * [degrees [expr {atan($x)}]]}]
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
 }
 
 foreach order {0 1} {
