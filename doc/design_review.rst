@@ -148,7 +148,9 @@ The first cut met every locked row on the schematic at the four corners. Its rev
        from L = 3.5 to 1 um at the same W/L.
      - ``make compare`` (schematic, 2026-12-24): the design beats the plain amplifier of equal
        idle current at every corner, by 16 to 18% on the undershoot and 43 to 55% on the
-       overshoot. tail_push_fast and tail_pull_fast stay unmet (3.92 and 4.25 uA), pending.
+       overshoot. tail_push_fast and tail_pull_fast stay unmet (3.92 and 4.25 uA), pending. At
+       equal supply current the plain amplifier undershoots 0.8 to 8.7% less than the design
+       (``make compare``, schematic), so advantage_undershoot is pending.
    * - FC-2
      - high
      - The fast overshoot went over 250 mV in 2 of 14 mismatch samples at ss_hot and 1.95 V
@@ -227,8 +229,10 @@ error budget before they were built.
      - medium
      - The comparison's plain copies kept the sense copies, sensing diodes and links, which
        favours the tails in the very comparison meant to judge them.
-     - ``make compare`` removes every device that serves only the loops (14 devices) and widens
-       the fixed tail at each corner to the design's idle tail current there.
-     - ``make compare`` at the four corners (schematic, 2026-12-24), recorded in the README. The
-       widened copy equals the plain one, since the design's added tails carry nothing at
-       balance.
+     - ``make compare`` removes every element with a terminal on a loop-only net (14 devices
+       of the schematic) and scales the fixed tail at each corner until ldo_ea draws the
+       design's supply current from vin.
+     - ``make compare`` at the four corners (schematic), recorded in the README: the tail is
+       scaled 1.25 to 1.30 times, from 10.6 to 10.8 uA to the design's 14.0 to 14.5 uA. The
+       rows advantage_undershoot (missed, -3.3% at ss_hot on the extracted core) and
+       advantage_overshoot (met, 33.4 to 37.1%) hold the comparison at every corner.

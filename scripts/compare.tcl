@@ -2,17 +2,17 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/sim.tcl
-source $root/scripts/devices.tcl
 source $root/scripts/pool.tcl
 source $root/scripts/tables.tcl
-source $root/benches/pfloop.tcl
 
 set circuits {
     design "Design"
     plain "Without the loops"
-    wide "Without the loops, tail widened"
+    wide "Without the loops, equal supply"
 }
-set balance_load 0.5e-3
+set fixed_gate ibn
+set supply_tolerance 0.01
+set supply_steps 4
 set parallel_runs 3
 
 # [[corner]] tables of a limits file as name -> {process vdd temp passives}
@@ -68,69 +68,125 @@ proc read_corners {path} {
     return $result
 }
 
-# the idle tail currents of one amplifier netlist at the corner, fast range at the step's resting load
-proc balance {folder settings amplifier} {
-    global root balance_load fixed_gate added_gates
+# a deck on the given cells, run in its own folder; returns its printed figures
+proc cells_run {folder bench header cells overrides} {
     file mkdir $folder
-    spiceinit $folder
-    set ::env(SPICE_USERINIT_DIR) $folder
-    lassign [sense_tails $amplifier ldo_ea [list $fixed_gate] fixed_sense] sensed fixed
-    lassign [sense_tails $sensed ldo_ea $added_gates added_sense] sensed added
-    if {![llength $fixed]} {
-        error "no fixed tail on the tail net in $folder"
-    }
-    write_file $folder/ldo_ea_sensed.spice $sensed
-    set swaps [list $root/build/netlist/ldo_ea.spice $folder/ldo_ea_sensed.spice]
-    lassign [idle_tails $folder balance [condition_header $settings] [leaf_netlists $swaps] \
-        [read_file $root/spice/ldo_loop.spice] [read_file $root/benches/sources.spice] \
-        [dict get $settings vin] 1 $balance_load $fixed $added] fixed_ua added_ua
-    return [expr {$fixed_ua + $added_ua}]
+    write_file $folder/deck.sp [compose_deck $bench $header $cells $overrides]
+    return [read_figures [deck_log $bench $folder]]
 }
 
-proc fast_step {folder settings amplifier} {
-    global root
+# ldo_ea's current from vin in uA, fast range at the fast step's resting load, settled by a transient
+proc amplifier_supply {folder header cells overrides} {
+    set values [cells_run $folder supply_ea $header [sense_supply $cells] $overrides]
+    if {![dict exists $values supply_ua]} {
+        error "no supply current printed in $folder"
+    }
+    return [dict get $values supply_ua]
+}
+
+# the factor at which a measure (a command prefix that takes it) meets the target within the tolerance,
+# from its value at a factor of one, a proportional step and then secant steps; returns {factor value}
+proc secant_match {measure target tolerance steps value} {
+    foreach number [list $target $value] {
+        if {![is_number $number] || $number <= 0} {
+            error "$number is no positive number"
+        }
+    }
+    set factor 1.0
+    set next [expr {$target / double($value)}]
+    for {set step 0} {abs($value / $target - 1) > $tolerance} {incr step} {
+        if {$step == $steps} {
+            error "still [format %.4g $value] against [format %.4g $target] after $steps steps"
+        }
+        if {$next <= 0} {
+            error "secant step to a factor of [format %.4g $next]"
+        }
+        set last_factor $factor
+        set last_value $value
+        set factor $next
+        set value [{*}$measure $factor]
+        if {$value == $last_value} {
+            error "the measure gives [format %.4g $value] at factors $last_factor and $factor"
+        }
+        set next [expr {$factor + ($target - $value) * ($factor - $last_factor) / ($value - $last_value)}]
+    }
+    return [list $factor $value]
+}
+
+# the supply current of the plain amplifier with its fixed tail scaled, each run in a folder of its own
+proc scaled_supply {folder header plain overrides factor} {
+    global fixed_gate
+    return [amplifier_supply $folder/wide_[format %.4f $factor] $header [scale_tail $plain ldo_ea $fixed_gate $factor] \
+        $overrides]
+}
+
+# the design, its copy without the loops, and that copy with the fixed tail scaled to the design's supply
+# current, each with its fast step, as circuit -> figure -> value; cells hold every leaf
+proc comparison_run {folder header cells overrides} {
+    global fixed_gate supply_tolerance supply_steps
     file mkdir $folder
-    write_file $folder/ldo_ea.spice $amplifier
-    dict set settings swaps [list $root/build/netlist/ldo_ea.spice $folder/ldo_ea.spice]
-    return [run_bench step_fast $settings $folder/step_fast]
+    set cells [join_continuations $cells]
+
+    # the loops draw nothing outside ldo_ea, which this guards
+    set outside [loop_nets_outside $cells ldo_ea]
+    if {[llength $outside]} {
+        error "loop-only nets outside ldo_ea, whose current the comparison does not count: [join $outside {, }]"
+    }
+    set design $cells
+    lassign [plain_amplifier $cells] plain removed
+    write_file $folder/removed.txt "[join $removed \n]\n"
+
+    set target [amplifier_supply $folder/design_supply $header $design $overrides]
+    set plain_supply [amplifier_supply $folder/plain_supply $header $plain $overrides]
+    lassign [secant_match [list scaled_supply $folder $header $plain $overrides] $target $supply_tolerance \
+        $supply_steps $plain_supply] factor wide_supply
+    set wide [scale_tail $plain ldo_ea $fixed_gate $factor]
+
+    set figures {}
+    foreach circuit {design plain wide} supply [list $target $plain_supply $wide_supply] \
+        width [list 1 1 $factor] {
+        set values [cells_run $folder/$circuit step_fast $header [set $circuit] $overrides]
+        dict set figures $circuit width_factor [format %.4g $width]
+        dict set figures $circuit supply_ua [format %.4g $supply]
+        foreach figure {undershoot overshoot recovery} {
+            if {![dict exists $values $figure]} {
+                error "no $figure printed in $folder/$circuit"
+            }
+            dict set figures $circuit $figure [dict get $values $figure]
+        }
+    }
+    return $figures
+}
+
+# how much less the design's excursion is than the equal-supply copy's, in percent of the copy's
+proc advantage_pct {design plain} {
+    foreach value [list $design $plain] {
+        if {![is_number $value]} {
+            error "not a number: $value"
+        }
+    }
+    if {$plain <= 0} {
+        error "the plain copy's excursion $plain is not positive"
+    }
+    return [expr {100.0 * ($plain - $design) / $plain}]
 }
 
 # one corner, three circuits, written as "circuit figure value" lines
 proc corner_run {name corner} {
-    global root fixed_gate
+    global root
     set folder $root/build/compare/$name
     file delete -force $folder
     file mkdir $folder
+    spiceinit $folder
+    set ::env(SPICE_USERINIT_DIR) $folder
     set settings [dict create corner [dict get $corner process] passives [dict get $corner passives] \
         temp [dict get $corner temp] vin [dict get $corner vdd] rng 1]
-
-    # copies of the built amplifier, each kept in the run's folder
-    set design [join_continuations [read_file $root/build/netlist/ldo_ea.spice]]
-    lassign [plain_amplifier $design] plain
-
-    set target [balance $folder/design $settings $design]
-    set plain_tail [balance $folder/plain $settings $plain]
-
-    # the fixed tail widened until it carries the design's idle tail within 1%
-    set factor [expr {$target / $plain_tail}]
-    for {set attempt 1} {1} {incr attempt} {
-        set wide [scale_tail $plain ldo_ea $fixed_gate $factor]
-        set wide_tail [balance $folder/wide $settings $wide]
-        if {abs($wide_tail / $target - 1) <= 0.01} {
-            break
-        }
-        if {$attempt == 4} {
-            error "$name: the widened tail carries $wide_tail uA against $target uA after $attempt attempts"
-        }
-        set factor [expr {$factor * $target / $wide_tail}]
-    }
-
+    set figures [comparison_run $folder [condition_header $settings] [leaf_netlists] \
+        ".param vdd=[dict get $corner vdd] rng=1"]
     set lines {}
-    foreach circuit {design plain wide} tail [list $target $plain_tail $wide_tail] width [list 1 1 $factor] {
-        set values [fast_step $folder/$circuit $settings [set $circuit]]
-        lappend lines "$circuit width_factor [format %.4g $width]" "$circuit idle_tail_ua [format %.4g $tail]"
-        foreach figure {undershoot overshoot recovery} {
-            lappend lines "$circuit $figure [dict get $values $figure]"
+    dict for {circuit values} $figures {
+        dict for {figure value} $values {
+            lappend lines "$circuit $figure $value"
         }
     }
     write_file $folder/figures.txt "[join $lines \n]\n"
@@ -156,7 +212,7 @@ proc comparison_rows {corners results} {
         set label "$name ([dict get $corner vdd] V, [dict get $corner temp] C, passives [dict get $corner passives])"
         foreach {figure about format} {
             width_factor "fixed tail width (times drawn)" %.2f
-            idle_tail_ua "idle tail (uA)" %.2f
+            supply_ua "ldo_ea supply at rest (uA)" %.2f
             undershoot "undershoot (mV)" %.1f
             overshoot "overshoot (mV)" %.1f
             recovery "recovery (us)" %.2f
@@ -220,7 +276,7 @@ proc main {arguments} {
     return 0
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "compare.tcl"} {
+if {[info exists argv0] && [file tail $argv0] eq "compare.tcl" && [file tail [file dirname $argv0]] eq "scripts"} {
     if {[catch {main $argv} failed]} {
         puts stderr "compare: $failed"
         exit 1

@@ -1038,11 +1038,11 @@ proc document {parts} {
 
     append text [heading "Comparison without the positive-feedback devices" -] \n
     append text [wrap "``make compare`` runs the fast step at the four corners on the schematic netlists of the\
-        design and of two copies of ldo_ea. The first copy lacks every device that serves only the loops (both\
-        sense copies, threshold sinks and sensing diodes, the side_a copy and its diode, both links, both added\
-        tails and both series limits). The second has its fixed tail widened until it carries the design's idle\
-        tail current at that corner. The design's undershoot is $compare_under below that of the plain amplifier\
-        with the widened tail, and its overshoot $compare_over below."] \n
+        design and of two copies of ldo_ea. The first copy lacks every element with a terminal on a net that\
+        serves only the loops (the sensing and gate nets of both tails, their series limits, the side_a copy and\
+        any clamp net). The second has its fixed tail scaled until ldo_ea draws the design's supply current\
+        from vin at rest in the fast range at 0.5 mA. The design's undershoot is $compare_under below that of\
+        the plain amplifier at equal supply, and its overshoot $compare_over below."] \n
     append text [list_table "Fast step, 0.5 to 10 mA in 100 ns (make compare, schematic)" \
         [concat [list Corner Figure] [dict values $::circuits]] $comparison_rows] \n
 
@@ -1099,8 +1099,8 @@ proc comparison_words {comparison} {
     set under {}
     set over {}
     dict for {name figures} $comparison {
-        lappend under [expr {100 * (1 - [dict get $figures design undershoot] / [dict get $figures wide undershoot])}]
-        lappend over [expr {100 * (1 - [dict get $figures design overshoot] / [dict get $figures wide overshoot])}]
+        lappend under [advantage_pct [dict get $figures design undershoot] [dict get $figures wide undershoot]]
+        lappend over [advantage_pct [dict get $figures design overshoot] [dict get $figures wide overshoot]]
     }
     return [list [percent_range $under] [percent_range $over]]
 }

@@ -6,13 +6,16 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/corner.tcl
 source $root/scripts/figures.tcl
 source $root/scripts/files.tcl
+source $root/scripts/devices.tcl
+
+set leaf_cells {ldo_bias ldo_ea ldo_pass ldo_miller ldo_divider}
 
 proc spiceinit {folder} {
     write_file $folder/.spiceinit "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 }
 
 # project includes read in, with $ROOT written out, since ngspice knows no $ROOT; swaps maps an
-# included path to the file read in its place
+# included path to the file read in its place, or to "" where the include is dropped
 proc expand_deck {text {swaps {}} {depth 0}} {
     global root
     if {$depth > 8} {
@@ -23,6 +26,10 @@ proc expand_deck {text {swaps {}} {depth 0}} {
         if {[regexp -nocase {^\.include\s+["']?([^"'\s]+)} $line -> path] && [string first $root/ $path] == 0} {
             if {[dict exists $swaps $path]} {
                 set path [dict get $swaps $path]
+            }
+            if {$path eq ""} {
+                lappend lines "* $line"
+                continue
             }
             if {![file exists $path]} {
                 error "missing include $path"
@@ -79,15 +86,37 @@ proc condition_header {settings} {
         [dict get $settings temp] [dict get $settings vin] [setting $settings seed 0]]
 }
 
+# a bench deck on the given models and cells, which take the place of the project's leaf netlists;
+# the overrides come last, since the last .param wins
+proc compose_deck {bench header cells overrides} {
+    global root leaf_cells
+    set swaps {}
+    foreach cell $leaf_cells {
+        dict set swaps $root/build/netlist/$cell.spice ""
+    }
+    set deck [expand_deck [read_file $root/benches/$bench.sp] $swaps]
+    regsub {\n\.end\s*$} $deck "" deck
+    set lines [split $deck \n]
+    return "[lindex $lines 0]\n$header\n$cells\n[join [lrange $lines 1 end] \n]\n$overrides\n.end\n"
+}
+
+# the header's own parameters (vdd and the run's), which must follow a deck's defaults
+proc header_parameters {header} {
+    set lines [split $header \n]
+    set start [lsearch -regexp $lines {^\.temp\s}]
+    if {$start < 0} {
+        error "no .temp line in the header"
+    }
+    return [join [lsearch -all -inline -regexp [lrange $lines $start end] {^\.param\s}] \n]
+}
+
 # the bench deck at one condition, written to folder/deck.sp beside its .spiceinit
 proc prepare_deck {bench settings folder} {
-    global root
     file mkdir $folder
     spiceinit $folder
     set overrides ".param vdd=[dict get $settings vin] rng=[dict get $settings rng]"
-    set deck [expand_deck [read_file $root/benches/$bench.sp] [setting $settings swaps]]
-    regsub {\n\.end\s*$} $deck "" deck
-    write_file $folder/deck.sp "* $bench\n[condition_header $settings]\n[join [lrange [split $deck \n] 1 end] \n]\n$overrides\n.end\n"
+    write_file $folder/deck.sp [compose_deck $bench [condition_header $settings] \
+        [leaf_netlists [setting $settings swaps]] $overrides]
 }
 
 # the log of a finished run; a failed run or an ngspice error in its log is an error
@@ -102,17 +131,26 @@ proc finished_log {bench folder status message} {
     return $log
 }
 
+# runs folder/deck.sp in its folder and returns its log
+proc deck_log {name folder} {
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b deck.sp >& run.log} message]
+    cd $here
+    return [finished_log $name $folder $status $message]
+}
+
 # runs one bench in its folder and returns its log
 proc bench_log {bench settings folder} {
     global root
     file mkdir $folder
     set ::env(SPICE_USERINIT_DIR) $folder
-    set here [pwd]
     if {[file exists $root/benches/$bench.sp]} {
         prepare_deck $bench $settings $folder
-        cd $folder
-        set status [catch {exec ngspice -b deck.sp >& run.log} message]
-    } elseif {[file exists $root/benches/$bench.tcl]} {
+        return [deck_log $bench $folder]
+    }
+    set here [pwd]
+    if {[file exists $root/benches/$bench.tcl]} {
         spiceinit $folder
         write_file $folder/header.spice "[condition_header $settings]\n.param rng=[dict get $settings rng]\n"
         write_file $folder/cells.spice [leaf_netlists [setting $settings swaps]]

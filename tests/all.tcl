@@ -399,6 +399,54 @@ test ripple-no-output "a run without vout fails" -body {
         [string map {"b_vout vout" "b_vout out" "r_vout vout" "r_vout out"} [read_case ripple_output.spice]]
 } -returnCodes error -match glob -result "ngspice failed in ripple_no_output*"
 
+# decks on given models and cells
+
+test header-parameters "the run's parameters follow the header's temperature, the kit's own do not" -body {
+    header_parameters ".param mc_mm_switch=1\n.option seed=3\n.temp 85\n.param vdd=1.95\n.param rng=0\n"
+} -result ".param vdd=1.95\n.param rng=0"
+
+test header-no-temperature "a header without its temperature fails" -body {
+    header_parameters ".param vdd=1.95\n"
+} -returnCodes error -result "no .temp line in the header"
+
+test compose-deck "the given cells replace the leaf netlists and the overrides come last" -body {
+    set deck [compose_deck step_fast "* header" "* the given cells" ".param vdd=1.95"]
+    set lines [split [string trim $deck] \n]
+    list [string match "* slofast-ldo fast range*" [lindex $lines 0]] [lindex $lines 1] [lindex $lines 2] \
+        [regexp -line {^\.include .*build/netlist} $deck] [regexp -line {^\.subckt ldo_loop } $deck] [lrange $lines end-1 end]
+} -result {1 {* header} {* the given cells} 0 1 {{.param vdd=1.95} .end}}
+
+# equal-supply comparison
+
+proc supply_of {exponent factor} {
+    return [expr {10.0 * pow($factor, $exponent) + 2}]
+}
+
+test secant-match "the scale factor of a curved supply is found within 1%" -body {
+    lassign [secant_match {supply_of 0.8} 15.0 0.01 4 [supply_of 0.8 1]] factor value
+    list [near $value 15.0 0.15] [near $factor [expr {pow(1.3, 1 / 0.8)}] 0.03]
+} -result {1 1}
+
+test secant-no-convergence "a supply not met within the steps fails" -body {
+    secant_match {supply_of 3} 40.0 0.001 1 [supply_of 3 1]
+} -returnCodes error -match glob -result "still * against 40 after 1 steps"
+
+test secant-flat "a supply that the tail does not move fails" -body {
+    secant_match {supply_of 0} 15.0 0.01 4 [supply_of 0 1]
+} -returnCodes error -match glob -result "the measure gives 12 at factors *"
+
+test secant-garbled "a target that is no positive number fails" -body {
+    secant_match {supply_of 1} 1x5 0.01 4 12
+} -returnCodes error -result "1x5 is no positive number"
+
+test advantage "the design's advantage over the copy, with its sign" -body {
+    list [near [advantage_pct 150 200] 25 1e-9] [near [advantage_pct 200 150] -33.333333 1e-6]
+} -result {1 1}
+
+test advantage-bad "a copy without an excursion or a garbled one fails" -body {
+    list [catch {advantage_pct 150 0} first] $first [catch {advantage_pct 150 2x0} second] $second
+} -result {1 {the plain copy's excursion 0 is not positive} 1 {not a number: 2x0}}
+
 # comparison and crossings
 
 test corners-read "corners of a limits file, other tables skipped" -body {
@@ -432,7 +480,7 @@ test corner-figures-garbled "an unreadable comparison result fails" -body {
 test comparison-rows "three circuits side by side at a corner" -body {
     set figures {}
     foreach circuit {design plain wide} offset {0 1 2} {
-        foreach figure {width_factor idle_tail_ua undershoot overshoot recovery} value {1 5.4 187.3 208.2 0.48} {
+        foreach figure {width_factor supply_ua undershoot overshoot recovery} value {1 14.4 187.3 208.2 0.48} {
             dict set figures $circuit $figure [expr {$value + $offset}]
         }
     }

@@ -86,18 +86,18 @@ The tails do not build their current within the budget's 20 ns (design notes, Er
 
 ## Comparison without the positive-feedback devices
 
-`make compare` runs the fast step (0.5 to 10 mA and back in 100 ns) at the four locked corners on the design and on two patched copies of ldo_ea. The first copy lacks every device that serves only the loops: both sense copies, threshold sinks and sensing diodes, the side_a copy and its diode, both links, both added tails and both series limits. The second copy then has its fixed tail widened until it carries the design's idle tail current at that corner. The design's added tails carry under 0.1 nA at balance, so the idle tail is the fixed tail alone and the widened copy is the first copy at a width factor of 1.00.
+`make compare` runs the fast step (0.5 to 10 mA and back in 100 ns) at the four locked corners on the design and on two patched copies of ldo_ea. The first copy lacks every element with a terminal on a net that serves only the loops (pull_sense, pull_gate, pull_limit, push_sense, push_gate, push_limit, side_a_copy and any net named clamp_*). In today's amplifier these are both sense copies, threshold sinks and sensing diodes, the side_a copy and its diode, both links, both added tails and both series limits, and on the extracted core their parasitic capacitors too. The second copy then has its fixed tail scaled, every finger of it on an extracted core, until ldo_ea draws the design's supply current from vin within 1%. The current is read through a 0 V source at ldo_ea's vin pin, in the fast range at the step's resting load of 0.5 mA, after a 40 us transient. The scale factor comes from a proportional step and at most three secant steps, and the run fails if these do not reach 1%. The loops draw no current outside ldo_ea, and the script fails if another leaf holds a loop-only net.
 
-The table is from `make compare` on the schematic netlists. Undershoot / overshoot in mV, recovery to 1% in us.
+The table is from `make compare` on the schematic netlists (`tclsh scripts/compare.tcl -corner NAME` at each corner). Undershoot / overshoot in mV, recovery to 1% in us.
 
-| Corner | Idle tail | Design | Without the loops | Without the loops, tail widened |
+| Corner | ldo_ea supply, design and plain | Design | Without the loops | Without the loops, equal supply |
 |---|---|---|---|---|
-| tt | 6.29 uA | 131.2 / 89.1, 0.45 | 156.3 / 178.4, 0.63 | 156.3 / 178.4, 0.63 |
-| ss_cold | 6.22 uA | 114.1 / 70.3, 0.46 | 139.6 / 155.2, 0.64 | 139.6 / 155.2, 0.64 |
-| ss_hot | 6.34 uA | 164.3 / 118.4, 0.62 | 196.7 / 209.5, 0.86 | 196.7 / 209.5, 0.86 |
-| ff_cold | 6.23 uA | 103.4 / 79.0, 0.33 | 123.2 / 149.0, 0.47 | 123.2 / 149.0, 0.47 |
+| tt | 14.44 and 10.73 uA | 131.2 / 89.1, 0.45 | 156.3 / 178.4, 0.63 | 125.3 / 154.6, 0.51 (tail x1.27) |
+| ss_cold | 14.04 and 10.57 uA | 114.1 / 70.3, 0.46 | 139.6 / 155.2, 0.64 | 112.5 / 133.5, 0.52 (tail x1.25) |
+| ss_hot | 14.40 and 10.79 uA | 164.3 / 118.4, 0.62 | 196.7 / 209.5, 0.86 | 163.0 / 186.2, 0.70 (tail x1.25) |
+| ff_cold | 14.54 and 10.68 uA | 103.4 / 79.0, 0.33 | 123.2 / 149.0, 0.47 | 95.1 / 127.5, 0.38 (tail x1.30) |
 
-The design beats the plain amplifier of equal idle current at every corner, by 16 to 18% on the undershoot and by 43 to 55% on the overshoot.
+At equal supply the plain amplifier undershoots 0.8 to 8.7% less than the design, while the design overshoots 36 to 47% less. The `compare` bench of `signoff/ldo.toml` runs the same comparison on the sign-off netlist at each corner and prints `undershoot_advantage_pct` and `overshoot_advantage_pct`, each 100 (plain - design) / plain against the equal-supply copy. The rows advantage_undershoot and advantage_overshoot hold both to at least 20%. With ldo_ea and ldo_miller extracted the undershoot advantage is -3.3% at ss_hot and -3.6 to -9.9% at the other corners, and the overshoot advantage 33.4 to 37.1%.
 
 ## Behavioural model
 
@@ -160,7 +160,7 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 | `make drawn` | draws the drawn leaves with `layout/core.tcl` in Magic into `build/layout/` |
 | `make extracted` | `make drawn`, then `signoff extract signoff/core.toml`, which writes the drawn leaves' netlists into `build/extracted/` for `make sim VIEW=extracted` |
 | `make layout` | netlists, `make drawn`, `signoff run signoff/core.toml` (DRC, LVS, extraction and the block rows), then `signoff run signoff/ldo.toml` on the whole regulator with the drawn leaves extracted |
-| `make compare` | runs the fast step at the four locked corners on the design and on two copies of ldo_ea without the positive-feedback devices, one with the fixed tail as drawn and one with it widened to the design's idle tail current, and writes `build/compare/table.rst` |
+| `make compare` | runs the fast step at the four locked corners on the design and on two copies of ldo_ea without the positive-feedback devices, one with the fixed tail as drawn and one with it scaled until ldo_ea draws the design's supply current, and writes `build/compare/table.rst` |
 | `make crossings` | runs each block bench at the crossings of the specification's ranges, in both ranges where the bench reads `rng`, and writes `build/crossings/table.rst`; not part of CI |
 | `make model CORNER=ss_hot` | fits the behavioural model at a locked corner (tt, ss_cold, ss_hot or ff_cold) from block simulations with the drawn leaves extracted, runs its fast step beside the transistors' and a readout of 1,000 column-load pulses on the model alone, and writes `build/model/CORNER/` (`figures.txt`, `step_model.csv`, `step_transistors.csv`, `readout.csv`) |
 | `make outside` | runs the cases outside the specification at tt with the drawn leaves extracted (ibias absent, vref at 0 V, vref before vin, range floating, and the normal start-up) and writes `doc/outside.csv`; not part of CI |
