@@ -27,7 +27,9 @@ vpg pg 0 1.0
 xea vin 0 fb ref pg ibn ldo_ea
 
 .control
-save i(vpg) i(vsense) v(vin) v(range_flag) v(xea.side_a) v(xea.side_b) v(xea.tail)
+save i(vpg) i(vsense) v(vin) v(range_flag) v(xea.side_a) v(xea.side_b) v(xea.tail) v(fb)
+save i(v.xea.v_pull_tail_sense) i(v.xea.v_push_tail_sense)
+save v(xea.pull_sense) v(xea.push_sense) v(xea.pull_gate) v(xea.push_gate)
 
 * gm and operating point
 op
@@ -45,6 +47,28 @@ else
   let offset = (offset_v - 0.7) * 1000
   echo "offset_mv = $&offset"
 end
+
+* each sensing node at balance and each tail's onset, fb swept out from balance both ways
+set wr_singlescale
+set wr_vecnames
+dc vfb 0.7 0.55 -0.2m
+let pg_current = i(vpg)
+let pull_tail = i(v.xea.v_pull_tail_sense)
+let push_tail = i(v.xea.v_push_tail_sense)
+let pull_sense = v(xea.pull_sense)
+let push_sense = v(xea.push_sense)
+let pull_gate = v(xea.pull_gate)
+let push_gate = v(xea.push_gate)
+wrdata sweep_down.txt fb pg_current pull_tail push_tail pull_sense push_sense pull_gate push_gate
+dc vfb 0.7 0.85 0.2m
+let pg_current = i(vpg)
+let pull_tail = i(v.xea.v_pull_tail_sense)
+let push_tail = i(v.xea.v_push_tail_sense)
+let pull_sense = v(xea.pull_sense)
+let push_sense = v(xea.push_sense)
+let pull_gate = v(xea.pull_gate)
+let push_gate = v(xea.push_gate)
+wrdata sweep_up.txt fb pg_current pull_tail push_tail pull_sense push_sense pull_gate push_gate
 
 * push and pull after 50 mV steps
 tran 0.5n 16u 0 1n

@@ -7,7 +7,7 @@ proc bench_main {} {
     global env
     set folder $env(SIGNOFF_DIR)
     set header [read_file $env(SIGNOFF_HEADER)]
-    set cells [read_file $env(SIGNOFF_NETLIST)]
+    set cells [sensed_amplifier [join_continuations [read_file $env(SIGNOFF_NETLIST)]]]
     set vdd $env(SIGNOFF_VDD)
     set about "fitted at $env(SIGNOFF_PROCESS), $vdd V, $env(SIGNOFF_TEMP) C from block simulations on the sign-off netlist"
     if {[info exists env(SIGNOFF_CORNER)]} {

@@ -7,7 +7,12 @@ r_in vin_source vin 0.1
 v_range range_source 0 {vdd}
 r_range range_source range 1k
 i_load vout 0 pwl(0 0.5m 20u 0.5m 20.1u 10m 30u 10m 30.1u 0.5m 36u 0.5m)
-x_ldo vin vout 0 vref ibias range ldo
+x_ldo vin vout 0 vref ibias range fb_divider fb_amp ldo_loop
+
+* main loop joined at fb; the tails' static thresholds open it there and force fb_amp
+r_fb_join fb_divider fb_amp 1m
+r_fb_force fb_force fb_amp 1e15
+v_fb_force fb_force 0 0.7
 
 .control
 tran 2n 36u
@@ -41,5 +46,27 @@ echo "undershoot = $&undershoot"
 echo "overshoot = $&overshoot"
 echo "recovery = $&recovery"
 echo "ripple_mv = $&ripple_mv"
+
+* the tails through both edges, each edge as ramp start, ramp end and window end in s
+set wr_singlescale
+set wr_vecnames
+let fb = v(fb_amp)
+let pull_tail = i(v.x_ldo.xamp.v_pull_tail_sense)
+let push_tail = i(v.x_ldo.xamp.v_push_tail_sense)
+wrdata tails.txt fb pull_tail push_tail
+echo "edge rise 20e-6 20.1e-6 30e-6"
+echo "edge fall 30e-6 30.1e-6 36e-6"
+
+* fb where each added tail carries 1 uA, swept out from balance with the main loop open
+alter r_fb_join = 1e15
+alter r_fb_force = 1m
+dc v_fb_force 0.7 0.55 -0.5m
+let fb = v(fb_amp)
+let pull_tail = i(v.x_ldo.xamp.v_pull_tail_sense)
+wrdata threshold_pull.txt fb pull_tail
+dc v_fb_force 0.7 0.85 0.5m
+let fb = v(fb_amp)
+let push_tail = i(v.x_ldo.xamp.v_push_tail_sense)
+wrdata threshold_push.txt fb push_tail
 .endc
 .end

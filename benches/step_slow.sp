@@ -31,5 +31,14 @@ let ripple_mv = 1000*max(top_rise - bottom_rise, top_fall - bottom_fall)
 echo "undershoot = $&undershoot"
 echo "overshoot = $&overshoot"
 echo "ripple_mv = $&ripple_mv"
+
+* the tails through both edges, each edge as ramp start, ramp end and window end in s
+set wr_singlescale
+set wr_vecnames
+let pull_tail = i(v.x_ldo.xloop.xamp.v_pull_tail_sense)
+let push_tail = i(v.x_ldo.xloop.xamp.v_push_tail_sense)
+wrdata tails.txt pull_tail push_tail
+echo "edge rise 20e-6 21e-6 30e-6"
+echo "edge fall 30e-6 31e-6 37e-6"
 .endc
 .end

@@ -262,6 +262,12 @@ Comparison read as a redirection
    In a let line of the control language, ``<`` is taken as an input redirection. Comparisons
    inside let use ``lt`` and ``ge``.
 
+File name taken for a variable
+   The first amplifier bench wrote its two sweeps of fb from a foreach loop into
+   ``sweep_$direction.txt``. ngspice read ``$direction.txt`` as the name of a variable and
+   stopped with "direction.txt: no such variable". The two sweeps are now written out one after
+   the other with fixed file names.
+
 Behavioural model
 -----------------
 

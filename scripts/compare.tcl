@@ -144,8 +144,8 @@ proc comparison_run {folder header cells overrides} {
 
     set figures {}
     foreach circuit {design plain wide} supply [list $target $plain_supply $wide_supply] \
-        width [list 1 1 $factor] {
-        set values [cells_run $folder/$circuit step_fast $header [set $circuit] $overrides]
+        width [list 1 1 $factor] loops {1 0 0} {
+        set values [cells_run $folder/$circuit step_fast $header [sensed_amplifier [set $circuit] $loops] $overrides]
         dict set figures $circuit width_factor [format %.4g $width]
         dict set figures $circuit supply_ua [format %.4g $supply]
         foreach figure {undershoot overshoot recovery} {
@@ -181,7 +181,7 @@ proc corner_run {name corner} {
     set ::env(SPICE_USERINIT_DIR) $folder
     set settings [dict create corner [dict get $corner process] passives [dict get $corner passives] \
         temp [dict get $corner temp] vin [dict get $corner vdd] rng 1]
-    set figures [comparison_run $folder [condition_header $settings] [leaf_netlists] \
+    set figures [comparison_run $folder [condition_header $settings] [leaf_netlists {} 0] \
         ".param vdd=[dict get $corner vdd] rng=1"]
     set lines {}
     dict for {circuit values} $figures {

@@ -7,6 +7,7 @@ source $root/scripts/corner.tcl
 source $root/scripts/figures.tcl
 source $root/scripts/files.tcl
 source $root/scripts/devices.tcl
+source $root/scripts/tails.tcl
 
 set leaf_cells {ldo_bias ldo_ea ldo_pass ldo_miller ldo_divider}
 
@@ -42,14 +43,21 @@ proc expand_deck {text {swaps {}} {depth 0}} {
     return [join $lines \n]
 }
 
-proc leaf_netlists {{swaps {}}} {
+# every leaf netlist, the amplifier's added tails sensed unless sensed is 0, as the command benches
+# get them from signoff
+proc leaf_netlists {{swaps {}} {sensed 1}} {
     global root
     set text ""
     foreach path [lsort [glob -nocomplain $root/build/netlist/*.spice]] {
+        set cell [file rootname [file tail $path]]
         if {[dict exists $swaps $path]} {
             set path [dict get $swaps $path]
         }
-        append text [read_file $path] \n
+        set netlist [read_file $path]
+        if {$sensed && $cell eq "ldo_ea"} {
+            set netlist [sensed_amplifier [join_continuations $netlist]]
+        }
+        append text $netlist \n
     }
     if {$text eq ""} {
         error "no netlists under build/netlist: run make netlist"
@@ -153,7 +161,7 @@ proc bench_log {bench settings folder} {
     if {[file exists $root/benches/$bench.tcl]} {
         spiceinit $folder
         write_file $folder/header.spice "[condition_header $settings]\n.param rng=[dict get $settings rng]\n"
-        write_file $folder/cells.spice [leaf_netlists [setting $settings swaps]]
+        write_file $folder/cells.spice [leaf_netlists [setting $settings swaps] 0]
         set ::env(SIGNOFF_HEADER) $folder/header.spice
         set ::env(SIGNOFF_NETLIST) $folder/cells.spice
         set ::env(SIGNOFF_DIR) $folder
@@ -171,14 +179,20 @@ proc bench_log {bench settings folder} {
     return [finished_log $bench $folder $status $message]
 }
 
-# the figures that the bench owes, or every figure of a bench without a list
+# the figures that the bench owes, or every figure of a bench without a list, with those that its
+# waveforms give
 proc run_bench {bench settings folder} {
-    global bench_figures
+    global bench_figures root
     set log [bench_log $bench $settings $folder]
     if {[dict exists $bench_figures $bench]} {
-        return [bench_values $log [dict get $bench_figures $bench]]
+        set values [bench_values $log [dict get $bench_figures $bench]]
+    } else {
+        set values [read_figures $log]
     }
-    return [read_figures $log]
+    if {[file exists $root/benches/$bench.sp]} {
+        set values [dict merge $values [tail_figures $bench $folder $log]]
+    }
+    return $values
 }
 
 # mean, sample sigma, least and largest of a figure over mismatch samples

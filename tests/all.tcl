@@ -24,6 +24,15 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
+# name value pairs in the opposite order
+proc reversed_pairs {pairs} {
+    set reversed {}
+    foreach {name value} $pairs {
+        set reversed [linsert $reversed 0 $name $value]
+    }
+    return $reversed
+}
+
 # figure reading
 
 test figures-known "figures are read by name" -body {
@@ -326,9 +335,14 @@ proc bench_control {bench} {
     return $control
 }
 
+# run in the tests' folder, where the control block writes its waveforms
 proc control_run {bench name parameters circuit} {
     set text "* $bench control on a known circuit\n.param $parameters\n$circuit\n[bench_control $bench]\n.end\n"
-    run_deck [file join $::root build tests] $name $text
+    set here [pwd]
+    cd [file join $::root build tests]
+    set status [catch {run_deck [pwd] $name $text} result]
+    cd $here
+    return -code $status $result
 }
 
 # three poles: unity gain where (1 + x^2)^(3/2) = A; two poles and a zero at z (in MHz):
@@ -376,11 +390,15 @@ test stb-no-probe "a loop without its probe fails" -body {
 } -returnCodes error -match glob -result "ngspice failed in stb_no_probe*"
 
 # a square ripple of 0.2 mV amplitude in some windows and 0.35 mV in others reads 0.7 mV peak to peak
+proc known_output {} {
+    return "[read_case ripple_output.spice]\n[read_case tail_stand_in.spice]"
+}
+
 foreach {bench change} {step_fast 30u step_slow 32u func 100u} {
     foreach {early late} {0.2m 0.35m 0.35m 0.2m} {
         test ripple-$bench-$early "$bench ripple, $early then $late" -body {
             set values [control_run $bench ripple_${bench}_$early "early=$early late=$late change=$change boost=0" \
-                [read_case ripple_output.spice]]
+                [known_output]]
             near [dict get $values ripple_mv] 0.7 0.005
         } -result 1
     }
@@ -396,8 +414,164 @@ foreach {early boost} {0.2m 0.15m 0.35m -0.15m} {
 
 test ripple-no-output "a run without vout fails" -body {
     control_run step_fast ripple_no_output "early=0.2m late=0.2m change=30u boost=0" \
-        [string map {"b_vout vout" "b_vout out" "r_vout vout" "r_vout out"} [read_case ripple_output.spice]]
+        [string map {"b_vout vout" "b_vout out" "r_vout vout" "r_vout out"} [known_output]]
 } -returnCodes error -match glob -result "ngspice failed in ripple_no_output*"
+
+# tails' figures from the fast step's control block on stand-in tails: each lags fb by its RC, so a
+# ramp of fb reaches the tail 4.97 ns (5 ns RC) and 7.75 ns (8 ns RC) after passing its threshold
+test step-tails-known "the fast step's lags and late firings on stand-in tails" -body {
+    set folder [file join $::root build tests]
+    set values [control_run step_fast step_tails_known "early=0.2m late=0.2m change=30u boost=0" [known_output]]
+    set log [read_file $folder/step_tails_known.log]
+    set figures [tail_figures step_fast $folder $log]
+    list [near [dict get $figures pull_lag_ns] 4.97 0.15] [near [dict get $figures push_lag_ns] 7.75 0.15] \
+        [expr {[dict get $figures tail_lag_ns] == [dict get $figures push_lag_ns]}] [dict get $figures late_firings]
+} -result {1 1 1 1}
+
+test step-tails-no-source "a run without the tails' sources fails" -body {
+    control_run step_fast step_tails_no_source "early=0.2m late=0.2m change=30u boost=0" \
+        [string map {v_pull_tail_sense v_pull_spare} [known_output]]
+} -returnCodes error -match glob -result "ngspice failed in step_tails_no_source*"
+
+# tails' figures from written waveforms
+
+set step_edges {rise {0 100e-9 1000e-9} fall {1000e-9 1100e-9 2000e-9}}
+
+proc step_case {} {
+    return [read_columns $::cases/tails_step.txt]
+}
+
+test columns-read "columns of a written waveform by name" -body {
+    set run [step_case]
+    list [dict keys $run] [lindex [column $run pull_tail] 3] [llength [column $run time]]
+} -result {{time fb pull_tail push_tail} 20e-6 33}
+
+test columns-missing "a missing waveform file fails" -body {
+    read_columns $cases/absent.txt
+} -returnCodes error -result "no file absent.txt"
+
+test columns-garbled "a waveform line that is no row of numbers fails" -body {
+    set path [file join $root build tests garbled.txt]
+    write_file $path "[read_case tails_step.txt]\n 2.1e-6  0.7  nan  0\n"
+    read_columns $path
+} -returnCodes error -result "unreadable line in garbled.txt:  2.1e-6  0.7  nan  0"
+
+test columns-no-header "a waveform without its names fails" -body {
+    set path [file join $root build tests headless.txt]
+    write_file $path [join [lrange [split [read_case tails_step.txt] \n] 1 end] \n]
+    read_columns $path
+} -returnCodes error -result "headless.txt has no header line"
+
+test columns-absent "a column that was not written fails" -body {
+    column [step_case] clamp_tail
+} -returnCodes error -result "no column clamp_tail among time, fb, pull_tail, push_tail"
+
+test late-firings-known "two late pull firings through half the peak, one push firing; in-ramp and small rises not counted" -body {
+    set run [step_case]
+    late_firings [column $run time] [list [column $run pull_tail] [column $run push_tail]] $step_edges
+} -result 2
+
+test late-firings-order "the largest count does not depend on the order of tails or edges" -body {
+    set run [step_case]
+    set times [column $run time]
+    list [late_firings $times [list [column $run push_tail] [column $run pull_tail]] $step_edges] \
+        [late_firings $times [list [column $run push_tail] [column $run pull_tail]] [reversed_pairs $step_edges]] \
+        [late_firings $times [list [column $run push_tail]] $step_edges] \
+        [late_firings $times [list [column $run push_tail] [column $run pull_tail]] {fall {1000e-9 1100e-9 2000e-9}}]
+} -result {2 2 1 1}
+
+test late-firings-floor "a rise below 1 uA is no firing, though it passes half the edge's small peak" -body {
+    set run [step_case]
+    list [late_firings [column $run time] [list [column $run pull_tail]] {fall {1000e-9 1100e-9 2000e-9}}] \
+        [llength [rises [column $run time] [column $run pull_tail] 0.75e-6 1100e-9 2000e-9]]
+} -result {0 1}
+
+test late-firings-empty-window "an edge window without a sample fails" -body {
+    set run [step_case]
+    late_firings [column $run time] [list [column $run pull_tail]] {late {3e-6 3.1e-6 4e-6}}
+} -returnCodes error -result "no sample from 3e-6 to 4e-6 s"
+
+test static-threshold "a threshold interpolated in the log of the current" -body {
+    set sweep [read_columns $cases/tails_sweep.txt]
+    list [near [static_threshold [column $sweep fb] [column $sweep pull_tail]] 0.6825 1e-9] \
+        [static_threshold {0.70 0.69 0.68} {1e-9 1e-8 0.5e-6}] [static_threshold {0.70 0.69} {2e-6 3e-6}]
+} -result {1 {} 0.70}
+
+test tail-lag-known "pull lags its threshold by 6.5 ns on the rising edge, push by 11.25 ns on the falling one" -body {
+    set run [step_case]
+    set times [column $run time]
+    set fb [column $run fb]
+    list [near [tail_lag_ns $times $fb [column $run pull_tail] 0.68 -1 [dict get $step_edges rise]] 6.5 1e-6] \
+        [near [tail_lag_ns $times $fb [column $run push_tail] 0.72 1 [dict get $step_edges fall]] 11.25 1e-6]
+} -result {1 1}
+
+test tail-lag-cases "neither event reads 0, one alone the missing lag, a leading tail 0" -body {
+    set run [step_case]
+    set times [column $run time]
+    set fb [column $run fb]
+    list [tail_lag_ns $times $fb [column $run push_tail] 0.72 1 [dict get $step_edges rise]] \
+        [tail_lag_ns $times $fb [column $run pull_tail] "" -1 [dict get $step_edges rise]] \
+        [tail_lag_ns $times $fb [column $run push_tail] 0.65 -1 [dict get $step_edges rise]] \
+        [tail_lag_ns $times $fb [column $run pull_tail] 0.60 -1 [dict get $step_edges rise]]
+} -result [list 0 $missing_lag_ns $missing_lag_ns 0.0]
+
+test tail-lag-sign "a falling threshold read as rising is passed at once, so the lag grows" -body {
+    set run [step_case]
+    near [tail_lag_ns [column $run time] [column $run fb] [column $run pull_tail] 0.68 1 [dict get $step_edges rise]] 26.5 1e-6
+} -result 1
+
+test edges-echoed "edges as the deck echoes them" -body {
+    echoed_windows "Doing analysis\nedge rise 20e-6 20.1e-6 30e-6\nedge fall 30e-6 30.1e-6 36e-6\n" edge 3
+} -result {rise {20e-6 20.1e-6 30e-6} fall {30e-6 30.1e-6 36e-6}}
+
+test edges-garbled "an edge line without three times fails" -body {
+    echoed_windows "edge rise 20e-6 30e-6\n" edge 3
+} -returnCodes error -result "unreadable edge line: edge rise 20e-6 30e-6"
+
+test edges-missing "a deck that echoes no edge fails" -body {
+    echoed_windows "undershoot = 164\n" edge 3
+} -returnCodes error -result "the deck echoed no edge line"
+
+set range_windows {fast {0 10e-6} slow {10e-6 20e-6}}
+
+test range-ripple "settled ripple after each range change, the larger in either order" -body {
+    set run [read_columns $cases/range_run.txt]
+    list [near [range_ripple_mv [column $run time] [column $run deviation] $range_windows] 0.6 1e-9] \
+        [near [range_ripple_mv [column $run time] [column $run deviation] [reversed_pairs $range_windows]] 0.6 1e-9] \
+        [near [range_ripple_mv [column $run time] [column $run deviation] {fast {0 10e-6}}] 0.4 1e-9]
+} -result {1 1 1}
+
+test range-ripple-short "a window shorter than 2 us fails" -body {
+    set run [read_columns $cases/range_run.txt]
+    range_ripple_mv [column $run time] [column $run deviation] {fast {0 1e-6}}
+} -returnCodes error -result "window fast is shorter than 2 us"
+
+test range-firings "rises through 1 uA of either tail after each change, all counted" -body {
+    set run [read_columns $cases/range_run.txt]
+    set currents [list [column $run pull_tail] [column $run push_tail]]
+    list [range_firings [column $run time] $currents $range_windows] \
+        [range_firings [column $run time] [lreverse $currents] {slow {10e-6 20e-6}}]
+} -result {3 2}
+
+test sensing-figures "rest below the 1 uA gate voltage and the onset from balance, each tail with its sign" -body {
+    set figures [sensing_figures [read_columns $cases/sweep_down.txt] [read_columns $cases/sweep_up.txt]]
+    lmap {name expected} {pull_rest_below_v 0.24 push_rest_below_v 0.26 pull_onset_mv -15 push_onset_mv 20} {
+        near [dict get $figures $name] $expected 1e-6
+    }
+} -result {1 1 1 1}
+
+test sensing-no-onset "a tail that never carries 1 uA over the sweep fails" -body {
+    set path [file join $root build tests sweep_weak.txt]
+    write_file $path [string map {1e-5 1e-7 2e-5 1e-7} [read_case sweep_up.txt]]
+    sensing_figures [read_columns $cases/sweep_down.txt] [read_columns $path]
+} -returnCodes error -result "the push tail never carries 1 uA over the sweep"
+
+test sensing-no-balance "a sweep where the pg current never crosses zero fails" -body {
+    set path [file join $root build tests sweep_unbalanced.txt]
+    write_file $path [string map {-2.5e-6 0.5e-6 -7.5e-6 0.6e-6 -12.5e-6 0.7e-6 -17.5e-6 0.8e-6 -22.5e-6 0.9e-6} \
+        [read_case sweep_down.txt]]
+    sensing_figures [read_columns $path] [read_columns $cases/sweep_up.txt]
+} -returnCodes error -result "the pg current never crosses zero over the sweep"
 
 # decks on given models and cells
 
