@@ -84,6 +84,26 @@ The project's own rows from the design reviews:
 
 The tails do not build their current within the budget's 20 ns (design notes, Error amplifier), while the load-step rows that they serve are met at every corner and over mismatch at ss_hot. The drawn configuration `signoff/core.toml` ends with SIGNOFF PASS (see Layout).
 
+The rows of the fifth tail rule and of the equal-supply comparison were added after that run and have not yet run in a whole `signoff run`. The figures below are from `signoff sim signoff/ldo.toml BENCH --corner NAME` with ldo_ea and ldo_miller extracted, at ss_hot unless the row says otherwise. Every row that is missed stands in `signoff/pending`.
+
+| Row | Limit | Figure | Where | Status | From |
+|---|---|---|---|---|---|
+| Tail firings after the fast edge's ramp | at most 0 | 1 | ss_hot | missed | extracted core |
+| Tail firings after the slow edge's ramp | at most 0 | 0 | every corner | met | extracted core |
+| Lag from a tail's static threshold to 1 uA, fast step | at most 10 ns | 23.9 ns (push), 19.9 ns (pull) | ss_hot | missed | extracted core |
+| The same over mismatch, ss_hot at 1.70 and 1.95 V | at most 10 ns | 21.7 to 26.3 ns | ss_hot, 60 samples | missed | extracted core |
+| Ripple after the range changes at 0.05 mA | at most 1 mV | 0.0000035 mV | every corner, worst ss_hot | met | extracted core |
+| Tail firings after the range changes at 0.05 mA | at most 0 | 0 | every corner | met | extracted core |
+| Pull sensing node at balance below its tail's 1 uA gate voltage | 0.05 to 0.2 V | 0.46 V | ss_hot, both ranges | missed | extracted core |
+| Push sensing node at balance below its tail's 1 uA gate voltage | 0.05 to 0.2 V | 0.45 V | ss_hot, both ranges | missed | extracted core |
+| Both sensing nodes over mismatch | 0.05 to 0.2 V | 0.466 to 0.480 V | tt, first two samples | missed | extracted core |
+| Undershoot advantage over the plain copy at equal supply | at least 20% | -3.3% (-3.6 to -9.9% elsewhere) | every corner | missed | extracted core |
+| Overshoot advantage over the plain copy at equal supply | at least 20% | 33.4% (up to 37.1%) | every corner | met | extracted core |
+
+The tails' lag and late firing come from the starved sensing nodes: at balance each rests about 0.45 V below the gate voltage at which its tail carries 1 uA, and the tails reach 1 uA only 22.7 mV (pull) and 17.9 mV (push) of fb away from balance (block_ea at ss_hot in the fast range, extracted core). The block bench prints these onsets as `pull_onset_mv` and `push_onset_mv` without a row.
+
+A late firing is a rise of either added tail's current through half its peak on that edge, and through at least 1 uA, that starts after the edge's ramp and before the next edge. The lag runs from fb passing a tail's static threshold, the fb at which that tail carries 1 uA in a dc sweep of the same instance and sample with the main loop open, to that tail carrying 1 uA in the transient. The step, use-case and amplifier benches read each group of added tails through one 0 V source (v_pull_tail_sense, v_push_tail_sense) that the scripts place by net, so that they also run on the extracted, renumbered core. Sign-off runs these benches through `benches/sensed.tcl`.
+
 ## Comparison without the positive-feedback devices
 
 `make compare` runs the fast step (0.5 to 10 mA and back in 100 ns) at the four locked corners on the design and on two patched copies of ldo_ea. The first copy lacks every element with a terminal on a net that serves only the loops (pull_sense, pull_gate, pull_limit, push_sense, push_gate, push_limit, side_a_copy and any net named clamp_*). In today's amplifier these are both sense copies, threshold sinks and sensing diodes, the side_a copy and its diode, both links, both added tails and both series limits, and on the extracted core their parasitic capacitors too. The second copy then has its fixed tail scaled, every finger of it on an extracted core, until ldo_ea draws the design's supply current from vin within 1%. The current is read through a 0 V source at ldo_ea's vin pin, in the fast range at the step's resting load of 0.5 mA, after a 40 us transient. The scale factor comes from a proportional step and at most three secant steps, and the run fails if these do not reach 1%. The loops draw no current outside ldo_ea, and the script fails if another leaf holds a loop-only net.
