@@ -47,7 +47,8 @@ echo "overshoot = $&overshoot"
 echo "recovery = $&recovery"
 echo "ripple_mv = $&ripple_mv"
 
-* the tails through both edges, each edge as ramp start, ramp end and window end in s
+* the tails through both edges, each edge as ramp start, ramp end and window end in s; the column
+* names are set only here, after the tran line, since the model script writes vout there as bare numbers
 set wr_singlescale
 set wr_vecnames
 let fb = v(fb_amp)
