@@ -20,6 +20,19 @@ proc read_case {name} {
     return [read_file $::cases/$name]
 }
 
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# name value pairs in the opposite order
+proc reversed_pairs {pairs} {
+    set reversed {}
+    foreach {name value} $pairs {
+        set reversed [linsert $reversed 0 $name $value]
+    }
+    return $reversed
+}
+
 # figure reading
 
 test figures-known "figures are read by name" -body {
@@ -133,27 +146,55 @@ test extracted-ambiguous "two flattened tail nets and no tail of that name fail"
 
 # copies without the loops
 
-test remove-devices "named devices go, netlisted ones with their extra x" -body {
-    set text [remove_devices [read_case link_cell.spice] loop_cell {m_diode r_link_a}]
-    list [regexp -line {^Xm_diode } $text] [regexp -line {^r_link_a } $text] [regexp -line {^Xm_tail } $text] \
-        [regexp -line {^r_link_b } $text]
-} -result {0 0 1 1}
+test loop-only-nets "loop-only nets by name, flattened, in pieces and as clamp nets" -body {
+    lmap node {pull_gate pull_gate__2 x1_push_sense side_a_copy clamp_bias x4_clamp_gate__1 side_a pull_mirror
+        tail clampx xclamp_gate} {is_loop_only $node}
+} -result {1 1 1 1 1 1 0 0 0 0 0}
 
-test remove-missing "a device that is gone fails by name" -body {
-    remove_devices [read_case link_cell.spice] loop_cell {m_diode m_push_sense r_link_pull}
-} -returnCodes error -result "no device m_push_sense, r_link_pull in loop_cell"
+test plain-copy "every element on a loop-only net goes, parasitic capacitors and clamp devices too" -body {
+    set text [string map [list "X14 x3_tail" "X15 clamp_gate ibn gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=1\nX14 x3_tail"] \
+        [read_case extracted_ea.spice]]
+    lassign [plain_amplifier $text] plain removed
+    list [lsort $removed] [regexp -line {^X0 ibn ibn } $plain] [regexp -line {^R0 load_gate side_b } $plain] \
+        [regexp -line {^C1 tail__1 gnd } $plain] [regexp -line {^X14 x3_tail } $plain]
+} -result {{c0 r1 r2 x10 x11 x12 x13 x15 x8 x9} 1 1 1 1}
 
-test scale-tail "the fixed tail keeps one device and scales its width" -body {
+test plain-copy-none "a cell without loop-only nets fails" -body {
+    plain_amplifier [read_case link_cell.spice] loop_cell
+} -returnCodes error -result "no element of loop_cell has a terminal on a loop-only net"
+
+test loop-nets-outside "loop-only nets in another leaf are found, the amplifier's own are not" -body {
+    set text "[read_case extracted_ea.spice]\n.subckt ldo_bias vin gnd ibn clamp_bias\nX0 clamp_bias ibn gnd gnd nfet w=1 l=1\n.ends\n"
+    list [loop_nets_outside [read_case extracted_ea.spice]] [loop_nets_outside $text]
+} -result {{} ldo_bias:clamp_bias}
+
+test scale-tail "the fixed tail scales its width and leaves other devices alone" -body {
     set text [scale_tail [read_case extracted_ea.spice] ldo_ea ibn 2.5]
-    list [regexp -line {^X1 gnd ibn tail gnd sky130_fd_pr__nfet_01v8 W=10 l=4$} $text] \
-        [regexp -line {^X0 ibn ibn gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=4$} $text]
+    list [regexp -line {^X1 gnd ibn tail gnd sky130_fd_pr__nfet_01v8 w=10 l=4$} $text] \
+        [regexp -line {^X0 ibn ibn gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=4$} $text] \
+        [regexp -line {^X14 x3_tail ibn gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=4$} $text]
+} -result {1 1 1}
+
+test scale-tail-fingers "every finger of an extracted tail scales, its junctions with it" -body {
+    set finger "X15 tail ibn gnd gnd sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 w=1 l=4"
+    set text [scale_tail [string map [list "X2 side_a" "$finger\nX2 side_a"] [read_case extracted_ea.spice]] ldo_ea ibn 2]
+    list [regexp -line {^X1 gnd ibn tail gnd sky130_fd_pr__nfet_01v8 w=8 l=4$} $text] \
+        [regexp -line {^X15 tail ibn gnd gnd sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=2 l=4$} $text]
 } -result {1 1}
 
-test scale-tail-two "two fixed tail devices fail" -body {
-    set text [string map [list "X2 side_a" "X15 tail ibn gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=4\nX2 side_a"] \
-        [read_case extracted_ea.spice]]
-    scale_tail $text ldo_ea ibn 2
-} -returnCodes error -result "2 tail devices with the gate on ibn, expected one"
+test scale-tail-none "a gate with no tail device fails" -body {
+    scale_tail [read_case extracted_ea.spice] ldo_ea spare_gate 2
+} -returnCodes error -result "no device from tail has its gate on spare_gate"
+
+test supply-sense "the amplifier draws vin through its own source" -body {
+    set text [sense_supply [read_case extracted_ea.spice]]
+    list [regexp -line {^\.subckt ldo_ea supply_pin gnd fb ref pg ibn$} $text] \
+        [regexp -line {^v_supply_sense supply_pin vin 0$} $text] [regexp -line {^X4 side_a side_a vin vin } $text]
+} -result {1 1 1}
+
+test supply-sense-no-port "a cell without the port fails" -body {
+    sense_supply [read_case extracted_ea.spice] ldo_ea vdd
+} -returnCodes error -result "ldo_ea has no port vdd"
 
 test scale-tail-garbled "a tail without a numeric width fails" -body {
     scale_tail [string map {"ibn tail gnd sky130_fd_pr__nfet_01v8 w=4" "ibn tail gnd sky130_fd_pr__nfet_01v8 w=wide"} \
@@ -163,6 +204,50 @@ test scale-tail-garbled "a tail without a numeric width fails" -body {
 test scale-tail-factor "a factor that is no positive number fails" -body {
     scale_tail [read_case extracted_ea.spice] ldo_ea ibn -2
 } -returnCodes error -result "width factor -2 is no positive number"
+
+test tail-sense-shared "each group of added tails shares one source, on its own piece of the tail net" -body {
+    set text [sensed_amplifier [read_case extracted_ea.spice]]
+    list [regexp -line {^X13 gnd pull_gate pull_tail_sense gnd } $text] \
+        [regexp -line {^v_pull_tail_sense tail pull_tail_sense 0$} $text] \
+        [regexp -line {^X10 push_tail_sense push_gate gnd gnd } $text] \
+        [regexp -line {^v_push_tail_sense tail__1 push_tail_sense 0$} $text] \
+        [regexp -line {^X1 gnd ibn tail gnd } $text]
+} -result {1 1 1 1 1}
+
+test tail-sense-fingers "two fingers of one tail are joined through one source" -body {
+    set finger "X15 tail pull_gate gnd gnd sky130_fd_pr__nfet_01v8_lvt w=22 l=1"
+    set text [sensed_amplifier [string map [list "X14 x3_tail" "$finger\nX14 x3_tail"] [read_case extracted_ea.spice]]]
+    list [regexp -line {^X15 pull_tail_sense pull_gate gnd gnd } $text] [regexp -line {^X13 gnd pull_gate pull_tail_sense } $text] \
+        [llength [regexp -all -line -inline {^v_pull_tail_sense } $text]]
+} -result {1 1 1}
+
+test tail-sense-pieces "fingers of one group on two pieces of the tail net fail" -body {
+    set finger "X15 tail__1 pull_gate gnd gnd sky130_fd_pr__nfet_01v8_lvt w=22 l=1"
+    sensed_amplifier [string map [list "X14 x3_tail" "$finger\nX14 x3_tail"] [read_case extracted_ea.spice]]
+} -returnCodes error -result "the devices with the gate on pull_gate sit on 2 pieces of the tail net: tail, tail__1"
+
+test tail-sense-absent "an amplifier without a push tail fails" -body {
+    sensed_amplifier [string map {"X10 tail__1 push_gate" "X10 tail__1 spare_gate"} [read_case extracted_ea.spice]]
+} -returnCodes error -result "no device from tail has its gate on push_gate in ldo_ea"
+
+test tail-sense-plain "a copy without the loops gets sources that carry nothing" -body {
+    lassign [plain_amplifier [read_case extracted_ea.spice]] plain
+    set text [sensed_amplifier $plain 0]
+    list [regexp -line {^v_pull_tail_sense pull_tail_sense gnd 0$} $text] \
+        [regexp -line {^v_push_tail_sense push_tail_sense gnd 0$} $text]
+} -result {1 1}
+
+test tail-sense-twice "an amplifier sensed twice fails" -body {
+    sensed_amplifier [sensed_amplifier [read_case extracted_ea.spice]]
+} -returnCodes error -result "no device from tail has its gate on pull_gate in ldo_ea"
+
+test tail-sense-known "shared sources read set tail currents of 1.5 and 0.5 uA with their sign" -body {
+    set text [sensed_amplifier [read_case tail_currents.spice] 1 tail_cell]
+    set control "op\nlet pull = 1e6*i(v.x_cell.v_pull_tail_sense)\nlet push = 1e6*i(v.x_cell.v_push_tail_sense)\n"
+    append control "echo \"pull_ua = \$&pull\"\necho \"push_ua = \$&push\""
+    set values [run_deck [file join $::root build tests] sensed_known [bench_deck "" $text "" "" "x_cell 0 tail_cell" $control]]
+    list [near [dict get $values pull_ua] 1.5 1e-6] [near [dict get $values push_ua] 0.5 1e-6]
+} -result {1 1}
 
 test tail-sense "the driven tail's drain gets a sensing source" -body {
     lassign [swap_link [read_case link_cell.spice] loop_cell sense gate] text
@@ -250,9 +335,14 @@ proc bench_control {bench} {
     return $control
 }
 
+# run in the tests' folder, where the control block writes its waveforms
 proc control_run {bench name parameters circuit} {
     set text "* $bench control on a known circuit\n.param $parameters\n$circuit\n[bench_control $bench]\n.end\n"
-    run_deck [file join $::root build tests] $name $text
+    set here [pwd]
+    cd [file join $::root build tests]
+    set status [catch {run_deck [pwd] $name $text} result]
+    cd $here
+    return -code $status $result
 }
 
 # three poles: unity gain where (1 + x^2)^(3/2) = A; two poles and a zero at z (in MHz):
@@ -273,10 +363,6 @@ proc zero_unity_mhz {gain zero} {
 proc zero_lowest_phase {zero} {
     set x [expr {sqrt($zero * (2 * $zero - 1) / double($zero - 2))}]
     return [expr {[degrees [expr {atan($x / $zero)}]] - 2 * [degrees [expr {atan($x)}]]}]
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
 }
 
 foreach order {0 1} {
@@ -304,11 +390,15 @@ test stb-no-probe "a loop without its probe fails" -body {
 } -returnCodes error -match glob -result "ngspice failed in stb_no_probe*"
 
 # a square ripple of 0.2 mV amplitude in some windows and 0.35 mV in others reads 0.7 mV peak to peak
+proc known_output {} {
+    return "[read_case ripple_output.spice]\n[read_case tail_stand_in.spice]"
+}
+
 foreach {bench change} {step_fast 30u step_slow 32u func 100u} {
     foreach {early late} {0.2m 0.35m 0.35m 0.2m} {
         test ripple-$bench-$early "$bench ripple, $early then $late" -body {
             set values [control_run $bench ripple_${bench}_$early "early=$early late=$late change=$change boost=0" \
-                [read_case ripple_output.spice]]
+                [known_output]]
             near [dict get $values ripple_mv] 0.7 0.005
         } -result 1
     }
@@ -324,8 +414,212 @@ foreach {early boost} {0.2m 0.15m 0.35m -0.15m} {
 
 test ripple-no-output "a run without vout fails" -body {
     control_run step_fast ripple_no_output "early=0.2m late=0.2m change=30u boost=0" \
-        [string map {"b_vout vout" "b_vout out" "r_vout vout" "r_vout out"} [read_case ripple_output.spice]]
+        [string map {"b_vout vout" "b_vout out" "r_vout vout" "r_vout out"} [known_output]]
 } -returnCodes error -match glob -result "ngspice failed in ripple_no_output*"
+
+# tails' figures from the fast step's control block on stand-in tails: each lags fb by its RC, so a
+# ramp of fb reaches the tail 4.97 ns (5 ns RC) and 7.75 ns (8 ns RC) after passing its threshold
+test step-tails-known "the fast step's lags and late firings on stand-in tails" -body {
+    set folder [file join $::root build tests]
+    set values [control_run step_fast step_tails_known "early=0.2m late=0.2m change=30u boost=0" [known_output]]
+    set log [read_file $folder/step_tails_known.log]
+    set figures [tail_figures step_fast $folder $log]
+    list [near [dict get $figures pull_lag_ns] 4.97 0.15] [near [dict get $figures push_lag_ns] 7.75 0.15] \
+        [expr {[dict get $figures tail_lag_ns] == [dict get $figures push_lag_ns]}] [dict get $figures late_firings]
+} -result {1 1 1 1}
+
+test step-tails-no-source "a run without the tails' sources fails" -body {
+    control_run step_fast step_tails_no_source "early=0.2m late=0.2m change=30u boost=0" \
+        [string map {v_pull_tail_sense v_pull_spare} [known_output]]
+} -returnCodes error -match glob -result "ngspice failed in step_tails_no_source*"
+
+# tails' figures from written waveforms
+
+set step_edges {rise {0 100e-9 1000e-9} fall {1000e-9 1100e-9 2000e-9}}
+
+proc step_case {} {
+    return [read_columns $::cases/tails_step.txt]
+}
+
+test columns-read "columns of a written waveform by name" -body {
+    set run [step_case]
+    list [dict keys $run] [lindex [column $run pull_tail] 3] [llength [column $run time]]
+} -result {{time fb pull_tail push_tail} 20e-6 33}
+
+test columns-missing "a missing waveform file fails" -body {
+    read_columns $cases/absent.txt
+} -returnCodes error -result "no file absent.txt"
+
+test columns-garbled "a waveform line that is no row of numbers fails" -body {
+    set path [file join $root build tests garbled.txt]
+    write_file $path "[read_case tails_step.txt]\n 2.1e-6  0.7  nan  0\n"
+    read_columns $path
+} -returnCodes error -result "unreadable line in garbled.txt:  2.1e-6  0.7  nan  0"
+
+test columns-no-header "a waveform without its names fails" -body {
+    set path [file join $root build tests headless.txt]
+    write_file $path [join [lrange [split [read_case tails_step.txt] \n] 1 end] \n]
+    read_columns $path
+} -returnCodes error -result "headless.txt has no header line"
+
+test columns-absent "a column that was not written fails" -body {
+    column [step_case] clamp_tail
+} -returnCodes error -result "no column clamp_tail among time, fb, pull_tail, push_tail"
+
+test late-firings-known "two late pull firings through half the peak, one push firing; in-ramp and small rises not counted" -body {
+    set run [step_case]
+    late_firings [column $run time] [list [column $run pull_tail] [column $run push_tail]] $step_edges
+} -result 2
+
+test late-firings-order "the largest count does not depend on the order of tails or edges" -body {
+    set run [step_case]
+    set times [column $run time]
+    list [late_firings $times [list [column $run push_tail] [column $run pull_tail]] $step_edges] \
+        [late_firings $times [list [column $run push_tail] [column $run pull_tail]] [reversed_pairs $step_edges]] \
+        [late_firings $times [list [column $run push_tail]] $step_edges] \
+        [late_firings $times [list [column $run push_tail] [column $run pull_tail]] {fall {1000e-9 1100e-9 2000e-9}}]
+} -result {2 2 1 1}
+
+test late-firings-floor "a rise below 1 uA is no firing, though it passes half the edge's small peak" -body {
+    set run [step_case]
+    list [late_firings [column $run time] [list [column $run pull_tail]] {fall {1000e-9 1100e-9 2000e-9}}] \
+        [llength [rises [column $run time] [column $run pull_tail] 0.75e-6 1100e-9 2000e-9]]
+} -result {0 1}
+
+test late-firings-empty-window "an edge window without a sample fails" -body {
+    set run [step_case]
+    late_firings [column $run time] [list [column $run pull_tail]] {late {3e-6 3.1e-6 4e-6}}
+} -returnCodes error -result "no sample from 3e-6 to 4e-6 s"
+
+test static-threshold "a threshold interpolated in the log of the current" -body {
+    set sweep [read_columns $cases/tails_sweep.txt]
+    list [near [static_threshold [column $sweep fb] [column $sweep pull_tail]] 0.6825 1e-9] \
+        [static_threshold {0.70 0.69 0.68} {1e-9 1e-8 0.5e-6}] [static_threshold {0.70 0.69} {2e-6 3e-6}]
+} -result {1 {} 0.70}
+
+test tail-lag-known "pull lags its threshold by 6.5 ns on the rising edge, push by 11.25 ns on the falling one" -body {
+    set run [step_case]
+    set times [column $run time]
+    set fb [column $run fb]
+    list [near [tail_lag_ns $times $fb [column $run pull_tail] 0.68 -1 [dict get $step_edges rise]] 6.5 1e-6] \
+        [near [tail_lag_ns $times $fb [column $run push_tail] 0.72 1 [dict get $step_edges fall]] 11.25 1e-6]
+} -result {1 1}
+
+test tail-lag-cases "neither event reads 0, one alone the missing lag, a leading tail 0" -body {
+    set run [step_case]
+    set times [column $run time]
+    set fb [column $run fb]
+    list [tail_lag_ns $times $fb [column $run push_tail] 0.72 1 [dict get $step_edges rise]] \
+        [tail_lag_ns $times $fb [column $run pull_tail] "" -1 [dict get $step_edges rise]] \
+        [tail_lag_ns $times $fb [column $run push_tail] 0.65 -1 [dict get $step_edges rise]] \
+        [tail_lag_ns $times $fb [column $run pull_tail] 0.60 -1 [dict get $step_edges rise]]
+} -result [list 0 $missing_lag_ns $missing_lag_ns 0.0]
+
+test tail-lag-sign "a falling threshold read as rising is passed at once, so the lag grows" -body {
+    set run [step_case]
+    near [tail_lag_ns [column $run time] [column $run fb] [column $run pull_tail] 0.68 1 [dict get $step_edges rise]] 26.5 1e-6
+} -result 1
+
+test edges-echoed "edges as the deck echoes them" -body {
+    echoed_windows "Doing analysis\nedge rise 20e-6 20.1e-6 30e-6\nedge fall 30e-6 30.1e-6 36e-6\n" edge 3
+} -result {rise {20e-6 20.1e-6 30e-6} fall {30e-6 30.1e-6 36e-6}}
+
+test edges-garbled "an edge line without three times fails" -body {
+    echoed_windows "edge rise 20e-6 30e-6\n" edge 3
+} -returnCodes error -result "unreadable edge line: edge rise 20e-6 30e-6"
+
+test edges-missing "a deck that echoes no edge fails" -body {
+    echoed_windows "undershoot = 164\n" edge 3
+} -returnCodes error -result "the deck echoed no edge line"
+
+set range_windows {fast {0 10e-6} slow {10e-6 20e-6}}
+
+test range-ripple "settled ripple after each range change, the larger in either order" -body {
+    set run [read_columns $cases/range_run.txt]
+    list [near [range_ripple_mv [column $run time] [column $run deviation] $range_windows] 0.6 1e-9] \
+        [near [range_ripple_mv [column $run time] [column $run deviation] [reversed_pairs $range_windows]] 0.6 1e-9] \
+        [near [range_ripple_mv [column $run time] [column $run deviation] {fast {0 10e-6}}] 0.4 1e-9]
+} -result {1 1 1}
+
+test range-ripple-short "a window shorter than 2 us fails" -body {
+    set run [read_columns $cases/range_run.txt]
+    range_ripple_mv [column $run time] [column $run deviation] {fast {0 1e-6}}
+} -returnCodes error -result "window fast is shorter than 2 us"
+
+test range-firings "rises through 1 uA of either tail after each change, all counted" -body {
+    set run [read_columns $cases/range_run.txt]
+    set currents [list [column $run pull_tail] [column $run push_tail]]
+    list [range_firings [column $run time] $currents $range_windows] \
+        [range_firings [column $run time] [lreverse $currents] {slow {10e-6 20e-6}}]
+} -result {3 2}
+
+test sensing-figures "rest below the 1 uA gate voltage and the onset from balance, each tail with its sign" -body {
+    set figures [sensing_figures [read_columns $cases/sweep_down.txt] [read_columns $cases/sweep_up.txt]]
+    lmap {name expected} {pull_rest_below_v 0.24 push_rest_below_v 0.26 pull_onset_mv -15 push_onset_mv 20} {
+        near [dict get $figures $name] $expected 1e-6
+    }
+} -result {1 1 1 1}
+
+test sensing-no-onset "a tail that never carries 1 uA over the sweep fails" -body {
+    set path [file join $root build tests sweep_weak.txt]
+    write_file $path [string map {1e-5 1e-7 2e-5 1e-7} [read_case sweep_up.txt]]
+    sensing_figures [read_columns $cases/sweep_down.txt] [read_columns $path]
+} -returnCodes error -result "the push tail never carries 1 uA over the sweep"
+
+test sensing-no-balance "a sweep where the pg current never crosses zero fails" -body {
+    set path [file join $root build tests sweep_unbalanced.txt]
+    write_file $path [string map {-2.5e-6 0.5e-6 -7.5e-6 0.6e-6 -12.5e-6 0.7e-6 -17.5e-6 0.8e-6 -22.5e-6 0.9e-6} \
+        [read_case sweep_down.txt]]
+    sensing_figures [read_columns $path] [read_columns $cases/sweep_up.txt]
+} -returnCodes error -result "the pg current never crosses zero over the sweep"
+
+# decks on given models and cells
+
+test header-parameters "the run's parameters follow the header's temperature, the kit's own do not" -body {
+    header_parameters ".param mc_mm_switch=1\n.option seed=3\n.temp 85\n.param vdd=1.95\n.param rng=0\n"
+} -result ".param vdd=1.95\n.param rng=0"
+
+test header-no-temperature "a header without its temperature fails" -body {
+    header_parameters ".param vdd=1.95\n"
+} -returnCodes error -result "no .temp line in the header"
+
+test compose-deck "the given cells replace the leaf netlists and the overrides come last" -body {
+    set deck [compose_deck step_fast "* header" "* the given cells" ".param vdd=1.95"]
+    set lines [split [string trim $deck] \n]
+    list [string match "* slofast-ldo fast range*" [lindex $lines 0]] [lindex $lines 1] [lindex $lines 2] \
+        [regexp -line {^\.include .*build/netlist} $deck] [regexp -line {^\.subckt ldo_loop } $deck] [lrange $lines end-1 end]
+} -result {1 {* header} {* the given cells} 0 1 {{.param vdd=1.95} .end}}
+
+# equal-supply comparison
+
+proc supply_of {exponent factor} {
+    return [expr {10.0 * pow($factor, $exponent) + 2}]
+}
+
+test secant-match "the scale factor of a curved supply is found within 1%" -body {
+    lassign [secant_match {supply_of 0.8} 15.0 0.01 4 [supply_of 0.8 1]] factor value
+    list [near $value 15.0 0.15] [near $factor [expr {pow(1.3, 1 / 0.8)}] 0.03]
+} -result {1 1}
+
+test secant-no-convergence "a supply not met within the steps fails" -body {
+    secant_match {supply_of 3} 40.0 0.001 1 [supply_of 3 1]
+} -returnCodes error -match glob -result "still * against 40 after 1 steps"
+
+test secant-flat "a supply that the tail does not move fails" -body {
+    secant_match {supply_of 0} 15.0 0.01 4 [supply_of 0 1]
+} -returnCodes error -match glob -result "the measure gives 12 at factors *"
+
+test secant-garbled "a target that is no positive number fails" -body {
+    secant_match {supply_of 1} 1x5 0.01 4 12
+} -returnCodes error -result "1x5 is no positive number"
+
+test advantage "the design's advantage over the copy, with its sign" -body {
+    list [near [advantage_pct 150 200] 25 1e-9] [near [advantage_pct 200 150] -33.333333 1e-6]
+} -result {1 1}
+
+test advantage-bad "a copy without an excursion or a garbled one fails" -body {
+    list [catch {advantage_pct 150 0} first] $first [catch {advantage_pct 150 2x0} second] $second
+} -result {1 {the plain copy's excursion 0 is not positive} 1 {not a number: 2x0}}
 
 # comparison and crossings
 
@@ -360,7 +654,7 @@ test corner-figures-garbled "an unreadable comparison result fails" -body {
 test comparison-rows "three circuits side by side at a corner" -body {
     set figures {}
     foreach circuit {design plain wide} offset {0 1 2} {
-        foreach figure {width_factor idle_tail_ua undershoot overshoot recovery} value {1 5.4 187.3 208.2 0.48} {
+        foreach figure {width_factor supply_ua undershoot overshoot recovery} value {1 14.4 187.3 208.2 0.48} {
             dict set figures $circuit $figure [expr {$value + $offset}]
         }
     }
