@@ -181,6 +181,80 @@ proc wire_loads {text} {
     return $loads
 }
 
+# the model's integration step in s, as ldo_model.sv declares it
+proc model_step {} {
+    global root
+    if {![regexp {localparam\s+real\s+STEP_NS\s*=\s*([^;\s]+)\s*;} [read_file $root/model/ldo_model.sv] -> step]
+            || ![is_number $step] || $step <= 0} {
+        error "no STEP_NS in model/ldo_model.sv"
+    }
+    return [expr {$step * 1e-9}]
+}
+
+# pg current in A at each point of a dc sweep of the error from zero, one way (sign 1 up, -1 down)
+proc tail_sweep {text step count sign} {
+    set currents {}
+    set index 0
+    foreach line [split [string trim $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![numeric_words $words 2]} {
+            error "unreadable tail sweep line: $line"
+        }
+        lassign $words error current
+        set expected [expr {$sign * $index * $step}]
+        if {abs($error - $expected) > 1e-6} {
+            error "tail sweep row $index is at $error V, expected $expected V"
+        }
+        lappend currents $current
+        incr index
+    }
+    if {$index != $count} {
+        error "tail sweep has $index rows, expected $count"
+    }
+    return $currents
+}
+
+# {time error current} rows of a transient in ngspice's wrdata columns, in rising time
+proc tail_record {text} {
+    set rows {}
+    foreach line [split [string trim $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![numeric_words $words 4]} {
+            error "unreadable tail step line: $line"
+        }
+        lassign $words time error - current
+        if {[llength $rows] && $time < [lindex $rows end 0]} {
+            error "tail step goes back in time at $time s"
+        }
+        lappend rows [list $time $error $current]
+    }
+    if {[llength $rows] < 100} {
+        error "tail step has [llength $rows] rows"
+    }
+    return $rows
+}
+
+# the class-A and added-tail readings of benches/model_tails.sp, its files renamed for the range
+proc tail_readings {folder log range} {
+    lassign [printed_grid $log tails_grid] step count
+    set steps [printed_grid $log tails_steps]
+    if {[llength $steps] != 4} {
+        error "tails_steps needs four times: $steps"
+    }
+    set readings [dict create step $step push_steps [lrange $steps 0 1] pull_steps [lrange $steps 2 3]]
+    foreach state {on off} {
+        foreach {tail sign} {push 1 pull -1} {
+            set path $folder/tails_${tail}_$state.txt
+            dict set readings ${tail}_$state [tail_sweep [read_file $path] $step $count $sign]
+            file rename -force $path $folder/tails_${tail}_${state}_$range.txt
+        }
+        set path $folder/tails_step_$state.txt
+        dict set readings step_$state [tail_record [read_file $path]]
+        file rename -force $path $folder/tails_step_${state}_$range.txt
+    }
+    return $readings
+}
+
 # every block simulation at the corner; returns the raw figures and the pass tables
 proc block_simulations {folder header cells vdd} {
     global root ranges

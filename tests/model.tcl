@@ -143,6 +143,39 @@ test model-printed-units "parameters print in engineering units under named suff
         {miller_rz_*}
 } -result {push_current_slow_ua 12 amp_gm_fast_us 200 miller_rz_kohm 18}
 
+test model-tail-sweep "a dc sweep of the error from zero is read one way or the other" -body {
+    list [tail_sweep [read_case model_tails_sweep.txt] 0.001 3 -1] \
+        [catch {tail_sweep [read_case model_tails_sweep.txt] 0.001 3 1} message] $message \
+        [catch {tail_sweep [read_case model_tails_sweep.txt] 0.001 4 -1} message] $message
+} -result {{-1.0e-06 -4.0e-06 -1.1e-05} 1 {tail sweep row 1 is at -1.0e-03 V, expected 0.001 V} 1 {tail sweep has 3 rows, expected 4}}
+
+test model-tail-sweep-garbled "an unreadable tail sweep line fails" -body {
+    tail_sweep [string map {-4.0e-06 -4.0x-06} [read_case model_tails_sweep.txt]] 0.001 3 -1
+} -returnCodes error -result "unreadable tail sweep line: -1.0e-03 -4.0x-06"
+
+test model-tail-record "a step record is read as time, error and current, and must not go back in time" -body {
+    set text [read_case model_tails_step.txt]
+    set rows [tail_record $text]
+    list [llength $rows] [lindex $rows 1] [catch {tail_record [string map {"2.00e-10 0.0" "0.50e-10 0.0"} $text]} message] \
+        $message [catch {tail_record [join [lrange [split $text \n] 0 50] \n]} message] $message
+} -result {120 {1.00e-10 0.0 2.0e-12} 1 {tail step goes back in time at 0.50e-10 s} 1 {tail step has 51 rows}}
+
+test model-tail-readings-missing "a tails deck that wrote no step record fails" -body {
+    set folder [file join $root build tests tails_missing]
+    file delete -force $folder
+    file mkdir $folder
+    set pull [read_case model_tails_sweep.txt]
+    foreach state {on off} {
+        write_file $folder/tails_push_$state.txt [string map {-1.0e-03 1.0e-03 -2.0e-03 2.0e-03} $pull]
+        write_file $folder/tails_pull_$state.txt $pull
+    }
+    tail_readings $folder "tails_grid = 0.001 3\ntails_steps = 100e-9 600e-9 1.1e-6 1.6e-6\n" fast
+} -returnCodes error -match glob -result "*tails_step_on.txt*"
+
+test model-step "the fit's step is the model's own" -body {
+    near [model_step] 50e-12 1e-18
+} -result 1
+
 test model-pass-table "the pass sweep, V_SG inner, is read as rows of V_SG" -body {
     pass_table [read_case model_pass_table.txt] 0.5 3 2
 } -result {{0.0000000000e+00 1.0000000000e-03} {1.0000000000e-02 1.1000000000e-02} {2.0000000000e-02 2.1000000000e-02}}
