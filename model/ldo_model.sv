@@ -23,8 +23,14 @@ module ldo_model #(
     real amp_cin[2];
     real amp_cout[2];
     real amp_offset[2];
-    real push_current[2];
-    real pull_current[2];
+    real class_a_push[2];
+    real class_a_pull[2];
+    real push_rise[2];
+    real push_seed[2];
+    real push_fall[2];
+    real pull_rise[2];
+    real pull_seed[2];
+    real pull_fall[2];
     real range_ground_current[2];
     real preload_current[2];
     real amp_hold;
@@ -43,6 +49,14 @@ module ldo_model #(
     real wire_vout;
     real wire_fb;
 
+    // added tails: static current at pg over the pair's error on a grid from zero, by range
+    real tail_step;
+    int  tail_count;
+    real push_level[];
+    real pull_level[];
+    bit  push_level_set[];
+    bit  pull_level_set[];
+
     // pass device: current on a V_SG by V_SD grid from zero, capacitances over V_SG
     real pass_vsg_step;
     real pass_vsd_step;
@@ -57,12 +71,14 @@ module ldo_model #(
     real pass_cdd[];
     bit  pass_cap_set[];
 
-    // state: pass gate, output, across Cc, feedback node, and the transconductor's current
+    // state: pass gate, output, across Cc, feedback node, the pair's error and the added tails' currents
     real v_gate;
     real v_out;
     real v_cc;
     real v_fb;
-    real i_amp;
+    real v_pair;
+    real i_push;
+    real i_pull;
     real last_vin;
     bit  settled = 0;
 
@@ -100,8 +116,14 @@ module ldo_model #(
                 "amp_cin": amp_cin[side] = value;
                 "amp_cout": amp_cout[side] = value;
                 "amp_offset": amp_offset[side] = value;
-                "push_current": push_current[side] = value;
-                "pull_current": pull_current[side] = value;
+                "class_a_push": class_a_push[side] = value;
+                "class_a_pull": class_a_pull[side] = value;
+                "push_rise": push_rise[side] = value;
+                "push_seed": push_seed[side] = value;
+                "push_fall": push_fall[side] = value;
+                "pull_rise": pull_rise[side] = value;
+                "pull_seed": pull_seed[side] = value;
+                "pull_fall": pull_fall[side] = value;
                 "ground_current": range_ground_current[side] = value;
                 "preload_current": preload_current[side] = value;
                 default: $fatal(1, "ldo_model: unknown parameter %s in %s", name, path);
@@ -132,6 +154,7 @@ module ldo_model #(
         int file;
         int row;
         int column;
+        int side;
         real value;
         real gate_total;
         real gate_drain;
@@ -169,6 +192,32 @@ module ldo_model #(
                     pass_cdd = new[cap_count];
                     pass_cap_set = new[cap_count];
                     found[name] = 1;
+                end
+                "tail_grid": begin
+                    if ($sscanf(line, "%s = %g %d", name, tail_step, tail_count) != 3
+                        || ($sscanf(line, "%s = %g %d %s", name, value, row, rest) == 4 && rest != ""))
+                        garbled(path, line);
+                    if (!(tail_step > 0) || tail_count < 2)
+                        garbled(path, line);
+                    push_level = new[2 * tail_count];
+                    pull_level = new[2 * tail_count];
+                    push_level_set = new[2 * tail_count];
+                    pull_level_set = new[2 * tail_count];
+                    found[name] = 1;
+                end
+                "push_level", "pull_level": begin
+                    if (!found.exists("tail_grid")
+                        || $sscanf(line, "%s %d %d = %g", name, side, row, value) != 4
+                        || ($sscanf(line, "%s %d %d = %g %s", name, side, row, value, rest) == 5 && rest != "")
+                        || side < 0 || side > 1 || row < 0 || row >= tail_count || !finite(value) || value < 0)
+                        garbled(path, line);
+                    if (name == "push_level") begin
+                        push_level[side * tail_count + row] = value;
+                        push_level_set[side * tail_count + row] = 1;
+                    end else begin
+                        pull_level[side * tail_count + row] = value;
+                        pull_level_set[side * tail_count + row] = 1;
+                    end
                 end
                 "pass_current": begin
                     if (!found.exists("pass_grid")
@@ -214,20 +263,26 @@ module ldo_model #(
         string names[$];
         names = '{"amp_hold", "miller_cc", "miller_cd", "miller_rz", "divider_top", "divider_bottom",
                   "divider_cff", "divider_cout", "divider_cfb", "load_cap", "wire_pg", "wire_vout",
-                  "wire_fb", "pass_grid", "cap_grid"};
+                  "wire_fb", "pass_grid", "cap_grid", "tail_grid"};
         foreach (names[index])
             require(path, names[index]);
         foreach (amp_gm[side]) begin
             string suffix;
             suffix = side == 0 ? "_slow" : "_fast";
-            names = '{"amp_gm", "amp_gain", "amp_pole", "amp_cin", "amp_cout", "amp_offset", "push_current",
-                      "pull_current", "ground_current", "preload_current"};
+            names = '{"amp_gm", "amp_gain", "amp_pole", "amp_cin", "amp_cout", "amp_offset", "class_a_push",
+                      "class_a_pull", "push_rise", "push_seed", "push_fall", "pull_rise", "pull_seed", "pull_fall",
+                      "ground_current", "preload_current"};
             foreach (names[index])
                 require(path, {names[index], suffix});
-            if (!(amp_gm[side] > 0) || !(amp_gain[side] > 0) || !(amp_pole[side] > 0)
-                || push_current[side] < 0 || pull_current[side] < 0 || amp_cin[side] < 0 || amp_cout[side] < 0)
+            if (!(amp_gm[side] > 0) || !(amp_gain[side] > 0) || !(amp_pole[side] > 0) || amp_cin[side] < 0
+                || amp_cout[side] < 0 || !(class_a_push[side] > 0) || !(class_a_pull[side] > 0)
+                || !(push_rise[side] > 0) || !(push_seed[side] > 0) || !(push_fall[side] > 0)
+                || !(pull_rise[side] > 0) || !(pull_seed[side] > 0) || !(pull_fall[side] > 0))
                 $fatal(1, "ldo_model: %s has an amplifier value out of range", path);
         end
+        foreach (push_level_set[index])
+            if (!push_level_set[index] || !pull_level_set[index])
+                $fatal(1, "ldo_model: %s lacks tail level %0d of %0d", path, index, push_level_set.size());
         if (!(miller_cc > 0) || !(miller_rz > 0) || !(divider_top > 0) || !(divider_bottom > 0)
             || miller_cd < 0 || divider_cff < 0 || divider_cout < 0 || divider_cfb < 0 || !(load_cap > 0)
             || wire_pg < 0 || wire_vout < 0 || wire_fb < 0)
@@ -293,13 +348,43 @@ module ldo_model #(
         return divider_bottom / (divider_top + divider_bottom);
     endfunction
 
-    function automatic real amp_target(bit side, real feedback);
-        return clip(amp_gm[side] * (feedback - vref - amp_offset[side]), -pull_current[side], push_current[side]);
+    // class-A stage: gm at balance, saturating at the fixed tail's push and pull
+    function automatic real class_a(bit side, real error);
+        real limit;
+        limit = error > 0 ? class_a_push[side] : class_a_pull[side];
+        return limit * $tanh(amp_gm[side] * error / limit);
+    endfunction
+
+    // an added tail's static current at pg, linear on its grid and held at either end
+    function automatic real tail_level(bit pull, bit side, real error);
+        real position;
+        int low;
+        int at;
+        position = clip(error / tail_step, 0, tail_count - 1);
+        low = position >= tail_count - 1 ? tail_count - 2 : int'($floor(position));
+        at = side * tail_count + low;
+        if (pull)
+            return pull_level[at] + (position - low) * (pull_level[at + 1] - pull_level[at]);
+        return push_level[at] + (position - low) * (push_level[at + 1] - push_level[at]);
+    endfunction
+
+    // an added tail regenerates from its seed towards its static level, at a rate that rises with that
+    // level against the fixed tail's current, and falls back to it exponentially
+    function automatic real tail_next(real current, real level, real fixed, real rise, real seed, real fall);
+        if (current < level) begin
+            current += (current + seed) * (level - current) / (level + fixed) / rise * STEP;
+            return current > level ? level : current;
+        end
+        return level + (current - level) * $exp(-STEP / fall);
+    endfunction
+
+    function automatic real amp_static(bit side, real error);
+        return class_a(side, error) + tail_level(0, side, error) - tail_level(1, side, -error);
     endfunction
 
     function automatic real gate_at_balance(bit side, real output_voltage);
         real current;
-        current = amp_target(side, output_voltage * divider_share());
+        current = amp_static(side, output_voltage * divider_share() - vref - amp_offset[side]);
         return clip(amp_hold + current * amp_gain[side] / amp_gm[side], 0, vin);
     endfunction
 
@@ -328,7 +413,9 @@ module ldo_model #(
         v_fb = middle * divider_share();
         v_gate = gate_at_balance(side, middle);
         v_cc = v_gate - v_out;
-        i_amp = amp_target(side, v_fb);
+        v_pair = v_fb - vref - amp_offset[side];
+        i_push = tail_level(0, side, v_pair);
+        i_pull = tail_level(1, side, -v_pair);
         last_vin = vin;
         settled = 1;
     endtask
@@ -372,10 +459,13 @@ module ldo_model #(
         cgs = cgg - cgd;
         cds = cdd - cgd;
 
-        // one-pole transconductor, clipped at the tails' push and pull
-        i_amp += (amp_gm[side] * (v_fb - vref - amp_offset[side]) - i_amp) * 2 * PI * amp_pole[side] * STEP;
-        i_amp = clip(i_amp, -pull_current[side], push_current[side]);
-        i_gate_out = i_amp - amp_gm[side] / amp_gain[side] * (v_gate - amp_hold);
+        // amplifier: the pair's error behind one pole, the class-A stage and the two added tails
+        v_pair += (v_fb - vref - amp_offset[side] - v_pair) * 2 * PI * amp_pole[side] * STEP;
+        i_push = tail_next(i_push, tail_level(0, side, v_pair), class_a_push[side], push_rise[side],
+                           push_seed[side], push_fall[side]);
+        i_pull = tail_next(i_pull, tail_level(1, side, -v_pair), class_a_pull[side], pull_rise[side],
+                           pull_seed[side], pull_fall[side]);
+        i_gate_out = class_a(side, v_pair) + i_push - i_pull - amp_gm[side] / amp_gain[side] * (v_gate - amp_hold);
 
         // resistive currents into pg, vout and fb
         i_zero = (v_gate - v_out - v_cc) / miller_rz;

@@ -35,8 +35,14 @@ set parameter_units {
     amp_cin {pf 1e12}
     amp_cout {pf 1e12}
     amp_offset {mv 1e3}
-    push_current {ua 1e6}
-    pull_current {ua 1e6}
+    class_a_push {ua 1e6}
+    class_a_pull {ua 1e6}
+    push_rise {ns 1e9}
+    push_seed {na 1e9}
+    push_fall {ns 1e9}
+    pull_rise {ns 1e9}
+    pull_seed {na 1e9}
+    pull_fall {ns 1e9}
     ground_current {ua 1e6}
     preload_current {ua 1e6}
     amp_hold {v 1}
@@ -264,9 +270,9 @@ proc block_simulations {folder header cells vdd} {
             {amp_offset_v amp_pg_hold_v ibn_ua preload_ua supply_ua ibias_pin_ua amp_gm_s amp_pole_hz amp_cin_f
                 amp_gout_s amp_cout_f}]
         dict set figures $name $values
-        set values [block_figures $folder block_ea_$name block_ea $header $cells \
-            ".param vdd=$vdd rng=$rng ibn_ua=[dict get $values ibn_ua]" {push_peak_ua pull_peak_ua}]
-        dict set figures $name [dict merge [dict get $figures $name] $values]
+        set log [run_spice $folder model_tails_$name [block_deck $folder model_tails $header $cells \
+            ".param vdd=$vdd rng=$rng ibn_ua=[dict get $values ibn_ua]"]]
+        dict set figures $name tails [tail_readings $folder $log $name]
     }
     dict set figures miller [block_figures $folder block_miller block_miller $header $cells ".param vdd=$vdd" \
         {cc_pf cd_pf rz_kohm}]
@@ -282,9 +288,235 @@ proc block_simulations {folder header cells vdd} {
     return $figures
 }
 
+# an added tail's current at pg over the error grid, with the tails less without them, in its own
+# direction; what little it takes against that direction near balance is read as none
+proc tail_levels {on off sign name} {
+    set levels {}
+    foreach with $on without $off {
+        lappend levels [expr {$sign * ($with - $without)}]
+    }
+    set peak [lindex $levels end]
+    if {!($peak > 0)} {
+        error "the $name tail adds no current at pg at the end of its sweep"
+    }
+    set kept {}
+    foreach level $levels {
+        if {$level < -0.05 * $peak} {
+            error "the $name tail's current at pg is [format %.3g $level] A, against its own direction"
+        }
+        lappend kept [expr {$level > 0 ? $level : 0.0}]
+    }
+    return $kept
+}
+
+# static levels of both tails in each range, on their grid
+proc tail_tables {figures} {
+    global ranges
+    set tables {}
+    foreach {name rng} $ranges {
+        set readings [dict get $figures $name tails]
+        foreach {tail sign} {push 1 pull -1} {
+            dict set tables $name $tail [tail_levels [dict get $readings ${tail}_on] [dict get $readings ${tail}_off] \
+                $sign "$name-range $tail"]
+        }
+        if {[dict exists $tables step] && [dict get $tables step] != [dict get $readings step]} {
+            error "the tail grids of the two ranges differ"
+        }
+        dict set tables step [dict get $readings step]
+    }
+    return $tables
+}
+
+# linear on a grid from zero, held at its ends, as tail_level in ldo_model.sv
+proc grid_value {values step at} {
+    set count [llength $values]
+    set position [expr {min(max($at / $step, 0.0), $count - 1.0)}]
+    set low [expr {$position >= $count - 1 ? $count - 2 : int(floor($position))}]
+    set first [lindex $values $low]
+    return [expr {$first + ($position - $low) * ([lindex $values $low+1] - $first)}]
+}
+
+# the error at every model step after a start, linear between the record's rows
+proc sampled_errors {rows from to step} {
+    set errors {}
+    set index 0
+    set last [expr {[llength $rows] - 1}]
+    for {set count 1} {$from + $count * $step <= $to} {incr count} {
+        set at [expr {$from + $count * $step}]
+        while {$index < $last - 1 && [lindex $rows $index+1 0] < $at} {
+            incr index
+        }
+        lassign [lindex $rows $index] early_time early_error
+        lassign [lindex $rows $index+1] late_time late_error
+        set share [expr {$late_time > $early_time ? ($at - $early_time) / ($late_time - $early_time) : 1.0}]
+        lappend errors [expr {$early_error + min(max($share, 0.0), 1.0) * ($late_error - $early_error)}]
+    }
+    return $errors
+}
+
+# the pair's error behind its pole from a start value, and the tail's static level there, at each model
+# step, as ldo_model.sv advances them; returns {levels last_pair_error}
+proc pair_levels {errors pair pole step levels grid_step sign} {
+    set gain [expr {2 * acos(-1) * $pole * $step}]
+    set result {}
+    foreach error $errors {
+        set pair [expr {$pair + ($error - $pair) * $gain}]
+        lappend result [grid_value $levels $grid_step [expr {$sign * $pair}]]
+    }
+    return [list $result $pair]
+}
+
+# time after the start at which the tail's current, advanced as tail_next in ldo_model.sv over the given
+# static levels, first reaches a target from below (rising 1) or from above (rising 0); -1 if not within
+# the limit
+proc tail_crossing {levels current fixed rise seed fall step target rising limit} {
+    set decay [expr {exp(-$step / $fall)}]
+    set count 0
+    set last [expr {min([llength $levels], int(floor($limit / $step + 1e-6)))}]
+    foreach level [lrange $levels 0 $last-1] {
+        incr count
+        if {$current < $level} {
+            set current [expr {min($current + ($current + $seed) * ($level - $current) / ($level + $fixed) / $rise * $step, \
+                $level)}]
+        } else {
+            set current [expr {$level + ($current - $level) * $decay}]
+        }
+        if {$rising ? $current >= $target : $current <= $target} {
+            return [expr {$count * $step}]
+        }
+    }
+    return -1
+}
+
+# first time from a start at which a series reaches a target from below (rising 1) or above, linear
+# between points; -1 if never
+proc series_crossing {times values from target rising} {
+    set previous ""
+    foreach time $times value $values {
+        if {$time < $from} {
+            continue
+        }
+        if {$rising ? $value >= $target : $value <= $target} {
+            if {$previous eq ""} {
+                return $time
+            }
+            lassign $previous early_time early_value
+            return [expr {$early_time + double($target - $early_value) / ($value - $early_value) * ($time - $early_time)}]
+        }
+        set previous [list $time $value]
+    }
+    return -1
+}
+
+# the tail's current at pg over a step's record, with the tails less without them, in its own direction
+proc step_share {on off sign} {
+    set times {}
+    set shares {}
+    set index 0
+    set last [expr {[llength $off] - 1}]
+    foreach row $on {
+        lassign $row time - current
+        while {$index < $last - 1 && [lindex $off $index+1 0] < $time} {
+            incr index
+        }
+        lassign [lindex $off $index] early_time - early_current
+        lassign [lindex $off $index+1] late_time - late_current
+        set share [expr {$late_time > $early_time ? min(max(($time - $early_time) / ($late_time - $early_time), 0.0), 1.0) : 1.0}]
+        lappend times $time
+        lappend shares [expr {$sign * ($current - $early_current - $share * ($late_current - $early_current))}]
+    }
+    return [list $times $shares]
+}
+
+# the value between two bounds, bisected on a log scale, at which a test turns true going upwards
+proc bisect_log {low high count test} {
+    set low [expr {log($low)}]
+    set high [expr {log($high)}]
+    for {set index 0} {$index < $count} {incr index} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[{*}$test [expr {exp($middle)}]]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {exp(0.5 * ($low + $high))}]
+}
+
+# true when a tail from zero reaches 10% of its level by the measured time
+proc tail_early {levels fixed step level early rise seed} {
+    expr {[tail_crossing $levels 0.0 $fixed $rise $seed 1e-6 $step [expr {0.1 * $level}] 1 $early] >= 0}
+}
+
+proc tail_seed {levels fixed step level early rise} {
+    bisect_log 1e-15 $level 24 [list tail_early $levels $fixed $step $level $early $rise]
+}
+
+# true when a tail, its seed fitted to the 10% time, has not reached 90% of its level by the measured time
+proc tail_late {levels fixed step level early late rise} {
+    set seed [tail_seed $levels $fixed $step $level $early $rise]
+    expr {[tail_crossing $levels 0.0 $fixed $rise $seed 1e-6 $step [expr {0.9 * $level}] 1 $late] < 0}
+}
+
+# true when a tail has not fallen to half its level by the measured time
+proc tail_slow_fall {levels level fixed rise seed step half fall} {
+    expr {[tail_crossing $levels $level $fixed $rise $seed $fall $step [expr {0.5 * $level}] 0 $half] < 0}
+}
+
+# rise time constant, seed and fall time constant of an added tail from its step in the block, with the
+# model's own equations replayed on the same input: the seed sets when its current reaches 10% of the
+# settled level, the rise time constant how long it takes from there to 90%, and the fall time constant
+# when it is back to half after the error returns
+proc tail_dynamics {readings tail levels fixed pole step} {
+    set sign [dict get {push 1 pull -1} $tail]
+    lassign [dict get $readings ${tail}_steps] start release
+    set on [dict get $readings step_on]
+    lassign [step_share $on [dict get $readings step_off] $sign] times shares
+
+    # settled level over the last 100 ns of the step, and the measured crossing times
+    set total 0.0
+    set count 0
+    foreach time $times share $shares {
+        if {$time >= $release - 100e-9 && $time <= $release} {
+            set total [expr {$total + $share}]
+            incr count
+        }
+    }
+    if {!$count || !($total > 0)} {
+        error "the $tail tail carries no current before its release"
+    }
+    set settled [expr {$total / $count}]
+    set measured {}
+    foreach {name from fraction rising} [list early $start 0.1 1 late $start 0.9 1 half $release 0.5 0] {
+        set time [series_crossing $times $shares $from [expr {$fraction * $settled}] $rising]
+        if {$time < 0} {
+            error "the $tail tail's step never crosses [expr {round(100 * $fraction)}]% of its level"
+        }
+        dict set measured $name [expr {$time - $from}]
+    }
+
+    # static levels that the model's tail sees through the pair's pole, on the step and after it
+    set grid_step [dict get $readings step]
+    lassign [pair_levels [sampled_errors $on $start $release $step] 0.0 $pole $step $levels $grid_step $sign] \
+        rising_levels pair
+    set level [lindex $rising_levels end]
+    set falling_levels [lindex [pair_levels [sampled_errors $on $release [expr {$release + 300e-9}] $step] $pair \
+        $pole $step $levels $grid_step $sign] 0]
+
+    set early [dict get $measured early]
+    set rise [bisect_log $step 1e-6 24 [list tail_late $rising_levels $fixed $step $level $early \
+        [dict get $measured late]]]
+    set seed [tail_seed $rising_levels $fixed $step $level $early $rise]
+    set fall [bisect_log $step 1e-6 24 [list tail_slow_fall $falling_levels $level $fixed $rise $seed $step \
+        [dict get $measured half]]]
+    return [list $rise $seed $fall]
+}
+
 # the model's scalar parameters in SI units from the block figures
 proc fit_parameters {figures} {
     global ranges
+    set tables [tail_tables $figures]
+    set step [model_step]
     set passives [dict get $figures passives]
     set divider_total [expr {[dict get $passives divider_top_ohm] + [dict get $passives divider_bottom_ohm]}]
     set parameters {}
@@ -299,8 +531,23 @@ proc fit_parameters {figures} {
         dict set parameters amp_cin_$name [dict get $amp amp_cin_f]
         dict set parameters amp_cout_$name [dict get $amp amp_cout_f]
         dict set parameters amp_offset_$name [dict get $amp amp_offset_v]
-        dict set parameters push_current_$name [expr {1e-6 * [dict get $amp push_peak_ua]}]
-        dict set parameters pull_current_$name [expr {1e-6 * [dict get $amp pull_peak_ua]}]
+
+        # class-A stage at the end of the sweep without the added tails, and each tail's dynamics
+        set readings [dict get $amp tails]
+        foreach {tail sign} {push 1 pull -1} {
+            set limit [expr {$sign * [lindex [dict get $readings ${tail}_off] end]}]
+            if {!($limit > 0)} {
+                error "the class-A stage's $tail current in the $name range is not positive"
+            }
+            dict set parameters class_a_${tail}_$name $limit
+        }
+        foreach tail {push pull} {
+            lassign [tail_dynamics $readings $tail [dict get $tables $name $tail] \
+                [dict get $parameters class_a_${tail}_$name] [dict get $amp amp_pole_hz] $step] rise seed fall
+            dict set parameters ${tail}_rise_$name $rise
+            dict set parameters ${tail}_seed_$name $seed
+            dict set parameters ${tail}_fall_$name $fall
+        }
 
         # supply, bias pin and preload currents, and the divider at 1.4 V
         dict set parameters ground_current_$name [expr {1e-6 * ([dict get $amp supply_ua] \
@@ -324,7 +571,7 @@ proc fit_parameters {figures} {
 }
 
 # the parameter file that ldo_model.sv reads
-proc parameter_text {about parameters pass} {
+proc parameter_text {about parameters pass tails} {
     set lines [list "# $about"]
     dict for {name value} $parameters {
         lappend lines [format "%s = %.9e" $name $value]
@@ -340,6 +587,20 @@ proc parameter_text {about parameters pass} {
             incr drain
         }
         incr gate
+    }
+    set count [llength [dict get $tails slow push]]
+    lappend lines [format "tail_grid = %.9e %d" [dict get $tails step] $count]
+    foreach {name side} {slow 0 fast 1} {
+        foreach tail {push pull} {
+            if {[llength [dict get $tails $name $tail]] != $count} {
+                error "the $name-range $tail levels differ in length from the grid"
+            }
+            set index 0
+            foreach level [dict get $tails $name $tail] {
+                lappend lines [format "%s_level %d %d = %.9e" $tail $side $index $level]
+                incr index
+            }
+        }
     }
     lassign [dict get $pass caps] cap_step rows
     lappend lines [format "cap_grid = %.9e %d" $cap_step [llength $rows]]
@@ -544,7 +805,7 @@ proc model_check {folder header cells vdd about} {
     global step_load step_edges record_interval_step
     set figures [block_simulations $folder $header $cells $vdd]
     set parameters [fit_parameters $figures]
-    write_file $folder/ldo_model.par [parameter_text $about $parameters [dict get $figures pass]]
+    write_file $folder/ldo_model.par [parameter_text $about $parameters [dict get $figures pass] [tail_tables $figures]]
 
     set binary [build_model $folder]
     set rows [run_model $binary $folder step_model $folder/ldo_model.par \

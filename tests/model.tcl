@@ -7,7 +7,8 @@ file delete -force $model_folder
 file mkdir $model_folder
 
 # a model that reduces to one RC at vout: the pass device is 1 kohm whatever its gate, nothing couples pg to
-# vout, and the divider is 2 Mohm, so tau = 100 pF x (1 kohm || 2 Mohm); pg alone sees 1 pF and the clipped amplifier
+# vout, and the divider is 2 Mohm, so tau = 100 pF x (1 kohm || 2 Mohm); pg alone sees 1 pF and the class-A
+# stage, which saturates at once, with no added tails
 set rc_parameters {}
 foreach range {slow fast} {
     dict set rc_parameters amp_gm_$range 1.0
@@ -16,8 +17,13 @@ foreach range {slow fast} {
     dict set rc_parameters amp_cin_$range 0
     dict set rc_parameters amp_cout_$range 0
     dict set rc_parameters amp_offset_$range 0
-    dict set rc_parameters push_current_$range 10e-6
-    dict set rc_parameters pull_current_$range 30e-6
+    dict set rc_parameters class_a_push_$range 10e-6
+    dict set rc_parameters class_a_pull_$range 30e-6
+    foreach tail {push pull} {
+        dict set rc_parameters ${tail}_rise_$range 1e-9
+        dict set rc_parameters ${tail}_seed_$range 1e-12
+        dict set rc_parameters ${tail}_fall_$range 1e-9
+    }
     dict set rc_parameters preload_current_$range 0
 }
 dict set rc_parameters ground_current_slow 16e-6
@@ -27,7 +33,8 @@ foreach {name value} {amp_hold 0.9 miller_cc 1e-15 miller_cd 0 miller_rz 1e12 di
     dict set rc_parameters $name $value
 }
 set rc_pass {vsg_step 2.0 vsd_step 2.0 table {{0 2e-3} {0 2e-3}} caps {2.0 {{0 1e-12 0 0} {2.0 1e-12 0 0}}}}
-write_file $model_folder/rc.par [parameter_text "one RC" $rc_parameters $rc_pass]
+set rc_tails {step 0.001 slow {push {0 0} pull {0 0}} fast {push {0 0} pull {0 0}}}
+write_file $model_folder/rc.par [parameter_text "one RC" $rc_parameters $rc_pass $rc_tails]
 
 if {[catch {build_model $model_folder} model_binary]} {
     set model_binary ""
@@ -91,15 +98,101 @@ test model-garbled-file "an unreadable value stops the model" -body {
 } -returnCodes error -match glob -result "model run garbled failed: *unreadable line*amp_pole_slow = 1.0e9x*"
 
 test model-lacking-parameter "a parameter file without Rz stops the model" -body {
-    write_file $model_folder/no_rz.par [parameter_text "no Rz" [dict remove $rc_parameters miller_rz] $rc_pass]
+    write_file $model_folder/no_rz.par [parameter_text "no Rz" [dict remove $rc_parameters miller_rz] $rc_pass $rc_tails]
     model_case no_rz $model_folder/no_rz.par {{0 0.3e-3 1.8 0.5 1} {10e-9 0.3e-3 1.8 0.5 1}} 1e-9
 } -returnCodes error -match glob -result "model run no_rz failed: *has no miller_rz*"
 
 test model-short-table "a pass table with an entry missing stops the model" -body {
-    set text [parameter_text "short table" $rc_parameters $rc_pass]
+    set text [parameter_text "short table" $rc_parameters $rc_pass $rc_tails]
     write_file $model_folder/short.par [regsub -line {^pass_current 1 1 = .*\n} $text ""]
     model_case short $model_folder/short.par {{0 0.3e-3 1.8 0.5 1} {10e-9 0.3e-3 1.8 0.5 1}} 1e-9
 } -returnCodes error -match glob -result "model run short failed: *lacks pass current 3 of 4*"
+
+test model-short-tail "a tail table with an entry missing stops the model" -body {
+    set text [parameter_text "short tail" $rc_parameters $rc_pass $rc_tails]
+    write_file $model_folder/short_tail.par [regsub -line {^pull_level 1 0 = .*\n} $text ""]
+    model_case short_tail $model_folder/short_tail.par {{0 0.3e-3 1.8 0.5 1} {10e-9 0.3e-3 1.8 0.5 1}} 1e-9
+} -returnCodes error -match glob -result "model run short_tail failed: *lacks tail level 2 of 4*"
+
+test model-garbled-tail "a tail level of a third range or below zero stops the model" -body {
+    set text [parameter_text "garbled tail" $rc_parameters $rc_pass $rc_tails]
+    set results {}
+    foreach {name line replacement} {range {push_level 1 1} {push_level 2 1 = 1.0e-06} sign {pull_level 0 1} {pull_level 0 1 = -1.0e-06}} {
+        write_file $model_folder/tail_$name.par [regsub -line "^$line = .*\$" $text $replacement]
+        lappend results [catch {model_case tail_$name $model_folder/tail_$name.par \
+            {{0 0.3e-3 1.8 0.5 1} {10e-9 0.3e-3 1.8 0.5 1}} 1e-9} message] \
+            [string match "*unreadable line*$replacement*" $message]
+    }
+    set results
+} -result {1 1 1 1}
+
+# added tails on their own: pg sees 10 pF and the 10 uA class-A stage, and one tail has a level of 20 uA
+# (push) or 40 uA (pull) for any error beyond 1 mV, so its current follows the logistic
+# dx/dt = (x + seed)(level - x) / ((level + 10 uA) rise) after the error changes sign, and falls with exp(-t / fall)
+# when it changes back
+set tail_parameters [dict merge $rc_parameters {class_a_push_fast 10e-6 class_a_pull_fast 10e-6 push_rise_fast 2e-9
+    push_seed_fast 1e-9 push_fall_fast 10e-9 pull_rise_fast 4e-9 pull_seed_fast 1e-9 pull_fall_fast 5e-9}]
+set tail_pass [dict replace $rc_pass caps {2.0 {{0 10e-12 0 0} {2.0 10e-12 0 0}}}]
+
+# pg slope in V/s between record rows, at the middle of each interval
+proc pg_slopes {rows} {
+    set slopes {}
+    foreach early [lrange $rows 0 end-1] late [lrange $rows 1 end] {
+        lappend slopes [expr {0.5 * ([lindex $early 0] + [lindex $late 0])}] \
+            [expr {([lindex $late 4] - [lindex $early 4]) / ([lindex $late 0] - [lindex $early 0])}]
+    }
+    return $slopes
+}
+
+proc slope_crossing {slopes from target rising} {
+    set times {}
+    set values {}
+    foreach {time slope} $slopes {
+        lappend times $time
+        lappend values $slope
+    }
+    return [series_crossing $times $values $from $target $rising]
+}
+
+proc slope_at {slopes at} {
+    foreach {time slope} $slopes {
+        if {$time >= $at} {
+            return $slope
+        }
+    }
+    error "no slope at $at s"
+}
+
+# time of a logistic tail, from zero, to half its level
+proc logistic_half {level fixed rise seed} {
+    return [expr {($level + $fixed) * $rise / ($level + $seed) * log(($level / 2 + $seed) * $level / ($level / 2 * $seed))}]
+}
+
+test model-tail-push "the push tail raises pg at its level after its logistic half time, and falls back" -body {
+    write_file $model_folder/tail_push.par [parameter_text "push tail" $tail_parameters $tail_pass \
+        {step 0.001 slow {push {0 0 0} pull {0 0 0}} fast {push {0 20e-6 20e-6} pull {0 0 0}}}]
+    set slopes [pg_slopes [model_case tail_push $model_folder/tail_push.par {
+        {0 0.3e-3 1.8 1.0 1} {100e-9 0.3e-3 1.8 1.0 1} {100.001e-9 0.3e-3 1.8 0.5 1} {170e-9 0.3e-3 1.8 0.5 1}
+        {170.001e-9 0.3e-3 1.8 1.0 1} {230e-9 0.3e-3 1.8 1.0 1}
+    } 1e-9]]
+    set half [expr {[slope_crossing $slopes 100e-9 2e6 1] - 100e-9}]
+    set back [expr {[slope_crossing $slopes 170e-9 0 0] - 170e-9}]
+    list [near $half [logistic_half 20e-6 10e-6 2e-9 1e-9] 0.6e-9] [near [slope_at $slopes 165e-9] 3e6 0.03e6] \
+        [near $back [expr {10e-9 * log(2)}] 0.4e-9]
+} -result {1 1 1}
+
+test model-tail-pull "the pull tail lowers pg at its level after its logistic half time, and falls back" -body {
+    write_file $model_folder/tail_pull.par [parameter_text "pull tail" $tail_parameters $tail_pass \
+        {step 0.001 slow {push {0 0 0} pull {0 0 0}} fast {push {0 0 0} pull {0 40e-6 40e-6}}}]
+    set slopes [pg_slopes [model_case tail_pull $model_folder/tail_pull.par {
+        {0 0.3e-3 1.8 0.5 1} {100e-9 0.3e-3 1.8 0.5 1} {100.001e-9 0.3e-3 1.8 1.0 1} {200e-9 0.3e-3 1.8 1.0 1}
+        {200.001e-9 0.3e-3 1.8 0.5 1} {240e-9 0.3e-3 1.8 0.5 1}
+    } 1e-9]]
+    set half [expr {[slope_crossing $slopes 100e-9 -3e6 0] - 100e-9}]
+    set back [expr {[slope_crossing $slopes 200e-9 0 1] - 200e-9}]
+    list [near $half [logistic_half 40e-6 10e-6 4e-9 1e-9] 1e-9] [near [slope_at $slopes 195e-9] -5e6 0.05e6] \
+        [near $back [expr {5e-9 * log(4)}] 0.4e-9]
+} -result {1 1 1}
 
 # fit from block figures
 
@@ -108,12 +201,82 @@ test model-ea-figures "the amplifier deck's figures are read by name" -body {
     list [dict get $values amp_gm_s] [dict get $values amp_gout_s] [dict get $values amp_pole_hz]
 } -result {0.0002 5E-07 15000000}
 
+# readings of the tails deck from an amplifier of known parameters, written out independently of the fit:
+# a class-A stage limit tanh(gm e / limit) behind one pole, and tails whose static level rises as
+# peak (1 - exp(-(e - threshold) / span)) beyond their threshold, regenerating below that level as
+# dx/dt = (x + seed)(level - x) / ((level + limit) rise) and falling as exp(-t / fall) above it
+proc known_tails {gm pole push pull} {
+    set step [model_step]
+    foreach tail {push pull} {
+        dict set known $tail [lmap key {limit peak threshold span rise seed fall} {dict get [set $tail] $key}]
+    }
+    set level {{peak threshold span error} {
+        expr {$error > $threshold ? $peak * (1 - exp(-($error - $threshold) / $span)) : 0.0}
+    }}
+    set class_a {{gm limit error} {expr {$limit * tanh($gm * $error / $limit)}}}
+    set readings [dict create step 0.001 push_steps {100e-9 400e-9} pull_steps {600e-9 900e-9}]
+    foreach {tail sign} {push 1 pull -1} {
+        lassign [dict get $known $tail] limit peak threshold span
+        foreach state {on off} {
+            dict set readings ${tail}_$state {}
+        }
+        for {set index 0} {$index <= 150} {incr index} {
+            set error [expr {0.001 * $index}]
+            set without [expr {$sign * [apply $class_a $gm $limit $error]}]
+            dict lappend readings ${tail}_off $without
+            dict lappend readings ${tail}_on [expr {$without + $sign * [apply $level $peak $threshold $span $error]}]
+        }
+    }
+
+    set edges {0 0 100e-9 0 101e-9 0.05 400e-9 0.05 401e-9 0 600e-9 0 601e-9 -0.05 900e-9 -0.05 901e-9 0 1.1e-6 0}
+    set pair 0.0
+    set currents {push 0.0 pull 0.0}
+    set on {}
+    set off {}
+    for {set count 1} {$count * $step <= 1.1e-6} {incr count} {
+        set time [expr {$count * $step}]
+        set error 0.0
+        foreach {first_time first_error} [lrange $edges 0 end-2] {second_time second_error} [lrange $edges 2 end] {
+            if {$time >= $first_time && $time <= $second_time} {
+                set error [expr {$first_error + ($second_error - $first_error) * ($time - $first_time) / ($second_time - $first_time)}]
+            }
+        }
+        set pair [expr {$pair + ($error - $pair) * 2 * acos(-1) * $pole * $step}]
+        set total 0.0
+        foreach {tail sign} {push 1 pull -1} {
+            lassign [dict get $known $tail] limit peak threshold span rise seed fall
+            set target [apply $level $peak $threshold $span [expr {$sign * $pair}]]
+            set current [dict get $currents $tail]
+            if {$current < $target} {
+                set current [expr {min($current + ($current + $seed) * ($target - $current) / ($target + $limit) / $rise * $step, $target)}]
+            } else {
+                set current [expr {$target + ($current - $target) * exp(-$step / $fall)}]
+            }
+            dict set currents $tail $current
+            set total [expr {$total + $sign * $current}]
+        }
+        set without [apply $class_a $gm [lindex [dict get $known [expr {$pair > 0 ? "push" : "pull"}]] 0] $pair]
+        if {$count % 2 == 0} {
+            lappend on [list $time $error [expr {$without + $total}]]
+            lappend off [list $time $error $without]
+        }
+    }
+    dict set readings step_on $on
+    dict set readings step_off $off
+    return $readings
+}
+
+set known_push {limit 6e-6 peak 24e-6 threshold 0.016 span 0.030 rise 2e-9 seed 30e-9 fall 1.5e-9}
+set known_pull {limit 6.5e-6 peak 22e-6 threshold 0.018 span 0.028 rise 2.5e-9 seed 10e-9 fall 1e-9}
+set known_readings [known_tails 150e-6 15e6 $known_push $known_pull]
+
 proc known_figures {} {
+    global known_readings
     set figures {}
-    foreach {range push pull gm} {slow 12 14 1e-4 fast 20 25 2e-4} {
+    foreach {range gm} {slow 1e-4 fast 2e-4} {
         dict set figures $range [dict create amp_offset_v 0.0012 amp_pg_hold_v 1.0 ibn_ua 1.6 preload_ua 30 \
             supply_ua 18 ibias_pin_ua 1 amp_gm_s $gm amp_pole_hz 1.5e7 amp_cin_f 3e-13 amp_gout_s 5e-7 \
-            amp_cout_f 1e-14 push_peak_ua $push pull_peak_ua $pull]
+            amp_cout_f 1e-14 tails $known_readings]
     }
     dict set figures miller {cc_pf 5.5 cd_pf 1.5 rz_kohm 18}
     dict set figures passives {divider_top_ohm 200e3 divider_bottom_ohm 150e3 divider_cff_f 1e-12 divider_cout_f 6e-14
@@ -122,11 +285,15 @@ proc known_figures {} {
     return $figures
 }
 
-test model-fit-known "gain, slew currents, ground current and passives from known block figures" -body {
-    set parameters [fit_parameters [known_figures]]
+if {[catch {fit_parameters [known_figures]} known_parameters]} {
+    set known_parameters {}
+}
+
+test model-fit-known "gain, class-A limits, ground current and passives from known block figures" -body {
+    set parameters $known_parameters
     list [near [dict get $parameters amp_gain_fast] 400 1e-9] [near [dict get $parameters amp_gain_slow] 200 1e-9] \
-        [near [dict get $parameters push_current_fast] 20e-6 1e-15] \
-        [near [dict get $parameters pull_current_fast] 25e-6 1e-15] \
+        [near [dict get $parameters class_a_push_fast] [expr {6e-6 * tanh(150e-6 * 0.15 / 6e-6)}] 1e-15] \
+        [near [dict get $parameters class_a_pull_fast] [expr {6.5e-6 * tanh(150e-6 * 0.15 / 6.5e-6)}] 1e-15] \
         [near [dict get $parameters ground_current_fast] 53e-6 1e-12] [near [dict get $parameters miller_rz] 18e3 1e-6] \
         [near [dict get $parameters miller_cc] 5.5e-12 1e-20] [near [dict get $parameters divider_top] 200e3 1e-6] \
         [near [dict get $parameters wire_vout] 6e-14 1e-22]
@@ -134,14 +301,75 @@ test model-fit-known "gain, slew currents, ground current and passives from know
 
 test model-fit-bad-gain "an output conductance that is not positive fails the fit" -body {
     set figures [known_figures]
-    dict set figures fast amp_gout_s -1e-7
+    dict set figures slow amp_gout_s -1e-7
     fit_parameters $figures
-} -returnCodes error -match glob -result "*output conductance * fast range is not positive"
+} -returnCodes error -match glob -result "*output conductance * slow range is not positive"
 
 test model-printed-units "parameters print in engineering units under named suffixes" -body {
-    dict filter [parameter_figures [fit_parameters [known_figures]]] key {amp_gm_fast_*} {push_current_slow_*} \
-        {miller_rz_*}
-} -result {push_current_slow_ua 12 amp_gm_fast_us 200 miller_rz_kohm 18}
+    set figures [parameter_figures [dict merge $known_parameters {push_seed_slow 30e-9 pull_rise_fast 2.5e-9}]]
+    dict filter $figures key {amp_gm_fast_*} {push_seed_slow_*} {pull_rise_fast_*} {class_a_pull_slow_*} {miller_rz_*}
+} -result [list class_a_pull_slow_ua [format %.6g [expr {6.5 * tanh(150e-6 * 0.15 / 6.5e-6)}]] push_seed_slow_na 30 \
+    amp_gm_fast_us 200 pull_rise_fast_ns 2.5 miller_rz_kohm 18]
+
+test model-fit-tails "rise, seed and fall of both tails are recovered from a known amplifier's steps" -body {
+    set results {}
+    foreach {tail known} [list push $known_push pull $known_pull] {
+        foreach parameter {rise seed fall} {
+            lappend results [near [dict get $known_parameters ${tail}_${parameter}_fast] [dict get $known $parameter] \
+                [expr {0.03 * [dict get $known $parameter]}]]
+        }
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
+test model-tail-levels "each tail's level is its current with the tails less without, in its own direction" -body {
+    set push [tail_levels {1e-6 3e-6 9e-6} {1e-6 2e-6 3e-6} 1 push]
+    set pull [tail_levels {-1e-6 -5e-6 -9e-6} {-1e-6 -2e-6 -4e-6} -1 pull]
+    list [lmap level $push {format %.3g $level}] [lmap level $pull {format %.3g $level}]
+} -result {{0 1e-06 6e-06} {0 3e-06 5e-06}}
+
+test model-tail-levels-sign "a tail read in the wrong direction, or a tail that was never held off, fails" -body {
+    list [catch {tail_levels {-1e-6 -5e-6 -9e-6} {-1e-6 -2e-6 -4e-6} 1 push} message] $message \
+        [catch {tail_levels {1e-6 2e-6 3e-6} {1e-6 2e-6 3e-6} 1 push} message] $message
+} -result {1 {the push tail adds no current at pg at the end of its sweep} 1 {the push tail adds no current at pg at the end of its sweep}}
+
+test model-tail-levels-against "a tail that takes current against its direction before its peak fails" -body {
+    tail_levels {1e-6 1e-6 9e-6} {1e-6 2e-6 3e-6} 1 push
+} -returnCodes error -result "the push tail's current at pg is -1e-06 A, against its own direction"
+
+test model-grid-value "grid values are linear between points and held beyond either end" -body {
+    lmap at {-0.5 0 0.25 1.5 2 7} {grid_value {0 4 6} 1.0 $at}
+} -result {0.0 0.0 1.0 5.0 6.0 6.0}
+
+# the fixed step runs 1% behind the logistic over its ten e-foldings
+test model-tail-logistic "a tail rising on a constant level reaches half of it at the logistic's time" -body {
+    set time [tail_crossing [lrepeat 20000 20e-6] 0.0 10e-6 2e-9 1e-9 1e-6 [model_step] 10e-6 1 1e-6]
+    set expected [logistic_half 20e-6 10e-6 2e-9 1e-9]
+    near $time $expected [expr {0.015 * $expected}]
+} -result 1
+
+test model-tail-decay "a tail above a level of zero falls to a quarter after fall times ln 4" -body {
+    set step [model_step]
+    near [tail_crossing [lrepeat 2000 0.0] 20e-6 10e-6 2e-9 1e-9 5e-9 $step 5e-6 0 1e-6] [expr {5e-9 * log(4)}] $step
+} -result 1
+
+test model-tail-limit "a tail that does not reach its target within the limit gives -1" -body {
+    tail_crossing [lrepeat 2000 20e-6] 0.0 10e-6 2e-9 1e-9 1e-6 [model_step] 10e-6 1 10e-9
+} -result -1
+
+test model-series-crossing "the first crossing after a start, between points, rising and falling" -body {
+    set times {0 1 2 3 4 5}
+    set values {0 4 8 4 0 4}
+    list [series_crossing $times $values 0 6 1] [series_crossing $times $values 2 2 0] \
+        [series_crossing $times $values 4 9 1]
+} -result {1.5 3.5 -1}
+
+test model-tail-swapped-edge "the push tail read on the pull tail's step fails" -body {
+    set readings $known_readings
+    dict set readings push_steps [dict get $readings pull_steps]
+    tail_dynamics $readings push [tail_levels [dict get $readings push_on] [dict get $readings push_off] 1 push] \
+        6e-6 15e6 [model_step]
+} -returnCodes error -result "the push tail carries no current before its release"
 
 test model-tail-sweep "a dc sweep of the error from zero is read one way or the other" -body {
     list [tail_sweep [read_case model_tails_sweep.txt] 0.001 3 -1] \
