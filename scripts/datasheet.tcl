@@ -304,7 +304,7 @@ proc figure_like {values pattern} {
 }
 
 set model_figures {undershoot_model_mv undershoot_transistors_mv model_err_pct overshoot_model_mv
-    overshoot_transistors_mv readout_pulses readout_worst_dip_mv readout_settled_err_mv}
+    overshoot_transistors_mv model_overshoot_err_pct readout_pulses readout_worst_dip_mv readout_settled_err_mv}
 
 proc read_model {folder} {
     global model_figures
@@ -851,25 +851,33 @@ proc layout_rows {core} {
     return $rows
 }
 
+# the model's undershoot and overshoot error at each corner, with the undershoot row's limit
 proc agreement_rows {ldo corners} {
-    set rows {}
+    set found {}
     foreach row [dict get $ldo rows] {
-        if {[dict get $row name] ne "model_agreement"} {
+        set name [dict get $row name]
+        if {$name ni {model_agreement model_overshoot_agreement}} {
             continue
         }
+        dict set found $name limit [limit_words [dict get $row limit] [dict get $row unit]]
         foreach entry [dict get $row values] {
             lassign $entry where value
-            dict set found [lindex [split $where] 0] $value
-        }
-        foreach name [dict keys $corners] {
-            if {![info exists found] || ![dict exists $found $name]} {
-                error "build/signoff/ldo/spec/values.csv has no model_agreement at $name"
-            }
-            lappend rows [list $name [format %.1f [dict get $found $name]] [limit_words [dict get $row limit] [dict get $row unit]]]
+            dict set found $name [lindex [split $where] 0] $value
         }
     }
-    if {![llength $rows]} {
-        error "signoff/ldo.toml has no row model_agreement"
+    set rows {}
+    foreach corner [dict keys $corners] {
+        set line [list $corner]
+        foreach name {model_agreement model_overshoot_agreement} {
+            if {![dict exists $found $name]} {
+                error "signoff/ldo.toml has no row $name"
+            }
+            if {![dict exists $found $name $corner]} {
+                error "build/signoff/ldo/spec/values.csv has no $name at $corner"
+            }
+            lappend line [format %.1f [dict get $found $name $corner]]
+        }
+        lappend rows [concat $line [list [dict get $found model_agreement limit]]]
     }
     return $rows
 }
@@ -1047,21 +1055,20 @@ proc document {parts} {
         [concat [list Corner Figure] [dict values $::circuits]] $comparison_rows] \n
 
     append text [heading "Behavioural model" -] \n
-    append text [wrap "The real-number SystemVerilog model runs in Verilator. Its gain, bandwidth, slew currents\
-        and ground current are fitted from block simulations at each corner, and the model bench of\
-        ``signoff run signoff/ldo.toml`` compares its fast-range undershoot with that of the extracted core at\
-        each corner."] \n
-    append text [list_table "Model undershoot against the transistors (signoff run signoff/ldo.toml, model and extracted core)" \
-        {Corner "Error (%)" Limit} $agreement] \n
+    append text [wrap "The real-number SystemVerilog model runs in Verilator. Its amplifier (the class-A stage\
+        and both added tails), pass device, passives and ground current are fitted from block simulations at\
+        each corner, and the model bench of ``signoff run signoff/ldo.toml`` compares its fast-range\
+        undershoot and overshoot with those of the extracted core at each corner."] \n
+    append text [list_table "Model undershoot and overshoot against the transistors (signoff run signoff/ldo.toml, model and extracted core)" \
+        {Corner "Undershoot error (%)" "Overshoot error (%)" Limit} $agreement] \n
     set model_values [dict get $model figures]
     append text [wrap "At tt, ``make model CORNER=tt`` gives an undershoot of\
         [format %.1f [dict get $model_values undershoot_model_mv]] mV for the model and\
         [format %.1f [dict get $model_values undershoot_transistors_mv]] mV for the transistors, an error of\
-        [format %.1f [dict get $model_values model_err_pct]]%. Only the undershoot is held to the\
-        specification's 20%. The release is not, and there the model overshoots by\
+        [format %.1f [dict get $model_values model_err_pct]]%, and an overshoot of\
         [format %.1f [dict get $model_values overshoot_model_mv]] mV against the transistors'\
-        [format %.1f [dict get $model_values overshoot_transistors_mv]] mV. A chip simulation that needs\
-        the overshoot takes it from the transistors."] \n
+        [format %.1f [dict get $model_values overshoot_transistors_mv]] mV, an error of\
+        [format %.1f [dict get $model_values model_overshoot_err_pct]]%. Both are held to 20%."] \n
     append text [figure_block model_step.png "Fast-range load step at tt, model against transistors (make model\
         CORNER=tt)."] \n
     lassign [dict get $model width] width_name width width_unit

@@ -787,7 +787,7 @@ proc transistor_step {folder header cells vdd} {
 
 proc error_pct {model transistors} {
     if {![is_number $model] || ![is_number $transistors] || $transistors <= 0} {
-        error "no undershoot to compare: model $model, transistors $transistors"
+        error "no excursion to compare: model $model, transistors $transistors"
     }
     return [expr {100.0 * abs($model - $transistors) / $transistors}]
 }
@@ -818,7 +818,8 @@ proc model_check {folder header cells vdd about} {
     set result [parameter_figures $parameters]
     lappend result undershoot_model_mv [format %.6g $model_mv] undershoot_transistors_mv $transistors_mv \
         model_err_pct [format %.4g [error_pct $model_mv $transistors_mv]] \
-        overshoot_model_mv [format %.6g $model_over_mv] overshoot_transistors_mv $transistors_over_mv
+        overshoot_model_mv [format %.6g $model_over_mv] overshoot_transistors_mv $transistors_over_mv \
+        model_overshoot_err_pct [format %.4g [error_pct $model_over_mv $transistors_over_mv]]
     return [list $result $binary]
 }
 

@@ -449,6 +449,23 @@ test characteristic-row "the run and the view reach the table row" -body {
     characteristic_row $datasheet_row "signoff run signoff/ldo.toml" "extracted core"
 } -result {{Fast undershoot} 108 138.2 173.6 mV {at most 250 mV} ss_hot met {signoff run signoff/ldo.toml, extracted core}}
 
+set agreement_ldo {rows {
+    {name model_agreement limit "at most 20" unit % values {{"ss_hot" 3.0 schematic} {"tt" 3.7 schematic}}}
+    {name vout_low limit "at least 1.365" unit V values {{"tt" 1.40 schematic}}}
+    {name model_overshoot_agreement limit "at most 20" unit % values {{"tt" 4.2 schematic} {"ss_hot" 9.6 schematic}}}}}
+
+test agreement-rows "each corner's undershoot and overshoot error, whichever order the values come in" -body {
+    agreement_rows $agreement_ldo {tt {} ss_hot {}}
+} -result {{tt 3.7 4.2 {at most 20 %}} {ss_hot 3.0 9.6 {at most 20 %}}}
+
+test agreement-missing "a corner without an overshoot error, or no overshoot row, fails" -body {
+    set ldo $agreement_ldo
+    set rows [dict get $ldo rows]
+    lset rows 2 [dict replace [lindex $rows 2] values {{"tt" 4.2 schematic}}]
+    list [catch {agreement_rows [dict replace $ldo rows $rows] {tt {} ss_hot {}}} message] $message \
+        [catch {agreement_rows [dict replace $ldo rows [lrange $rows 0 1]] {tt {}}} message] $message
+} -result {1 {build/signoff/ldo/spec/values.csv has no model_overshoot_agreement at ss_hot} 1 {signoff/ldo.toml has no row model_overshoot_agreement}}
+
 test characteristic-model "a row of the model bench is tagged model" -body {
     lindex [characteristic_row [dict merge $datasheet_row {figure model.model_err_pct}] "signoff run signoff/ldo.toml" "extracted core"] end
 } -result {signoff run signoff/ldo.toml, model}
