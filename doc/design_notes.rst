@@ -309,8 +309,48 @@ Model undershoot shallower than the transistors
    at every instant matches the fitted table within 0.1%, but the amplifier pulls only 5 to 7 uA
    (its fixed tail) for the first 30 ns and its added tails regenerate to 20 uA near 40 ns,
    while the one-pole transconductor reaches its gm times the error within about 10 ns. The
-   model therefore pulls pg down earlier. The error is within the specification's 20%, so the
-   model keeps its single pole and its clip at the tails' peak current.
+   model therefore pulls pg down earlier. The error was within the specification's 20%, so the
+   model first kept its single pole and its clip at the tails' peak current.
+
+Model overshoot 40% above the transistors
+   With that amplifier the model overshot the load release by 145.7 mV at tt against the
+   transistors' 104.0 mV, and by 173.9 against 126.8 mV at ss_hot (make model, drawn leaves
+   extracted). Through the release the transistors' pass current matched the fitted table within
+   2 uA, and the two pg waveforms moved together for the first 50 ns. The amplifier did not. At
+   30 to 55 mV of error the transconductor gave gm times the error, 5 to 8 uA, and never reached
+   its clip at the 21 uA peak of block_ea's 50 mV step, while the transistors' push tail fired
+   beyond about 17 mV of error and brought the amplifier to 20 uA at the overshoot's peak, 110 ns
+   after the edge. The model's amplifier is now the class-A stage, which saturates at its own
+   6.4 uA (push) and 6.6 uA (pull), and the two added tails, each with its static current over
+   the error from dc sweeps of ldo_ea with and without the tails, reached by regeneration fitted
+   on the block's 50 mV steps.
+   At tt the overshoot is 99.6 against 104.0 mV and at ss_hot 114.6 against 126.8 mV.
+
+Added tails regenerating at one rate
+   With one regeneration rate fitted on the 50 mV steps, a trial fit at tt gave 87.0 mV of
+   overshoot (model). During the release the error stays 20 to 30 mV for some 40 ns, just past
+   the push tail's threshold, and there the model's tail rose about 5 ns before the transistors'
+   and carried 1.5 to 2 uA more. Steps of 20 to 120 mV on ldo_ea alone (tt, fast-range bias,
+   extracted) showed why: the transistors' push tail reaches 10% of its level 32 ns after a 20 mV
+   step but 12 ns after a 120 mV step. The rate is therefore scaled by the tail's level against
+   the fixed tail's current, L / (L + I_A). Replayed on the 30, 80 and 120 mV steps, which the fit
+   does not see, the fitted tails then reach 10% of their level within 3 ns of the transistors'.
+
+Added tails read from the input error
+   A trial that drove the tails from the input error, not from the pair's error behind its
+   pole, let them fire before the side nodes had moved, and the overshoot at tt fell to
+   78.4 mV (model). The sensing copies sit on the side nodes, so the tails read the pair's error.
+
+pg above the transistors' at full load
+   At 10 mA the model's pg sits 3 mV above the transistors', because the model has no resistance
+   in its rails and the transistors' pass device sees 2.5 mV less V_SG through the bench's 0.1 Ohm
+   and the 0.15 Ohm vin rail. A stimulus that lowered vin by that drop moved the overshoot at tt by
+   0.3 mV (model), so the rails stay out of the model.
+
+Crossing time cut to whole steps
+   The fit's crossing time of a series divided with Tcl's integer arithmetic when the samples
+   were integers, which a unit test caught as a crossing half a step early. It now divides in
+   floating point. The decks' records are always floating point, so no fit had been affected.
 
 Current-sink load below ground
    The first decks of ``make outside`` loaded vout with the 0.05 mA current sink of the

@@ -101,7 +101,7 @@ The design beats the plain amplifier of equal idle current at every corner, by 1
 
 ## Behavioural model
 
-`model/ldo_model.sv` is a real-number SystemVerilog model of the regulator for the chip's own simulations, run in Verilator with `--timing`. Its state is the voltage on pg, on vout, across Cc and on fb, and the amplifier's output current. The amplifier is a transconductor with one pole, clipped at the push and pull currents of the tails, with its output conductance and capacitance at pg. The pass device is a table of current over V_SG and V_SD on a 5 by 25 mV grid, with its gate and drain capacitances over V_SG. Cc with Rz, Cd, the divider with Cff, the bench's 100 pF load and the wire loads are plain capacitors and resistors, and the preload and the ground current are constants for each range. It integrates with one fixed step of 50 ps (`STEP_NS`), and a missing, unreadable or incomplete parameter file stops it with `$fatal`.
+`model/ldo_model.sv` is a real-number SystemVerilog model of the regulator for the chip's own simulations, run in Verilator with `--timing`. Its state is the voltage on pg, on vout, across Cc and on fb, the pair's error and the current of each added tail. The amplifier follows its transistors. The input error reaches the pair's side nodes through one pole, and the class-A stage turns it into I_A tanh(gm e / I_A) at pg, where gm is the gain at balance and I_A the stage's own saturation current on each side. Each added tail adds a current at pg whose static level L(e) is zero up to its threshold and then rises towards its peak. Below that level the tail regenerates from a seed x0 as dx/dt = (x + x0)(L - x) / ((L + I_A) tau_rise), so it grows faster the further the error is past the threshold, and above it the tail falls back with tau_fall. The output conductance and capacitance at pg complete the amplifier. The pass device is a table of current over V_SG and V_SD on a 5 by 25 mV grid, with its gate and drain capacitances over V_SG. Cc with Rz, Cd, the divider with Cff, the bench's 100 pF load and the wire loads are plain capacitors and resistors, and the preload and the ground current are constants for each range. It integrates with one fixed step of 50 ps (`STEP_NS`), and a missing, unreadable or incomplete parameter file stops it with `$fatal`.
 
 | Port | Type | Function |
 |---|---|---|
@@ -113,16 +113,27 @@ The design beats the plain amplifier of equal idle current at every corner, by 1
 | ground_current | output real | ground current of the range in A |
 | PARAMETERS | parameter string | parameter file, or `+ldo_parameters=` when empty |
 
-`scripts/model.tcl` writes the parameter file at one corner from the block simulations: `benches/model_ea.sp` (ldo_bias feeding ldo_ea: gm and its fall, output conductance and capacitance at pg, input capacitance, offset, supply currents), `benches/block_ea.sp` at that ibn (push and pull currents), `benches/model_pass.sp` (the pass table and capacitances), `benches/block_miller.sp`, `benches/model_passives.sp` (divider, Cff and the bench's load) and the wire loads of `spice/ldo_loop.spice`. The `model` bench of `signoff/ldo.toml` does the same on the sign-off netlist at each locked corner and prints the model's error in fast undershoot against `benches/step_fast.sp` on the same netlist. The figures below are from `signoff sim signoff/ldo.toml model --corner NAME` on each corner with the drawn leaves extracted.
+`scripts/model.tcl` writes the parameter file at one corner from block simulations of that corner alone, never from the whole-circuit step that the model is compared with. The amplifier's parameters come from these decks, each in both ranges at the ibn that ldo_bias delivers:
 
-| Corner | Model undershoot | Transistor undershoot | Error |
-|---|---|---|---|
-| tt | 125.2 mV | 138.2 mV | 9.4% |
-| ss_cold | 108.1 mV | 121.2 mV | 10.8% |
-| ss_hot | 157.1 mV | 173.6 mV | 9.5% |
-| ff_cold | 98.7 mV | 108.0 mV | 8.6% |
+| Parameter | Meaning | Fitted from |
+|---|---|---|
+| amp_gm, amp_pole | gain at balance and the frequency where it has fallen by 3 dB | `benches/model_ea.sp`, ac |
+| amp_gain, amp_cout, amp_cin, amp_offset, amp_hold | output conductance and capacitance at pg, input capacitance, offset and the pg voltage at balance | `benches/model_ea.sp` |
+| class_a_push, class_a_pull | class-A saturation current each way | `benches/model_tails.sp`, pg current 150 mV either side of balance with the added tails' gates held at ground |
+| push_level, pull_level | each tail's static current at pg on a 1 mV grid to 150 mV | `benches/model_tails.sp`, dc sweeps with the tails less the same sweeps without them |
+| push_seed, pull_seed, push_rise, pull_rise | seed and regeneration time constant | `benches/model_tails.sp`, 50 mV steps: the times to 10% and to 90% of the settled level |
+| push_fall, pull_fall | fall time constant | the same steps: the time back to half the level after the error returns |
 
-The model reads shallower at every corner because its transconductor pulls pg at once, while the transistors' added tails regenerate some 30 ns after the edge (design notes, Behavioural model). `make model` also runs 1,000 pulses from 0.5 to 10 mA with 100 ns edges, 1 us at 10 mA in every 4 us row, on the model alone. Only the undershoot is held to the specification's 20%. At tt the model overshoots by 145.7 mV on the release against the transistors' 104.0 mV (make model CORNER=tt), so a chip simulation that needs the overshoot takes it from the transistors. At ss_hot the worst dip is 157.1 mV and the worst settled error 6.1 mV against 1.400 V (model).
+The seeds and time constants are found by replaying the model's own equations, at its own step, on the input that the deck recorded, so the fit needs no knowledge of how the amplifier senses its error. The pass device comes from `benches/model_pass.sp` (table and capacitances), the Miller network from `benches/block_miller.sp`, the divider, Cff and the bench's load from `benches/model_passives.sp`, and the wire loads from `spice/ldo_loop.spice`. The `model` bench of `signoff/ldo.toml` does the same on the sign-off netlist at each locked corner and prints the model's error in fast undershoot (`model_err_pct`, the locked row) and in fast overshoot (`model_overshoot_err_pct`, the project row `model_overshoot_agreement`) against `benches/step_fast.sp` on the same netlist. Both are held to 20%. The figures below are from `make model CORNER=NAME` at each corner with the drawn leaves extracted.
+
+| Corner | Undershoot, model | Undershoot, transistors | Error | Overshoot, model | Overshoot, transistors | Error |
+|---|---|---|---|---|---|---|
+| tt | 133.0 mV | 138.2 mV | 3.7% | 99.6 mV | 104.0 mV | 4.2% |
+| ss_cold | 116.7 mV | 121.2 mV | 3.7% | 83.1 mV | 86.6 mV | 4.1% |
+| ss_hot | 168.5 mV | 173.6 mV | 3.0% | 114.6 mV | 126.8 mV | 9.6% |
+| ff_cold | 103.5 mV | 108.0 mV | 4.2% | 79.6 mV | 83.8 mV | 5.0% |
+
+The model rings at the transistors' period on both edges and reads a little low at every corner, most on the release at ss_hot, where its dip in the middle of the ramp runs 15 mV deeper than the transistors' (design notes, Behavioural model). `make model` also runs 1,000 pulses from 0.5 to 10 mA with 100 ns edges, 1 us at 10 mA in every 4 us row, on the model alone. At ss_hot the worst dip is 168.5 mV and the worst settled error 4.9 mV against 1.400 V (make model CORNER=ss_hot, model).
 
 ## Ports
 
