@@ -224,7 +224,7 @@ proc swap_link {text cell sensing driven} {
 }
 
 # nets that serve only the positive-feedback loops; every net named clamp_* does too
-set loop_only_nets {pull_sense pull_gate pull_limit push_sense push_gate push_limit side_a_copy}
+set loop_only_nets {pull_sense pull_gate pull_limit push_sense push_gate push_limit side_a_copy side_b_copy}
 
 proc is_loop_only {node} {
     global loop_only_nets
