@@ -123,6 +123,80 @@ Tails within 20 ns, third attempt
    With the loads in two fingers and the limits at 22 um, ``signoff run signoff/ldo.toml`` gives
    3.92 and 4.25 uA on the extracted core, and the peak on the block bench is near 23 uA.
 
+Tails that start after the dip
+   At equal supply current the tails bought nothing on the undershoot (164.3 against 165.3 mV
+   at ss_hot, schematic). Each sensing node rested near 0 V, starved by its threshold sink, and
+   had to climb to the added tail's V_GS on the small difference current, so the pull tail
+   carried 1 uA only 20 ns after fb passed its threshold, when most of the dip was over. Each
+   node is now held about 0.1 V below that V_GS by an nfet follower (m_pull_clamp,
+   m_push_clamp) whose gate comes from a replica of the added tail at a fourteenth of its 1 uA
+   current density under a replica of the follower, both biased from ibn, so that the rest
+   tracks process and temperature. block_ea gives 0.10 to 0.135 V below the 1 uA gate voltage at
+   ss_hot and 0.099 V at ss_cold. The clamp carries the threshold's excess over the sense copy,
+   which counts in the supply.
+
+Sensing current given to the plain copy
+   Three half-size sense copies drew 3.6 of the amplifier's 14.4 uA, and at equal supply the
+   plain copy's tail turned that into gm. The copies are now a sixth of a side (W = 1.25,
+   L = 1.5 um), so four of them (two sense copies and two threshold references) and the two
+   clamps draw less than the three half copies did. The added tails were shortened to
+   L = 0.15 um so that their gates load the sensing nodes less, and the thresholds were lowered
+   from 3 to 1.5 times the other side. On the schematic at ss_hot the fast step went from
+   164.3 / 118.4 to 156.2 / 94.3 mV at 15.0 uA, against 181.2 / 198.8 mV for the plain copy at
+   the same supply (compare, schematic).
+
+Threshold flipped by mismatch at 1.25 to 1
+   A candidate with copies of W = 0.625, L = 1 um, diodes of 1 by 0.5 um and the threshold at
+   1.25 to 1 gave 158.5 mV at ss_hot (22% ahead of the plain copy), but in 12 fixed-seed
+   samples at tt five tails rested between 1 and 6 uA at balance, because the mismatch of such
+   small mirrors is larger than the 25% between the threshold and balance. The copies are now
+   1.25 by 1.5 um, the threshold diodes 2 by 0.5 um and the threshold 1.5 to 1, which keeps the
+   largest rest at 0.54 uA and every 1 uA onset at least 3.6 mV from balance in 16 samples.
+
+Bursts after the ramp
+   The tails track the 95 uA/ns ramp in bursts some 35 ns apart, and with the cross-coupled load
+   at k = 0.5 or with the fixed tail at three times ibn a third burst crossed half its peak just
+   after the ramp ended, at ss_hot or ss_cold (step_fast, schematic). A fixed tail of three
+   times ibn gave the best undershoot at equal supply, 19.6% ahead at ss_hot, but fired late on
+   one edge at two corners. The load's cross-coupled pair went to k = 0.2, the fixed tail stays
+   at four times ibn, and the push side's sensing diode is a tenth wider than the pull side's,
+   which leaves no firing after either ramp at the four corners, at 1.95 V and at ff and tt hot.
+
+Slow tails weak at the ff crossings, again
+   With copies of W = 0.84 um the static pull current at 50 mV of error in the slow range at ff
+   with 1.70 V was only 8.4 uA (block_ea, schematic), since the loop no longer regenerates there.
+   The copies went to W = 1.25 um and the pull side's sensing diode to 0.5 um, which gives
+   10.6 uA (ff cold) and 11.2 uA (ff hot) at 200 ns.
+
+Range change fires the pull tail
+   With the threshold near 1.25 to 1, switching to the fast range at 0.05 mA added the 30 uA
+   preload within 10 ns, vout fell 20 mV and the pull tail reached 2 to 7 uA at every corner. In
+   ldo_bias the preload switch's gate now ramps, charged by a quarter of ibias and discharged by
+   half of it into 0.45 pF of MIM, so vout moves by at most 7 mV and neither tail passes 0.2 uA
+   after either change (func, schematic).
+
+Output sigma from the pull mirror
+   With the smaller, faster loads the pull mirror of W = 2, L = 0.5 um set most of the output's
+   mismatch, 7.0 mV of sigma at tt (16 samples, schematic). It is now 4 by 1 um, which gives
+   5.0 mV. Its output device is 0.9 of the diode (W = 3.6 um) because the output's drain sits
+   0.5 V above the diode's, and that centres the amplifier's offset and the two thresholds
+   about balance (vout 1.4007 V at tt against 1.4062 V with equal devices).
+
+Tails within 20 ns, fourth attempt
+   With the clamped sensing the 50 mV step gives 4.4 uA (push) and 3.9 uA (pull) at pg 20 ns
+   after the step at ss_hot (block_ea, schematic), against 100 uA. The tails reach 1 uA 12.7 and
+   16.9 ns after fb passes their static threshold in the closed loop (step_fast, schematic),
+   because the sense copies follow the side nodes, whose load gates and the pair's drains
+   make a time constant of several nanoseconds, and then regenerate to about 30 uA in a further
+   10 ns. Copies of a quarter of a side shortened the lag to 10 to 15 ns but fired after the
+   ramp. Both rows and the lag row stay pending with these figures.
+
+Tail headroom at the peak, fifth attempt
+   The 88 um limits and the short added tails raise the peak, and at ss_cold in the fast range
+   the tail node falls to 0.100 V at the peak (block_ea, schematic), against 0.143 V before. An
+   earlier candidate with 66 um limits gave 0.108 V there, and one with 44 um limits let a burst
+   cross half its peak after the ramp at ss_hot with 1.95 V. The row stays pending.
+
 Pass device and Miller network
 -------------------------------
 
