@@ -162,7 +162,7 @@ C {lab_pin.sym} 1080 -440 0 0 {name=l_range_b_soft_1 sig_type=std_logic lab=rang
 N 1120 -410 1120 -110 {}
 C {lab_wire.sym} 1120 -300 0 0 {name=l_pre_gate_2 sig_type=std_logic lab=pre_gate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -200 0 0 {name=c_soft W=15 L=15 MF=1}
-T {0.5 pF ramp capacitor} 1260 -200 0 0 0.15 0.15 {}
+T {0.45 pF ramp capacitor} 1270 -150 0 0 0.15 0.15 {}
 N 1120 -260 1240 -260 {}
 N 1240 -260 1240 -230 {}
 N 1240 -170 1240 160 {}

@@ -279,13 +279,13 @@ N 1860 210 1860 300 {}
 T {clamps} 2060 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet3_01v8.sym} 2080 0 0 0 {name=m_pull_clamp W=3 L=1 nf=1 body=gnd}
 T {holds pull_sense 0.1 V
-below its tail's 1 uA gate} 2110 30 0 0 0.15 0.15 {}
+below its tail's 1 uA gate} 2110 -70 0 0 0.15 0.15 {}
 N 2100 -30 2100 -620 {}
 C {lab_pin.sym} 2060 0 0 0 {name=l_clamp_gate_29 sig_type=std_logic lab=clamp_gate}
 C {lab_pin.sym} 2100 30 0 1 {name=l_pull_sense_30 sig_type=std_logic lab=pull_sense}
 C {sky130_fd_pr/nfet3_01v8.sym} 2320 0 0 0 {name=m_push_clamp W=3 L=1 nf=1 body=gnd}
 T {holds push_sense 0.1 V
-below its tail's 1 uA gate} 2350 30 0 0 0.15 0.15 {}
+below its tail's 1 uA gate} 2350 -70 0 0 0.15 0.15 {}
 N 2340 -30 2340 -620 {}
 C {lab_pin.sym} 2300 0 0 0 {name=l_clamp_gate_31 sig_type=std_logic lab=clamp_gate}
 C {lab_pin.sym} 2340 30 0 1 {name=l_push_sense_32 sig_type=std_logic lab=push_sense}
