@@ -18,14 +18,29 @@ array set ea {
     pair_length 1
     load_width 2.5
     load_length 1
+    cross_width 1
+    copy_width 1.25
+    copy_length 1.5
     short_length 0.5
-    sense_width 1
     side_diode_width 2
-    pull_threshold_width 6
-    push_threshold_width 3
-    mirror_width 2
+    threshold_width 3
+    fast_length 0.15
+    pull_sense_width 0.5
+    push_sense_width 0.55
+    mirror_length 1
+    pull_diode_width 4
+    pull_width 3.6
+    clamp_width 3
+    clamp_length 1
+    follower_width 1
+    clamp_pfet_length 2
+    clamp_mirror_width 2
+    clamp_source_width 1
     added_width 2
+    replica_fingers 6
     limit_width 11
+    sink_width 1
+    sink_length 8
     tail_width 1
     tail_length 4
     track 1.0
@@ -169,6 +184,11 @@ proc put {island x y} {
     return $island
 }
 
+# places an island with one contact at x and its gate pads, or its middle, on y
+proc seat {island index x y} {
+    return [put $island [expr {$x - [column $island $index]}] [expr {$y - [pad $island]}]]
+}
+
 proc column {island index} {
     return [lindex [dict get $island contacts] $index]
 }
@@ -187,15 +207,34 @@ proc strap {x y track} {
     contact via1 $x $track
 }
 
+# via1 of the least size on a contact strip, for strips too close for a full contact
+proc tack {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
 proc track {x1 x2 y} {
     wire metal2 $x1 $y $x2 $y 0.4
 }
 
+# the pad row of an island, or under gates shorter than 0.26 um, where the kit
+# alternates the gate contacts, its low or high row
+proc row {island {side ""}} {
+    set low [dict get $island pad_low]
+    set high [dict get $island pad_high]
+    switch -- $side {
+        low {set high [expr {$low + 0.23}]}
+        high {set low [expr {$high - 0.23}]}
+    }
+    return [list $low $high]
+}
+
 # joins the gate pads of fingers first to last
-proc bar {island first last} {
+proc bar {island first last {side ""}} {
     set half [dict get $island pad_half]
-    rect metal1 [expr {[finger $island $first] - $half}] [dict get $island pad_low] \
-        [expr {[finger $island $last] + $half}] [dict get $island pad_high]
+    lassign [row $island $side] low high
+    rect metal1 [expr {[finger $island $first] - $half}] $low [expr {[finger $island $last] + $half}] $high
 }
 
 # ties a gate pad to the contact strip beside it
@@ -355,9 +394,10 @@ proc ldo_miller {} {
 
 # ldo_ea
 # The pfets share one n-well row on top, gates contacted upward and drains
-# downward. Under the track channel the ABBA input pair takes the left and the
-# sensing and mirror nfets the right, with the added tails and their limits
-# under the sensing diodes. The long tail and the ibn diode fill two rows at the
+# downward. Under the track channel the ABBA input pair takes the left. On the
+# right the sensing, mirror and clamp nfets stand in one row with their gate
+# pads in line, the added tails and their replica below them, then the limits
+# and the clamp sink. The long tail and the ibn diode fill two rows at the
 # bottom whose contacts face each other across one channel.
 
 proc ldo_ea {} {
@@ -368,27 +408,35 @@ proc ldo_ea {} {
     set above {topc 1 botc 0}
     set below {topc 0 botc 1}
     set short $ea(short_length)
+    set fast $ea(fast_length)
     set pitch $ea(track)
 
     # devices
     set pair [island ldo_ea_pair $lvt [list w $ea(pair_width) l $ea(pair_length) nf 8 {*}$below]]
     set dummy [island ldo_ea_dummy $lvt [list w $ea(pair_width) l $ea(pair_length) nf 1 {*}$below]]
     set load [list w $ea(load_width) l $ea(load_length) {*}$above]
-    set cross [island ldo_ea_cross $pfet [list nf 2 {*}$load]]
+    set cross [island ldo_ea_cross $pfet [list w $ea(cross_width) l $ea(load_length) nf 2 {*}$above]]
     set loads [island ldo_ea_loads $pfet [list nf 4 {*}$load]]
-    set copy [island ldo_ea_copy $pfet [list nf 1 {*}$load]]
-    set copies [island ldo_ea_copies $pfet [list nf 2 {*}$load]]
     set output [island ldo_ea_output $pfet [list nf 4 {*}$load]]
-    set side_diode [island ldo_ea_side_diode $nfet \
-        [list w $ea(side_diode_width) l $short nf 1 {*}$below]]
-    set pull_threshold [island ldo_ea_pull_threshold $nfet \
-        [list w $ea(pull_threshold_width) l $short nf 1 {*}$below]]
-    set sense [island ldo_ea_sense $lvt [list w $ea(sense_width) l $short nf 2 {*}$below]]
-    set push_threshold [island ldo_ea_push_threshold $nfet \
-        [list w $ea(push_threshold_width) l $short nf 1 {*}$below]]
-    set mirror [island ldo_ea_mirror $nfet [list w $ea(mirror_width) l $short nf 2 {*}$below]]
-    set added [island ldo_ea_added $lvt [list w $ea(added_width) l $short nf 4 {*}$above]]
-    set limits [island ldo_ea_limits $nfet [list w $ea(limit_width) l $short nf 4 {*}$below]]
+    set copies [island ldo_ea_copies $pfet [list w $ea(copy_width) l $ea(copy_length) nf 2 {*}$above]]
+    set clamp_pfet [list l $ea(clamp_pfet_length) nf 1 {*}$above]
+    set clamp_mirror [island ldo_ea_clamp_mirror $pfet [list w $ea(clamp_mirror_width) {*}$clamp_pfet]]
+    set clamp_source [island ldo_ea_clamp_source $pfet [list w $ea(clamp_source_width) {*}$clamp_pfet]]
+    set side_diode [island ldo_ea_side_diode $nfet [list w $ea(side_diode_width) l $short nf 1 {*}$below]]
+    set threshold [island ldo_ea_threshold $nfet [list w $ea(threshold_width) l $short nf 1 {*}$below]]
+    set pull_sense [island ldo_ea_pull_sense $lvt [list w $ea(pull_sense_width) l $fast nf 1 {*}$below]]
+    set push_sense [island ldo_ea_push_sense $lvt [list w $ea(push_sense_width) l $fast nf 1 {*}$below]]
+    set mirror [list l $ea(mirror_length) nf 1 {*}$below]
+    set pull_diode [island ldo_ea_pull_diode $nfet [list w $ea(pull_diode_width) {*}$mirror]]
+    set pull [island ldo_ea_pull $nfet [list w $ea(pull_width) {*}$mirror]]
+    set clamps [island ldo_ea_clamps $nfet [list w $ea(clamp_width) l $ea(clamp_length) nf 2 {*}$below]]
+    set follower [island ldo_ea_follower $nfet \
+        [list w $ea(follower_width) l $ea(clamp_length) nf 1 {*}$below]]
+    set added [list w $ea(added_width) l $fast {*}$above]
+    set tails [island ldo_ea_added $lvt [list nf 4 {*}$added]]
+    set replica [island ldo_ea_replica $lvt [list nf $ea(replica_fingers) {*}$added]]
+    set limits [island ldo_ea_limits $nfet [list w $ea(limit_width) l $short nf 16 {*}$below]]
+    set sink [island ldo_ea_sink $nfet [list w $ea(sink_width) l $ea(sink_length) nf 1 {*}$below]]
     set tail [list w $ea(tail_width) l $ea(tail_length) nf 12]
     set upper [island ldo_ea_upper $nfet [list {*}$tail {*}$above]]
     set lower [island ldo_ea_lower $nfet [list {*}$tail {*}$below]]
@@ -396,7 +444,9 @@ proc ldo_ea {} {
     cellname create ldo_ea_parts
     load ldo_ea_parts
 
-    # channel tracks, counted up from the top of the pair's contacts
+    # channel tracks, counted up from the top of the pair's contacts. Right of the
+    # pair the same levels carry other nets: 1 gnd, 2 pull_sense, 3 push_sense,
+    # 4 clamp_ref, 5 the diode and mirror inputs, 6 pg, clamp_gate and clamp_bias.
     set tail_y $pitch
     set side_b_y [expr {2 * $pitch}]
     set side_a_y [expr {3 * $pitch}]
@@ -404,6 +454,10 @@ proc ldo_ea {} {
     set upper_b_y [expr {5 * $pitch}]
     set upper_a_y [expr {6 * $pitch}]
     set vin_y [expr {7 * $pitch}]
+    set pfet_y [expr {8 * $pitch}]
+    for {set index 1} {$index <= 6} {incr index} {
+        set level($index) [expr {$index * $pitch}]
+    }
 
     # input pair and its dummies, 0.5 um of field between the diffusions
     set pair [put $pair 0 [expr {-[dict get $pair strip_high]}]]
@@ -416,40 +470,61 @@ proc ldo_ea {} {
     set side_a_x [expr {$left_tap_x - 1.2}]
     set side_b_x [expr {$side_a_x - 1.2}]
     set tail_x [expr {$right_tap_x + 1.0}]
+    set join_x [expr {$tail_x + 1.0}]
 
-    # sensing and mirror nfets, gate pads in one line
-    set pad_y [expr {$gnd_y - 1.0 - [dict get $pull_threshold strip_high] + [pad $pull_threshold]}]
-    set x [expr {$tail_x + 1.0 + [column $side_diode 1] + 0.145}]
-    set side_diode [put $side_diode $x [expr {$pad_y - [pad $side_diode]}]]
-    set x [expr {[column $side_diode 1] + 0.9 + [column $pull_threshold 1] + 0.145}]
-    set pull_threshold [put $pull_threshold $x [expr {$pad_y - [pad $pull_threshold]}]]
-    set x [expr {[column $pull_threshold 1] + 0.9 + [column $sense 2] + 0.145}]
-    set sense [put $sense $x [expr {$pad_y - [pad $sense]}]]
+    # sensing row: each threshold beside its side diode, the sensing diodes between
+    set pad_y -4.5
+    set x [expr {$tail_x + 2.3}]
+    set side_a_diode [seat $side_diode 0 $x $pad_y]
+    set pull_threshold [seat $threshold 0 [expr {[column $side_a_diode 1] + 1.0}] $pad_y]
+    set pull_sense [seat $pull_sense 0 [expr {[column $pull_threshold 1] + 0.9}] $pad_y]
+    set push_sense [seat $push_sense 0 [expr {[column $pull_sense 1] + 0.8}] $pad_y]
+    set push_threshold [seat $threshold 0 [expr {[column $push_sense 1] + 0.9}] $pad_y]
+    set side_b_diode [seat $side_diode 0 [expr {[column $push_threshold 1] + 1.0}] $pad_y]
+    set middle [expr {([column $side_a_diode 0] + [column $side_b_diode 1]) / 2.0}]
 
-    # pfet row, with its drain contacts above the nfet contacts they meet
-    set y [expr {8 * $pitch - [dict get $loads strip_low]}]
+    # pfet row on one line of drain contacts: the sense copies together over the
+    # sensing row, then the output mirrors and the clamp pfets
+    set y [expr {$pfet_y - [dict get $copies strip_low]}]
+    set x [expr {$middle - 0.65 - [column $copies 2]}]
+    set copies_pull [put $copies $x $y]
+    set copies_push [put $copies [expr {[column $copies_pull 2] + 1.3 - [column $copies 0]}] $y]
+    set y [expr {$pfet_y - [dict get $loads strip_low]}]
     set loads [put $loads 0 $y]
     set x [expr {[column $loads 0] - 1.29 - [column $cross 2]}]
-    set cross [put $cross $x $y]
-    set copy [put $copy [expr {[column $side_diode 1] - [column $copy 0]}] $y]
-    set copies [put $copies [expr {[column $sense 0] - [column $copies 0]}] $y]
-    set output [put $output [expr {[column $copies 2] + 1.3 - [column $output 0]}] $y]
-    set x [expr {[column $copies 2] - [column $push_threshold 0]}]
-    set push_threshold [put $push_threshold $x [expr {$pad_y - [pad $push_threshold]}]]
-    set x [expr {[column $output 4] - [column $mirror 2]}]
-    set mirror [put $mirror $x [expr {$pad_y - [pad $mirror]}]]
-    set gnd_x [expr {[column $mirror 2] + 0.145 + 1.2}]
+    set cross [put $cross $x [expr {$pfet_y - [dict get $cross strip_low]}]]
+    set output [put $output [expr {[column $copies_push 2] + 1.3 - [column $output 0]}] $y]
+    set x [expr {[column $output 4] + 1.3 - [column $clamp_mirror 0]}]
+    set clamp_mirror [put $clamp_mirror $x [expr {$pfet_y - [dict get $clamp_mirror strip_low]}]]
+    set x [expr {[column $clamp_mirror 1] + 1.3 - [column $clamp_source 0]}]
+    set clamp_source [put $clamp_source $x [expr {$pfet_y - [dict get $clamp_source strip_low]}]]
+
+    # pull mirror under the output pfets, pg straight down; clamp followers under the
+    # clamp pfets with the shared vin contact under the mirror's source
+    set pull [seat $pull 1 [column $output 4] $pad_y]
+    set pull_diode [seat $pull_diode 1 [expr {[column $pull 0] - 1.0}] $pad_y]
+    set clamps [seat $clamps 1 [column $clamp_mirror 1] $pad_y]
+    set follower [seat $follower 0 [expr {[column $clamps 2] + 1.0}] $pad_y]
+    set gnd_x [expr {[column $follower 1] + 0.145 + 1.2}]
     set vin_x [expr {$gnd_x - 0.2}]
 
-    # added tails under the sensing diodes, their limits under them, contact for contact
-    set added_pad [expr {$pad_y - 3.2}]
-    set x [expr {[finger $sense 0] - [finger $added 0]}]
-    set added [put $added $x [expr {$added_pad - [pad $added]}]]
-    set added_tail_y [expr {[dict get $added strip_low] - $pitch}]
-    set limit_y [expr {[dict get $added strip_low] - 2 * $pitch}]
-    set limit_gnd_y [expr {[dict get $added strip_low] - 3 * $pitch}]
-    set y [expr {[dict get $added strip_low] - 4 * $pitch - [dict get $limits strip_high]}]
-    set limits [put $limits $x $y]
+    # added tails with the clamp replica between them, and the limits under them.
+    # The tail ends that leave downward sit over limit contacts of their own net.
+    set jog_y [expr {$pad_y - 2.2}]
+    set landing_y [expr {$jog_y - 0.85}]
+    set y [expr {$landing_y - 0.75 - [dict get $tails pad_high]}]
+    set span [expr {[column $tails 4] - [column $tails 0]}]
+    set x [expr {$middle - ([column $limits 1] + [column $limits 13] - $span) / 2.0}]
+    set pull_tail [seat $tails 4 [expr {$x + [column $limits 1]}] $y]
+    set replica [seat $replica $ea(replica_fingers) [expr {$x + [column $limits 8]}] $y]
+    set push_tail [seat $tails 4 [expr {$x + [column $limits 13]}] $y]
+    set drain_rail_y [expr {$y + $ea(added_width) / 4.0}]
+    set source_rail_y [expr {$y - $ea(added_width) / 4.0}]
+    set pull_limit_y [expr {[dict get $pull_tail pad_low] - 0.62}]
+    set push_limit_y [expr {$pull_limit_y - $pitch}]
+    set limit_gnd_y [expr {$pull_limit_y - 2 * $pitch}]
+    set limits [put $limits $x [expr {$limit_gnd_y - 0.8 - [dict get $limits strip_high]}]]
+    set sink [seat $sink 0 [expr {[column $limits 16] + 0.9}] [pad $limits]]
 
     # long tail rows, the right dummy's gate under the gnd spine
     set fb_y [expr {[pad $pair] - 1.2}]
@@ -495,32 +570,26 @@ proc ldo_ea {} {
     }
 
     # pfet sources and drains down to the channel
-    set low [dict get $loads strip_low]
-    foreach {island index} [list $cross 1 $loads 1 $loads 3 $copy 1 $copies 1 $output 1 $output 3] {
-        strap [column $island $index] $low $vin_y
+    foreach {island index} [list $cross 1 $loads 1 $loads 3 $copies_pull 1 $copies_push 1 \
+        $output 1 $output 3 $clamp_mirror 1 $clamp_source 0] {
+        strap [column $island $index] $pfet_y $vin_y
     }
     foreach {island index} [list $cross 0 $loads 0 $loads 4] {
-        strap [column $island $index] $low $upper_a_y
+        strap [column $island $index] $pfet_y $upper_a_y
     }
     foreach {island index} [list $cross 2 $loads 2] {
-        strap [column $island $index] $low $upper_b_y
+        strap [column $island $index] $pfet_y $upper_b_y
     }
-    strap [column $output 0] $low $upper_a_y
-    strap [column $output 4] $low $upper_a_y
-    strap [column $output 2] $low $upper_b_y
+    foreach {island index track} [list $copies_pull 0 5 $copies_pull 2 2 $copies_push 0 3 $copies_push 2 5 \
+        $output 0 6 $output 2 5 $clamp_mirror 0 6 $clamp_source 1 6] {
+        strap [column $island $index] $pfet_y $level($track)
+    }
+    set x [column $output 4]
+    wire metal1 $x $pfet_y $x [dict get $pull strip_high] 0.3
+    contact via1 $x $level(6)
     track [column $cross 1] $vin_x $vin_y
     track $side_a_x [column $loads 4] $upper_a_y
     track $side_b_x [column $loads 2] $upper_b_y
-    track [column $output 0] [column $output 4] $upper_a_y
-    track [column $output 2] [column $mirror 0] $upper_b_y
-
-    # drains that meet one nfet contact run straight down to it
-    foreach {top index bottom contact} [list $copy 0 $side_diode 1 $copies 0 $sense 0 \
-        $copies 2 $push_threshold 0 $output 4 $mirror 2] {
-        set x [column $top $index]
-        wire metal1 $x $low $x [dict get $bottom strip_high] 0.3
-    }
-    strap [column $mirror 0] [dict get $mirror strip_high] $upper_b_y
 
     # pfet gates up to side_a and side_b, and the load link
     set gate_y [dict get $loads pad_high]
@@ -528,11 +597,12 @@ proc ldo_ea {} {
     set gate_b_y [expr {$gate_a_y + $pitch}]
     bar $loads 1 2
     bar $output 1 2
-    foreach {island index} [list $cross 1 $loads 0 $loads 3 $copy 0 $copies 1 $output 0 $output 3] {
+    foreach {island index} [list $cross 1 $loads 0 $loads 3 $copies_pull 0 $copies_push 0 $output 0 $output 3] {
         strap [finger $island $index] [pad $island] $gate_a_y
     }
-    foreach x [list [column $loads 2] [finger $copies 0] [column $output 2]] {
-        strap $x [pad $loads] $gate_b_y
+    foreach {island x} [list $loads [column $loads 2] $copies_pull [finger $copies_pull 1] \
+        $copies_push [finger $copies_push 1] $output [column $output 2]] {
+        strap $x [pad $island] $gate_b_y
     }
     set x [finger $cross 0]
     strap $x [pad $cross] $gate_b_y
@@ -547,70 +617,172 @@ proc ldo_ea {} {
         }
     }
 
+    # clamp pfet gates on clamp_bias, the mirror's pad row carried over the source
+    diode $clamp_mirror 0 0
+    lassign [row $clamp_mirror] low high
+    set x [finger $clamp_source 0]
+    rect metal1 [expr {[finger $clamp_mirror 0] - [dict get $clamp_mirror pad_half]}] $low \
+        [expr {$x + 0.15}] $high
+    wire metal1 $x [pad $clamp_source] $x $high 0.3
+
     # n-well and its tap on vin
     set well_y [expr {$gate_b_y + 1.0}]
     tap nsd [expr {$side_b_x - 0.5}] [expr {$well_y - 0.25}] [expr {$vin_x + 0.3}] [expr {$well_y + 0.25}]
-    rect nwell [expr {$side_b_x - 0.9}] [expr {$low - 0.6}] [expr {$vin_x + 0.7}] [expr {$well_y + 0.6}]
+    rect nwell [expr {$side_b_x - 0.9}] [expr {$pfet_y - 0.6}] [expr {$vin_x + 0.7}] [expr {$well_y + 0.6}]
     wire metal1 $vin_x $vin_y $vin_x $well_y 0.3
     contact via1 $vin_x $vin_y
 
-    # sensing nfets: sources to gnd, shared drains bridged, mirror gates in two bars
-    foreach {island index} [list $side_diode 0 $pull_threshold 0 $sense 1 $push_threshold 1 $mirror 1] {
-        strap [column $island $index] [dict get $island strip_high] $gnd_y
+    # nfet row: sources to gnd, drains up to their tracks
+    foreach {island index} [list $side_a_diode 0 $pull_threshold 0 $pull_sense 1 $push_sense 0 \
+        $push_threshold 1 $side_b_diode 1 $pull 0] {
+        strap [column $island $index] [dict get $island strip_high] $level(1)
     }
-    track $left_tap_x $gnd_x $gnd_y
-    set low [dict get $sense strip_low]
-    set high [dict get $sense strip_high]
-    rect metal1 [expr {[column $pull_threshold 1] - 0.115}] $low [expr {[column $sense 0] + 0.115}] $high
-    rect metal1 [expr {[column $sense 2] - 0.115}] $low [expr {[column $push_threshold 0] + 0.115}] $high
-    set half [dict get $sense pad_half]
-    rect metal1 [expr {[finger $side_diode 0] - $half}] [dict get $sense pad_low] \
-        [expr {[finger $pull_threshold 0] + $half}] [dict get $sense pad_high]
-    rect metal1 [expr {[finger $push_threshold 0] - $half}] [dict get $sense pad_low] \
-        [expr {[finger $mirror 1] + $half}] [dict get $sense pad_high]
-    diode $side_diode 0 1
-    diode $sense 0 0
-    diode $sense 1 2
-    diode $mirror 0 0
+    foreach {island index track} [list $side_a_diode 1 5 $pull_threshold 1 2 $push_threshold 0 3 \
+        $side_b_diode 0 5 $pull_diode 0 5 $clamps 0 2 $clamps 2 3 $follower 0 6 $follower 1 4] {
+        strap [column $island $index] [dict get $island strip_high] $level($track)
+    }
+    strap [column $clamps 1] [dict get $clamps strip_high] $vin_y
+    track [column $copies_pull 0] [column $side_a_diode 1] $level(5)
+    track [column $side_b_diode 0] [column $copies_push 2] $level(5)
+    track [column $pull_diode 0] [column $output 2] $level(5)
+    track [column $pull_threshold 1] [column $clamps 0] $level(2)
+    track [column $copies_push 0] [column $clamps 2] $level(3)
+    track [column $output 0] [column $output 4] $level(6)
+    track [column $follower 0] [column $clamp_source 1] $level(6)
 
-    # pull and push links from the sensing diodes down to the added tails' gates
-    set pull_x [finger $sense 0]
-    set push_x [finger $sense 1]
-    set link_y [expr {$pad_y - 1.0}]
-    set pull_gate_y [expr {$added_pad + 1.0}]
+    # neighbouring contacts of one net joined over the shorter strip
+    foreach {left left_index right right_index} [list $pull_threshold 1 $pull_sense 0 \
+        $push_sense 1 $push_threshold 0 $pull_diode 1 $pull 0 $limits 16 $sink 0] {
+        set low [expr {max([dict get $left strip_low], [dict get $right strip_low])}]
+        set high [expr {min([dict get $left strip_high], [dict get $right strip_high])}]
+        rect metal1 [expr {[column $left $left_index] - 0.115}] $low \
+            [expr {[column $right $right_index] + 0.115}] $high
+    }
+
+    # gate pads: diode ties, and bars across the islands that share a gate
+    foreach {left right} [list $side_a_diode $pull_threshold $push_threshold $side_b_diode \
+        $pull_diode $pull $clamps $follower $limits $sink] {
+        lassign [row $left] low high
+        rect metal1 [expr {[finger $left 0] - [dict get $left pad_half]}] $low \
+            [expr {[lindex [dict get $right gates] end] + [dict get $right pad_half]}] $high
+    }
+    diode $side_a_diode 0 1
+    diode $side_b_diode 0 0
+    diode $pull_sense 0 0
+    diode $push_sense 0 1
+    diode $pull_diode 0 0
+    diode $follower 0 0
+
+    # gnd: the pair's track drops to the right-hand one, which ends on the spine
+    track $left_tap_x $join_x $gnd_y
+    wire metal1 $join_x $gnd_y $join_x $level(1) 0.3
+    contact via1 $join_x $gnd_y
+    contact via1 $join_x $level(1)
+    track $join_x $gnd_x $level(1)
+
+    # sensing diodes down through their links, then out to the added tails' gates
+    set pull_x [finger $pull_sense 0]
+    set push_x [finger $push_sense 0]
     foreach x [list $pull_x $push_x] {
-        wire metal1 $x $pad_y $x $added_pad 0.3
-        link $x $link_y
+        wire metal1 $x $pad_y $x $jog_y 0.3
+        link $x [expr {$pad_y - 1.1}]
     }
-    bar $added 1 2
-    contact via1 $pull_x $pull_gate_y
-    strap [finger $added 3] $added_pad $pull_gate_y
-    track $pull_x [finger $added 3] $pull_gate_y
+    set pull_gate_x [finger $pull_tail 3]
+    set push_gate_x [finger $push_tail 1]
+    wire metal1 $pull_gate_x $jog_y $pull_x $jog_y 0.3
+    wire metal1 $push_x $jog_y $push_gate_x $jog_y 0.3
+    foreach x [list $pull_gate_x $push_gate_x] {
+        wire metal1 $x $jog_y $x [lindex [row $pull_tail high] 0] 0.3
+    }
 
-    # added tails and limits, the limit nodes straight between them
-    set low [dict get $added strip_low]
-    foreach index {0 2 4} {
-        set x [column $added $index]
-        wire metal1 $x $low $x [dict get $limits strip_high] 0.3
+    # added tails: both pad rows joined round the left end, sources on a lower rail
+    # and down to their limits, drains on an upper rail shared with tail
+    foreach {island limit_y} [list $pull_tail $pull_limit_y $push_tail $push_limit_y] {
+        set x [expr {[column $island 0] - 0.45}]
+        foreach {side last} {low 2 high 3} {
+            lassign [row $island $side] low high
+            rect metal1 [expr {$x - 0.15}] $low [expr {[finger $island $last] + [dict get $island pad_half]}] $high
+        }
+        wire metal1 $x [lindex [row $island low] 0] $x [lindex [row $island high] 1] 0.3
+        foreach index {0 2 4} {
+            tack [column $island $index] $source_rail_y
+        }
+        foreach index {1 3} {
+            tack [column $island $index] $drain_rail_y
+        }
+        wire metal2 [expr {[column $island 0] - 0.16}] $source_rail_y \
+            [expr {[column $island 4] + 0.16}] $source_rail_y 0.3
+        set x [column $island 4]
+        wire metal1 $x [pad $island] $x [dict get $limits strip_high] 0.3
+        contact via1 $x $limit_y
     }
-    foreach index {1 3} {
-        strap [column $added $index] $low $added_tail_y
-        strap [column $limits $index] [dict get $limits strip_high] $limit_gnd_y
+    wire metal2 $tail_x $drain_rail_y [expr {[column $push_tail 3] + 0.16}] $drain_rail_y 0.3
+
+    # clamp replica: drains tied into both pad rows, sources on a rail and down to a
+    # gnd contact of the limits
+    set last $ea(replica_fingers)
+    bar $replica 0 [expr {$last - 2}] low
+    bar $replica 1 [expr {$last - 1}] high
+    for {set index 0} {$index <= $last} {incr index} {
+        set x [column $replica $index]
+        if {$index % 2} {
+            rect metal1 [expr {$x - 0.115}] [dict get $replica pad_low] [expr {$x + 0.115}] [dict get $replica pad_high]
+        } else {
+            tack $x $source_rail_y
+        }
     }
-    contact via1 [column $added 0] $limit_y
-    contact via1 [column $added 4] $limit_y
-    track [column $added 0] [column $added 4] $limit_y
-    track $tail_x [column $added 3] $added_tail_y
-    track [column $limits 1] $gnd_x $limit_gnd_y
-    bar $limits 0 3
-    set x [column $limits 2]
+    wire metal2 [expr {[column $replica 0] - 0.16}] $source_rail_y \
+        [expr {[column $replica $last] + 0.16}] $source_rail_y 0.3
+    set x [column $replica $last]
+    wire metal1 $x [pad $replica] $x [dict get $limits strip_high] 0.3
+    contact via1 $x $limit_gnd_y
+
+    # limits: drains up to their tracks, sources to gnd, gates on one ibn bar with the sink
+    for {set index 0} {$index <= 16} {incr index} {
+        set x [column $limits $index]
+        if {$index in {1 7 9 15}} {
+            set y $pull_limit_y
+        } elseif {$index in {3 5 11 13}} {
+            set y $push_limit_y
+        } else {
+            set y $limit_gnd_y
+        }
+        if {$index in [list 1 13 8]} {
+            contact via1 $x $y
+        } else {
+            strap $x [dict get $limits strip_high] $y
+        }
+    }
+    track [column $limits 1] [column $limits 15] $pull_limit_y
+    track [column $limits 3] [column $limits 13] $push_limit_y
+    track [column $limits 0] $gnd_x $limit_gnd_y
+    set x [column $limits 8]
     wire metal1 $x [pad $limits] $x $tail_pad 0.3
 
+    # clamp_ref from the follower's source to the replica, and clamp_bias from the
+    # clamp mirror to the sink, both in metal3 over everything else
+    lassign [stack {via1 via2} [column $follower 1] $level(4) -0.9 0] ref_x ref_y
+    set x [column $replica [expr {$last / 2}]]
+    wire metal1 $x $landing_y $x [lindex [row $replica high] 1] 0.3
+    lassign [stack {via1 via2} $x $landing_y 0.9 0] x y
+    wire metal3 $ref_x $ref_y $ref_x $landing_y
+    wire metal3 $x $landing_y $ref_x $landing_y
+    lassign [stack {via1 via2} [column $clamp_mirror 0] $level(6) 0.9 0] bias_x bias_y
+    set x [column $sink 1]
+    set y [expr {[dict get $sink strip_high] + 0.8}]
+    wire metal1 $x [dict get $sink strip_high] $x $y 0.3
+    lassign [stack {via1 via2} $x $y 0.9 0] x y
+    if {$x - $ref_x < 1.1} {
+        error "ldo_ea: clamp_bias comes down within [format %.2f [expr {$x - $ref_x}]] um of clamp_ref"
+    }
+    wire metal3 $bias_x $bias_y $x $bias_y
+    wire metal3 $x $bias_y $x $y
+
     # gnd spine, a p-tap down the right side that lands on the long tail's dummy gate
-    tap psd [expr {$gnd_x - 0.25}] [expr {$tail_pad + 0.6}] [expr {$gnd_x + 0.25}] [expr {$gnd_y - 0.8}]
-    wire metal1 $gnd_x $tail_pad $gnd_x $gnd_y 0.32
+    tap psd [expr {$gnd_x - 0.25}] [expr {$tail_pad + 0.6}] [expr {$gnd_x + 0.25}] [expr {$level(1) - 0.8}]
+    wire metal1 $gnd_x $tail_pad $gnd_x $level(1) 0.32
     contact via1 $gnd_x $limit_gnd_y
-    contact via1 $gnd_x $gnd_y
+    contact via1 $gnd_x $level(1)
 
     # long tail rows: ibn bars with the diode's drain, dummies on gnd, contacts joined across
     foreach island [list $upper $lower] {
@@ -641,23 +813,27 @@ proc ldo_ea {} {
 
     # ports in netlist order, then the inner nets that benches probe
     mark vin metal1 [expr {$vin_x - 1.0}] $well_y 1
-    mark gnd metal2 [expr {$gnd_x - 1.0}] $gnd_y 2
+    mark gnd metal2 [expr {$gnd_x - 1.0}] $level(1) 2
     mark fb metal2 0 $fb_y 3
     mark ref metal1 [column $pair 4] [pad $pair] 4
-    mark pg metal2 [finger $output 1] $upper_a_y 5
+    mark pg metal2 [finger $output 1] $level(6) 5
     mark ibn metal1 [column $upper 6] [pad $upper] 6
     mark side_a metal2 [column $pair 4] $side_a_y
     mark side_b metal2 [column $pair 4] $side_b_y
     mark tail metal2 [column $pair 4] $tail_y
     mark load_gate metal1 [finger $cross 0] [expr {$gate_y + 0.1}]
-    mark pull_mirror metal2 [expr {[column $output 2] + 0.5}] $upper_b_y
-    mark push_sense metal1 $push_x [expr {$pad_y - 0.4}]
-    mark push_gate metal1 [column $added 2] [pad $added]
-    mark push_limit metal1 [column $added 2] $limit_y
-    mark side_a_copy metal1 [column $copy 0] [expr {$vin_y + 0.5}]
+    mark side_a_copy metal2 [expr {([column $copies_pull 0] + [column $side_a_diode 1]) / 2.0}] $level(5)
+    mark side_b_copy metal2 [expr {([column $side_b_diode 0] + [column $copies_push 2]) / 2.0}] $level(5)
+    mark pull_mirror metal2 [expr {([column $pull_diode 0] + [column $output 2]) / 2.0}] $level(5)
     mark pull_sense metal1 $pull_x [expr {$pad_y - 0.4}]
-    mark pull_gate metal2 [expr {($pull_x + [finger $added 3]) / 2.0}] $pull_gate_y
-    mark pull_limit metal1 [column $added 0] [expr {$limit_y - 0.5}]
+    mark push_sense metal1 $push_x [expr {$pad_y - 0.4}]
+    mark pull_gate metal1 [expr {($pull_x + $pull_gate_x) / 2.0}] $jog_y
+    mark push_gate metal1 [expr {($push_x + $push_gate_x) / 2.0}] $jog_y
+    mark pull_limit metal2 [column $limits 4] $pull_limit_y
+    mark push_limit metal2 [column $limits 4] $push_limit_y
+    mark clamp_gate metal2 [expr {([column $follower 0] + [column $clamp_source 1]) / 2.0}] $level(6)
+    mark clamp_ref metal2 [expr {[column $follower 1] - 0.45}] $level(4)
+    mark clamp_bias metal2 [expr {[column $clamp_mirror 0] + 0.45}] $level(6)
 
     finish ldo_ea_parts ldo_ea
 }
