@@ -444,13 +444,14 @@ proc ldo_ea {} {
     cellname create ldo_ea_parts
     load ldo_ea_parts
 
-    # channel tracks, counted up from the top of the pair's contacts. Right of the
-    # pair the same levels carry other nets: 1 gnd, 2 pull_sense, 3 push_sense,
-    # 4 clamp_ref, 5 the diode and mirror inputs, 6 pg, clamp_gate and clamp_bias.
+    # channel tracks, counted up from the top of the pair's contacts, with gnd between
+    # side_b and side_a because their coupling slows the loops. Right of the pair the
+    # same levels carry other nets: 1 gnd, 2 pull_sense, 3 push_sense, 4 clamp_ref,
+    # 5 the diode and mirror inputs, 6 pg, clamp_gate and clamp_bias.
     set tail_y $pitch
     set side_b_y [expr {2 * $pitch}]
-    set side_a_y [expr {3 * $pitch}]
-    set gnd_y [expr {4 * $pitch}]
+    set gnd_y [expr {3 * $pitch}]
+    set side_a_y [expr {4 * $pitch}]
     set upper_b_y [expr {5 * $pitch}]
     set upper_a_y [expr {6 * $pitch}]
     set vin_y [expr {7 * $pitch}]
@@ -472,40 +473,41 @@ proc ldo_ea {} {
     set tail_x [expr {$right_tap_x + 1.0}]
     set join_x [expr {$tail_x + 1.0}]
 
-    # sensing row: each threshold beside its side diode, the sensing diodes between
+    # sensing row: each threshold beside its side diode, then the sensing diodes, and
+    # the clamp followers with their replica in the middle
     set pad_y -4.5
     set x [expr {$tail_x + 2.3}]
     set side_a_diode [seat $side_diode 0 $x $pad_y]
     set pull_threshold [seat $threshold 0 [expr {[column $side_a_diode 1] + 1.0}] $pad_y]
     set pull_sense [seat $pull_sense 0 [expr {[column $pull_threshold 1] + 0.9}] $pad_y]
-    set push_sense [seat $push_sense 0 [expr {[column $pull_sense 1] + 0.8}] $pad_y]
+    set clamps [seat $clamps 0 [expr {[column $pull_sense 1] + 1.0}] $pad_y]
+    set follower [seat $follower 0 [expr {[column $clamps 2] + 1.0}] $pad_y]
+    set push_sense [seat $push_sense 0 [expr {[column $follower 1] + 1.0}] $pad_y]
     set push_threshold [seat $threshold 0 [expr {[column $push_sense 1] + 0.9}] $pad_y]
     set side_b_diode [seat $side_diode 0 [expr {[column $push_threshold 1] + 1.0}] $pad_y]
     set middle [expr {([column $side_a_diode 0] + [column $side_b_diode 1]) / 2.0}]
 
     # pfet row on one line of drain contacts: the sense copies together over the
-    # sensing row, then the output mirrors and the clamp pfets
+    # sensing row, each sensing drain straight above its clamp follower's source,
+    # the clamp pfets to their left and the output mirrors to their right
     set y [expr {$pfet_y - [dict get $copies strip_low]}]
-    set x [expr {$middle - 0.65 - [column $copies 2]}]
-    set copies_pull [put $copies $x $y]
-    set copies_push [put $copies [expr {[column $copies_pull 2] + 1.3 - [column $copies 0]}] $y]
+    set copies_pull [put $copies [expr {[column $clamps 0] - [column $copies 2]}] $y]
+    set copies_push [put $copies [expr {[column $clamps 2] - [column $copies 0]}] $y]
     set y [expr {$pfet_y - [dict get $loads strip_low]}]
     set loads [put $loads 0 $y]
     set x [expr {[column $loads 0] - 1.29 - [column $cross 2]}]
     set cross [put $cross $x [expr {$pfet_y - [dict get $cross strip_low]}]]
-    set output [put $output [expr {[column $copies_push 2] + 1.3 - [column $output 0]}] $y]
-    set x [expr {[column $output 4] + 1.3 - [column $clamp_mirror 0]}]
-    set clamp_mirror [put $clamp_mirror $x [expr {$pfet_y - [dict get $clamp_mirror strip_low]}]]
-    set x [expr {[column $clamp_mirror 1] + 1.3 - [column $clamp_source 0]}]
+    set x [expr {max([column $copies_push 2] + 1.3, [column $side_b_diode 1] - 0.58)}]
+    set output [put $output [expr {$x - [column $output 0]}] $y]
+    set x [expr {[column $copies_pull 0] - 1.3 - [column $clamp_source 1]}]
     set clamp_source [put $clamp_source $x [expr {$pfet_y - [dict get $clamp_source strip_low]}]]
+    set x [expr {[column $clamp_source 0] - 1.3 - [column $clamp_mirror 1]}]
+    set clamp_mirror [put $clamp_mirror $x [expr {$pfet_y - [dict get $clamp_mirror strip_low]}]]
 
-    # pull mirror under the output pfets, pg straight down; clamp followers under the
-    # clamp pfets with the shared vin contact under the mirror's source
+    # pull mirror under the output pfets, pg straight down
     set pull [seat $pull 1 [column $output 4] $pad_y]
     set pull_diode [seat $pull_diode 1 [expr {[column $pull 0] - 1.0}] $pad_y]
-    set clamps [seat $clamps 1 [column $clamp_mirror 1] $pad_y]
-    set follower [seat $follower 0 [expr {[column $clamps 2] + 1.0}] $pad_y]
-    set gnd_x [expr {[column $follower 1] + 0.145 + 1.2}]
+    set gnd_x [expr {[column $pull 1] + 0.145 + 1.2}]
     set vin_x [expr {$gnd_x - 0.2}]
 
     # added tails with the clamp replica between them, and the limits under them.
@@ -524,7 +526,7 @@ proc ldo_ea {} {
     set push_limit_y [expr {$pull_limit_y - $pitch}]
     set limit_gnd_y [expr {$pull_limit_y - 2 * $pitch}]
     set limits [put $limits $x [expr {$limit_gnd_y - 0.8 - [dict get $limits strip_high]}]]
-    set sink [seat $sink 0 [expr {[column $limits 16] + 0.9}] [pad $limits]]
+    set sink [seat $sink 1 [expr {[column $limits 0] - 0.9}] [pad $limits]]
 
     # long tail rows, the right dummy's gate under the gnd spine
     set fb_y [expr {[pad $pair] - 1.2}]
@@ -580,21 +582,25 @@ proc ldo_ea {} {
     foreach {island index} [list $cross 2 $loads 2] {
         strap [column $island $index] $pfet_y $upper_b_y
     }
-    foreach {island index track} [list $copies_pull 0 5 $copies_pull 2 2 $copies_push 0 3 $copies_push 2 5 \
-        $output 0 6 $output 2 5 $clamp_mirror 0 6 $clamp_source 1 6] {
+    foreach {island index track} [list $copies_pull 0 5 $copies_push 2 5 $output 0 6 $output 2 5 \
+        $clamp_mirror 0 6 $clamp_source 1 6] {
         strap [column $island $index] $pfet_y $level($track)
     }
-    set x [column $output 4]
-    wire metal1 $x $pfet_y $x [dict get $pull strip_high] 0.3
-    contact via1 $x $level(6)
+    foreach {island index bottom track} [list $copies_pull 2 [dict get $clamps strip_high] 2 \
+        $copies_push 0 [dict get $clamps strip_high] 3 $output 4 [dict get $pull strip_high] 6] {
+        set x [column $island $index]
+        wire metal1 $x $pfet_y $x $bottom 0.3
+        contact via1 $x $level($track)
+    }
     track [column $cross 1] $vin_x $vin_y
     track $side_a_x [column $loads 4] $upper_a_y
     track $side_b_x [column $loads 2] $upper_b_y
 
-    # pfet gates up to side_a and side_b, and the load link
+    # pfet gates up to side_a and side_b, and the load link; the two gate tracks run
+    # the whole row, so they are set two pitches apart
     set gate_y [dict get $loads pad_high]
     set gate_a_y [expr {$gate_y + 1.4}]
-    set gate_b_y [expr {$gate_a_y + $pitch}]
+    set gate_b_y [expr {$gate_a_y + 2 * $pitch}]
     bar $loads 1 2
     bar $output 1 2
     foreach {island index} [list $cross 1 $loads 0 $loads 3 $copies_pull 0 $copies_push 0 $output 0 $output 3] {
@@ -638,7 +644,7 @@ proc ldo_ea {} {
         strap [column $island $index] [dict get $island strip_high] $level(1)
     }
     foreach {island index track} [list $side_a_diode 1 5 $pull_threshold 1 2 $push_threshold 0 3 \
-        $side_b_diode 0 5 $pull_diode 0 5 $clamps 0 2 $clamps 2 3 $follower 0 6 $follower 1 4] {
+        $side_b_diode 0 5 $pull_diode 0 5 $follower 0 6 $follower 1 4] {
         strap [column $island $index] [dict get $island strip_high] $level($track)
     }
     strap [column $clamps 1] [dict get $clamps strip_high] $vin_y
@@ -646,13 +652,13 @@ proc ldo_ea {} {
     track [column $side_b_diode 0] [column $copies_push 2] $level(5)
     track [column $pull_diode 0] [column $output 2] $level(5)
     track [column $pull_threshold 1] [column $clamps 0] $level(2)
-    track [column $copies_push 0] [column $clamps 2] $level(3)
+    track [column $clamps 2] [column $push_threshold 0] $level(3)
     track [column $output 0] [column $output 4] $level(6)
-    track [column $follower 0] [column $clamp_source 1] $level(6)
+    track [column $clamp_source 1] [column $follower 0] $level(6)
 
     # neighbouring contacts of one net joined over the shorter strip
     foreach {left left_index right right_index} [list $pull_threshold 1 $pull_sense 0 \
-        $push_sense 1 $push_threshold 0 $pull_diode 1 $pull 0 $limits 16 $sink 0] {
+        $push_sense 1 $push_threshold 0 $pull_diode 1 $pull 0 $sink 1 $limits 0] {
         set low [expr {max([dict get $left strip_low], [dict get $right strip_low])}]
         set high [expr {min([dict get $left strip_high], [dict get $right strip_high])}]
         rect metal1 [expr {[column $left $left_index] - 0.115}] $low \
@@ -661,7 +667,7 @@ proc ldo_ea {} {
 
     # gate pads: diode ties, and bars across the islands that share a gate
     foreach {left right} [list $side_a_diode $pull_threshold $push_threshold $side_b_diode \
-        $pull_diode $pull $clamps $follower $limits $sink] {
+        $pull_diode $pull $clamps $follower $sink $limits] {
         lassign [row $left] low high
         rect metal1 [expr {[finger $left 0] - [dict get $left pad_half]}] $low \
             [expr {[lindex [dict get $right gates] end] + [dict get $right pad_half]}] $high
@@ -759,24 +765,21 @@ proc ldo_ea {} {
     set x [column $limits 8]
     wire metal1 $x [pad $limits] $x $tail_pad 0.3
 
-    # clamp_ref from the follower's source to the replica, and clamp_bias from the
-    # clamp mirror to the sink, both in metal3 over everything else
+    # clamp_ref from the follower's source down to the replica, and clamp_bias from the
+    # clamp mirror down to the sink, both in metal3 over everything else
     lassign [stack {via1 via2} [column $follower 1] $level(4) -0.9 0] ref_x ref_y
     set x [column $replica [expr {$last / 2}]]
     wire metal1 $x $landing_y $x [lindex [row $replica high] 1] 0.3
     lassign [stack {via1 via2} $x $landing_y 0.9 0] x y
     wire metal3 $ref_x $ref_y $ref_x $landing_y
     wire metal3 $x $landing_y $ref_x $landing_y
-    lassign [stack {via1 via2} [column $clamp_mirror 0] $level(6) 0.9 0] bias_x bias_y
-    set x [column $sink 1]
+    lassign [stack {via1 via2} [column $clamp_mirror 0] $level(6) -0.9 0] bias_x bias_y
+    set x [column $sink 0]
     set y [expr {[dict get $sink strip_high] + 0.8}]
     wire metal1 $x [dict get $sink strip_high] $x $y 0.3
     lassign [stack {via1 via2} $x $y 0.9 0] x y
-    if {$x - $ref_x < 1.1} {
-        error "ldo_ea: clamp_bias comes down within [format %.2f [expr {$x - $ref_x}]] um of clamp_ref"
-    }
+    wire metal3 $x $y $x $bias_y
     wire metal3 $bias_x $bias_y $x $bias_y
-    wire metal3 $x $bias_y $x $y
 
     # gnd spine, a p-tap down the right side that lands on the long tail's dummy gate
     tap psd [expr {$gnd_x - 0.25}] [expr {$tail_pad + 0.6}] [expr {$gnd_x + 0.25}] [expr {$level(1) - 0.8}]
