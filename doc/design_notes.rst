@@ -197,6 +197,28 @@ Heights from an unplaced cell
    that fix LVS found the 2.5 um pfets' sources and drains open, since their strips began above
    the straps. Each island is now placed by its own contact strips.
 
+Notch between two pull_mirror vias
+   In the layout of the clamped schematic, met1.2 and met2.2 fired in Magic and KLayout on the
+   pull_mirror track. The via from the output pfet and the via from m_pull_diode stood 0.9 um
+   apart, which left 0.1 um of metal1 and metal2 between their pads beside the 0.4 um track.
+   m_pull_diode now sits 0.1 um further left, and the pads are 0.2 um apart.
+
+push_sense in two pieces
+   When the clamp followers moved under the sense copies, LVS left pull_sense and push_sense
+   unmatched. The push_sense track still ran from the copy's drain to the follower's source,
+   which now share one x, and no longer reached m_push_sense and m_push_threshold. The track now
+   runs from the follower's source to the threshold's drain.
+
+Sensing tracks side by side
+   The first layout of the clamped schematic placed the clamp followers under the clamp pfets at
+   the right end of the cell, and pull_sense and push_sense ran there on neighbouring tracks for
+   15 um. DRC and LVS were clean, but the extracted fast step at ss_hot overshot 126.6 mV against
+   94.3 mV on the schematic. Reruns of the same bench on the extracted netlist with parts of the
+   ldo_ea wiring capacitance removed gave 99.5 mV for the extracted devices alone and traced most
+   of the rest to side_a and side_b and to the sensing and gate nodes. The followers now sit under
+   the sense copies, the gnd track runs between side_b and side_a, and the gate tracks are 2 um
+   apart. The extracted overshoot is 122.6 mV.
+
 Benches
 -------
 

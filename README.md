@@ -203,7 +203,9 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 
 `layout/core.tcl` draws each drawn leaf with the PDK's own Magic device generators and flattens it into `build/layout/CELL.mag`. Two leaves are drawn, ldo_miller (`doc/ldo_miller_layout.png`) and ldo_ea (`doc/core_layout.png`). Side by side they take about 140 by 56 um.
 
-In ldo_ea the pfets share one n-well row on vin at the top. The loads and the output mirrors are interdigitated in 2.5 um fingers (load_a and load_b in one ABBA row, push and pull_copy in another), and the cross-coupled pair and the sense copies stand beside them in the same orientation. The input pair is one row of W = 20 um fingers in the order A A B B B B A A with a dummy finger at each end and its common source on tail. The fixed tail and the ibn diode are interdigitated in two rows of 1 um fingers whose contacts face each other, with gnd dummies at the ends, and the added tails and their series limits sit contact for contact under the sensing diodes. The three loop links are metal1 resistors (rm1), which extract as res_generic_m1 between their labelled nets. Every port and every net that a bench probes is labelled.
+In ldo_ea the pfets share one n-well row on vin at the top, with their gates contacted upward and their drains downward. The loads and the output mirrors are interdigitated in 2.5 um fingers (load_a and load_b in one ABBA row, push and pull_copy in another), and the cross-coupled pair stands beside the loads in 1 um fingers. The four sense copies (W = 1.25 um, L = 1.5 um) are two alike islands side by side in the loads' orientation, each with one finger on side_a and one on side_b: m_side_a_copy with m_pull_sense_copy, and m_push_sense_copy with m_side_b_copy. The clamp mirror and the clamp source sit at the left end of the row. The input pair is one row of W = 20 um fingers in the order A A B B B B A A with a dummy finger at each end and its common source on tail.
+
+Right of the pair the nfets stand in one row with their gate pads in line. Each threshold is placed beside the side diode that it mirrors (m_side_a_diode with m_pull_threshold, m_push_threshold with m_side_b_diode), the two sensing diodes are placed inside them, and the two clamp followers (one island on a shared vin contact) and the follower replica take the middle. The drain of each sensing copy drops straight onto the source of its clamp follower, which keeps pull_sense and push_sense short and apart. The pull mirror is placed under the output pfets, with pg straight down to m_pull. Below this row the two added tails and the clamp replica share one row of 2 um fingers of L = 0.15 um in the same orientation, the replica between the tails. The PDK's generator alternates the gate contacts of these fingers between top and bottom, so each island joins its gates in both pad rows, takes its sources and drains onto metal2 rails through small vias, and sends its source straight down to a limit contact of the same net. The two limits are one island of sixteen 11 um fingers in the order A B B A A B B A, and the clamp sink stands on the same ibn bar to their left, above the ibn diode. The fixed tail and the ibn diode are interdigitated in two rows of 1 um fingers whose contacts face each other, with gnd dummies at the ends. clamp_ref and clamp_bias run in metal3 over the rest. The gnd track runs between side_b and side_a in the channel, and the side_a and side_b gate tracks are 2 um apart, because coupling between the two sides slows the loops. The three loop links are metal1 resistors (rm1), which extract as res_generic_m1 between their labelled nets. Every port and every net that a bench probes is labelled, including clamp_bias, clamp_gate, clamp_ref and side_b_copy.
 
 In ldo_miller, Cd and the Rz strips share the left column and the four Cc units fill a two by two array to the right. Every MIM unit has its bottom plate on vout, so one metal3 sheet joins them, and the Cc top plates are joined in metal4 above the array. Rz is four straight res_high_po strips of 1.41 by 18.3 um inside one guard ring, joined in series in metal1, and the guard ring carries gnd. The ports (pg, vout, gnd) and the inner nets (cc_plate, rz_tap_1 to rz_tap_3) are labelled in the cell.
 
@@ -211,11 +213,13 @@ In ldo_miller, Cd and the Rz strips share the left column and the four Cc units 
 
 | Figure | ldo_miller | ldo_ea |
 |---|---|---|
-| Size | 87.4 by 55.9 um | 52.3 by 47.4 um |
+| Size | 87.4 by 55.9 um | 52.3 by 50.0 um |
 | DRC, Magic and KLayout | no violation | no violation |
-| LVS | 9 devices and 3 ports match | 27 devices and 6 ports match |
-| Block row, extracted, four corners | direct capacitor 1.39 to 1.74 pF | pair V_DS at balance 0.77 to 1.18 V |
-| Wiring capacitance, extracted | 394 fF | 169 fF |
+| LVS | 9 devices and 3 ports match | 36 devices and 6 ports match |
+| Block row, extracted, four corners | direct capacitor 1.39 to 1.74 pF | pair V_DS at balance 0.76 to 1.17 V |
+| Wiring capacitance, extracted | 394 fF | 241 fF |
+
+On both extracted leaves the fast step at ss_hot (`signoff sim signoff/ldo.toml step_fast --corner ss_hot --samples 0`) undershoots 168.6 mV and overshoots 122.6 mV, against 156.2 and 94.3 mV with the schematics of both leaves. The lags of the pull and push tails grow from 12.7 and 16.9 ns to 15.4 and 20.6 ns. Most of the difference is ldo_ea's wiring, of which side_a and side_b carry 28 fF each and the sensing and gate nodes 2 to 5 fF each.
 
 The pictures are made with `klayout -zz -r layout/picture.py -rd gds=build/extracted/ldo_miller.gds -rd png=doc/ldo_miller_layout.png` and the same with `ldo_ea.gds` and `doc/core_layout.png`, after `signoff extract signoff/core.toml ldo_miller ldo_ea`. `make datasheet` draws `doc/core_layout.png` this way.
 
