@@ -38,7 +38,7 @@ let gm_us = mag(i(vpg)) * 1e6
 echo "gm_us = $&gm_us"
 
 * systematic offset
-dc vfb 0.68 0.72 0.05m
+dc vfb 0.68 0.72 0.25m
 let offset_v = -1
 meas dc offset_v when i(vpg)=0 cross=1
 if offset_v < 0
@@ -51,7 +51,7 @@ end
 * each sensing node at balance and each tail's onset, fb swept out from balance both ways
 set wr_singlescale
 set wr_vecnames
-dc vfb 0.7 0.55 -0.2m
+dc vfb 0.7 0.62 -1m
 let pg_current = i(vpg)
 let pull_tail = i(v.xea.v_pull_tail_sense)
 let push_tail = i(v.xea.v_push_tail_sense)
@@ -60,7 +60,7 @@ let push_sense = v(xea.push_sense)
 let pull_gate = v(xea.pull_gate)
 let push_gate = v(xea.push_gate)
 wrdata sweep_down.txt fb pg_current pull_tail push_tail pull_sense push_sense pull_gate push_gate
-dc vfb 0.7 0.85 0.2m
+dc vfb 0.7 0.78 1m
 let pg_current = i(vpg)
 let pull_tail = i(v.xea.v_pull_tail_sense)
 let push_tail = i(v.xea.v_push_tail_sense)

@@ -61,11 +61,11 @@ echo "edge fall 30e-6 30.1e-6 36e-6"
 * fb where each added tail carries 1 uA, swept out from balance with the main loop open
 alter r_fb_join = 1e15
 alter r_fb_force = 1m
-dc v_fb_force 0.7 0.55 -0.5m
+dc v_fb_force 0.7 0.65 -1m
 let fb = v(fb_amp)
 let pull_tail = i(v.x_ldo.xamp.v_pull_tail_sense)
 wrdata threshold_pull.txt fb pull_tail
-dc v_fb_force 0.7 0.85 0.5m
+dc v_fb_force 0.7 0.75 1m
 let fb = v(fb_amp)
 let push_tail = i(v.x_ldo.xamp.v_push_tail_sense)
 wrdata threshold_push.txt fb push_tail

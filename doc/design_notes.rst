@@ -463,6 +463,16 @@ Current-sink load below ground
 Planted faults
 --------------
 
+Cross-coupled fault lost with k of 0.2
+   The second circuit fault drew the cross-coupled pair at L = 0.5 um, which raised the load
+   loop gain above one while k was 0.5. With k at 0.2 even a cross pair as wide as the loads
+   reads a load loop gain of 0.86 (pfloop at tt and ss_hot, slow range, schematic), so that slip
+   is no longer caught by any row and its patch no longer applied. The fault is now both
+   threshold sinks drawn at the width of the side diodes they mirror, which puts each threshold
+   at balance: the pull node then rests 0.02 V above to 0.01 V below its tail's 1 uA gate voltage
+   instead of 0.10 V below (block_ea, schematic, four corners), and sensing_rest_below_pull
+   catches it. It moves the tails' threshold and rest current, which the model fits.
+
 Output mirror error absorbed by the boost load
    The push mirror drawn at half its ratio was tried first as the fault that moves a figure of
    the model. It raised vout only from 1.4036 to 1.4224 V at tt on the schematic (slow range),
