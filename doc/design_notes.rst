@@ -131,9 +131,9 @@ Tails that start after the dip
    node is now held about 0.1 V below that V_GS by an nfet follower (m_pull_clamp,
    m_push_clamp) whose gate comes from a replica of the added tail at a fourteenth of its 1 uA
    current density under a replica of the follower, both biased from ibn, so that the rest
-   tracks process and temperature. block_ea gives 0.10 to 0.135 V below the 1 uA gate voltage at
-   ss_hot and 0.099 V at ss_cold. The clamp carries the threshold's excess over the sense copy,
-   which counts in the supply.
+   tracks process and temperature. block_ea gives 0.107 to 0.132 V below the 1 uA gate voltage
+   at ss_hot and 0.078 to 0.096 V at ss_cold (signoff run signoff/ldo.toml, extracted core). The
+   clamp carries the threshold's excess over the sense copy, which counts in the supply.
 
 Sensing current given to the plain copy
    Three half-size sense copies drew 3.6 of the amplifier's 14.4 uA, and at equal supply the
@@ -181,6 +181,14 @@ Output sigma from the pull mirror
    5.0 mV. Its output device is 0.9 of the diode (W = 3.6 um) because the output's drain sits
    0.5 V above the diode's, and that centres the amplifier's offset and the two thresholds
    about balance (vout 1.4007 V at tt against 1.4062 V with equal devices).
+
+Output sigma above its budget line
+   Over 30 samples at tt with ldo_ea and ldo_miller extracted the output's sigma is 6.9 mV in the
+   slow range and 6.2 mV in the fast range (signoff run signoff/ldo.toml), against 5.0 mV from 16
+   schematic samples and the error budget's 5.7 mV line. The cross-coupled load at k = 0.2
+   lowers the amplifier's gain, so its mirrors' mismatch reaches the input less attenuated. The
+   systematic spread fell to 6.6 mV, so the output error goal is 27.4 mV of 35 mV, and the row
+   stays met.
 
 Tails within 20 ns, fourth attempt
    With the clamped sensing the 50 mV step gives 4.4 uA (push) and 3.9 uA (pull) at pg 20 ns

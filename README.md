@@ -2,7 +2,7 @@
 
 slofast-ldo is an output-capacitorless low-dropout regulator on SKY130 for a CMOS image sensor. It makes 1.400 V within 35 mV, untrimmed, from the 1.70 to 1.95 V rail, and recovers from bursts of column loads with only the 100 pF of on-chip load capacitance. A static pin selects the slow range (0.05 to 2 mA, standby) or the fast range (0.05 to 10 mA, readout).
 
-The loop has two stages. A current-mirror error amplifier on an nfet_01v8_lvt pair with a cross-coupled PMOS gain-boost load drives the gate of a segmented pfet_01v8 pass device, a res_high_po divider returns half of the output, and a Miller network (Cc with Rz, and a direct Cd) from the pass gate to the output splits the poles. Two added tail transistors in the amplifier form positive-feedback loops. Each is driven from a sensing diode that conducts only while its side of the amplifier carries more than 1.5 times the other side's current, so at balance the added tails carry nothing and the loops' gain is below 0.002. Once the input error passes about 15 mV (at ss_hot), that side's sensing diode conducts, the tail current regenerates, and the amplifier pushes or pulls extra current at the pass gate until a series limit gated by the bias caps it. The fast range adds a 30 uA preload at the output, which holds the pass device out of deep weak inversion, and raises the amplifier's bias by 1.75.
+The loop has two stages. A current-mirror error amplifier on an nfet_01v8_lvt pair with a cross-coupled PMOS gain-boost load drives the gate of a segmented pfet_01v8 pass device, a res_high_po divider returns half of the output, and a Miller network (Cc with Rz, and a direct Cd) from the pass gate to the output splits the poles. Two added tail transistors in the amplifier form positive-feedback loops. Each is driven from a sensing diode that conducts only while a sixth of its side's current exceeds 1.5 times a sixth of the other side's, so at balance the added tails carry a fraction of a microampere and the loops' gain is below 0.04 at the four corners (pfloop, extracted core). A source follower holds each sensing node about 0.1 V below the gate voltage at which its tail carries 1 uA, from a replica of the added tail biased from ibn, so the node rests near conduction at every corner without a standing current that would cancel the threshold. Once the input error passes 11.6 to 17.3 mV (block_ea, extracted core), that side's sensing diode conducts, the tail current regenerates, and the amplifier pushes or pulls extra current at the pass gate until the loop's gain falls or a series limit gated by the bias caps it. The fast range adds a 30 uA preload at the output, which holds the pass device out of deep weak inversion, and raises the amplifier's bias by 1.75.
 
 ```
             vin ─────────────┬──────────────────────────┐
@@ -28,96 +28,93 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its 
 
 | Row | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|
-| Output, lowest over loads, supply and range | at least 1.365 V | 1.3989 V | ss_cold, fast, 1.70 V | met | extracted core |
-| Output, highest over loads, supply and range | at most 1.435 V | 1.4082 V | ss_hot, slow, 1.95 V | met | extracted core |
-| Output, mean and 3 sigma of mismatch | 1.365 to 1.435 V | 1.3895 to 1.4232 V | tt, slow | met | extracted core |
-| Output mismatch sigma (stretch) | at most 11.7 mV | 5.61 mV | tt, slow | met | extracted core |
-| Output error goal, offset plus 3 sigma | at most 35 mV | 25.0 mV |  | met | extracted core |
-| Phase margin, 0.05 mA to full load | at least 45 deg | 66.0 deg | ss_cold, fast | met | extracted core |
-| Pull positive-feedback loop gain | at most 0.999 | 0.0019 | ff_cold, slow | met | extracted core |
-| Push positive-feedback loop gain | at most 0.999 | 0.0025 | ff_cold, slow | met | extracted core |
-| Cross-coupled load loop gain | at most 0.999 | 0.22 | ss_cold, slow | met | extracted core |
+| Output, lowest over loads, supply and range | at least 1.365 V | 1.3938 V | ss_cold, fast, 1.70 V | met | extracted core |
+| Output, highest over loads, supply and range | at most 1.435 V | 1.4066 V | ss_hot, slow, 1.95 V | met | extracted core |
+| Output, mean and 3 sigma of mismatch | 1.365 to 1.435 V | 1.3806 to 1.4221 V | tt, slow | met | extracted core |
+| Output mismatch sigma (stretch) | at most 11.7 mV | 6.93 mV | tt, slow | met | extracted core |
+| Output error goal, offset plus 3 sigma | at most 35 mV | 27.4 mV |  | met | extracted core |
+| Phase margin, 0.05 mA to full load | at least 45 deg | 83.2 deg | ff_cold, slow | met | extracted core |
+| Pull positive-feedback loop gain | at most 0.999 | 0.035 | ss_cold, fast | met | extracted core |
+| Push positive-feedback loop gain | at most 0.999 | 0.025 | ff_cold, slow | met | extracted core |
+| Cross-coupled load loop gain | at most 0.999 | 0.065 | ss_cold, slow | met | extracted core |
 | Start-up from the input ramp | at most 50 us | 10.1 us | ss_hot, slow | met | extracted core |
-| Fast undershoot, 0.5 to 10 mA in 100 ns | at most 250 mV | 173.6 mV | ss_hot | met | extracted core |
-| Fast overshoot, 10 to 0.5 mA in 100 ns | at most 250 mV | 126.8 mV | ss_hot | met | extracted core |
-| Slow undershoot, 0.05 to 2 mA in 1 us | at most 200 mV | 88.9 mV | ss_hot | met | extracted core |
-| Slow overshoot, 2 to 0.05 mA in 1 us | at most 200 mV | 71.3 mV | ss_hot | met | extracted core |
-| Line step, 1.95 to 1.70 V at full load | at most 10 mV | 2.38 mV | ff_cold, slow | met | extracted core |
-| Output noise, 100 Hz to 1 MHz, 10 mA | at most 200 uV | 118.0 uV | ss_hot | met | extracted core |
-| Ground current, slow range, 0.05 mA | at most 25 uA | 16.1 uA | tt | met | extracted core |
-| Ground current, fast range, 0.05 mA | at most 80 uA | 50.5 uA | tt | met | extracted core |
-| Use case, worst settled error | at most 35 mV | 5.9 mV | ss_hot | met | extracted core |
-| Model undershoot against transistors | at most 20% | 10.8% | ss_cold | met | model and extracted core |
-| Supply rejection at 100 kHz (stretch) | at least 20 dB | 17.2 dB | ss_hot, slow | missed | extracted core |
-| Fast step recovery to 1% (stretch) | at most 2 us | 0.64 us | ss_hot | met | extracted core |
+| Fast undershoot, 0.5 to 10 mA in 100 ns | at most 250 mV | 168.6 mV | ss_hot | met | extracted core |
+| Fast overshoot, 10 to 0.5 mA in 100 ns | at most 250 mV | 122.6 mV | ss_hot | met | extracted core |
+| Slow undershoot, 0.05 to 2 mA in 1 us | at most 200 mV | 80.1 mV | ss_hot | met | extracted core |
+| Slow overshoot, 2 to 0.05 mA in 1 us | at most 200 mV | 78.7 mV | ss_hot | met | extracted core |
+| Line step, 1.95 to 1.70 V at full load | at most 10 mV | 3.51 mV | ff_cold, slow | met | extracted core |
+| Output noise, 100 Hz to 1 MHz, 10 mA | at most 200 uV | 112.6 uV | ss_hot | met | extracted core |
+| Ground current, slow range, 0.05 mA | at most 25 uA | 16.4 uA | tt | met | extracted core |
+| Ground current, fast range, 0.05 mA | at most 80 uA | 51.0 uA | tt | met | extracted core |
+| Use case, worst settled error | at most 35 mV | 6.2 mV | ss_cold | met | extracted core |
+| Model undershoot against transistors | at most 20% | 3.9% | ff_cold | met | model and extracted core |
+| Supply rejection at 100 kHz (stretch) | at least 20 dB | 13.8 dB | ss_hot, slow | missed | extracted core |
+| Fast step recovery to 1% (stretch) | at most 2 us | 0.78 us | ss_hot | met | extracted core |
 
 The project's own rows from the design reviews:
 
 | Row | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|
-| Start-up with vref and ibias 20 us late | at most 50 us | 26.2 us | ss_cold, slow | met | extracted core |
-| Pull loop gain over mismatch | at most 0.999 | 0.0021 | tt, slow | met | extracted core |
-| Push loop gain over mismatch | at most 0.999 | 0.0028 | tt, slow | met | extracted core |
-| Fast undershoot over mismatch | at most 250 mV | 145.7 mV | tt | met | extracted core |
-| Fast overshoot over mismatch | at most 250 mV | 113.4 mV | tt | met | extracted core |
-| Fast undershoot over mismatch, ss_hot at 1.70 and 1.95 V | at most 250 mV | 181.3 mV | ss_hot, 1.70 V | met | extracted core |
-| Fast overshoot over mismatch, ss_hot at 1.70 and 1.95 V | at most 250 mV | 130.6 mV | ss_hot, 1.95 V | met | extracted core |
-| Ground current 5 us after the burst, above idle | at most 3 uA | 0 uA | tt | met | extracted core |
-| Fast undershoot, ss at 1.95 V | at most 250 mV | 172.2 mV | ss_hot | met | extracted core |
-| Fast overshoot, ss at 1.95 V | at most 250 mV | 126.5 mV | ss_hot | met | extracted core |
-| Slow undershoot, ss at 1.95 V | at most 200 mV | 88.7 mV | ss_hot | met | extracted core |
-| Slow overshoot, ss at 1.95 V | at most 200 mV | 68.9 mV | ss_hot | met | extracted core |
-| Push current at pg 20 ns after a 50 mV step, fast | at least 100 uA | 3.92 uA | ss_hot | missed | extracted core |
-| Pull current at pg 20 ns after a 50 mV step, fast | at least 100 uA | 4.25 uA | ss_hot | missed | extracted core |
-| Push current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 13.3 uA | ss_hot | met | extracted core |
-| Pull current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 13.6 uA | ss_hot | met | extracted core |
-| Push current at pg 200 ns, slow, ff at 1.70 V, -20 and 85 C | at least 10 uA | 10.9 uA | ff, 85 C | met | extracted core |
-| Pull current at pg 200 ns, slow, ff at 1.70 V, -20 and 85 C | at least 10 uA | 11.3 uA | ff, 85 C | met | extracted core |
-| Tail node at the peak tail current after a 50 mV step | at least 0.15 V | 0.143 V | ss_cold, fast | missed | extracted core |
-| Ripple after the fast step | at most 1 mV | 0.0003 mV | ss_hot | met | extracted core |
-| Ripple after the slow step | at most 1 mV | 0.00002 mV | ss_cold | met | extracted core |
-| Ripple after start-up | at most 1 mV | 0 mV |  | met | extracted core |
-| Ripple after the late start-up | at most 1 mV | 0.000001 mV | tt, fast | met | extracted core |
-| Ripple after the column burst | at most 1 mV | 0.000003 mV | ss_hot | met | extracted core |
-| Idle tail over the fixed tail | at most 4 | 1.00 | every corner | met | extracted core |
-| Idle tail over the fixed tail, over mismatch | at most 4 | 1.00 | tt, every sample | met | extracted core |
-
-The tails do not build their current within the budget's 20 ns (design notes, Error amplifier), while the load-step rows that they serve are met at every corner and over mismatch at ss_hot. The drawn configuration `signoff/core.toml` ends with SIGNOFF PASS (see Layout).
-
-The rows of the fifth tail rule and of the equal-supply comparison were added after that run and have not yet run in a whole `signoff run`. The figures below are from `signoff sim signoff/ldo.toml BENCH --corner NAME` with ldo_ea and ldo_miller extracted, at ss_hot unless the row says otherwise. Every row that is missed stands in `signoff/pending`.
-
-| Row | Limit | Figure | Where | Status | From |
-|---|---|---|---|---|---|
-| Tail firings after the fast edge's ramp | at most 0 | 1 | ss_hot | missed | extracted core |
+| Start-up with vref and ibias 20 us late | at most 50 us | 26.5 us | ss_hot, slow | met | extracted core |
+| Pull loop gain over mismatch | at most 0.999 | 0.092 | tt, fast | met | extracted core |
+| Push loop gain over mismatch | at most 0.999 | 0.323 | tt, slow | met | extracted core |
+| Fast undershoot over mismatch | at most 250 mV | 140.2 mV | tt | met | extracted core |
+| Fast overshoot over mismatch | at most 250 mV | 132.0 mV | tt | met | extracted core |
+| Fast undershoot over mismatch, ss_hot at 1.70 and 1.95 V | at most 250 mV | 175.3 mV | ss_hot, 1.70 V | met | extracted core |
+| Fast overshoot over mismatch, ss_hot at 1.70 and 1.95 V | at most 250 mV | 172.6 mV | ss_hot, 1.95 V | met | extracted core |
+| Ground current 5 us after the burst, above idle | at most 3 uA | 0.0001 uA | ff_cold | met | extracted core |
+| Fast undershoot, ss at 1.95 V | at most 250 mV | 168.1 mV | ss_hot | met | extracted core |
+| Fast overshoot, ss at 1.95 V | at most 250 mV | 111.5 mV | ss_hot | met | extracted core |
+| Slow undershoot, ss at 1.95 V | at most 200 mV | 80.7 mV | ss_hot | met | extracted core |
+| Slow overshoot, ss at 1.95 V | at most 200 mV | 75.9 mV | ss_hot | met | extracted core |
+| Push current at pg 20 ns after a 50 mV step, fast | at least 100 uA | 3.83 uA | ss_hot | missed | extracted core |
+| Pull current at pg 20 ns after a 50 mV step, fast | at least 100 uA | 3.41 uA | ss_hot | missed | extracted core |
+| Push current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 17.7 uA | ss_hot | met | extracted core |
+| Pull current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 16.9 uA | ss_hot | met | extracted core |
+| Push current at pg 200 ns, slow, ff at 1.70 V, -20 and 85 C | at least 10 uA | 12.3 uA | ff, -20 C | met | extracted core |
+| Pull current at pg 200 ns, slow, ff at 1.70 V, -20 and 85 C | at least 10 uA | 11.7 uA | ff, -20 C | met | extracted core |
+| Tail node at the peak tail current after a 50 mV step | at least 0.15 V | 0.104 V | ss_cold, fast | missed | extracted core |
+| Ripple after the fast step | at most 1 mV | 0.0032 mV | ss_hot | met | extracted core |
+| Ripple after the slow step | at most 1 mV | 0.0006 mV | ss_hot | met | extracted core |
+| Ripple after start-up | at most 1 mV | 0.000001 mV | ss_hot, fast | met | extracted core |
+| Ripple after the late start-up | at most 1 mV | 0.000001 mV | ss_cold, fast | met | extracted core |
+| Ripple after the column burst | at most 1 mV | 0.000015 mV | ss_hot | met | extracted core |
+| Idle tail over the fixed tail | at most 4 | 1.05 | ff_cold, slow | met | extracted core |
+| Idle tail over the fixed tail, over mismatch | at most 4 | 1.32 | tt, slow | met | extracted core |
+| Tail firings after the fast edge's ramp | at most 0 | 0 | every corner | met | extracted core |
 | Tail firings after the slow edge's ramp | at most 0 | 0 | every corner | met | extracted core |
-| Lag from a tail's static threshold to 1 uA, fast step | at most 10 ns | 23.9 ns (push), 19.9 ns (pull) | ss_hot | missed | extracted core |
-| The same over mismatch, ss_hot at 1.70 and 1.95 V | at most 10 ns | 21.7 to 26.3 ns | ss_hot, 60 samples | missed | extracted core |
-| Ripple after the range changes at 0.05 mA | at most 1 mV | 0.0000035 mV | every corner, worst ss_hot | met | extracted core |
+| Lag from a tail's static threshold to 1 uA, fast step | at most 10 ns | 20.6 ns | ss_hot | missed | extracted core |
+| The same over mismatch, ss_hot at 1.70 and 1.95 V | at most 10 ns | 22.9 ns | ss_hot, 1.70 V | missed | extracted core |
+| Ripple after the range changes at 0.05 mA | at most 1 mV | 0.000015 mV | ss_hot | met | extracted core |
 | Tail firings after the range changes at 0.05 mA | at most 0 | 0 | every corner | met | extracted core |
-| Pull sensing node at balance below its tail's 1 uA gate voltage | 0.05 to 0.2 V | 0.46 V | ss_hot, both ranges | missed | extracted core |
-| Push sensing node at balance below its tail's 1 uA gate voltage | 0.05 to 0.2 V | 0.45 V | ss_hot, both ranges | missed | extracted core |
-| Both sensing nodes over mismatch | 0.05 to 0.2 V | 0.466 to 0.480 V | tt, first two samples | missed | extracted core |
-| Undershoot advantage over the plain copy at equal supply | at least 20% | -3.3% (-3.6 to -9.9% elsewhere) | every corner | missed | extracted core |
-| Overshoot advantage over the plain copy at equal supply | at least 20% | 33.4% (up to 37.1%) | every corner | met | extracted core |
+| Pull sensing node at balance below its tail's 1 uA gate voltage | 0.05 to 0.2 V | 0.069 to 0.130 V | every corner, both ranges | met | extracted core |
+| Push sensing node at balance below its tail's 1 uA gate voltage | 0.05 to 0.2 V | 0.070 to 0.132 V | every corner, both ranges | met | extracted core |
+| Pull sensing node over mismatch | 0.05 to 0.2 V | 0.052 to 0.149 V | tt, both ranges | met | extracted core |
+| Push sensing node over mismatch | 0.05 to 0.2 V | 0.051 to 0.138 V | tt, both ranges | met | extracted core |
+| Undershoot advantage over the plain copy at equal supply | at least 20% | 3.1% (up to 10.9%) | ff_cold | missed | extracted core |
+| Overshoot advantage over the plain copy at equal supply | at least 20% | 26.0% (up to 44.8%) | ff_cold | met | extracted core |
+| Model overshoot against transistors | at most 20% | 12.0% | ss_hot | met | model and extracted core |
 
-The tails' lag and late firing come from the starved sensing nodes: at balance each rests about 0.45 V below the gate voltage at which its tail carries 1 uA, and the tails reach 1 uA only 22.7 mV (pull) and 17.9 mV (push) of fb away from balance (block_ea at ss_hot in the fast range, extracted core). The block bench prints these onsets as `pull_onset_mv` and `push_onset_mv` without a row.
+Every row that is missed stands in `signoff/pending` with its figure, and `signoff run signoff/ldo.toml` ends with SIGNOFF OPEN. The tails do not build their current within the budget's 20 ns, nor reach 1 uA within 10 ns of fb passing their static threshold, because the sense copies follow the side nodes (design notes, Error amplifier). The load-step rows that the tails serve are met at every corner and over mismatch at ss_hot, with no firing after either ramp. The drawn configuration `signoff/core.toml` ends with SIGNOFF PASS (see Layout).
+
+At balance each sensing node rests 0.07 to 0.13 V below the gate voltage at which its tail carries 1 uA, and the tails reach 1 uA 11.6 to 17.3 mV of fb away from balance (block_ea, extracted core). The block bench prints these onsets as `pull_onset_mv` and `push_onset_mv` without a row.
 
 A late firing is a rise of either added tail's current through half its peak on that edge, and through at least 1 uA, that starts after the edge's ramp and before the next edge. The lag runs from fb passing a tail's static threshold, the fb at which that tail carries 1 uA in a dc sweep of the same instance and sample with the main loop open, to that tail carrying 1 uA in the transient. The step, use-case and amplifier benches read each group of added tails through one 0 V source (v_pull_tail_sense, v_push_tail_sense) that the scripts place by net, so that they also run on the extracted, renumbered core. Sign-off runs these benches through `benches/sensed.tcl`.
 
 ## Comparison without the positive-feedback devices
 
-`make compare` runs the fast step (0.5 to 10 mA and back in 100 ns) at the four locked corners on the design and on two patched copies of ldo_ea. The first copy lacks every element with a terminal on a net that serves only the loops (pull_sense, pull_gate, pull_limit, push_sense, push_gate, push_limit, side_a_copy and any net named clamp_*). In today's amplifier these are both sense copies, threshold sinks and sensing diodes, the side_a copy and its diode, both links, both added tails and both series limits, and on the extracted core their parasitic capacitors too. The second copy then has its fixed tail scaled, every finger of it on an extracted core, until ldo_ea draws the design's supply current from vin within 1%. The current is read through a 0 V source at ldo_ea's vin pin, in the fast range at the step's resting load of 0.5 mA, after a 40 us transient. The scale factor comes from a proportional step and at most three secant steps, and the run fails if these do not reach 1%. The loops draw no current outside ldo_ea, and the script fails if another leaf holds a loop-only net.
+`make compare` runs the fast step (0.5 to 10 mA and back in 100 ns) at the four locked corners on the design and on two patched copies of ldo_ea. The first copy lacks every element with a terminal on a net that serves only the loops (pull_sense, pull_gate, pull_limit, push_sense, push_gate, push_limit, side_a_copy, side_b_copy and any net named clamp_*). In today's amplifier these are the four sense copies, both threshold sinks and their diodes, both sensing diodes, both links, both added tails and both series limits, the two clamps with the clamp's reference and replicas, and on the extracted core their parasitic capacitors too. The second copy then has its fixed tail scaled, every finger of it on an extracted core, until ldo_ea draws the design's supply current from vin within 1%. The current is read through a 0 V source at ldo_ea's vin pin, in the fast range at the step's resting load of 0.5 mA, after a 40 us transient. The scale factor comes from a proportional step and at most three secant steps, and the run fails if these do not reach 1%. The loops draw no current outside ldo_ea, and the script fails if another leaf holds a loop-only net.
 
-The table is from `make compare` on the schematic netlists (`tclsh scripts/compare.tcl -corner NAME` at each corner). Undershoot / overshoot in mV, recovery to 1% in us.
+The table is from `make compare` on the schematic netlists (`tclsh scripts/compare.tcl -corner NAME` at each corner). The supply is ldo_ea's current from vin at rest. Undershoot / overshoot in mV, recovery to 1% in us.
 
 | Corner | ldo_ea supply, design and plain | Design | Without the loops | Without the loops, equal supply |
 |---|---|---|---|---|
-| tt | 14.44 and 10.73 uA | 131.2 / 89.1, 0.45 | 156.3 / 178.4, 0.63 | 125.3 / 154.6, 0.51 (tail x1.27) |
-| ss_cold | 14.04 and 10.57 uA | 114.1 / 70.3, 0.46 | 139.6 / 155.2, 0.64 | 112.5 / 133.5, 0.52 (tail x1.25) |
-| ss_hot | 14.40 and 10.79 uA | 164.3 / 118.4, 0.62 | 196.7 / 209.5, 0.86 | 163.0 / 186.2, 0.70 (tail x1.25) |
-| ff_cold | 14.54 and 10.68 uA | 103.4 / 79.0, 0.33 | 123.2 / 149.0, 0.47 | 95.1 / 127.5, 0.38 (tail x1.30) |
+| tt | 15.01 and 11.52 uA | 127.4 / 102.8, 0.56 | 166.7 / 185.2, 0.78 | 140.6 / 166.9, 0.65 (tail x1.24) |
+| ss_cold | 14.62 and 11.33 uA | 106.2 / 86.2, 0.55 | 148.3 / 161.2, 0.78 | 124.7 / 144.3, 0.66 (tail x1.21) |
+| ss_hot | 14.99 and 11.59 uA | 156.2 / 94.3, 0.74 | 208.9 / 216.5, 1.05 | 181.2 / 198.8, 0.89 (tail x1.22) |
+| ff_cold | 15.10 and 11.44 uA | 102.6 / 104.9, 0.43 | 132.1 / 155.3, 0.58 | 107.6 / 138.8, 0.49 (tail x1.26) |
 
-At equal supply the plain amplifier undershoots 0.8 to 8.7% less than the design, while the design overshoots 36 to 47% less. The `compare` bench of `signoff/ldo.toml` runs the same comparison on the sign-off netlist at each corner and prints `undershoot_advantage_pct` and `overshoot_advantage_pct`, each 100 (plain - design) / plain against the equal-supply copy. The rows advantage_undershoot and advantage_overshoot hold both to at least 20%. With ldo_ea and ldo_miller extracted the undershoot advantage is -3.3% at ss_hot and -3.6 to -9.9% at the other corners, and the overshoot advantage 33.4 to 37.1%.
+At equal supply the design undershoots 4.6 to 14.8% less than the plain amplifier and overshoots 24.4 to 52.6% less (schematic). The `compare` bench of `signoff/ldo.toml` runs the same comparison on the sign-off netlist at each corner and prints `undershoot_advantage_pct` and `overshoot_advantage_pct`, each 100 (plain - design) / plain against the equal-supply copy. The rows advantage_undershoot and advantage_overshoot hold both to at least 20%. With ldo_ea and ldo_miller extracted (`signoff run signoff/ldo.toml`) the design's fast step is 135.0 / 105.8 mV at tt, 114.5 / 81.4 at ss_cold, 168.6 / 122.6 at ss_hot and 107.3 / 104.8 at ff_cold, against 144.4 / 170.1, 128.6 / 147.4, 185.9 / 202.3 and 110.7 / 141.6 mV for the copy at equal supply. The undershoot advantage is 3.1% (ff_cold) to 10.9% (ss_cold) and stays pending, and the overshoot advantage is 26.0 to 44.8%. The drawn layout's wiring on the side nodes and the sensing nodes costs the design more than the plain copy, so at ss_hot the undershoot advantage falls from 13.8% on the schematic to 9.3% extracted (design notes, Layout).
 
 ## Behavioural model
 
@@ -144,14 +141,14 @@ At equal supply the plain amplifier undershoots 0.8 to 8.7% less than the design
 | push_seed, pull_seed, push_rise, pull_rise | seed and regeneration time constant | `benches/model_tails.sp`, 50 mV steps: the times to 10% and to 90% of the settled level |
 | push_fall, pull_fall | fall time constant | the same steps: the time back to half the level after the error returns |
 
-The seeds and time constants are found by replaying the model's own equations, at its own step, on the input that the deck recorded, so the fit needs no knowledge of how the amplifier senses its error. The pass device comes from `benches/model_pass.sp` (table and capacitances), the Miller network from `benches/block_miller.sp`, the divider, Cff and the bench's load from `benches/model_passives.sp`, and the wire loads from `spice/ldo_loop.spice`. The `model` bench of `signoff/ldo.toml` does the same on the sign-off netlist at each locked corner and prints the model's error in fast undershoot (`model_err_pct`, the locked row) and in fast overshoot (`model_overshoot_err_pct`, the project row `model_overshoot_agreement`) against `benches/step_fast.sp` on the same netlist. Both are held to 20%. The figures below are from `make model CORNER=NAME` at each corner with the drawn leaves extracted.
+The seeds and time constants are found by replaying the model's own equations, at its own step, on the input that the deck recorded, so the fit needs no knowledge of how the amplifier senses its error. The pass device comes from `benches/model_pass.sp` (table and capacitances), the Miller network from `benches/block_miller.sp`, the divider, Cff and the bench's load from `benches/model_passives.sp`, and the wire loads from `spice/ldo_loop.spice`. The `model` bench of `signoff/ldo.toml` does the same on the sign-off netlist at each locked corner and prints the model's error in fast undershoot (`model_err_pct`, the locked row) and in fast overshoot (`model_overshoot_err_pct`, the project row `model_overshoot_agreement`) against `benches/step_fast.sp` on the same netlist. Both are held to 20%. The figures below are from the `model` bench of `signoff run signoff/ldo.toml` at each corner with the drawn leaves extracted.
 
 | Corner | Undershoot, model | Undershoot, transistors | Error | Overshoot, model | Overshoot, transistors | Error |
 |---|---|---|---|---|---|---|
-| tt | 133.0 mV | 138.2 mV | 3.7% | 99.6 mV | 104.0 mV | 4.2% |
-| ss_cold | 116.7 mV | 121.2 mV | 3.7% | 83.1 mV | 86.6 mV | 4.1% |
-| ss_hot | 168.5 mV | 173.6 mV | 3.0% | 114.6 mV | 126.8 mV | 9.6% |
-| ff_cold | 103.5 mV | 108.0 mV | 4.2% | 79.6 mV | 83.8 mV | 5.0% |
+| tt | 130.4 mV | 135.0 mV | 3.4% | 100.5 mV | 105.8 mV | 5.0% |
+| ss_cold | 111.4 mV | 114.5 mV | 2.8% | 79.2 mV | 81.4 mV | 2.6% |
+| ss_hot | 164.2 mV | 168.6 mV | 2.6% | 107.9 mV | 122.6 mV | 12.0% |
+| ff_cold | 103.1 mV | 107.3 mV | 3.9% | 98.5 mV | 104.8 mV | 6.0% |
 
 The model rings at the transistors' period on both edges and reads a little low at every corner, most on the release at ss_hot, where its dip in the middle of the ramp runs 15 mV deeper than the transistors' (design notes, Behavioural model). `make model` also runs 1,000 pulses from 0.5 to 10 mA with 100 ns edges, 1 us at 10 mA in every 4 us row, on the model alone. At ss_hot the worst dip is 168.5 mV and the worst settled error 4.9 mV against 1.400 V (make model CORNER=ss_hot, model).
 
@@ -172,8 +169,8 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 
 | Cell | Content |
 |---|---|
-| ldo_bias | cascode mirror from ibias, range inverter, fast-range leg, 30 uA preload from vout |
-| ldo_ea | lvt pair, cross-coupled boost load, push and pull mirrors, tail at ibn, push and pull tails, three res_generic_m1 loop links |
+| ldo_bias | cascode mirror from ibias, range inverter, fast-range leg, 30 uA preload from vout whose switch gate ramps over some 100 ns |
+| ldo_ea | lvt pair, cross-coupled boost load (k of 0.2), push and pull mirrors, tail at four times ibn, four sense copies of a sixth of a side with two threshold mirrors at 1.5 to 1, two sensing diodes with their clamps and the clamp's replica, push and pull tails with their series limits, three res_generic_m1 loop links |
 | ldo_pass | pfet_01v8, 16 segments of 72 um at L = 0.15 um |
 | ldo_miller | Cc 5.5 pF with Rz 18 kOhm, Cd 1.5 pF |
 | ldo_divider | two strings of 16 res_high_po units (350 kOhm), Cff 1 pF |
