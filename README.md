@@ -150,7 +150,7 @@ The seeds and time constants are found by replaying the model's own equations, a
 | ss_hot | 164.2 mV | 168.6 mV | 2.6% | 107.9 mV | 122.6 mV | 12.0% |
 | ff_cold | 103.1 mV | 107.3 mV | 3.9% | 98.5 mV | 104.8 mV | 6.0% |
 
-The model rings at the transistors' period on both edges and reads a little low at every corner, most on the release at ss_hot, where its dip in the middle of the ramp runs 15 mV deeper than the transistors' (design notes, Behavioural model). `make model` also runs 1,000 pulses from 0.5 to 10 mA with 100 ns edges, 1 us at 10 mA in every 4 us row, on the model alone. At ss_hot the worst dip is 168.5 mV and the worst settled error 4.9 mV against 1.400 V (make model CORNER=ss_hot, model).
+The model reads a little low at every corner, most on the release at ss_hot (12.0%). `make model` also runs 1,000 pulses from 0.5 to 10 mA with 100 ns edges, 1 us at 10 mA in every 4 us row, on the model alone. At ss_hot the worst dip is 164.2 mV and the worst settled error 13.4 mV against 1.400 V (make model CORNER=ss_hot, model). The settled error is read 0.3 us before each release, 0.8 us after the load edge, where the output has not yet fully recovered (the transistors' fast step recovers to 1% in 0.78 us at ss_hot).
 
 ## Ports
 
