@@ -9,11 +9,14 @@ selects the slow range (0.05 to 2 mA, standby) or the fast range (0.05 to 10 mA,
 The error amplifier is a current-mirror OTA on an nfet_01v8_lvt pair with a cross-coupled PMOS
 gain-boost load. It drives the gate (pg) of a segmented pfet_01v8 pass device, a res_high_po divider
 returns half of the output to it, and a Miller network from pg to vout (Cc with Rz, and a direct Cd)
-splits the poles. Two added tail transistors close positive-feedback loops that carry no current at
-balance. Once one side of the amplifier carries more than 1.5 times the other side's current, that
-side's sensing diode conducts, the tail current regenerates, and the amplifier pushes or pulls extra
-current at pg until a series limit caps it. The fast range adds a 30 uA preload at vout, which keeps
-the pass device out of deep weak inversion, and raises the amplifier's bias by 1.75.
+splits the poles. Two added tail transistors close positive-feedback loops that carry a fraction of
+a microampere at balance. A follower holds each sensing node about 0.1 V below the gate voltage at
+which its tail carries 1 uA, from a replica of the added tail biased from ibn. Once one side of the
+amplifier carries more than 1.5 times the other side's current, that side's sensing diode conducts,
+the tail current regenerates, and the amplifier pushes or pulls extra current at pg until the loop's
+gain falls or a series limit caps it. The preload's switch ramps over some 100 ns when the range
+changes. The fast range adds a 30 uA preload at vout, which keeps the pass device out of deep weak
+inversion, and raises the amplifier's bias by 1.75.
 
 ::
 
@@ -171,198 +174,198 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - Status
      - From
    * - Output, lowest over loads, supply and range
-     - 1.3989
-     - 1.4004
-     - 1.4054
+     - 1.3938
+     - 1.3955
+     - 1.4022
      - V
      - at least 1.365 V
      - ss_cold fast 1.70 V
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Output, highest over loads, supply and range
-     - 1.4016
-     - 1.4067
-     - 1.4082
+     - 1.3979
+     - 1.4055
+     - 1.4066
      - V
      - at most 1.435 V
      - ss_hot slow 1.95 V
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Output, mean and 3 sigma of mismatch
-     - 1.3895
-     - 1.4232
-     - 1.4232
+     - 1.3806
+     - 1.4221
+     - 1.4221
      - V
      - 1.365 to 1.435 V
      - tt slow, 3sigma of 30 samples
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Output mismatch sigma, bounded through the goal vout_total_error
-     - 0.0051772
-     - 0.0056085
-     - 0.0056085
+     - 0.0062433
+     - 0.0069267
+     - 0.0069267
      - V
      - at most 0.0117 V
      - tt slow, sigma of 30 samples
      - met (stretch)
      - signoff run signoff/ldo.toml, extracted core
    * - Main loop phase margin, 0.05 mA to full load
-     - 65.957
-     - 72.551
-     - 79.747
+     - 83.24
+     - 83.584
+     - 89.203
      - deg
      - at least 45 deg
-     - ss_cold fast
-     - met
-     - signoff run signoff/ldo.toml, extracted core
-   * - Pull-down positive-feedback loop gain, below unity
-     - 0.0016586
-     - 0.0018298
-     - 0.0019079
-     - V/V
-     - at most 0.999 V/V
      - ff_cold slow
      - met
      - signoff run signoff/ldo.toml, extracted core
+   * - Pull-down positive-feedback loop gain, below unity
+     - 0.020744
+     - 0.028635
+     - 0.034763
+     - V/V
+     - at most 0.999 V/V
+     - ss_cold fast
+     - met
+     - signoff run signoff/ldo.toml, extracted core
    * - Push-up positive-feedback loop gain, below unity
-     - 0.0021703
-     - 0.0023301
-     - 0.0024827
+     - 0.01321
+     - 0.019891
+     - 0.024732
      - V/V
      - at most 0.999 V/V
      - ff_cold slow
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Cross-coupled load loop gain, below unity
-     - 0.2206
-     - 0.22205
-     - 0.22241
+     - 0.048416
+     - 0.056653
+     - 0.06546
      - V/V
      - at most 0.999 V/V
      - ss_cold slow
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Start-up, input ramp to output within 1.400 V +-35 mV
-     - 7.985
-     - 8.865
-     - 10.065
+     - 8.145
+     - 10.035
+     - 10.125
      - us
      - at most 50 us
      - ss_hot slow
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Fast range, 0.5 to 10 mA in 100 ns, undershoot
-     - 107.97
-     - 138.21
-     - 173.61
+     - 107.28
+     - 135.03
+     - 168.56
      - mV
      - at most 250 mV
      - ss_hot
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Fast range, 10 to 0.5 mA in 100 ns, overshoot
-     - 83.76
-     - 104
-     - 126.75
+     - 81.373
+     - 105.81
+     - 122.62
      - mV
      - at most 250 mV
      - ss_hot
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Slow range, 0.05 to 2 mA in 1 us, undershoot
-     - 56.82
-     - 72.1
-     - 88.899
+     - 52.307
+     - 67.018
+     - 80.1
      - mV
      - at most 200 mV
      - ss_hot
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Slow range, 2 to 0.05 mA in 1 us, overshoot
-     - 48.986
-     - 59.41
-     - 71.271
+     - 58.901
+     - 69.882
+     - 78.711
      - mV
      - at most 200 mV
      - ss_hot
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Output change, input 1.95 to 1.70 V at full load
-     - 2.173
-     - 2.305
-     - 2.376
+     - 3.363
+     - 3.476
+     - 3.511
      - mV
      - at most 10 mV
      - ff_cold slow
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Output noise 100 Hz to 1 MHz, fast range at 10 mA
-     - 102.22
-     - 110.86
-     - 117.98
+     - 96.289
+     - 105.2
+     - 112.64
      - uV
      - at most 200 uV
      - ss_hot
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Ground current with bias, slow range, 0.05 mA load
-     - 16.111
-     - 16.111
-     - 16.111
+     - 16.436
+     - 16.436
+     - 16.436
      - uA
      - at most 25 uA
      - tt slow
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Ground current with bias, fast range, 0.05 mA load
-     - 50.474
-     - 50.474
-     - 50.474
+     - 51.011
+     - 51.011
+     - 51.011
      - uA
      - at most 80 uA
      - tt fast
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Whole circuit through its use case, worst settled error
-     - 5.342
-     - 5.342
-     - 5.342
+     - 4.48
+     - 4.48
+     - 4.48
      - mV
      - at most 35 mV
      - tt
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Whole circuit through its use case, worst settled error
-     - 2.137
-     - 5.342
-     - 5.935
+     - 4.48
+     - 4.48
+     - 6.245
      - mV
      - at most 35 mV
-     - ss_hot
+     - ss_cold
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Model fast-range undershoot against transistors
-     - 8.601
-     - 9.381
-     - 10.79
+     - 2.6
+     - 3.432
+     - 3.889
      - %
      - at most 20 %
-     - ss_cold
+     - ff_cold
      - met
      - signoff run signoff/ldo.toml, model
    * - Supply rejection at 100 kHz, full load
-     - 17.167
-     - 19.204
-     - 25.236
+     - 13.802
+     - 15.892
+     - 21.695
      - dB
      - at least 20 dB
      - ss_hot slow
      - missed (stretch)
      - signoff run signoff/ldo.toml, extracted core
    * - Fast step, recovery to within 1% of the output
-     - 0.343
-     - 0.465
-     - 0.641
+     - 0.447
+     - 0.579
+     - 0.779
      - us
      - at most 2 us
      - ss_hot
@@ -382,180 +385,189 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - Status
      - From
    * - Start-up with reference and bias 20 us after the input ramp
-     - 24.685
-     - 25.705
-     - 26.155
+     - 25.435
+     - 26.075
+     - 26.475
      - us
      - at most 50 us
-     - ss_cold slow
+     - ss_hot slow
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Pull-down positive-feedback loop gain over mismatch
-     - 0.0016316
-     - 0.0020528
-     - 0.0020528
+     - 0.0066733
+     - 0.091729
+     - 0.091729
      - V/V
      - at most 0.999 V/V
-     - tt slow sample 10
+     - tt fast sample 12
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Push-up positive-feedback loop gain over mismatch
-     - 0.0021043
-     - 0.0027975
-     - 0.0027975
+     - 0.0088658
+     - 0.32306
+     - 0.32306
      - V/V
      - at most 0.999 V/V
-     - tt slow sample 13
+     - tt slow sample 7
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Fast range undershoot over mismatch
-     - 133.32
-     - 145.66
-     - 145.66
+     - 129.4
+     - 140.19
+     - 140.19
      - mV
      - at most 250 mV
-     - tt sample 13
+     - tt sample 16
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Fast range overshoot over mismatch
-     - 87.402
-     - 113.38
-     - 113.38
+     - 89.121
+     - 131.99
+     - 131.99
      - mV
      - at most 250 mV
-     - tt sample 30
+     - tt sample 17
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Fast range undershoot over mismatch, slow silicon hot
-     - 166.68
+     - 160.97
      -
-     - 181.34
+     - 175.31
      - mV
      - at most 250 mV
-     - ss_hot 1.70 V sample 13
+     - ss_hot 1.70 V sample 9
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Fast range overshoot over mismatch, slow silicon hot
-     - 116.95
+     - 91.177
      -
-     - 130.65
+     - 172.6
      - mV
      - at most 250 mV
-     - ss_hot 1.95 V sample 22
+     - ss_hot 1.95 V sample 16
      - met
      - signoff run signoff/ldo.toml, extracted core
+   * - Model fast-range overshoot against transistors
+     - 2.61
+     - 5
+     - 12
+     - %
+     - at most 20 %
+     - ss_hot
+     - met
+     - signoff run signoff/ldo.toml, model
    * - Ground current 5 us after the column burst, above idle
      - 0
      - 0
-     - 0
+     - 0.0001
      - uA
      - at most 3 uA
-     - tt
+     - ff_cold
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Fast range undershoot, slow silicon at 1.95 V
-     - 119.15
+     - 113.61
      -
-     - 172.24
+     - 168.05
      - mV
      - at most 250 mV
      - ss_hot 1.95 V
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Fast range overshoot, slow silicon at 1.95 V
-     - 78.505
+     - 80.443
      -
-     - 126.55
+     - 111.49
      - mV
      - at most 250 mV
      - ss_hot 1.95 V
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Slow range undershoot, slow silicon at 1.95 V
-     - 59.523
+     - 53.45
      -
-     - 88.736
+     - 80.732
      - mV
      - at most 200 mV
      - ss_hot 1.95 V
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Slow range overshoot, slow silicon at 1.95 V
-     - 48.197
+     - 56.182
      -
-     - 68.949
+     - 75.903
      - mV
      - at most 200 mV
      - ss_hot 1.95 V
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Push current at pg 20 ns after a 50 mV input step, fast range
-     - 3.9203
+     - 3.8327
      -
-     - 3.9203
+     - 3.8327
      - uA
      - at least 100 uA
      - ss_hot fast
      - missed, pending
      - signoff run signoff/ldo.toml, extracted core
    * - Push current at pg 200 ns after a 50 mV input step, slow range
-     - 13.347
+     - 17.655
      -
-     - 13.347
+     - 17.655
      - uA
      - at least 10 uA
      - ss_hot slow
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Pull current at pg 20 ns after a 50 mV input step, fast range
-     - 4.2489
+     - 3.4132
      -
-     - 4.2489
+     - 3.4132
      - uA
      - at least 100 uA
      - ss_hot fast
      - missed, pending
      - signoff run signoff/ldo.toml, extracted core
    * - Pull current at pg 200 ns after a 50 mV input step, slow range
-     - 13.551
+     - 16.872
      -
-     - 13.551
+     - 16.872
      - uA
      - at least 10 uA
      - ss_hot slow
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Push current at pg 200 ns after a 50 mV input step, slow range, ff at 1.70 V
-     - 10.876
+     - 12.301
      -
-     - 11.86
+     - 12.887
      - uA
      - at least 10 uA
-     - ff_cold slow 85 C 1.70 V
+     - ff_cold slow -20 C 1.70 V
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Pull current at pg 200 ns after a 50 mV input step, slow range, ff at 1.70 V
-     - 11.29
+     - 11.663
      -
-     - 12.268
+     - 12.106
      - uA
      - at least 10 uA
-     - ff_cold slow 85 C 1.70 V
+     - ff_cold slow -20 C 1.70 V
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Tail node voltage at the peak tail current after a 50 mV input step, both ranges
-     - 0.14291
-     - 0.19025
-     - 0.22683
+     - 0.1044
+     - 0.16891
+     - 0.19721
      - V
      - at least 0.15 V
      - ss_cold fast
      - missed, pending
      - signoff run signoff/ldo.toml, extracted core
    * - Output ripple over the last 2 us after each fast range load step
-     - 0
-     - 6e-06
-     - 0.000327
+     - 1.1e-06
+     - 0.0001301
+     - 0.003245
      - mV
      - at most 1 mV
      - ss_hot
@@ -563,61 +575,169 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - signoff run signoff/ldo.toml, extracted core
    * - Output ripple over the last 2 us after each slow range load step
      - 0
-     - 0
-     - 2.4e-05
+     - 1.3e-05
+     - 0.000597
      - mV
      - at most 1 mV
-     - ss_cold
+     - ss_hot
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Output ripple over the last 2 us after start-up
      - 0
-     - 0
-     - 0
+     - 6e-08
+     - 1e-06
      - mV
      - at most 1 mV
-     - tt slow
+     - ss_hot fast
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Output ripple over the last 2 us after start-up with reference and bias 20 us late
      - 0
-     - 1e-06
+     - 8e-08
      - 1e-06
      - mV
      - at most 1 mV
-     - tt fast
+     - ss_cold fast
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Output ripple over the last 2 us of each settled window of the use case
-     - 1e-06
-     - 1.1e-06
+     - 2.1e-06
      - 3e-06
+     - 1.5e-05
      - mV
      - at most 1 mV
      - ss_hot
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Whole amplifier tail over the fixed tail at balance
-     - 1
-     - 1
-     - 1
+     - 1.032
+     - 1.0432
+     - 1.0532
      - A/A
      - at most 4 A/A
-     - tt slow
+     - ff_cold slow
      - met
      - signoff run signoff/ldo.toml, extracted core
    * - Whole amplifier tail over the fixed tail at balance, over mismatch
-     - 1
-     - 1
-     - 1
+     - 1.0193
+     - 1.323
+     - 1.323
      - A/A
      - at most 4 A/A
-     - tt slow sample 1
+     - tt slow sample 7
+     - met
+     - signoff run signoff/ldo.toml, extracted core
+   * - Firings of either added tail that start after a fast load edge's ramp
+     - 0
+     - 0
+     - 0
+     - firings
+     - at most 0 firings
+     - tt
+     - met
+     - signoff run signoff/ldo.toml, extracted core
+   * - Firings of either added tail that start after a slow load edge's ramp
+     - 0
+     - 0
+     - 0
+     - firings
+     - at most 0 firings
+     - tt
+     - met
+     - signoff run signoff/ldo.toml, extracted core
+   * - Lag from fb passing a tail's static threshold to that tail carrying 1 uA, fast load step
+     - 15.414
+     - 17.909
+     - 20.636
+     - ns
+     - at most 10 ns
+     - ss_hot
+     - missed, pending
+     - signoff run signoff/ldo.toml, extracted core
+   * - Lag from fb passing a tail's static threshold to that tail carrying 1 uA, fast load step, over mismatch on slow silicon hot
+     - 15.952
+     -
+     - 22.868
+     - ns
+     - at most 10 ns
+     - ss_hot 1.70 V sample 14
+     - missed, pending
+     - signoff run signoff/ldo.toml, extracted core
+   * - Output ripple over the last 2 us after each range change at 0.05 mA
+     - 1.1523e-06
+     - 1.1523e-06
+     - 1.5293e-05
+     - mV
+     - at most 1 mV
+     - ss_hot
+     - met
+     - signoff run signoff/ldo.toml, extracted core
+   * - Firings of either added tail after each range change at 0.05 mA
+     - 0
+     - 0
+     - 0
+     - firings
+     - at most 0 firings
+     - tt
+     - met
+     - signoff run signoff/ldo.toml, extracted core
+   * - Pull sensing node at balance, below the gate voltage at which the pull tail carries 1 uA, both ranges
+     - 0.068876
+     - 0.084729
+     - 0.12982
+     - V
+     - 0.05 to 0.2 V
+     - ff_cold fast
+     - met
+     - signoff run signoff/ldo.toml, extracted core
+   * - Push sensing node at balance, below the gate voltage at which the push tail carries 1 uA, both ranges
+     - 0.070411
+     - 0.08801
+     - 0.13218
+     - V
+     - 0.05 to 0.2 V
+     - ff_cold fast
+     - met
+     - signoff run signoff/ldo.toml, extracted core
+   * - Pull sensing node at balance below its tail's 1 uA gate voltage, over mismatch, both ranges
+     - 0.052354
+     - 0.052354
+     - 0.14892
+     - V
+     - 0.05 to 0.2 V
+     - tt fast sample 8
+     - met
+     - signoff run signoff/ldo.toml, extracted core
+   * - Push sensing node at balance below its tail's 1 uA gate voltage, over mismatch, both ranges
+     - 0.050905
+     - 0.050905
+     - 0.13789
+     - V
+     - 0.05 to 0.2 V
+     - tt fast sample 18
+     - met
+     - signoff run signoff/ldo.toml, extracted core
+   * - Fast undershoot of a copy without the loops at equal supply, less the design's, over the copy's
+     - 3.121
+     - 6.46
+     - 10.94
+     - %
+     - at least 20 %
+     - ff_cold
+     - missed, pending
+     - signoff run signoff/ldo.toml, extracted core
+   * - Fast overshoot of a copy without the loops at equal supply, less the design's, over the copy's
+     - 26.02
+     - 37.8
+     - 44.8
+     - %
+     - at least 20 %
+     - ff_cold
      - met
      - signoff run signoff/ldo.toml, extracted core
 
 The output error goal, the larger offset of the output from 1.400 V plus 3 sigma of mismatch,
-reaches 25.0 mV against 35 mV (pass, signoff run signoff/ldo.toml, extracted core).
+reaches 27.3 mV against 35 mV (pass, signoff run signoff/ldo.toml, extracted core).
 
 The drawn core has its own rows, each on one extracted cell at the four corners (``signoff run
 signoff/core.toml``).
@@ -644,9 +764,9 @@ signoff/core.toml``).
      - met
      - signoff run signoff/core.toml, extracted
    * - Input pair V_DS at balance, in both ranges
-     - 0.7738
-     - 0.98473
-     - 1.179
+     - 0.75902
+     - 0.96743
+     - 1.1666
      - V
      - at least 0.2 V
      - ss_cold fast
@@ -674,10 +794,10 @@ netlists with netgen, and extraction of capacitance.
      - 9 devices and 3 ports match (pass)
      - 394
    * - ldo_ea
-     - 2477
+     - 2621
      - no violation (pass)
-     - 27 devices and 6 ports match (pass)
-     - 169
+     - 36 devices and 6 ports match (pass)
+     - 241
 
 .. figure:: core_layout.png
 
@@ -698,42 +818,42 @@ figures as the testbench, and the captions quote them.
 .. figure:: load_step.png
 
    Fast-range load step, 0.5 to 10 mA and back with 100 ns edges, at the four corners
-   (benches/step_fast.sp, make datasheet, extracted core). Undershoot / overshoot: tt 138.2 / 104.0
-   mV, ss_cold 121.2 / 86.6 mV, ss_hot 173.6 / 126.8 mV, ff_cold 108.0 / 83.8 mV.
+   (benches/step_fast.sp, make datasheet, extracted core). Undershoot / overshoot: tt 135.0 / 105.8
+   mV, ss_cold 114.5 / 81.4 mV, ss_hot 168.6 / 122.6 mV, ff_cold 107.3 / 104.8 mV.
 
 .. figure:: loop_gain.png
 
    Main loop gain and phase at the fb break in the fast range, at 0.05 and 10 mA, tt
-   (benches/stb.sp, make datasheet, extracted core). The phase margin is 72.6 deg at 0.05 mA and
-   105.4 deg at 10 mA, and the lowest over the six loads of the run is 72.6 deg.
+   (benches/stb.sp, make datasheet, extracted core). The phase margin is 88.1 deg at 0.05 mA and
+   127.0 deg at 10 mA, and the lowest over the six loads of the run is 88.1 deg.
 
 .. figure:: supply_rejection.png
 
    Supply rejection at full load, tt (benches/psrr.sp, make datasheet, extracted core). At 100 kHz
-   it is 19.2 dB in the slow range at 2 mA and 23.3 dB in the fast range at 10 mA.
+   it is 15.9 dB in the slow range at 2 mA and 19.7 dB in the fast range at 10 mA.
 
 .. figure:: output_noise.png
 
    Output noise density in the fast range at 10 mA, tt, with the reference source's 10 kOhm included
-   (benches/noise.sp, make datasheet, extracted core). The noise from 100 Hz to 1 MHz is 110.9
+   (benches/noise.sp, make datasheet, extracted core). The noise from 100 Hz to 1 MHz is 105.2
    uVrms.
 
 .. figure:: startup.png
 
    Start-up as vin ramps from 0 to 1.80 V in 10 us from 1 us, in the fast range at 0.05 mA and with
    a 10 mA resistive load, tt (benches/startup.sp, make datasheet, extracted core). The output stays
-   within 1.400 V +-35 mV from 8.9 us after the ramp starts, and its highest value is 1.480 V while
+   within 1.400 V +-35 mV from 9.0 us after the ramp starts, and its highest value is 1.484 V while
    vout follows vin up.
 
 Comparison without the positive-feedback devices
 ------------------------------------------------
 
 ``make compare`` runs the fast step at the four corners on the schematic netlists of the design and
-of two copies of ldo_ea. The first copy lacks every device that serves only the loops (both sense
-copies, threshold sinks and sensing diodes, the side_a copy and its diode, both links, both added
-tails and both series limits). The second has its fixed tail widened until it carries the design's
-idle tail current at that corner. The design's undershoot is 16 to 18% below that of the plain
-amplifier with the widened tail, and its overshoot 44 to 55% below.
+of two copies of ldo_ea. The first copy lacks every element with a terminal on a net that serves
+only the loops (the sensing and gate nets of both tails, their series limits, the side_a copy and
+any clamp net). The second has its fixed tail scaled until ldo_ea draws the design's supply current
+from vin at rest in the fast range at 0.5 mA. The design's undershoot is 5 to 15% below that of the
+plain amplifier at equal supply, and its overshoot 24 to 53% below.
 
 .. list-table:: Fast step, 0.5 to 10 mA in 100 ns (make compare, schematic)
    :header-rows: 1
@@ -742,146 +862,150 @@ amplifier with the widened tail, and its overshoot 44 to 55% below.
      - Figure
      - Design
      - Without the loops
-     - Without the loops, tail widened
+     - Without the loops, equal supply
    * - tt (1.80 V, 27 C, passives typical)
      - fixed tail width (times drawn)
      - 1.00
      - 1.00
-     - 1.00
+     - 1.24
    * -
-     - idle tail (uA)
-     - 6.29
-     - 6.29
-     - 6.29
+     - ldo_ea supply at rest (uA)
+     - 15.01
+     - 11.52
+     - 15.00
    * -
      - undershoot (mV)
-     - 131.2
-     - 156.3
-     - 156.3
+     - 127.4
+     - 166.7
+     - 140.6
    * -
      - overshoot (mV)
-     - 89.1
-     - 178.4
-     - 178.4
+     - 102.8
+     - 185.2
+     - 166.9
    * -
      - recovery (us)
-     - 0.45
-     - 0.63
-     - 0.63
+     - 0.56
+     - 0.78
+     - 0.65
    * - ss_cold (1.70 V, -20 C, passives high)
      - fixed tail width (times drawn)
      - 1.00
      - 1.00
-     - 1.00
+     - 1.21
    * -
-     - idle tail (uA)
-     - 6.22
-     - 6.22
-     - 6.22
+     - ldo_ea supply at rest (uA)
+     - 14.62
+     - 11.33
+     - 14.61
    * -
      - undershoot (mV)
-     - 114.1
-     - 139.6
-     - 139.6
+     - 106.2
+     - 148.3
+     - 124.7
    * -
      - overshoot (mV)
-     - 70.3
-     - 155.2
-     - 155.2
+     - 86.2
+     - 161.2
+     - 144.3
    * -
      - recovery (us)
-     - 0.46
-     - 0.64
-     - 0.64
+     - 0.55
+     - 0.78
+     - 0.66
    * - ss_hot (1.70 V, 85 C, passives high)
      - fixed tail width (times drawn)
      - 1.00
      - 1.00
-     - 1.00
+     - 1.22
    * -
-     - idle tail (uA)
-     - 6.34
-     - 6.34
-     - 6.34
+     - ldo_ea supply at rest (uA)
+     - 14.99
+     - 11.59
+     - 14.99
    * -
      - undershoot (mV)
-     - 164.3
-     - 196.7
-     - 196.7
+     - 156.2
+     - 208.9
+     - 181.2
    * -
      - overshoot (mV)
-     - 118.4
-     - 209.5
-     - 209.5
+     - 94.3
+     - 216.5
+     - 198.8
    * -
      - recovery (us)
-     - 0.62
-     - 0.86
-     - 0.86
+     - 0.74
+     - 1.05
+     - 0.89
    * - ff_cold (1.95 V, -20 C, passives low)
      - fixed tail width (times drawn)
      - 1.00
      - 1.00
-     - 1.00
+     - 1.26
    * -
-     - idle tail (uA)
-     - 6.23
-     - 6.23
-     - 6.23
+     - ldo_ea supply at rest (uA)
+     - 15.10
+     - 11.44
+     - 15.09
    * -
      - undershoot (mV)
-     - 103.4
-     - 123.2
-     - 123.2
+     - 102.6
+     - 132.1
+     - 107.6
    * -
      - overshoot (mV)
-     - 79.0
-     - 149.0
-     - 149.0
+     - 104.9
+     - 155.3
+     - 138.8
    * -
      - recovery (us)
-     - 0.33
-     - 0.47
-     - 0.47
+     - 0.43
+     - 0.58
+     - 0.49
 
 Behavioural model
 -----------------
 
-The real-number SystemVerilog model runs in Verilator. Its gain, bandwidth, slew currents and ground
-current are fitted from block simulations at each corner, and the model bench of ``signoff run
-signoff/ldo.toml`` compares its fast-range undershoot with that of the extracted core at each
-corner.
+The real-number SystemVerilog model runs in Verilator. Its amplifier (the class-A stage and both
+added tails), pass device, passives and ground current are fitted from block simulations at each
+corner, and the model bench of ``signoff run signoff/ldo.toml`` compares its fast-range undershoot
+and overshoot with those of the extracted core at each corner.
 
-.. list-table:: Model undershoot against the transistors (signoff run signoff/ldo.toml, model and extracted core)
+.. list-table:: Model undershoot and overshoot against the transistors (signoff run signoff/ldo.toml, model and extracted core)
    :header-rows: 1
 
    * - Corner
-     - Error (%)
+     - Undershoot error (%)
+     - Overshoot error (%)
      - Limit
    * - tt
-     - 9.4
+     - 3.4
+     - 5.0
      - at most 20 %
    * - ss_cold
-     - 10.8
+     - 2.8
+     - 2.6
      - at most 20 %
    * - ss_hot
-     - 9.5
+     - 2.6
+     - 12.0
      - at most 20 %
    * - ff_cold
-     - 8.6
+     - 3.9
+     - 6.0
      - at most 20 %
 
-At tt, ``make model CORNER=tt`` gives an undershoot of 125.2 mV for the model and 138.2 mV for the
-transistors, an error of 9.4%. Only the undershoot is held to the specification's 20%. The release
-is not, and there the model overshoots by 145.7 mV against the transistors' 104.0 mV. A chip
-simulation that needs the overshoot takes it from the transistors.
+At tt, ``make model CORNER=tt`` gives an undershoot of 130.4 mV for the model and 135.0 mV for the
+transistors, an error of 3.4%, and an overshoot of 100.5 mV against the transistors' 105.8 mV, an
+error of 5.0%. Both are held to 20%.
 
 .. figure:: model_step.png
 
    Fast-range load step at tt, model against transistors (make model CORNER=tt).
 
 The model also records a readout of 1000 column pulses of 1 us every 4 us, which is too long for a
-transistor run in CI. The deepest dip is 125.2 mV, and the worst settled error 3.41 mV (make model
+transistor run in CI. The deepest dip is 130.4 mV, and the worst settled error 6.99 mV (make model
 CORNER=tt, model).
 
 .. figure:: readout.png
@@ -894,43 +1018,67 @@ CORNER=tt, model).
    * - Parameter
      - Value
    * - amp_gm_slow_us
-     - 94.329
+     - 64.103
    * - amp_gain_slow_vv
-     - 228.98
+     - 148.89
    * - amp_pole_slow_mhz
-     - 10.649
+     - 18.062
    * - amp_cin_slow_pf
-     - 0.28741
+     - 0.26974
    * - amp_cout_slow_pf
-     - 0.0093365
+     - 0.010656
    * - amp_offset_slow_mv
-     - 1.5916
-   * - push_current_slow_ua
-     - 12.233
-   * - pull_current_slow_ua
-     - 12.519
+     - 0.0613
+   * - class_a_push_slow_ua
+     - 3.6913
+   * - class_a_pull_slow_ua
+     - 3.5364
+   * - push_rise_slow_ns
+     - 1.6929
+   * - push_seed_slow_na
+     - 2.1238
+   * - push_fall_slow_ns
+     - 0.12744
+   * - pull_rise_slow_ns
+     - 1.6918
+   * - pull_seed_slow_na
+     - 0.77863
+   * - pull_fall_slow_ns
+     - 0.05
    * - ground_current_slow_ua
-     - 16.133
+     - 16.488
    * - preload_current_slow_ua
      - 1.7222e-06
    * - amp_gm_fast_us
-     - 154.5
+     - 102.04
    * - amp_gain_fast_vv
-     - 249.33
+     - 159.63
    * - amp_pole_fast_mhz
-     - 14.613
+     - 25.615
    * - amp_cin_fast_pf
-     - 0.30218
+     - 0.27847
    * - amp_cout_fast_pf
-     - 0.0093178
+     - 0.010629
    * - amp_offset_fast_mv
-     - 1.3502
-   * - push_current_fast_ua
-     - 21.061
-   * - pull_current_fast_ua
-     - 20.9
+     - -0.5105
+   * - class_a_push_fast_ua
+     - 6.3435
+   * - class_a_pull_fast_ua
+     - 5.9731
+   * - push_rise_fast_ns
+     - 1.1984
+   * - push_seed_fast_na
+     - 9.2338
+   * - push_fall_fast_ns
+     - 0.34736
+   * - pull_rise_fast_ns
+     - 1.2387
+   * - pull_seed_fast_na
+     - 4.3041
+   * - pull_fall_fast_ns
+     - 0.05
    * - ground_current_fast_ua
-     - 50.507
+     - 51.092
    * - preload_current_fast_ua
      - 27.672
    * - amp_hold_v
@@ -1038,18 +1186,34 @@ reason, and a row's figure is its worst value in the last sign-off report.
      - Limit
      - Reason
    * - Supply rejection at 100 kHz, full load
-     - 17.167 dB at ss_hot slow
+     - 13.802 dB at ss_hot slow
      - at least 20 dB
      - stretch row, gates nothing
    * - Push current at pg 20 ns after a 50 mV input step, fast range
-     - 3.9203 uA at ss_hot fast
+     - 3.8327 uA at ss_hot fast
      - at least 100 uA
-     - 3.92 uA at pg 20 ns after a 50 mV step at ss_hot (extracted core), against 100 uA, after three recorded attempts (design notes); the sensing node must first reach its threshold, and the series limits that stop the light-load limit cycle cap the peak near 23 uA
+     - 3.83 uA at pg 20 ns after a 50 mV step at ss_hot (extracted core), against 100 uA, after four recorded attempts (design notes); the sense copies follow the side nodes, so a tail carries 1 uA some 15 ns after fb passes its threshold and then needs about 10 ns more to regenerate
    * - Pull current at pg 20 ns after a 50 mV input step, fast range
-     - 4.2489 uA at ss_hot fast
+     - 3.4132 uA at ss_hot fast
      - at least 100 uA
-     - 4.25 uA at pg 20 ns after a 50 mV step at ss_hot (extracted core), against 100 uA; same cause as tail_push_fast
+     - 3.41 uA at pg 20 ns after a 50 mV step at ss_hot (extracted core), against 100 uA; same cause as tail_push_fast
    * - Tail node voltage at the peak tail current after a 50 mV input step, both ranges
-     - 0.14291 V at ss_cold fast
+     - 0.1044 V at ss_cold fast
      - at least 0.15 V
-     - 0.143 V at ss_cold in the fast range on the extracted core (block_ea), against 0.15 V, after four recorded attempts (design notes): limits of 15, 18 and 22 um trade it against the slow-range tail rows at ff, and a pair of 120 to 160 um meets it but slows the tails
+     - 0.104 V at ss_cold in the fast range on the extracted core (block_ea), against 0.15 V, after five recorded attempts (design notes): the tails' larger peak draws the tail node lower, and narrower limits let a burst fire after the ramp
+   * - Lag from fb passing a tail's static threshold to that tail carrying 1 uA, fast load step
+     - 20.636 ns at ss_hot
+     - at most 10 ns
+     - 20.6 ns at ss_hot on the extracted core, against 10 ns, after one recorded attempt (design notes): the sense copies follow the side nodes, whose time constant the clamp does not shorten
+   * - Lag from fb passing a tail's static threshold to that tail carrying 1 uA, fast load step, over mismatch on slow silicon hot
+     - 22.868 ns at ss_hot 1.70 V sample 14
+     - at most 10 ns
+     - 16.0 to 22.9 ns over 30 samples at 1.70 and 1.95 V at ss_hot (extracted core), against 10 ns; same cause as tail_lag_fast
+   * - Fast undershoot of a copy without the loops at equal supply, less the design's, over the copy's
+     - 3.121 % at ff_cold
+     - at least 20 %
+     - 3.1% at ff_cold and up to 10.9% at the other corners (extracted core), against 20%, after one recorded attempt (design notes): a fixed tail of three times ibn gave 19.6% at ss_hot on the schematic but let a burst fire after the ramp
+   * - leaves_drawn
+     -
+     -
+     - ldo_pass (with the gnd port and p-tap ring of the design review's TR-5), ldo_divider and ldo_bias are simulated from their schematic netlists and not yet drawn in Magic, as the architecture's Layout section asks

@@ -947,10 +947,12 @@ proc document {parts} {
     append text [wrap "The error amplifier is a current-mirror OTA on an nfet_01v8_lvt pair with a cross-coupled\
         PMOS gain-boost load. It drives the gate (pg) of a segmented pfet_01v8 pass device, a res_high_po divider\
         returns half of the output to it, and a Miller network from pg to vout (Cc with Rz, and a direct Cd) splits\
-        the poles. Two added tail transistors close positive-feedback loops that carry no current at balance. Once\
-        one side of the amplifier carries more than 1.5 times the other side's current, that side's sensing diode\
-        conducts, the tail current regenerates, and the amplifier pushes or pulls extra current at pg until a series\
-        limit caps it. The fast range adds a 30 uA preload at vout, which keeps the pass device out of deep weak\
+        the poles. Two added tail transistors close positive-feedback loops that carry a fraction of a microampere\
+        at balance. A follower holds each sensing node about 0.1 V below the gate voltage at which its tail carries\
+        1 uA, from a replica of the added tail biased from ibn. Once one side of the amplifier carries more than 1.5\
+        times the other side's current, that side's sensing diode conducts, the tail current regenerates, and the\
+        amplifier pushes or pulls extra current at pg until the loop's gain falls or a series limit caps it. The\
+        preload's switch ramps over some 100 ns when the range changes. The fast range adds a 30 uA preload at vout, which keeps the pass device out of deep weak\
         inversion, and raises the amplifier's bias by 1.75."] \n
     append text [literal_block $diagram] \n
 
