@@ -5,7 +5,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source $root/scripts/sim.tcl
 source $root/scripts/compare.tcl
 
-set leaf_cells {ldo_bias ldo_ea ldo_pass ldo_miller ldo_divider}
 set ranges {slow 0 fast 1}
 
 # fast step of benches/step_fast.sp: load in A at each time in s, and the edges it judges
