@@ -27,8 +27,10 @@ netlist:
 # magic goes on to its prompt after a failed script, hence no input and a check of each leaf
 drawn:
 	rm -f $(DRAWN:%=build/layout/%.mag)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
-	for cell in $(DRAWN); do test -f build/layout/$$cell.mag || { echo "no layout of $$cell"; exit 1; }; done
+	for cell in $(DRAWN); do \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null || exit 1; \
+		test -f build/layout/$$cell.mag || { echo "no layout of $$cell"; exit 1; }; \
+	done
 
 # the drawn leaves' netlists for make sim VIEW=extracted
 extracted: netlist drawn

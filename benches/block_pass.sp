@@ -6,7 +6,7 @@ vsupply supply 0 {vdd}
 rsupply supply vin 0.1
 vgate pg 0 dc 1.0 ac 1
 vload out 0 1.40
-xpass vin pg out ldo_pass
+xpass vin pg out 0 ldo_pass
 
 .control
 save all

@@ -6,7 +6,7 @@
 v_in vin 0 {vdd}
 v_gate vin pg dc 0.8 ac 0
 v_drain vin drain dc {vdd - 1.4} ac 0
-xpass vin pg drain ldo_pass
+xpass vin pg drain 0 ldo_pass
 
 .control
 save all

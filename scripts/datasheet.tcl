@@ -1001,7 +1001,7 @@ proc document {parts} {
     append text [list_table "Rows of the drawn core" $characteristic_header [dict get $core_groups own]] \n
 
     append text [heading "Layout" -] \n
-    append text [wrap "The drawn core is ldo_ea with ldo_miller, drawn in Magic by layout/core.tcl with the PDK's\
+    append text [wrap "The drawn core is ldo_ea with ldo_miller, drawn in Magic by layout/ldo_ea.tcl and layout/ldo_miller.tcl with the PDK's\
         device generators. ``signoff run signoff/core.toml`` runs DRC (Magic and KLayout), LVS against the xschem\
         netlists with netgen, and extraction of capacitance."] \n
     append text [list_table "Drawn core (signoff run signoff/core.toml, extracted)" \

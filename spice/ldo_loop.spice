@@ -1,5 +1,5 @@
 * slofast-ldo with the main loop open at fb
-* hand-written; the wire loads are estimates until the core is drawn
+* hand-written; the leaves are drawn, the wire loads between them below are estimates until a top cell joins them
 
 .subckt ldo_loop vin vout gnd vref ibias range fb_divider fb_amp
 
@@ -9,13 +9,13 @@ r_vout_rail vout_pass vout 0.15
 
 xbias vin_core gnd ibias range ibn vout ldo_bias
 xamp vin_core gnd fb_amp vref pg ibn ldo_ea
-xpass vin_core pg vout_pass ldo_pass
+xpass vin_core pg vout_pass gnd ldo_pass
 xmiller pg vout_pass gnd ldo_miller
 
 * sensed at the pin, away from the pass current
 xdivider vout fb_divider gnd ldo_divider
 
-* inter-block wire loads
+* wire loads between the blocks, estimated: no layout joins the leaves yet
 c_wire_pg pg gnd 40f
 c_wire_ibn ibn gnd 15f
 c_wire_vref vref gnd 15f

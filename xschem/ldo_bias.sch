@@ -26,10 +26,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 540 80 0 0 {name=m_pre W=60 L=16 nf=30}
 C {sky130_fd_pr/nfet3_01v8.sym} 540 -40 0 0 {name=m_pre_sw W=4 L=0.5 nf=1 body=gnd}
 C {sky130_fd_pr/pfet_01v8.sym} -220 -560 0 0 {name=m_inv_p W=1 L=0.5 nf=1}
 C {sky130_fd_pr/nfet_01v8.sym} -220 -440 0 0 {name=m_inv_n W=0.5 L=0.5 nf=1}
-C {capa.sym} -1000 50 0 0 {name=c_wire_ibias value=5f}
-C {capa.sym} -380 -50 0 0 {name=c_wire_vbp value=5f}
-C {capa.sym} -620 -50 0 0 {name=c_wire_vbpc value=5f}
-C {capa.sym} -120 -320 0 0 {name=c_wire_range value=3f}
 N -1100 -640 280 -640 {}
 N -1100 160 560 160 {}
 T {32 um2 in strong
@@ -42,9 +38,6 @@ N -940 -20 -880 -20 {}
 N -880 -20 -880 50 {}
 N -920 80 -940 80 {}
 N -940 80 -940 -20 {}
-T {wire estimate} -990 20 0 0 0.15 0.15 {}
-N -1000 -20 -1000 20 {}
-N -1000 80 -1000 160 {}
 T {sets the mirror's
 v_sd} -670 -530 0 0 0.15 0.15 {}
 N -680 -560 -680 -590 {}
@@ -62,9 +55,6 @@ as the input diode} -670 110 0 0 0.15 0.15 {}
 N -680 80 -680 110 {}
 N -680 110 -680 160 {}
 C {lab_pin.sym} -720 80 0 0 {name=l_ibias_1 sig_type=std_logic lab=ibias}
-T {wire estimate} -610 -80 0 0 0.15 0.15 {}
-N -680 -80 -620 -80 {}
-N -620 -20 -620 160 {}
 N -680 -440 -480 -440 {}
 T {40 um2 reference} -430 -530 0 0 0.15 0.15 {}
 N -440 -560 -440 -590 {}
@@ -81,9 +71,6 @@ diode} -430 110 0 0 0.15 0.15 {}
 N -440 80 -440 110 {}
 N -440 110 -440 160 {}
 C {lab_pin.sym} -480 80 0 0 {name=l_ibias_2 sig_type=std_logic lab=ibias}
-T {wire estimate} -370 -80 0 0 0.15 0.15 {}
-N -440 -80 -380 -80 {}
-N -380 -20 -380 160 {}
 T {range complement} -190 -530 0 0 0.15 0.15 {}
 N -200 -560 -200 -590 {}
 N -200 -590 -200 -640 {}
@@ -100,9 +87,6 @@ N -200 -500 -200 -470 {}
 N -200 -500 -120 -500 {}
 N -120 -500 -20 -500 {}
 C {lab_wire.sym} -60 -500 0 0 {name=l_range_b sig_type=std_logic lab=range_b}
-T {wire estimate} -110 -380 0 0 0.15 0.15 {}
-N -120 -500 -120 -350 {}
-N -120 -290 -120 160 {}
 T {wide, so that its drop
 stays near 1 mV} 50 -530 0 0 0.15 0.15 {}
 N 40 -560 40 -590 {}

@@ -153,13 +153,3 @@ T {1 pF carries vout steps to fb} 330 -110 0 0 0.15 0.15 {}
 N 0 -120 300 -120 {}
 N 300 -120 300 -90 {}
 N 300 -30 300 0 {}
-C {capa.sym} 900 150 0 0 {name=c_wire_fb value=5f}
-N 900 0 900 120 {}
-N 900 180 900 2040 {}
-C {capa.sym} 1000 150 0 0 {name=c_wire_top value=3f}
-C {lab_pin.sym} 1000 120 1 0 {name=l_c_wire_top sig_type=std_logic lab=top_8}
-N 1000 180 1000 2040 {}
-C {capa.sym} 1100 150 0 0 {name=c_wire_bot value=3f}
-C {lab_pin.sym} 1100 120 1 0 {name=l_c_wire_bot sig_type=std_logic lab=bot_8}
-N 1100 180 1100 2040 {}
-T {wire estimates} 900 220 0 0 0.15 0.15 {}

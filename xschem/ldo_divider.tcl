@@ -67,18 +67,6 @@ lappend lines "C {sky130_fd_pr/cap_mim_m3_1.sym} $riser -60 2 0 {name=c_ff W=22.
 lappend lines "T {1 pF carries vout steps to fb} [expr {$riser + 30}] -110 0 0 0.15 0.15 {}"
 lappend lines "N $upper_x -120 $riser -120 {}" "N $riser -120 $riser -90 {}" "N $riser -30 $riser 0 {}"
 
-# wire estimates
-set x [expr {$right - 300}]
-lappend lines "C {capa.sym} $x 150 0 0 {name=c_wire_fb value=5f}"
-lappend lines "N $x 0 $x 120 {}" "N $x 180 $x $rail {}"
-foreach {name net} {c_wire_top top_8 c_wire_bot bot_8} {
-    incr x 100
-    lappend lines "C {capa.sym} $x 150 0 0 {name=$name value=3f}"
-    lappend lines "C {lab_pin.sym} $x 120 1 0 {name=l_$name sig_type=std_logic lab=$net}"
-    lappend lines "N $x 180 $x $rail {}"
-}
-lappend lines "T {wire estimates} [expr {$right - 300}] 220 0 0 0.15 0.15 {}"
-
 set handle [open [file join $folder ldo_divider.sch] w]
 puts $handle [join $lines \n]
 close $handle

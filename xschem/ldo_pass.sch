@@ -92,8 +92,5 @@ N 3220 -30 3220 0 {}
 N 3220 30 3220 120 {}
 C {lab_pin.sym} 3180 0 0 0 {name=l_pg_16 sig_type=std_logic lab=pg}
 T {each segment carries 0.75 mA of the 12 mA at 0.25 V dropout at ss_cold} 200 60 0 0 0.2 0.2 {}
-C {capa.sym} -120 -60 2 0 {name=c_wire_pg value=20f}
-T {wire estimate} -100 -60 0 0 0.15 0.15 {}
-N -120 -120 -120 -90 {}
-N -120 -30 -120 0 {}
 N -300 0 -120 0 {}
+C {lab_pin.sym} -120 0 0 0 {name=l_pg_0 sig_type=std_logic lab=pg}

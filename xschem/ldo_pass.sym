@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 60 {}
+B 4 -60 -20 60 80 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vin dir=inout}
 T {vin} -55 -6 0 0 0.2 0.2 {}
@@ -17,5 +17,8 @@ T {pg} -55 14 0 0 0.2 0.2 {}
 L 4 -80 40 -60 40 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=vout dir=inout}
 T {vout} -55 34 0 0 0.2 0.2 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=gnd dir=inout}
+T {gnd} -55 54 0 0 0.2 0.2 {}
 T {@symname} -50 -40 0 0 0.25 0.25 {}
 T {@name} 0 -60 0 0 0.2 0.2 {}

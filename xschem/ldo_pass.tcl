@@ -35,11 +35,8 @@ for {set index 1} {$index <= $segments} {incr index} {
     lappend lines "C {lab_pin.sym} [expr {$x - 20}] 0 0 0 {name=l_pg_$index sig_type=std_logic lab=pg}"
 }
 lappend lines "T {each segment carries 0.75 mA of the 12 mA at 0.25 V dropout at ss_cold} $pitch 60 0 0 0.2 0.2 {}"
-
-# wire estimate of pg, coupled to vin
-lappend lines "C {capa.sym} -120 -60 2 0 {name=c_wire_pg value=20f}"
-lappend lines "T {wire estimate} -100 -60 0 0 0.15 0.15 {}"
-lappend lines "N -120 -120 -120 -90 {}" "N -120 -30 -120 0 {}" "N -300 0 -120 0 {}"
+lappend lines "N -300 0 -120 0 {}"
+lappend lines "C {lab_pin.sym} -120 0 0 0 {name=l_pg_0 sig_type=std_logic lab=pg}"
 
 set handle [open [file join $folder ldo_pass.sch] w]
 puts $handle [join $lines \n]

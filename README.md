@@ -185,7 +185,7 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 | `make unit` | the Tcl unit tests of the project's own measurement code |
 | `make signoff` | `make drawn`, then `signoff run` on `signoff/ldo.toml` and on `signoff/core.toml` |
 | `make test` | netlists, layout, unit tests, sign-off of every configuration and the pending list, as CI runs it |
-| `make drawn` | draws the drawn leaves with `layout/core.tcl` in Magic into `build/layout/` |
+| `make drawn` | draws each drawn leaf with its own script `layout/CELL.tcl` in Magic into `build/layout/` |
 | `make extracted` | `make drawn`, then `signoff extract signoff/core.toml`, which writes the drawn leaves' netlists into `build/extracted/` for `make sim VIEW=extracted` |
 | `make layout` | netlists, `make drawn`, `signoff run signoff/core.toml` (DRC, LVS, extraction and the block rows), then `signoff run signoff/ldo.toml` on the whole regulator with the drawn leaves extracted |
 | `make compare` | runs the fast step at the four locked corners on the design and on two copies of ldo_ea without the positive-feedback devices, one with the fixed tail as drawn and one with it scaled until ldo_ea draws the design's supply current, and writes `build/compare/table.rst` |
@@ -198,7 +198,7 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 
 ## Layout
 
-`layout/core.tcl` draws each drawn leaf with the PDK's own Magic device generators and flattens it into `build/layout/CELL.mag`. Two leaves are drawn, ldo_miller (`doc/ldo_miller_layout.png`) and ldo_ea (`doc/core_layout.png`). Side by side they take about 140 by 56 um.
+Each drawn leaf has its own script, `layout/CELL.tcl`, sharing the geometry helpers of `layout/geometry.tcl`; each draws its leaf with the PDK's own Magic device generators and flattens it into `build/layout/CELL.mag`. Two leaves are drawn, ldo_miller (`doc/ldo_miller_layout.png`) and ldo_ea (`doc/core_layout.png`). Side by side they take about 140 by 56 um.
 
 In ldo_ea the pfets share one n-well row on vin at the top, with their gates contacted upward and their drains downward. The loads and the output mirrors are interdigitated in 2.5 um fingers (load_a and load_b in one ABBA row, push and pull_copy in another), and the cross-coupled pair stands beside the loads in 1 um fingers. The four sense copies (W = 1.25 um, L = 1.5 um) are two alike islands side by side in the loads' orientation, each with one finger on side_a and one on side_b: m_side_a_copy with m_pull_sense_copy, and m_push_sense_copy with m_side_b_copy. The clamp mirror and the clamp source sit at the left end of the row. The input pair is one row of W = 20 um fingers in the order A A B B B B A A with a dummy finger at each end and its common source on tail.
 
