@@ -32,12 +32,14 @@ drawn:
 		test -f build/layout/$$cell.mag || { echo "no layout of $$cell"; exit 1; }; \
 	done
 
-# the drawn leaves' netlists for make sim VIEW=extracted
+# the drawn leaves' netlists: Magic's extraction, then each with its parallel fingers joined, which
+# signoff/ldo.toml and make sim VIEW=extracted simulate
 extracted: netlist drawn
 	signoff extract signoff/core.toml
+	tclsh scripts/fingers.tcl $(DRAWN)
 
 # the drawn configuration, then the whole regulator with the drawn leaves extracted
-layout: netlist drawn
+layout: extracted
 	signoff run signoff/core.toml
 	signoff run signoff/ldo.toml
 
@@ -49,7 +51,7 @@ unit:
 	tclsh tests/all.tcl
 
 # every configuration runs, and any failure fails the target
-signoff: netlist drawn
+signoff: extracted
 	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 test: netlist unit signoff

@@ -65,7 +65,8 @@ proc leaf_netlists {{swaps {}} {sensed 1}} {
     return $text
 }
 
-# the drawn leaves of signoff/core.toml, each swapped for the netlist that signoff extracted from its layout
+# the drawn leaves of signoff/core.toml, each swapped for the netlist that signoff extracted from its
+# layout, with its fingers joined as signoff/ldo.toml simulates it
 proc extracted_swaps {} {
     global root
     if {![regexp {(?n)^cells\s*=\s*\[([^\]]*)\]} [read_file $root/signoff/core.toml] -> listed]} {
@@ -73,9 +74,9 @@ proc extracted_swaps {} {
     }
     set swaps {}
     foreach cell [regexp -all -inline {[A-Za-z_]\w*} $listed] {
-        set path $root/build/extracted/$cell.spice
+        set path $root/build/fingers/$cell.spice
         if {![file exists $path]} {
-            error "no extracted netlist of $cell: run make extracted"
+            error "no extracted netlist of $cell with its fingers joined: run make extracted"
         }
         dict set swaps $root/build/netlist/$cell.spice $path
     }

@@ -11,6 +11,7 @@ source $root/scripts/crossings.tcl
 source $root/scripts/compare.tcl
 source $root/scripts/datasheet.tcl
 source $root/scripts/outside.tcl
+source $root/scripts/fingers.tcl
 
 file mkdir $root/build/tests
 spiceinit $root/build/tests
@@ -905,6 +906,25 @@ test schematics-current "each typed-out schematic is what its script writes" -bo
     }
     list $cells $stale
 } -result {{ldo_divider ldo_pass} {}}
+
+
+test fingers-joined "parallel fingers of either orientation become one instance with m and mult" -body {
+    set lines [split [join_fingers [read_case fingers_extracted.spice]] \n]
+    lsearch -all -inline -regexp $lines {^X}
+} -result {{X0 vin pg vout vin sky130_fd_pr__pfet_01v8 ad=0.866667 pd=9.58 as=0.65 ps=9.58 w=4.5 l=0.15 mult=3 m=3} {X3 gnd pg gnd gnd sky130_fd_pr__nfet_01v8 ad=0.2 pd=2 as=0.2 ps=2 w=1 l=0.5 mult=1 m=1} {X4 vout vin gnd sky130_fd_pr__res_high_po_1p41 l=18.3} {X5 pg vout sky130_fd_pr__cap_mim_m3_1 l=10 w=10}}
+
+test fingers-kept "the header, capacitors and end of the subcircuit are kept" -body {
+    set lines [split [join_fingers [read_case fingers_extracted.spice]] \n]
+    lsearch -all -inline -regexp $lines {^[^X]}
+} -result {{* ldo_test, extracted by Magic} {.subckt ldo_test vin pg vout gnd} {Cw0 pg vin 1.2e-15} {.ends ldo_test}}
+
+test fingers-unreadable "a transistor without its areas is an error" -body {
+    join_fingers "X0 vout pg vin vin sky130_fd_pr__pfet_01v8 w=4.5 l=0.15"
+} -returnCodes error -result "transistor without ad: X0 vout pg vin vin sky130_fd_pr__pfet_01v8 w=4.5 l=0.15"
+
+test fingers-multiplied "a transistor that already carries m is an error" -body {
+    join_fingers "X0 vout pg vin vin sky130_fd_pr__pfet_01v8 ad=1 as=1 pd=1 ps=1 w=4.5 l=0.15 m=2"
+} -returnCodes error -result "transistor already multiplied: X0 vout pg vin vin sky130_fd_pr__pfet_01v8 ad=1 as=1 pd=1 ps=1 w=4.5 l=0.15 m=2"
 
 source $root/tests/model.tcl
 
