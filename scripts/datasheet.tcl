@@ -558,7 +558,7 @@ proc circuit_view {report} {
             }
         }
     }
-    return "extracted core"
+    return "extracted leaves"
 }
 
 proc figure_tag {row netlist view} {
@@ -814,7 +814,7 @@ proc goal_words {report} {
         }
         lappend words "The output error goal, the larger offset of the output from 1.400 V plus 3 sigma of\
             mismatch, reaches [format %.1f [expr {1000 * $value}]] mV against [format %.0f [expr {1000 * $limit}]] mV\
-            ([dict get $item status], signoff run signoff/[dict get $report name].toml, extracted core)."
+            ([dict get $item status], signoff run signoff/[dict get $report name].toml, extracted leaves)."
     }
     if {![llength $words]} {
         error "build/signoff/[dict get $report name]/report.json has no goal vout_total_error"
@@ -848,6 +848,20 @@ proc layout_rows {core} {
         lappend row [format %.0f [dict get $report figures $cell.wiring_fF]]
         lappend rows $row
     }
+    return $rows
+}
+
+# each leaf's area and the total against the architecture's budget for the five leaves
+proc area_rows {layout} {
+    set budget 30000.0
+    set rows {}
+    set total 0.0
+    foreach row $layout {
+        set area [lindex $row 1]
+        set total [expr {$total + $area}]
+        lappend rows [list [lindex $row 0] $area [format "%.1f%%" [expr {100.0 * $area / $budget}]]]
+    }
+    lappend rows [list "Total, against 30000 um2" [format %.0f $total] [format "%.1f%%" [expr {100.0 * $total / $budget}]]]
     return $rows
 }
 
@@ -936,7 +950,7 @@ proc pending_rows {ldo core pending} {
 proc document {parts} {
     global characteristic_header
     dict with parts {}
-    set extracted "with ldo_ea and ldo_miller extracted from their layout"
+    set extracted "with every leaf extracted from its layout"
     set text ""
 
     append text [heading "slofast-ldo datasheet" =] \n
@@ -983,34 +997,45 @@ proc document {parts} {
     append text [list_table "Corners" {Corner Process vin Temperature Passives} $corner_rows] \n
 
     append text [heading "Electrical characteristics" -] \n
-    append text [wrap "Every figure below is from ``signoff run signoff/ldo.toml`` $extracted (capacitance only)\
-        and ldo_bias, ldo_pass and ldo_divider from their schematic netlists with the estimated wire loads between\
-        blocks, which the tables call the extracted core. The sign-off report marks these rows as met on the schematic,\
-        because three leaves have no layout. Min and Max span every corner, condition and mismatch sample of a row,\
-        Typ is the worst value at tt, and Worst at names the condition of the value that the row is judged on. A row\
-        with a statistic over its samples (3 sigma about the mean, or sigma) lists the statistic in place of the\
-        samples. Stretch rows gate nothing."] \n
+    append text [wrap "Every figure below is from ``signoff run signoff/ldo.toml`` $extracted by Magic\
+        (capacitance only), each transistor's parallel fingers joined into one instance by scripts/fingers.tcl, and\
+        the wire loads between the blocks estimated in spice/ldo_loop.spice (40 fF on pg, 15 fF on ibn, vref and fb,\
+        60 fF on vout and 0.15 Ohm on each rail), since no top cell joins the leaves yet. The tables call this view\
+        the extracted leaves. Min and Max span every corner, condition and mismatch sample of a row, Typ is the\
+        worst value at tt, and Worst at names the condition of the value that the row is judged on. A row with a\
+        statistic over its samples (3 sigma about the mean, or sigma) lists the statistic in place of the samples.\
+        Stretch rows gate nothing."] \n
     append text [wrap "[verdict_words $ldo] [verdict_words $core]"] \n
     set ldo_groups [characteristic_tables $ldo signoff/ldo.toml]
     append text [list_table "Rows of the specification" $characteristic_header [dict get $ldo_groups locked]] \n
     append text [list_table "Rows of the design reviews" $characteristic_header [dict get $ldo_groups own]] \n
     append text [wrap [goal_words $ldo]] \n
     set core_groups [characteristic_tables $core signoff/core.toml]
-    append text [wrap "The drawn core has its own rows, each on one extracted cell at the four corners\
+    append text [wrap "Each drawn leaf has its own rows, on that extracted leaf alone at the four corners\
         (``signoff run signoff/core.toml``)."] \n
-    append text [list_table "Rows of the drawn core" $characteristic_header [dict get $core_groups own]] \n
+    append text [list_table "Rows of the drawn leaves" $characteristic_header [dict get $core_groups own]] \n
 
     append text [heading "Layout" -] \n
-    append text [wrap "The drawn core is ldo_ea with ldo_miller, drawn in Magic by layout/ldo_ea.tcl and layout/ldo_miller.tcl with the PDK's\
-        device generators. ``signoff run signoff/core.toml`` runs DRC (Magic and KLayout), LVS against the xschem\
-        netlists with netgen, and extraction of capacitance."] \n
-    append text [list_table "Drawn core (signoff run signoff/core.toml, extracted)" \
+    append text [wrap "Every leaf is drawn in Magic by its own script in layout/ with the PDK's device generators.\
+        ``signoff run signoff/core.toml`` runs DRC (Magic and KLayout), LVS against the xschem netlists with netgen,\
+        and extraction of capacitance."] \n
+    append text [list_table "Drawn leaves (signoff run signoff/core.toml, extracted)" \
         {Cell "Area (um2)" DRC LVS "Wiring capacitance (fF)"} $layout] \n
-    append text [figure_block core_layout.png "ldo_ea as drawn, from the GDS that ``make extracted`` writes\
-        (layout/picture.py in KLayout). The pfets share the n-well on vin at the top, the input pair is the row of\
-        tall fingers on the left (A A B B B B A A with a dummy at each end), the added tails and their series limits\
-        stand under the sensing diodes on the right, and the fixed tail and the ibn diode are the two rows at the\
-        bottom."] \n
+    append text [list_table "Area (signoff run signoff/core.toml)" {Cell "Area (um2)" "Share of the budget"} \
+        [area_rows $layout]] \n
+    append text [figure_block leaves_layout.png "The five leaves side by side at one scale, from the GDS that\
+        ``make extracted`` writes (layout/leaves.py in KLayout). They are not yet joined by a top cell."] \n
+    append text [figure_block ldo_pass_layout.png "ldo_pass (layout/ldo_pass.tcl). PASS_CAPTION"] \n
+    append text [figure_block ldo_ea_layout.png "ldo_ea (layout/ldo_ea.tcl). The pfets share the n-well on vin\
+        at the top, the input pair is the row of tall fingers on the left (A A B B B B A A with a dummy at each\
+        end), the added tails and their series limits stand under the sensing diodes on the right, and the fixed\
+        tail and the ibn diode are the two rows at the bottom."] \n
+    append text [figure_block ldo_miller_layout.png "ldo_miller (layout/ldo_miller.tcl). Cd and Rz share the\
+        left column and the four Cc units fill the two columns to its right, every bottom plate on vout."] \n
+    append text [figure_block ldo_divider_layout.png "ldo_divider (layout/ldo_divider.tcl). The 32 units of\
+        both strings are interleaved A B B A in one row with a shorted dummy at each end, inside the guard ring on\
+        gnd, and Cff stands to the right beside fb."] \n
+    append text [figure_block ldo_bias_layout.png "ldo_bias (layout/ldo_bias.tcl). BIAS_CAPTION"] \n
 
     append text [heading "Typical characteristics" -] \n
     append text [wrap "The plots are from copies of the sign-off testbenches that ``make datasheet`` runs $extracted,\
@@ -1022,7 +1047,7 @@ proc document {parts} {
         lappend steps "$name [format %.1f [dict get $values undershoot]] / [format %.1f [dict get $values overshoot]] mV"
     }
     append text [figure_block load_step.png "Fast-range load step, 0.5 to 10 mA and back with 100 ns edges, at\
-        the four corners (benches/step_fast.sp, make datasheet, extracted core). Undershoot / overshoot: [join $steps {, }]."] \n
+        the four corners (benches/step_fast.sp, make datasheet, extracted leaves). Undershoot / overshoot: [join $steps {, }]."] \n
     set margins [load_margins $stb_log]
     foreach step {0 5} {
         if {![dict exists $margins $step]} {
@@ -1030,18 +1055,18 @@ proc document {parts} {
         }
     }
     append text [figure_block loop_gain.png "Main loop gain and phase at the fb break in the fast range, at 0.05\
-        and 10 mA, tt (benches/stb.sp, make datasheet, extracted core). The phase margin is\
+        and 10 mA, tt (benches/stb.sp, make datasheet, extracted leaves). The phase margin is\
         [format %.1f [dict get $margins 0]] deg at 0.05 mA and [format %.1f [dict get $margins 5]] deg at 10 mA,\
         and the lowest over the six loads of the run is [format %.1f [dict get $figures loop pm_min]] deg."] \n
     append text [figure_block supply_rejection.png "Supply rejection at full load, tt (benches/psrr.sp, make\
-        datasheet, extracted core). At 100 kHz it is [format %.1f [dict get $figures psrr_slow psrr_100k]] dB in\
+        datasheet, extracted leaves). At 100 kHz it is [format %.1f [dict get $figures psrr_slow psrr_100k]] dB in\
         the slow range at 2 mA and [format %.1f [dict get $figures psrr_fast psrr_100k]] dB in the fast range at\
         10 mA."] \n
     append text [figure_block output_noise.png "Output noise density in the fast range at 10 mA, tt, with the\
-        reference source's 10 kOhm included (benches/noise.sp, make datasheet, extracted core). The noise from\
+        reference source's 10 kOhm included (benches/noise.sp, make datasheet, extracted leaves). The noise from\
         100 Hz to 1 MHz is [format %.1f [dict get $figures noise noise_uv]] uVrms."] \n
     append text [figure_block startup.png "Start-up as vin ramps from 0 to 1.80 V in 10 us from 1 us, in the fast\
-        range at 0.05 mA and with a 10 mA resistive load, tt (benches/startup.sp, make datasheet, extracted core).\
+        range at 0.05 mA and with a 10 mA resistive load, tt (benches/startup.sp, make datasheet, extracted leaves).\
         The output stays within 1.400 V +-35 mV from\
         [format %.1f [dict get $figures startup t_start]] us after the ramp starts, and its highest value is\
         [format %.3f [dict get $figures startup vout_peak]] V while vout follows vin up."] \n
@@ -1060,8 +1085,8 @@ proc document {parts} {
     append text [wrap "The real-number SystemVerilog model runs in Verilator. Its amplifier (the class-A stage\
         and both added tails), pass device, passives and ground current are fitted from block simulations at\
         each corner, and the model bench of ``signoff run signoff/ldo.toml`` compares its fast-range\
-        undershoot and overshoot with those of the extracted core at each corner."] \n
-    append text [list_table "Model undershoot and overshoot against the transistors (signoff run signoff/ldo.toml, model and extracted core)" \
+        undershoot and overshoot with those of the extracted leaves at each corner."] \n
+    append text [list_table "Model undershoot and overshoot against the transistors (signoff run signoff/ldo.toml, model and extracted leaves)" \
         {Corner "Undershoot error (%)" "Overshoot error (%)" Limit} $agreement] \n
     set model_values [dict get $model figures]
     append text [wrap "At tt, ``make model CORNER=tt`` gives an undershoot of\
@@ -1139,10 +1164,17 @@ proc main {} {
     set model_relative [string map [list $root/build/ ../] $model_folder]
     gnuplot model_step [model_step_plot $model_relative]
     gnuplot readout [readout_plot $model_relative]
-    set gds $root/build/extracted/ldo_ea.gds
-    required_text $gds "run make extracted"
-    if {[catch {exec klayout -zz -r $root/layout/picture.py -rd gds=$gds -rd png=$work/core_layout.png 2>@1} message]} {
-        error "klayout failed on layout/picture.py: $message"
+    set leaves [drawn_leaves]
+    foreach cell $leaves {
+        set gds $root/build/extracted/$cell.gds
+        required_text $gds "run make extracted"
+        if {[catch {exec klayout -zz -r $root/layout/picture.py -rd gds=$gds -rd png=$work/${cell}_layout.png 2>@1} message]} {
+            error "klayout failed on layout/picture.py for $cell: $message"
+        }
+    }
+    if {[catch {exec klayout -zz -r $root/layout/leaves.py -rd folder=$root/build/extracted -rd cells=$leaves \
+            -rd png=$work/leaves_layout.png 2>@1} message]} {
+        error "klayout failed on layout/leaves.py: $message"
     }
 
     lassign [comparison_words $comparison] compare_under compare_over
@@ -1154,8 +1186,12 @@ proc main {} {
 
     # doc/ changes only once everything has been made
     write_file $work/datasheet.rst $text
-    foreach name {datasheet.rst load_step.png loop_gain.png supply_rejection.png output_noise.png startup.png
-            model_step.png readout.png core_layout.png} {
+    set written {datasheet.rst load_step.png loop_gain.png supply_rejection.png output_noise.png startup.png
+        model_step.png readout.png leaves_layout.png}
+    foreach cell $leaves {
+        lappend written ${cell}_layout.png
+    }
+    foreach name $written {
         file copy -force $work/$name $root/doc/$name
         puts "wrote doc/$name"
     }

@@ -741,8 +741,8 @@ set datasheet_row {name fast_undershoot about "Fast undershoot" figure step_fast
     values {{tt 138.2 schematic} {ss_hot 173.6 schematic} {ff_cold 108.0 schematic}}}
 
 test characteristic-row "the run and the view reach the table row" -body {
-    characteristic_row $datasheet_row "signoff run signoff/ldo.toml" "extracted core"
-} -result {{Fast undershoot} 108 138.2 173.6 mV {at most 250 mV} ss_hot met {signoff run signoff/ldo.toml, extracted core}}
+    characteristic_row $datasheet_row "signoff run signoff/ldo.toml" "extracted leaves"
+} -result {{Fast undershoot} 108 138.2 173.6 mV {at most 250 mV} ss_hot met {signoff run signoff/ldo.toml, extracted leaves}}
 
 set agreement_ldo {rows {
     {name model_agreement limit "at most 20" unit % values {{"ss_hot" 3.0 schematic} {"tt" 3.7 schematic}}}
@@ -762,7 +762,7 @@ test agreement-missing "a corner without an overshoot error, or no overshoot row
 } -result {1 {build/signoff/ldo/spec/values.csv has no model_overshoot_agreement at ss_hot} 1 {signoff/ldo.toml has no row model_overshoot_agreement}}
 
 test characteristic-model "a row of the model bench is tagged model" -body {
-    lindex [characteristic_row [dict merge $datasheet_row {figure model.model_err_pct}] "signoff run signoff/ldo.toml" "extracted core"] end
+    lindex [characteristic_row [dict merge $datasheet_row {figure model.model_err_pct}] "signoff run signoff/ldo.toml" "extracted leaves"] end
 } -result {signoff run signoff/ldo.toml, model}
 
 test characteristic-layout "a value on a layout netlist is tagged extracted, pending rows say so" -body {
@@ -778,7 +778,7 @@ test circuit-view "the drawn leaves are extracted unless the report lists them a
     set note ": simulated from the SPICE netlist, with no layout extracted"
     list [circuit_view [dict create checks [dict create spec [dict create notes [list "ldo_bias, ldo_pass$note"]]]]] \
         [circuit_view [dict create checks [dict create spec [dict create notes [list "ldo_bias, ldo_ea$note"]]]]]
-} -result {{extracted core} schematic}
+} -result {{extracted leaves} schematic}
 
 test report-missing "a missing report fails" -body {
     read_report absent
