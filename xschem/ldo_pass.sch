@@ -9,6 +9,8 @@ T {written by xschem/ldo_pass.tcl, edit the script and rerun it} -300 -250 0 0 0
 C {iopin.sym} -300 -120 0 1 {name=p_vin lab=vin}
 C {iopin.sym} -300 0 0 1 {name=p_pg lab=pg}
 C {iopin.sym} 3320 120 0 0 {name=p_vout lab=vout}
+C {iopin.sym} -300 240 0 1 {name=p_gnd lab=gnd}
+T {gnd takes the p-tap ring around the segments} -280 260 0 0 0.2 0.2 {}
 N -300 -120 3220 -120 {}
 N 220 120 3320 120 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=m_seg_01 W=72 L=0.15 nf=16}
@@ -92,5 +94,3 @@ N 3220 -30 3220 0 {}
 N 3220 30 3220 120 {}
 C {lab_pin.sym} 3180 0 0 0 {name=l_pg_16 sig_type=std_logic lab=pg}
 T {each segment carries 0.75 mA of the 12 mA at 0.25 V dropout at ss_cold} 200 60 0 0 0.2 0.2 {}
-N -300 0 -120 0 {}
-C {lab_pin.sym} -120 0 0 0 {name=l_pg_0 sig_type=std_logic lab=pg}

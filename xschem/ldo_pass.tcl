@@ -22,6 +22,8 @@ lappend lines "T {written by xschem/ldo_pass.tcl, edit the script and rerun it} 
 lappend lines "C {iopin.sym} -300 -120 0 1 {name=p_vin lab=vin}"
 lappend lines "C {iopin.sym} -300 0 0 1 {name=p_pg lab=pg}"
 lappend lines "C {iopin.sym} $right 120 0 0 {name=p_vout lab=vout}"
+lappend lines "C {iopin.sym} -300 240 0 1 {name=p_gnd lab=gnd}"
+lappend lines "T {gnd takes the p-tap ring around the segments} -280 260 0 0 0.2 0.2 {}"
 lappend lines "N -300 -120 $last -120 {}"
 lappend lines "N [expr {$pitch + 20}] 120 $right 120 {}"
 
@@ -35,8 +37,6 @@ for {set index 1} {$index <= $segments} {incr index} {
     lappend lines "C {lab_pin.sym} [expr {$x - 20}] 0 0 0 {name=l_pg_$index sig_type=std_logic lab=pg}"
 }
 lappend lines "T {each segment carries 0.75 mA of the 12 mA at 0.25 V dropout at ss_cold} $pitch 60 0 0 0.2 0.2 {}"
-lappend lines "N -300 0 -120 0 {}"
-lappend lines "C {lab_pin.sym} -120 0 0 0 {name=l_pg_0 sig_type=std_logic lab=pg}"
 
 set handle [open [file join $folder ldo_pass.sch] w]
 puts $handle [join $lines \n]
