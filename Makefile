@@ -1,5 +1,5 @@
 CELLS := ldo_bias ldo_ea ldo_pass ldo_miller ldo_divider
-DRAWN := ldo_miller ldo_ea
+DRAWN := ldo_miller ldo_ea ldo_pass
 CONFIGS := ldo core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
