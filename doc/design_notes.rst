@@ -301,6 +301,44 @@ Sensing tracks side by side
    the sense copies, the gnd track runs between side_b and side_a, and the gate tracks are 2 um
    apart. The extracted overshoot is 122.6 mV.
 
+Corner contacts of the divider's guard ring
+   The first ldo_divider asked the kit's res_high_po generator for contacts on all four sides
+   of its guard ring, and KLayout (ct.2, m1.1) and Magic (mcon.2, met1.1) fired at the four
+   corners, where the generator overlaps the contacts of two sides that meet. The ring is now
+   contacted on its top and bottom sides only.
+
+gnd label on an uncontacted side
+   After that fix LVS reported a net untied_substrate and a gnd port with no resistor end. The
+   gnd label still sat on the ring's left side, whose metal1 had gone with its contacts, so it
+   labelled a floating piece of metal. The label is now on the top side's metal1.
+
+Cascode wells apart in ldo_bias
+   Magic and KLayout reported nwell.2a and hvi.5 between the cascode islands of ldo_bias. The
+   common n-well stopped 0.2 um below the diffusion, while the generator draws each
+   downward-contacted cascode's own well 0.5 um below it, which left 1.1 um gaps. The common
+   well now reaches 0.55 um below the diffusion.
+
+Notch at the corner of soft_sink
+   met3.1 fired where the horizontal metal3 of soft_sink began at the centre line of its
+   vertical run and left a notch narrower than 0.3 um. The horizontal now starts 0.2 um further
+   left.
+
+Metal3 beside the ramp capacitor
+   capm.11 fired twice in ldo_bias. The soft_sink run first passed 1.2 um above the ramp
+   capacitor, and once it was moved the soft_sink via2 in the middle row stood 1.325 um from the
+   capacitor's edge, both under the 1.34 um that unrelated metal3 must keep. The run now passes
+   1 um below the range_b track, and the unit rows are placed 60.4 um left of the capacitor.
+
+Pass rails fed at one end
+   The capacitance-only extraction of signoff/core.toml gives ldo_pass 30.9 mA at its dropout
+   point at ss_cold (block_pass). An extraction with wire resistance, run once on a scratch copy
+   of the drawn configuration, gave 22.5 mA with vin and vout labelled at the left end of their
+   rails, mostly from 1.34 Ohm of the vout rail between the label and the middle of the row. With
+   the labels at the rails' middles it gave 26.3 mA (0.56 Ohm left on vin and 0.97 Ohm on vout),
+   about half of it in the kit's p+ diffusion contacts, which the generator already fills. The
+   labels now sit at the rails' middles, and a top cell must feed both rails there or along their
+   length. Both figures meet the 12 mA of the pass row.
+
 Benches
 -------
 
@@ -488,6 +526,34 @@ Output mirror error absorbed by the boost load
    needs only a 1.25 to 1 imbalance of the pair, about 10 mV at the input. The planted fault
    draws the cross-coupled pair at 0.5 um instead, which lifts the load loop gain from 0.22 to
    between 1.88 and 3.31 at the four corners (extracted) and fails its row at each of them.
+
+Unit noise read from a renumbered device
+   block_divider read one unit's noise as the contribution of xr_top_1, a schematic name that
+   the extracted divider, whose devices are renumbered, does not have. The bench now places one
+   unit alone in a divider of its own with the same loads on its fb and reads that unit, which
+   gives 12.512 uV at tt against 12.515 uV from the named unit of the schematic.
+
+Preload in the slow range read as a missing prefix
+   bias_preload_off first stood unmeasured, because signoff took the slow range's leakage of some
+   1e-6 uA for a figure without its unit's prefix. The block_bias bench lists preload_ua as
+   printed.
+
+Extracted pass device triples the transient run
+   Magic extracts one transistor for every finger, so the drawn ldo_pass brings 256 instances
+   and ldo_ea 92 in place of 36. A fast step at ss_hot with the pass device written finger by
+   finger took 53 s against 18 s with its schematic, which would have taken CI past its 30
+   minutes. scripts/fingers.tcl joins the fingers that share all four nets, model, w and l into
+   one instance with m and mult, and averages their diffusion areas so that the totals are kept.
+   LVS matches the joined netlists against the schematics. With ldo_ea joined the step took 8 s
+   and its undershoot went from 167.377 to 167.379 mV, and with the pass device joined as well
+   it took 7 s and went from 169.341 to 169.343 mV. mult keeps the kit's mismatch at the summed
+   area, as separate fingers would give it.
+
+gnd port of ldo_pass left out of its schematic
+   The script that types out ldo_pass first gained the gnd port in its symbol only, since the
+   edit of xschem/ldo_pass.tcl did not match its line. The subcircuit still had gnd, from the
+   symbol, but the schematic did not show the port and its PININFO listed three pins. The script
+   now draws the gnd port with a note that it takes the p-tap ring.
 
 Datasheet
 ---------

@@ -360,8 +360,10 @@ reviewer who had only the requirements, the plan and the measured figures.
      - A drawn ldo_pass of sixteen segments needs a p-tap ring, but its ports are vin, pg and
        vout only.
      - ldo_pass gets a gnd port for a p-tap ring on gnd and an n-tap ring on vin.
-     - Not yet built: ldo_pass is still a schematic leaf, so its ring and port are listed in
-       ``signoff/pending`` for the drawing of the remaining leaves.
+     - ``signoff run signoff/core.toml`` with every leaf drawn: ldo_pass, with its gnd port in
+       the schematic, the symbol and ldo_loop, is DRC clean in Magic and KLayout and its 16
+       devices and 4 ports match in LVS. The n-tap ring sits on vin and the p-tap ring on gnd,
+       and the extraction puts 1.2 fF from pg and 18.8 fF from vout on gnd. Met.
    * - TR-6
      - low
      - The list of project rows named the ss_hot mismatch run without its two supplies.

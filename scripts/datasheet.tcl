@@ -1025,7 +1025,10 @@ proc document {parts} {
         [area_rows $layout]] \n
     append text [figure_block leaves_layout.png "The five leaves side by side at one scale, from the GDS that\
         ``make extracted`` writes (layout/leaves.py in KLayout). They are not yet joined by a top cell."] \n
-    append text [figure_block ldo_pass_layout.png "ldo_pass (layout/ldo_pass.tcl). PASS_CAPTION"] \n
+    append text [figure_block ldo_pass_layout.png "ldo_pass (layout/ldo_pass.tcl). The 16 segments stand in one row\
+        with the pg bus above and below it, every drain climbs to the vout rail at the top and every source drops\
+        to the vin rail at the bottom, each rail in metal2 and metal3, inside an n-tap ring on vin and a p-tap ring\
+        on gnd."] \n
     append text [figure_block ldo_ea_layout.png "ldo_ea (layout/ldo_ea.tcl). The pfets share the n-well on vin\
         at the top, the input pair is the row of tall fingers on the left (A A B B B B A A with a dummy at each\
         end), the added tails and their series limits stand under the sensing diodes on the right, and the fixed\
@@ -1035,7 +1038,11 @@ proc document {parts} {
     append text [figure_block ldo_divider_layout.png "ldo_divider (layout/ldo_divider.tcl). The 32 units of\
         both strings are interleaved A B B A in one row with a shorted dummy at each end, inside the guard ring on\
         gnd, and Cff stands to the right beside fb."] \n
-    append text [figure_block ldo_bias_layout.png "ldo_bias (layout/ldo_bias.tcl). BIAS_CAPTION"] \n
+    append text [figure_block ldo_bias_layout.png "ldo_bias (layout/ldo_bias.tcl). The pfet mirror\
+        is one row at the top, R R O O F F F O O R R between the cascode bias diode and the soft-start source, with\
+        its cascodes in the same order below it. The five rows of nfet units hold the 30 preload fingers point\
+        symmetric about m_in at the centre of the middle row, and the ramp capacitor, the range inverter and the\
+        switches stand at the right end."] \n
 
     append text [heading "Typical characteristics" -] \n
     append text [wrap "The plots are from copies of the sign-off testbenches that ``make datasheet`` runs $extracted,\

@@ -181,13 +181,13 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 |---|---|
 | `make netlist` | netlists each leaf with xschem into `build/netlist/` |
 | `make schematics` | types the regular leaves (ldo_pass, ldo_divider) out again with their scripts in `xschem/` |
-| `make sim CORNER=ss TEMP=-20 RANGE=fast VIN=1.70` | runs loop AC (stb), the load step of that range, the line step and noise with ngspice at that condition, then the dc bench over the fixed seeds 1 to 10 of the mismatch models, one folder a run under `build/sim/`, and prints the figures, with the mean, sigma and both ends of each mismatch figure; `BENCH=` picks other benches, `SAMPLES=` the number of seeds (0 for none), `SEED=` one mismatch sample of every bench, `VIEW=extracted` the drawn leaves as extracted |
+| `make sim CORNER=ss TEMP=-20 RANGE=fast VIN=1.70` | runs loop AC (stb), the load step of that range, the line step and noise with ngspice at that condition, then the dc bench over the fixed seeds 1 to 10 of the mismatch models, one folder a run under `build/sim/`, and prints the figures, with the mean, sigma and both ends of each mismatch figure; `BENCH=` picks other benches, `SAMPLES=` the number of seeds (0 for none), `SEED=` one mismatch sample of every bench, `VIEW=extracted` every leaf as extracted |
 | `make unit` | the Tcl unit tests of the project's own measurement code |
-| `make signoff` | `make drawn`, then `signoff run` on `signoff/ldo.toml` and on `signoff/core.toml` |
+| `make signoff` | `make extracted`, then `signoff run` on `signoff/ldo.toml` and on `signoff/core.toml` |
 | `make test` | netlists, layout, unit tests, sign-off of every configuration and the pending list, as CI runs it |
 | `make drawn` | draws each drawn leaf with its own script `layout/CELL.tcl` in Magic into `build/layout/` |
-| `make extracted` | `make drawn`, then `signoff extract signoff/core.toml`, which writes the drawn leaves' netlists into `build/extracted/` for `make sim VIEW=extracted` |
-| `make layout` | netlists, `make drawn`, `signoff run signoff/core.toml` (DRC, LVS, extraction and the block rows), then `signoff run signoff/ldo.toml` on the whole regulator with the drawn leaves extracted |
+| `make extracted` | `make drawn`, then `signoff extract signoff/core.toml`, which writes the leaves' netlists into `build/extracted/`, and `scripts/fingers.tcl`, which joins each transistor's parallel fingers into `build/fingers/` for `signoff/ldo.toml` and `make sim VIEW=extracted` |
+| `make layout` | `make extracted`, `signoff run signoff/core.toml` (DRC, LVS, extraction and the block rows), then `signoff run signoff/ldo.toml` on the whole regulator with every leaf extracted |
 | `make compare` | runs the fast step at the four locked corners on the design and on two copies of ldo_ea without the positive-feedback devices, one with the fixed tail as drawn and one with it scaled until ldo_ea draws the design's supply current, and writes `build/compare/table.rst` |
 | `make crossings` | runs each block bench at the crossings of the specification's ranges, in both ranges where the bench reads `rng`, and writes `build/crossings/table.rst`; not part of CI |
 | `make model CORNER=ss_hot` | fits the behavioural model at a locked corner (tt, ss_cold, ss_hot or ff_cold) from block simulations with the drawn leaves extracted, runs its fast step beside the transistors' and a readout of 1,000 column-load pulses on the model alone, and writes `build/model/CORNER/` (`figures.txt`, `step_model.csv`, `step_transistors.csv`, `readout.csv`) |
@@ -198,7 +198,13 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 
 ## Layout
 
-Each drawn leaf has its own script, `layout/CELL.tcl`, sharing the geometry helpers of `layout/geometry.tcl`; each draws its leaf with the PDK's own Magic device generators and flattens it into `build/layout/CELL.mag`. Two leaves are drawn, ldo_miller (`doc/ldo_miller_layout.png`) and ldo_ea (`doc/core_layout.png`). Side by side they take about 140 by 56 um.
+Every leaf is drawn in Magic by its own script, `layout/CELL.tcl`, which shares the geometry helpers of `layout/geometry.tcl`, draws its devices with the PDK's own generators and flattens the leaf into `build/layout/CELL.mag`. `doc/leaves_layout.png` shows the five leaves side by side at one scale, and `doc/CELL_layout.png` each one alone. No top cell joins them yet, so the wiring between the blocks is still the estimate of `spice/ldo_loop.spice` (40 fF on pg, 15 fF on ibn, vref and fb, 60 fF on vout and 0.15 Ohm on each rail). Each leaf's own wiring is extracted, and the estimates that the schematics of ldo_pass, ldo_divider and ldo_bias carried before they were drawn are gone.
+
+ldo_pass sets its 16 segments (4.5 um fingers, L = 0.15 um) in one row. At this length the generator contacts the gates alternately above and below, so pg has a 1 um metal1 bus on each side of the row, joined at both ends. Every drain strip climbs to the vout rail above and every source strip drops to the vin rail below, each through via1 along its whole length, and each rail is 2.2 um of metal2 and metal3, which carries 21 mA at 85 C by the kit's current-density limits against the 12 mA of dropout. The n-tap ring on vin and the p-tap ring on gnd lie under the rails. vin and vout are labelled at the middle of their rails, where a top cell must feed them (design notes, Pass rails fed at one end).
+
+ldo_divider interleaves the 32 units of its two strings A B B A in one row of res_high_po strips inside its guard ring on gnd, with a dummy at each end shorted to the ring, so that both strings have the row's centroid. The series joins alternate between the ends of the strips, in metal1 between neighbours and in metal2 over two strips of the other string. Cff stands right of the row beside fb, its top plate on fb through metal4 and its bottom plate on vout through metal3.
+
+ldo_bias has its pfet mirror in one row at the top, R R O O F F F O O R R (m_ref, m_out, m_fast) between the cascode bias diode and the soft-start source, so that the three mirrors share one centroid, and the cascodes stand below it in the same order. Five rows of nfet units below hold the 30 preload fingers point-symmetric about m_in, which stands at the centre of the middle row between m_sink_ref and m_sink_cas. The ramp capacitor takes a column at the right end, and the range inverter and the switches stand above it, away from the mirrors.
 
 In ldo_ea the pfets share one n-well row on vin at the top, with their gates contacted upward and their drains downward. The loads and the output mirrors are interdigitated in 2.5 um fingers (load_a and load_b in one ABBA row, push and pull_copy in another), and the cross-coupled pair stands beside the loads in 1 um fingers. The four sense copies (W = 1.25 um, L = 1.5 um) are two alike islands side by side in the loads' orientation, each with one finger on side_a and one on side_b: m_side_a_copy with m_pull_sense_copy, and m_push_sense_copy with m_side_b_copy. The clamp mirror and the clamp source sit at the left end of the row. The input pair is one row of W = 20 um fingers in the order A A B B B B A A with a dummy finger at each end and its common source on tail.
 
@@ -206,19 +212,22 @@ Right of the pair the nfets stand in one row with their gate pads in line. Each 
 
 In ldo_miller, Cd and the Rz strips share the left column and the four Cc units fill a two by two array to the right. Every MIM unit has its bottom plate on vout, so one metal3 sheet joins them, and the Cc top plates are joined in metal4 above the array. Rz is four straight res_high_po strips of 1.41 by 18.3 um inside one guard ring, joined in series in metal1, and the guard ring carries gnd. The ports (pg, vout, gnd) and the inner nets (cc_plate, rz_tap_1 to rz_tap_3) are labelled in the cell.
 
-`signoff/core.toml` is the configuration of kind `analog` for the drawn leaves. It runs DRC (Magic and KLayout), LVS against the xschem netlist and extraction, holds the direct capacitor from `benches/block_miller.sp` between 1 and 2 pF and the input pair's V_DS at balance from `benches/block_ea.sp` at 0.2 V or more in both ranges, and plants `tests/faults/miller_rz_open_via.patch`, which LVS catches. `signoff/ldo.toml` simulates both extracted leaves in the whole-circuit benches through their `layout` keys.
+`signoff/core.toml` is the configuration of kind `analog` for the drawn leaves. It runs DRC (Magic and KLayout), LVS against the xschem netlists and extraction of capacitance, holds one or more rows on each leaf alone from its block bench, and plants `tests/faults/miller_rz_open_via.patch`, which LVS catches. `signoff/ldo.toml` gives every leaf its `layout` key and simulates Magic's extraction of each, with each transistor's parallel fingers joined into one instance with m and mult by `scripts/fingers.tcl` (`make extracted`). LVS matches the joined netlists against the schematics, and joining halves the run time of a transient bench (design notes, Extracted pass device triples the transient run).
 
-| Figure | ldo_miller | ldo_ea |
-|---|---|---|
-| Size | 87.4 by 55.9 um | 52.3 by 50.0 um |
-| DRC, Magic and KLayout | no violation | no violation |
-| LVS | 9 devices and 3 ports match | 36 devices and 6 ports match |
-| Block row, extracted, four corners | direct capacitor 1.39 to 1.74 pF | pair V_DS at balance 0.76 to 1.17 V |
-| Wiring capacitance, extracted | 394 fF | 241 fF |
+From `signoff run signoff/core.toml` (extracted, capacitance only):
 
-On both extracted leaves the fast step at ss_hot (`signoff sim signoff/ldo.toml step_fast --corner ss_hot --samples 0`) undershoots 168.6 mV and overshoots 122.6 mV, against 156.2 and 94.3 mV with the schematics of both leaves. The lags of the pull and push tails grow from 12.7 and 16.9 ns to 15.4 and 20.6 ns. Most of the difference is ldo_ea's wiring, of which side_a and side_b carry 28 fF each and the sensing and gate nodes 2 to 5 fF each.
+| Leaf | Size (um) | Area (um2) | DRC, Magic and KLayout | LVS | Wiring (fF) | Block row, four corners |
+|---|---|---|---|---|---|---|
+| ldo_pass | 127.5 by 10.2 | 1303 | no violation | 16 devices and 4 ports match | 677 | dropout current 30.9 mA at ss_cold, at least 12 |
+| ldo_divider | 90.3 by 52.2 | 4712 | no violation | 33 devices and 3 ports match | 127 | ratio 0.5000, within 0.0007 of one half |
+| ldo_bias | 138.2 by 27.3 | 3771 | no violation | 20 devices and 6 ports match | 435 | ibn 1.08 to 1.96 uA, preload 32.5 to 33.6 uA (fast), under 0.1 uA (slow) |
+| ldo_ea | 52.3 by 50.0 | 2621 | no violation | 36 devices and 6 ports match | 241 | pair V_DS at balance 0.76 V at worst |
+| ldo_miller | 87.4 by 55.9 | 4885 | no violation | 9 devices and 3 ports match | 394 | direct capacitor 1.39 to 1.74 pF |
+| total | | 17292 | | | | 58% of the 30000 um2 budget |
 
-The pictures are made with `klayout -zz -r layout/picture.py -rd gds=build/extracted/ldo_miller.gds -rd png=doc/ldo_miller_layout.png` and the same with `ldo_ea.gds` and `doc/core_layout.png`, after `signoff extract signoff/core.toml ldo_miller ldo_ea`. `make datasheet` draws `doc/core_layout.png` this way.
+The pass row's extraction holds no wire resistance. One extraction with resistance, on a scratch copy, gave 26.3 mA at the same point with the rails fed at their middles.
+
+The pictures are made with `klayout -zz -r layout/picture.py -rd gds=build/extracted/CELL.gds -rd png=doc/CELL_layout.png` for each leaf and `klayout -zz -r layout/leaves.py -rd folder=build/extracted -rd cells="ldo_miller ldo_ea ldo_pass ldo_divider ldo_bias" -rd png=doc/leaves_layout.png`, after `make extracted`. `make datasheet` draws them all this way.
 
 ## Required tools
 
