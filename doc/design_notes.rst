@@ -205,6 +205,17 @@ Tail headroom at the peak, fifth attempt
    earlier candidate with 66 um limits gave 0.108 V there, and one with 44 um limits let a burst
    cross half its peak after the ramp at ss_hot with 1.95 V. The row stays pending.
 
+Rest point under its floor over mismatch
+   With every leaf extracted and the fingers joined, sensing_rest_below_pull_mismatch and
+   sensing_rest_below_push_mismatch fail in the fast range at tt: the pull node rests 0.008 V
+   and the push node 0.037 V below their tails' 1 uA gate voltage in their worst samples,
+   against a floor of 0.05 V (mean 0.074 and 0.086 V, sigma 0.025 and 0.019 V over 30 samples).
+   Magic's finger-by-finger extraction of ldo_ea, whose mismatch draws fall on other devices,
+   gave sigma 0.019 and 0.017 V and met the floor by 2 mV at worst (0.052 V). The floor lies
+   within 3 sigma of the mean in both views, so neither meets it with margin, and the rows stand
+   in the pending list. The rest point is set by matched devices of the sensing path, the clamp's
+   replica against the added tail and the sense copies, whose matching must improve.
+
 Pass device and Miller network
 -------------------------------
 

@@ -22,80 +22,80 @@ The loop has two stages. A current-mirror error amplifier on an nfet_01v8_lvt pa
 
 ## Results
 
-The figures below are from `signoff run signoff/ldo.toml` on the committed sources, as `make test` runs it. Every row was simulated with the drawn leaves (ldo_ea, ldo_miller) extracted from their layout, capacitance only, and the other leaves (ldo_bias, ldo_pass, ldo_divider) from their schematic netlists with the estimated wire loads of `spice/ldo_loop.spice`. Corners are tt (1.80 V, 27 C), ss_cold (1.70 V, -20 C, passives high), ss_hot (1.70 V, 85 C, passives high) and ff_cold (1.95 V, -20 C, passives low). Mismatch rows use 30 fixed-seed samples at tt, and at ss_hot where named. The worst value over the row's corners and conditions is given.
+The figures below are from `signoff run signoff/ldo.toml` on the committed sources, as `make test` runs it. Every row was simulated with all five leaves extracted from their layout by Magic, capacitance only, with each transistor's parallel fingers joined into one instance (`scripts/fingers.tcl`), and with the estimated wire loads between the blocks of `spice/ldo_loop.spice`, since no top cell joins the leaves yet. Corners are tt (1.80 V, 27 C), ss_cold (1.70 V, -20 C, passives high), ss_hot (1.70 V, 85 C, passives high) and ff_cold (1.95 V, -20 C, passives low). Mismatch rows use 30 fixed-seed samples at tt, and at ss_hot where named. The worst value over the row's corners and conditions is given.
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its minimum, typical and maximum over the corners, the drawn core's rows and layout, plots of the load step, loop gain, supply rejection, noise and start-up, the comparison below, the model's agreement and readout record, the behaviour outside the specification, and what is not met. `make datasheet` writes it from the last sign-off reports and its own runs.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its minimum, typical and maximum over the corners, the drawn leaves' rows, layout and area, plots of the load step, loop gain, supply rejection, noise and start-up, the comparison below, the model's agreement and readout record, the behaviour outside the specification, and what is not met. `make datasheet` writes it from the last sign-off reports and its own runs.
 
 | Row | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|
-| Output, lowest over loads, supply and range | at least 1.365 V | 1.3938 V | ss_cold, fast, 1.70 V | met | extracted core |
-| Output, highest over loads, supply and range | at most 1.435 V | 1.4066 V | ss_hot, slow, 1.95 V | met | extracted core |
-| Output, mean and 3 sigma of mismatch | 1.365 to 1.435 V | 1.3806 to 1.4221 V | tt, slow | met | extracted core |
-| Output mismatch sigma (stretch) | at most 11.7 mV | 6.93 mV | tt, slow | met | extracted core |
-| Output error goal, offset plus 3 sigma | at most 35 mV | 27.4 mV |  | met | extracted core |
-| Phase margin, 0.05 mA to full load | at least 45 deg | 83.2 deg | ff_cold, slow | met | extracted core |
-| Pull positive-feedback loop gain | at most 0.999 | 0.035 | ss_cold, fast | met | extracted core |
-| Push positive-feedback loop gain | at most 0.999 | 0.025 | ff_cold, slow | met | extracted core |
-| Cross-coupled load loop gain | at most 0.999 | 0.065 | ss_cold, slow | met | extracted core |
-| Start-up from the input ramp | at most 50 us | 10.1 us | ss_hot, slow | met | extracted core |
-| Fast undershoot, 0.5 to 10 mA in 100 ns | at most 250 mV | 168.6 mV | ss_hot | met | extracted core |
-| Fast overshoot, 10 to 0.5 mA in 100 ns | at most 250 mV | 122.6 mV | ss_hot | met | extracted core |
-| Slow undershoot, 0.05 to 2 mA in 1 us | at most 200 mV | 80.1 mV | ss_hot | met | extracted core |
-| Slow overshoot, 2 to 0.05 mA in 1 us | at most 200 mV | 78.7 mV | ss_hot | met | extracted core |
-| Line step, 1.95 to 1.70 V at full load | at most 10 mV | 3.51 mV | ff_cold, slow | met | extracted core |
-| Output noise, 100 Hz to 1 MHz, 10 mA | at most 200 uV | 112.6 uV | ss_hot | met | extracted core |
-| Ground current, slow range, 0.05 mA | at most 25 uA | 16.4 uA | tt | met | extracted core |
-| Ground current, fast range, 0.05 mA | at most 80 uA | 51.0 uA | tt | met | extracted core |
-| Use case, worst settled error | at most 35 mV | 6.2 mV | ss_cold | met | extracted core |
-| Model undershoot against transistors | at most 20% | 3.9% | ff_cold | met | model and extracted core |
-| Supply rejection at 100 kHz (stretch) | at least 20 dB | 13.8 dB | ss_hot, slow | missed | extracted core |
-| Fast step recovery to 1% (stretch) | at most 2 us | 0.78 us | ss_hot | met | extracted core |
+| Output, lowest over loads, supply and range | at least 1.365 V | 1.3938 V | ss_cold, fast, 1.70 V | met | extracted leaves |
+| Output, highest over loads, supply and range | at most 1.435 V | 1.4065 V | ss_hot, slow, 1.95 V | met | extracted leaves |
+| Output, mean and 3 sigma of mismatch | 1.365 to 1.435 V | 1.3822 to 1.4207 V | tt, slow | met | extracted leaves |
+| Output mismatch sigma (stretch) | at most 11.7 mV | 6.41 mV | tt, slow | met | extracted leaves |
+| Output error goal, offset plus 3 sigma | at most 35 mV | 25.8 mV |  | met | extracted leaves |
+| Phase margin, 0.05 mA to full load | at least 45 deg | 83.1 deg | ff_cold, slow | met | extracted leaves |
+| Pull positive-feedback loop gain | at most 0.999 | 0.035 | ss_cold, fast | met | extracted leaves |
+| Push positive-feedback loop gain | at most 0.999 | 0.025 | ff_cold, slow | met | extracted leaves |
+| Cross-coupled load loop gain | at most 0.999 | 0.065 | ss_cold, slow | met | extracted leaves |
+| Start-up from the input ramp | at most 50 us | 10.1 us | ss_hot, slow | met | extracted leaves |
+| Fast undershoot, 0.5 to 10 mA in 100 ns | at most 250 mV | 171.4 mV | ss_hot | met | extracted leaves |
+| Fast overshoot, 10 to 0.5 mA in 100 ns | at most 250 mV | 123.5 mV | ss_hot | met | extracted leaves |
+| Slow undershoot, 0.05 to 2 mA in 1 us | at most 200 mV | 80.3 mV | ss_hot | met | extracted leaves |
+| Slow overshoot, 2 to 0.05 mA in 1 us | at most 200 mV | 79.0 mV | ss_hot | met | extracted leaves |
+| Line step, 1.95 to 1.70 V at full load | at most 10 mV | 3.51 mV | ff_cold, slow | met | extracted leaves |
+| Output noise, 100 Hz to 1 MHz, 10 mA | at most 200 uV | 112.2 uV | ss_hot | met | extracted leaves |
+| Ground current, slow range, 0.05 mA | at most 25 uA | 16.4 uA | tt | met | extracted leaves |
+| Ground current, fast range, 0.05 mA | at most 80 uA | 51.0 uA | tt | met | extracted leaves |
+| Use case, worst settled error | at most 35 mV | 6.2 mV | ss_cold | met | extracted leaves |
+| Model undershoot against transistors | at most 20% | 3.8% | ff_cold | met | model and extracted leaves |
+| Supply rejection at 100 kHz (stretch) | at least 20 dB | 13.8 dB | ss_hot, slow | missed | extracted leaves |
+| Fast step recovery to 1% (stretch) | at most 2 us | 0.78 us | ss_hot | met | extracted leaves |
 
 The project's own rows from the design reviews:
 
 | Row | Limit | Worst | Where | Status | From |
 |---|---|---|---|---|---|
-| Start-up with vref and ibias 20 us late | at most 50 us | 26.5 us | ss_hot, slow | met | extracted core |
-| Pull loop gain over mismatch | at most 0.999 | 0.092 | tt, fast | met | extracted core |
-| Push loop gain over mismatch | at most 0.999 | 0.323 | tt, slow | met | extracted core |
-| Fast undershoot over mismatch | at most 250 mV | 140.2 mV | tt | met | extracted core |
-| Fast overshoot over mismatch | at most 250 mV | 132.0 mV | tt | met | extracted core |
-| Fast undershoot over mismatch, ss_hot at 1.70 and 1.95 V | at most 250 mV | 175.3 mV | ss_hot, 1.70 V | met | extracted core |
-| Fast overshoot over mismatch, ss_hot at 1.70 and 1.95 V | at most 250 mV | 172.6 mV | ss_hot, 1.95 V | met | extracted core |
-| Ground current 5 us after the burst, above idle | at most 3 uA | 0.0001 uA | ff_cold | met | extracted core |
-| Fast undershoot, ss at 1.95 V | at most 250 mV | 168.1 mV | ss_hot | met | extracted core |
-| Fast overshoot, ss at 1.95 V | at most 250 mV | 111.5 mV | ss_hot | met | extracted core |
-| Slow undershoot, ss at 1.95 V | at most 200 mV | 80.7 mV | ss_hot | met | extracted core |
-| Slow overshoot, ss at 1.95 V | at most 200 mV | 75.9 mV | ss_hot | met | extracted core |
-| Push current at pg 20 ns after a 50 mV step, fast | at least 100 uA | 3.83 uA | ss_hot | missed | extracted core |
-| Pull current at pg 20 ns after a 50 mV step, fast | at least 100 uA | 3.41 uA | ss_hot | missed | extracted core |
-| Push current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 17.7 uA | ss_hot | met | extracted core |
-| Pull current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 16.9 uA | ss_hot | met | extracted core |
-| Push current at pg 200 ns, slow, ff at 1.70 V, -20 and 85 C | at least 10 uA | 12.3 uA | ff, -20 C | met | extracted core |
-| Pull current at pg 200 ns, slow, ff at 1.70 V, -20 and 85 C | at least 10 uA | 11.7 uA | ff, -20 C | met | extracted core |
-| Tail node at the peak tail current after a 50 mV step | at least 0.15 V | 0.104 V | ss_cold, fast | missed | extracted core |
-| Ripple after the fast step | at most 1 mV | 0.0032 mV | ss_hot | met | extracted core |
-| Ripple after the slow step | at most 1 mV | 0.0006 mV | ss_hot | met | extracted core |
-| Ripple after start-up | at most 1 mV | 0.000001 mV | ss_hot, fast | met | extracted core |
-| Ripple after the late start-up | at most 1 mV | 0.000001 mV | ss_cold, fast | met | extracted core |
-| Ripple after the column burst | at most 1 mV | 0.000015 mV | ss_hot | met | extracted core |
-| Idle tail over the fixed tail | at most 4 | 1.05 | ff_cold, slow | met | extracted core |
-| Idle tail over the fixed tail, over mismatch | at most 4 | 1.32 | tt, slow | met | extracted core |
-| Tail firings after the fast edge's ramp | at most 0 | 0 | every corner | met | extracted core |
-| Tail firings after the slow edge's ramp | at most 0 | 0 | every corner | met | extracted core |
-| Lag from a tail's static threshold to 1 uA, fast step | at most 10 ns | 20.6 ns | ss_hot | missed | extracted core |
-| The same over mismatch, ss_hot at 1.70 and 1.95 V | at most 10 ns | 22.9 ns | ss_hot, 1.70 V | missed | extracted core |
-| Ripple after the range changes at 0.05 mA | at most 1 mV | 0.000015 mV | ss_hot | met | extracted core |
-| Tail firings after the range changes at 0.05 mA | at most 0 | 0 | every corner | met | extracted core |
-| Pull sensing node at balance below its tail's 1 uA gate voltage | 0.05 to 0.2 V | 0.069 to 0.130 V | every corner, both ranges | met | extracted core |
-| Push sensing node at balance below its tail's 1 uA gate voltage | 0.05 to 0.2 V | 0.070 to 0.132 V | every corner, both ranges | met | extracted core |
-| Pull sensing node over mismatch | 0.05 to 0.2 V | 0.052 to 0.149 V | tt, both ranges | met | extracted core |
-| Push sensing node over mismatch | 0.05 to 0.2 V | 0.051 to 0.138 V | tt, both ranges | met | extracted core |
-| Undershoot advantage over the plain copy at equal supply | at least 20% | 3.1% (up to 10.9%) | ff_cold | missed | extracted core |
-| Overshoot advantage over the plain copy at equal supply | at least 20% | 26.0% (up to 44.8%) | ff_cold | met | extracted core |
-| Model overshoot against transistors | at most 20% | 12.0% | ss_hot | met | model and extracted core |
+| Start-up with vref and ibias 20 us late | at most 50 us | 26.6 us | ss_hot, slow | met | extracted leaves |
+| Pull loop gain over mismatch | at most 0.999 | 0.068 | tt, fast | met | extracted leaves |
+| Push loop gain over mismatch | at most 0.999 | 0.109 | tt, slow | met | extracted leaves |
+| Fast undershoot over mismatch | at most 250 mV | 143.5 mV | tt | met | extracted leaves |
+| Fast overshoot over mismatch | at most 250 mV | 139.9 mV | tt | met | extracted leaves |
+| Fast undershoot over mismatch, ss_hot at 1.70 and 1.95 V | at most 250 mV | 179.4 mV | ss_hot, 1.70 V | met | extracted leaves |
+| Fast overshoot over mismatch, ss_hot at 1.70 and 1.95 V | at most 250 mV | 177.1 mV | ss_hot, 1.95 V | met | extracted leaves |
+| Ground current 5 us after the burst, above idle | at most 3 uA | 0.0000001 uA | tt | met | extracted leaves |
+| Fast undershoot, ss at 1.95 V | at most 250 mV | 171.0 mV | ss_hot | met | extracted leaves |
+| Fast overshoot, ss at 1.95 V | at most 250 mV | 112.4 mV | ss_hot | met | extracted leaves |
+| Slow undershoot, ss at 1.95 V | at most 200 mV | 81.3 mV | ss_hot | met | extracted leaves |
+| Slow overshoot, ss at 1.95 V | at most 200 mV | 76.2 mV | ss_hot | met | extracted leaves |
+| Push current at pg 20 ns after a 50 mV step, fast | at least 100 uA | 3.83 uA | ss_hot | missed | extracted leaves |
+| Pull current at pg 20 ns after a 50 mV step, fast | at least 100 uA | 3.41 uA | ss_hot | missed | extracted leaves |
+| Push current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 17.7 uA | ss_hot | met | extracted leaves |
+| Pull current at pg 200 ns after a 50 mV step, slow | at least 10 uA | 16.9 uA | ss_hot | met | extracted leaves |
+| Push current at pg 200 ns, slow, ff at 1.70 V, -20 and 85 C | at least 10 uA | 12.3 uA | ff, -20 C | met | extracted leaves |
+| Pull current at pg 200 ns, slow, ff at 1.70 V, -20 and 85 C | at least 10 uA | 11.7 uA | ff, -20 C | met | extracted leaves |
+| Tail node at the peak tail current after a 50 mV step | at least 0.15 V | 0.104 V | ss_cold, fast | missed | extracted leaves |
+| Ripple after the fast step | at most 1 mV | 0.0037 mV | ss_hot | met | extracted leaves |
+| Ripple after the slow step | at most 1 mV | 0.0007 mV | ss_hot | met | extracted leaves |
+| Ripple after start-up | at most 1 mV | 0.000001 mV | ss_hot, fast | met | extracted leaves |
+| Ripple after the late start-up | at most 1 mV | 0.000001 mV | ss_cold, fast | met | extracted leaves |
+| Ripple after the column burst | at most 1 mV | 0.000016 mV | ss_hot | met | extracted leaves |
+| Idle tail over the fixed tail | at most 4 | 1.05 | ff_cold, slow | met | extracted leaves |
+| Idle tail over the fixed tail, over mismatch | at most 4 | 1.12 | tt, slow | met | extracted leaves |
+| Tail firings after the fast edge's ramp | at most 0 | 0 | every corner | met | extracted leaves |
+| Tail firings after the slow edge's ramp | at most 0 | 0 | every corner | met | extracted leaves |
+| Lag from a tail's static threshold to 1 uA, fast step | at most 10 ns | 20.5 ns | ss_hot | missed | extracted leaves |
+| The same over mismatch, ss_hot at 1.70 and 1.95 V | at most 10 ns | 22.6 ns | ss_hot, 1.70 V | missed | extracted leaves |
+| Ripple after the range changes at 0.05 mA | at most 1 mV | 0.000016 mV | ss_hot | met | extracted leaves |
+| Tail firings after the range changes at 0.05 mA | at most 0 | 0 | every corner | met | extracted leaves |
+| Pull sensing node at balance below its tail's 1 uA gate voltage | 0.05 to 0.2 V | 0.069 to 0.130 V | every corner, both ranges | met | extracted leaves |
+| Push sensing node at balance below its tail's 1 uA gate voltage | 0.05 to 0.2 V | 0.070 to 0.132 V | every corner, both ranges | met | extracted leaves |
+| Pull sensing node over mismatch | 0.05 to 0.2 V | 0.008 to 0.140 V | tt, both ranges | missed | extracted leaves |
+| Push sensing node over mismatch | 0.05 to 0.2 V | 0.037 to 0.140 V | tt, both ranges | missed | extracted leaves |
+| Undershoot advantage over the plain copy at equal supply | at least 20% | 2.3% (up to 10.3%) | ff_cold | missed | extracted leaves |
+| Overshoot advantage over the plain copy at equal supply | at least 20% | 26.4% (up to 45.4%) | ff_cold | met | extracted leaves |
+| Model overshoot against transistors | at most 20% | 12.1% | ss_hot | met | model and extracted leaves |
 
-Every row that is missed stands in `signoff/pending` with its figure, and `signoff run signoff/ldo.toml` ends with SIGNOFF OPEN. The tails do not build their current within the budget's 20 ns, nor reach 1 uA within 10 ns of fb passing their static threshold, because the sense copies follow the side nodes (design notes, Error amplifier). The load-step rows that the tails serve are met at every corner and over mismatch at ss_hot, with no firing after either ramp. The drawn configuration `signoff/core.toml` ends with SIGNOFF PASS (see Layout).
+Every row that is missed stands in `signoff/pending` with its figure, and `signoff run signoff/ldo.toml` ends with SIGNOFF OPEN. The tails do not build their current within the budget's 20 ns, nor reach 1 uA within 10 ns of fb passing their static threshold, because the sense copies follow the side nodes (design notes, Error amplifier). The load-step rows that the tails serve are met at every corner and over mismatch at ss_hot, with no firing after either ramp. The sensing nodes' rest points over mismatch reach below their 0.05 V floor in the fast range at tt. They met it on Magic's finger-by-finger extraction of ldo_ea, whose mismatch draws fall differently, but in both the floor lies within 3 sigma of the mean, so the matching of the sensing path sets the miss (design notes, Rest point under its floor over mismatch). The drawn configuration `signoff/core.toml` ends with SIGNOFF PASS (see Layout).
 
 At balance each sensing node rests 0.07 to 0.13 V below the gate voltage at which its tail carries 1 uA, and the tails reach 1 uA 11.6 to 17.3 mV of fb away from balance (block_ea, extracted core). The block bench prints these onsets as `pull_onset_mv` and `push_onset_mv` without a row.
 
@@ -225,7 +225,7 @@ From `signoff run signoff/core.toml` (extracted, capacitance only):
 | ldo_miller | 87.4 by 55.9 | 4885 | no violation | 9 devices and 3 ports match | 394 | direct capacitor 1.39 to 1.74 pF |
 | total | | 17292 | | | | 58% of the 30000 um2 budget |
 
-The pass row's extraction holds no wire resistance. One extraction with resistance, on a scratch copy, gave 26.3 mA at the same point with the rails fed at their middles.
+With every leaf extracted, the fast step at ss_hot undershoots 171.4 mV and overshoots 123.5 mV (`signoff run signoff/ldo.toml`), against 168.6 and 122.6 mV when only ldo_ea and ldo_miller were extracted and the other leaves were schematics with their wire estimates. The pass row's extraction holds no wire resistance. One extraction with resistance, on a scratch copy, gave 26.3 mA at the same point with the rails fed at their middles.
 
 The pictures are made with `klayout -zz -r layout/picture.py -rd gds=build/extracted/CELL.gds -rd png=doc/CELL_layout.png` for each leaf and `klayout -zz -r layout/leaves.py -rd folder=build/extracted -rd cells="ldo_miller ldo_ea ldo_pass ldo_divider ldo_bias" -rd png=doc/leaves_layout.png`, after `make extracted`. `make datasheet` draws them all this way.
 
