@@ -776,7 +776,7 @@ test characteristic-netlist "a value on an unknown netlist fails" -body {
 
 test circuit-view "the drawn leaves are extracted unless the report lists them as SPICE netlists" -body {
     set note ": simulated from the SPICE netlist, with no layout extracted"
-    list [circuit_view [dict create checks [dict create spec [dict create notes [list "ldo_bias, ldo_pass$note"]]]]] \
+    list [circuit_view [dict create checks [dict create spec [dict create notes [list "mismatch was not simulated"]]]]] \
         [circuit_view [dict create checks [dict create spec [dict create notes [list "ldo_bias, ldo_ea$note"]]]]]
 } -result {{extracted leaves} schematic}
 
