@@ -149,14 +149,14 @@ fewer, and a row with samples over 30 fixed-seed mismatch samples.
 Electrical characteristics
 --------------------------
 
-Every figure below is from ``signoff run signoff/ldo.toml`` with ldo_ea and ldo_miller extracted
-from their layout (capacitance only) and ldo_bias, ldo_pass and ldo_divider from their schematic
-netlists with the estimated wire loads between blocks, which the tables call the extracted core. The
-sign-off report marks these rows as met on the schematic, because three leaves have no layout. Min
-and Max span every corner, condition and mismatch sample of a row, Typ is the worst value at tt, and
-Worst at names the condition of the value that the row is judged on. A row with a statistic over its
-samples (3 sigma about the mean, or sigma) lists the statistic in place of the samples. Stretch rows
-gate nothing.
+Every figure below is from ``signoff run signoff/ldo.toml`` with every leaf extracted from its
+layout by Magic (capacitance only), each transistor's parallel fingers joined into one instance by
+scripts/fingers.tcl, and the wire loads between the blocks estimated in spice/ldo_loop.spice (40 fF
+on pg, 15 fF on ibn, vref and fb, 60 fF on vout and 0.15 Ohm on each rail), since no top cell joins
+the leaves yet. The tables call this view the extracted leaves. Min and Max span every corner,
+condition and mismatch sample of a row, Typ is the worst value at tt, and Worst at names the
+condition of the value that the row is judged on. A row with a statistic over its samples (3 sigma
+about the mean, or sigma) lists the statistic in place of the samples. Stretch rows gate nothing.
 
 ``signoff run signoff/ldo.toml`` ends with SIGNOFF OPEN, so every check that it fails stands in
 signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNOFF PASS.
@@ -175,139 +175,139 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - From
    * - Output, lowest over loads, supply and range
      - 1.3938
-     - 1.3955
+     - 1.3956
      - 1.4022
      - V
      - at least 1.365 V
      - ss_cold fast 1.70 V
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Output, highest over loads, supply and range
      - 1.3979
      - 1.4055
-     - 1.4066
+     - 1.4065
      - V
      - at most 1.435 V
      - ss_hot slow 1.95 V
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Output, mean and 3 sigma of mismatch
-     - 1.3806
-     - 1.4221
-     - 1.4221
+     - 1.3822
+     - 1.4207
+     - 1.4207
      - V
      - 1.365 to 1.435 V
      - tt slow, 3sigma of 30 samples
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Output mismatch sigma, bounded through the goal vout_total_error
-     - 0.0062433
-     - 0.0069267
-     - 0.0069267
+     - 0.0058632
+     - 0.0064106
+     - 0.0064106
      - V
      - at most 0.0117 V
      - tt slow, sigma of 30 samples
      - met (stretch)
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Main loop phase margin, 0.05 mA to full load
-     - 83.24
-     - 83.584
-     - 89.203
+     - 83.083
+     - 83.372
+     - 88.428
      - deg
      - at least 45 deg
      - ff_cold slow
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Pull-down positive-feedback loop gain, below unity
-     - 0.020744
-     - 0.028635
-     - 0.034763
+     - 0.020756
+     - 0.028585
+     - 0.03473
      - V/V
      - at most 0.999 V/V
      - ss_cold fast
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Push-up positive-feedback loop gain, below unity
-     - 0.01321
-     - 0.019891
-     - 0.024732
+     - 0.0132
+     - 0.019892
+     - 0.024772
      - V/V
      - at most 0.999 V/V
      - ff_cold slow
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Cross-coupled load loop gain, below unity
-     - 0.048416
-     - 0.056653
-     - 0.06546
+     - 0.048385
+     - 0.05664
+     - 0.065491
      - V/V
      - at most 0.999 V/V
      - ss_cold slow
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Start-up, input ramp to output within 1.400 V +-35 mV
-     - 8.145
+     - 8.105
      - 10.035
      - 10.125
      - us
      - at most 50 us
      - ss_hot slow
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Fast range, 0.5 to 10 mA in 100 ns, undershoot
-     - 107.28
-     - 135.03
-     - 168.56
+     - 109.08
+     - 137.31
+     - 171.41
      - mV
      - at most 250 mV
      - ss_hot
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Fast range, 10 to 0.5 mA in 100 ns, overshoot
-     - 81.373
-     - 105.81
-     - 122.62
+     - 81.338
+     - 106.2
+     - 123.51
      - mV
      - at most 250 mV
      - ss_hot
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Slow range, 0.05 to 2 mA in 1 us, undershoot
-     - 52.307
-     - 67.018
-     - 80.1
+     - 53.061
+     - 67.95
+     - 80.287
      - mV
      - at most 200 mV
      - ss_hot
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Slow range, 2 to 0.05 mA in 1 us, overshoot
-     - 58.901
-     - 69.882
-     - 78.711
+     - 59.204
+     - 70.309
+     - 79.036
      - mV
      - at most 200 mV
      - ss_hot
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Output change, input 1.95 to 1.70 V at full load
-     - 3.363
+     - 3.359
      - 3.476
-     - 3.511
+     - 3.51
      - mV
      - at most 10 mV
      - ff_cold slow
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Output noise 100 Hz to 1 MHz, fast range at 10 mA
-     - 96.289
-     - 105.2
-     - 112.64
+     - 95.925
+     - 104.79
+     - 112.23
      - uV
      - at most 200 uV
      - ss_hot
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Ground current with bias, slow range, 0.05 mA load
      - 16.436
      - 16.436
@@ -316,61 +316,61 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - at most 25 uA
      - tt slow
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Ground current with bias, fast range, 0.05 mA load
-     - 51.011
-     - 51.011
-     - 51.011
+     - 51.018
+     - 51.018
+     - 51.018
      - uA
      - at most 80 uA
      - tt fast
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Whole circuit through its use case, worst settled error
-     - 4.48
-     - 4.48
-     - 4.48
+     - 4.44
+     - 4.44
+     - 4.44
      - mV
      - at most 35 mV
      - tt
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Whole circuit through its use case, worst settled error
-     - 4.48
-     - 4.48
-     - 6.245
+     - 4.44
+     - 4.44
+     - 6.229
      - mV
      - at most 35 mV
      - ss_cold
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Model fast-range undershoot against transistors
-     - 2.6
-     - 3.432
-     - 3.889
+     - 2.477
+     - 3.303
+     - 3.832
      - %
      - at most 20 %
      - ff_cold
      - met
      - signoff run signoff/ldo.toml, model
    * - Supply rejection at 100 kHz, full load
-     - 13.802
-     - 15.892
-     - 21.695
+     - 13.751
+     - 15.828
+     - 21.615
      - dB
      - at least 20 dB
      - ss_hot slow
      - missed (stretch)
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Fast step, recovery to within 1% of the output
      - 0.447
-     - 0.579
+     - 0.581
      - 0.779
      - us
      - at most 2 us
      - ss_hot
      - met (stretch)
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
 
 .. list-table:: Rows of the design reviews
    :header-rows: 1
@@ -385,122 +385,122 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - Status
      - From
    * - Start-up with reference and bias 20 us after the input ramp
-     - 25.435
-     - 26.075
-     - 26.475
+     - 25.585
+     - 26.215
+     - 26.615
      - us
      - at most 50 us
      - ss_hot slow
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Pull-down positive-feedback loop gain over mismatch
-     - 0.0066733
-     - 0.091729
-     - 0.091729
+     - 0.010222
+     - 0.067824
+     - 0.067824
      - V/V
      - at most 0.999 V/V
-     - tt fast sample 12
+     - tt fast sample 29
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Push-up positive-feedback loop gain over mismatch
-     - 0.0088658
-     - 0.32306
-     - 0.32306
+     - 0.0091479
+     - 0.10926
+     - 0.10926
      - V/V
      - at most 0.999 V/V
-     - tt slow sample 7
+     - tt slow sample 17
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Fast range undershoot over mismatch
-     - 129.4
-     - 140.19
-     - 140.19
+     - 131.12
+     - 143.52
+     - 143.52
      - mV
      - at most 250 mV
-     - tt sample 16
+     - tt sample 27
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Fast range overshoot over mismatch
-     - 89.121
-     - 131.99
-     - 131.99
+     - 83.22
+     - 139.94
+     - 139.94
      - mV
      - at most 250 mV
-     - tt sample 17
+     - tt sample 4
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Fast range undershoot over mismatch, slow silicon hot
-     - 160.97
+     - 164.01
      -
-     - 175.31
+     - 179.36
      - mV
      - at most 250 mV
-     - ss_hot 1.70 V sample 9
+     - ss_hot 1.70 V sample 27
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Fast range overshoot over mismatch, slow silicon hot
-     - 91.177
+     - 95.601
      -
-     - 172.6
+     - 177.08
      - mV
      - at most 250 mV
-     - ss_hot 1.95 V sample 16
+     - ss_hot 1.95 V sample 9
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Model fast-range overshoot against transistors
-     - 2.61
-     - 5
-     - 12
+     - 1.835
+     - 4.755
+     - 12.06
      - %
      - at most 20 %
      - ss_hot
      - met
      - signoff run signoff/ldo.toml, model
    * - Ground current 5 us after the column burst, above idle
-     - 0
-     - 0
-     - 0.0001
+     - -0.0001
+     - 1e-07
+     - 1e-07
      - uA
      - at most 3 uA
-     - ff_cold
+     - tt
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Fast range undershoot, slow silicon at 1.95 V
-     - 113.61
+     - 115.41
      -
-     - 168.05
+     - 170.97
      - mV
      - at most 250 mV
      - ss_hot 1.95 V
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Fast range overshoot, slow silicon at 1.95 V
-     - 80.443
+     - 80.216
      -
-     - 111.49
+     - 112.35
      - mV
      - at most 250 mV
      - ss_hot 1.95 V
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Slow range undershoot, slow silicon at 1.95 V
-     - 53.45
+     - 54.153
      -
-     - 80.732
+     - 81.278
      - mV
      - at most 200 mV
      - ss_hot 1.95 V
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Slow range overshoot, slow silicon at 1.95 V
-     - 56.182
+     - 56.484
      -
-     - 75.903
+     - 76.232
      - mV
      - at most 200 mV
      - ss_hot 1.95 V
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Push current at pg 20 ns after a 50 mV input step, fast range
      - 3.8327
      -
@@ -509,7 +509,7 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - at least 100 uA
      - ss_hot fast
      - missed, pending
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Push current at pg 200 ns after a 50 mV input step, slow range
      - 17.655
      -
@@ -518,7 +518,7 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - at least 10 uA
      - ss_hot slow
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Pull current at pg 20 ns after a 50 mV input step, fast range
      - 3.4132
      -
@@ -527,7 +527,7 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - at least 100 uA
      - ss_hot fast
      - missed, pending
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Pull current at pg 200 ns after a 50 mV input step, slow range
      - 16.872
      -
@@ -536,7 +536,7 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - at least 10 uA
      - ss_hot slow
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Push current at pg 200 ns after a 50 mV input step, slow range, ff at 1.70 V
      - 12.301
      -
@@ -545,7 +545,7 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - at least 10 uA
      - ff_cold slow -20 C 1.70 V
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Pull current at pg 200 ns after a 50 mV input step, slow range, ff at 1.70 V
      - 11.663
      -
@@ -554,7 +554,7 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - at least 10 uA
      - ff_cold slow -20 C 1.70 V
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Tail node voltage at the peak tail current after a 50 mV input step, both ranges
      - 0.1044
      - 0.16891
@@ -563,52 +563,52 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - at least 0.15 V
      - ss_cold fast
      - missed, pending
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Output ripple over the last 2 us after each fast range load step
-     - 1.1e-06
-     - 0.0001301
-     - 0.003245
+     - 1e-05
+     - 0.0001614
+     - 0.003672
      - mV
      - at most 1 mV
      - ss_hot
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Output ripple over the last 2 us after each slow range load step
-     - 0
-     - 1.3e-05
-     - 0.000597
+     - 1e-06
+     - 1.6e-05
+     - 0.000696
      - mV
      - at most 1 mV
      - ss_hot
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Output ripple over the last 2 us after start-up
      - 0
-     - 6e-08
+     - 5e-08
      - 1e-06
      - mV
      - at most 1 mV
-     - ss_hot fast
+     - ff_cold slow
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Output ripple over the last 2 us after start-up with reference and bias 20 us late
      - 0
-     - 8e-08
+     - 2.1e-07
      - 1e-06
      - mV
      - at most 1 mV
-     - ss_cold fast
+     - ss_cold slow
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Output ripple over the last 2 us of each settled window of the use case
-     - 2.1e-06
-     - 3e-06
-     - 1.5e-05
+     - 7.2e-06
+     - 9e-06
+     - 1.6e-05
      - mV
      - at most 1 mV
      - ss_hot
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Whole amplifier tail over the fixed tail at balance
      - 1.032
      - 1.0432
@@ -617,16 +617,16 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - at most 4 A/A
      - ff_cold slow
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Whole amplifier tail over the fixed tail at balance, over mismatch
-     - 1.0193
-     - 1.323
-     - 1.323
+     - 1.0242
+     - 1.1205
+     - 1.1205
      - A/A
      - at most 4 A/A
-     - tt slow sample 7
+     - tt slow sample 27
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Firings of either added tail that start after a fast load edge's ramp
      - 0
      - 0
@@ -635,7 +635,7 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - at most 0 firings
      - tt
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Firings of either added tail that start after a slow load edge's ramp
      - 0
      - 0
@@ -644,34 +644,34 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - at most 0 firings
      - tt
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Lag from fb passing a tail's static threshold to that tail carrying 1 uA, fast load step
-     - 15.414
-     - 17.909
-     - 20.636
+     - 15.377
+     - 17.837
+     - 20.547
      - ns
      - at most 10 ns
      - ss_hot
      - missed, pending
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Lag from fb passing a tail's static threshold to that tail carrying 1 uA, fast load step, over mismatch on slow silicon hot
-     - 15.952
+     - 16.261
      -
-     - 22.868
+     - 22.577
      - ns
      - at most 10 ns
-     - ss_hot 1.70 V sample 14
+     - ss_hot 1.70 V sample 16
      - missed, pending
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Output ripple over the last 2 us after each range change at 0.05 mA
-     - 1.1523e-06
-     - 1.1523e-06
-     - 1.5293e-05
+     - 7.2725e-06
+     - 8.8487e-06
+     - 1.5622e-05
      - mV
      - at most 1 mV
      - ss_hot
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Firings of either added tail after each range change at 0.05 mA
      - 0
      - 0
@@ -680,7 +680,7 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - at most 0 firings
      - tt
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Pull sensing node at balance, below the gate voltage at which the pull tail carries 1 uA, both ranges
      - 0.068876
      - 0.084729
@@ -689,7 +689,7 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - 0.05 to 0.2 V
      - ff_cold fast
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Push sensing node at balance, below the gate voltage at which the push tail carries 1 uA, both ranges
      - 0.070411
      - 0.08801
@@ -698,51 +698,51 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - 0.05 to 0.2 V
      - ff_cold fast
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Pull sensing node at balance below its tail's 1 uA gate voltage, over mismatch, both ranges
-     - 0.052354
-     - 0.052354
-     - 0.14892
+     - 0.0081397
+     - 0.0081397
+     - 0.13989
      - V
      - 0.05 to 0.2 V
-     - tt fast sample 8
-     - met
-     - signoff run signoff/ldo.toml, extracted core
+     - tt fast sample 10
+     - missed, pending
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Push sensing node at balance below its tail's 1 uA gate voltage, over mismatch, both ranges
-     - 0.050905
-     - 0.050905
-     - 0.13789
+     - 0.037476
+     - 0.037476
+     - 0.13953
      - V
      - 0.05 to 0.2 V
-     - tt fast sample 18
-     - met
-     - signoff run signoff/ldo.toml, extracted core
+     - tt fast sample 25
+     - missed, pending
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Fast undershoot of a copy without the loops at equal supply, less the design's, over the copy's
-     - 3.121
-     - 6.46
-     - 10.94
+     - 2.313
+     - 5.92
+     - 10.32
      - %
      - at least 20 %
      - ff_cold
      - missed, pending
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
    * - Fast overshoot of a copy without the loops at equal supply, less the design's, over the copy's
-     - 26.02
-     - 37.8
-     - 44.8
+     - 26.42
+     - 38.25
+     - 45.38
      - %
      - at least 20 %
      - ff_cold
      - met
-     - signoff run signoff/ldo.toml, extracted core
+     - signoff run signoff/ldo.toml, extracted leaves
 
 The output error goal, the larger offset of the output from 1.400 V plus 3 sigma of mismatch,
-reaches 27.3 mV against 35 mV (pass, signoff run signoff/ldo.toml, extracted core).
+reaches 25.8 mV against 35 mV (pass, signoff run signoff/ldo.toml, extracted leaves).
 
-The drawn core has its own rows, each on one extracted cell at the four corners (``signoff run
+Each drawn leaf has its own rows, on that extracted leaf alone at the four corners (``signoff run
 signoff/core.toml``).
 
-.. list-table:: Rows of the drawn core
+.. list-table:: Rows of the drawn leaves
    :header-rows: 1
 
    * - Parameter
@@ -772,15 +772,60 @@ signoff/core.toml``).
      - ss_cold fast
      - met
      - signoff run signoff/core.toml, extracted
+   * - Pass device current at V_SD = 0.25 V from a 1.70 V input, pg at 0.35 V
+     - 30.918
+     -
+     - 30.918
+     - mA
+     - at least 12 mA
+     - ss_cold
+     - met
+     - signoff run signoff/core.toml, extracted
+   * - Feedback divider ratio, fb over vout
+     - 0.5
+     - 0.5
+     - 0.5
+     - V/V
+     - 0.4993 to 0.5007 V/V
+     - tt
+     - met
+     - signoff run signoff/core.toml, extracted
+   * - Bias current into the amplifier, in both ranges
+     - 1.0848
+     - 1.1026
+     - 1.9606
+     - uA
+     - 1 to 2.2 uA
+     - ss_cold slow
+     - met
+     - signoff run signoff/core.toml, extracted
+   * - Preload sunk from vout in the fast range
+     - 32.518
+     - 32.983
+     - 33.562
+     - uA
+     - 30 to 36 uA
+     - ff_cold fast
+     - met
+     - signoff run signoff/core.toml, extracted
+   * - Preload left on in the slow range
+     - 1.4035e-06
+     - 1.7222e-06
+     - 9.4143e-06
+     - uA
+     - at most 0.1 uA
+     - ss_hot slow
+     - met
+     - signoff run signoff/core.toml, extracted
 
 Layout
 ------
 
-The drawn core is ldo_ea with ldo_miller, drawn in Magic by layout/core.tcl with the PDK's device
-generators. ``signoff run signoff/core.toml`` runs DRC (Magic and KLayout), LVS against the xschem
-netlists with netgen, and extraction of capacitance.
+Every leaf is drawn in Magic by its own script in layout/ with the PDK's device generators.
+``signoff run signoff/core.toml`` runs DRC (Magic and KLayout), LVS against the xschem netlists with
+netgen, and extraction of capacitance.
 
-.. list-table:: Drawn core (signoff run signoff/core.toml, extracted)
+.. list-table:: Drawn leaves (signoff run signoff/core.toml, extracted)
    :header-rows: 1
 
    * - Cell
@@ -798,52 +843,121 @@ netlists with netgen, and extraction of capacitance.
      - no violation (pass)
      - 36 devices and 6 ports match (pass)
      - 241
+   * - ldo_pass
+     - 1303
+     - no violation (pass)
+     - 16 devices and 4 ports match (pass)
+     - 677
+   * - ldo_divider
+     - 4712
+     - no violation (pass)
+     - 33 devices and 3 ports match (pass)
+     - 127
+   * - ldo_bias
+     - 3771
+     - no violation (pass)
+     - 20 devices and 6 ports match (pass)
+     - 435
 
-.. figure:: core_layout.png
+.. list-table:: Area (signoff run signoff/core.toml)
+   :header-rows: 1
 
-   ldo_ea as drawn, from the GDS that ``make extracted`` writes (layout/picture.py in KLayout). The
-   pfets share the n-well on vin at the top, the input pair is the row of tall fingers on the left
-   (A A B B B B A A with a dummy at each end), the added tails and their series limits stand under
-   the sensing diodes on the right, and the fixed tail and the ibn diode are the two rows at the
-   bottom.
+   * - Cell
+     - Area (um2)
+     - Share of the budget
+   * - ldo_miller
+     - 4885
+     - 16.3%
+   * - ldo_ea
+     - 2621
+     - 8.7%
+   * - ldo_pass
+     - 1303
+     - 4.3%
+   * - ldo_divider
+     - 4712
+     - 15.7%
+   * - ldo_bias
+     - 3771
+     - 12.6%
+   * - Total, against 30000 um2
+     - 17292
+     - 57.6%
+
+.. figure:: leaves_layout.png
+
+   The five leaves side by side at one scale, from the GDS that ``make extracted`` writes
+   (layout/leaves.py in KLayout). They are not yet joined by a top cell.
+
+.. figure:: ldo_pass_layout.png
+
+   ldo_pass (layout/ldo_pass.tcl). The 16 segments stand in one row with the pg bus above and below
+   it, every drain climbs to the vout rail at the top and every source drops to the vin rail at the
+   bottom, each rail in metal2 and metal3, inside an n-tap ring on vin and a p-tap ring on gnd.
+
+.. figure:: ldo_ea_layout.png
+
+   ldo_ea (layout/ldo_ea.tcl). The pfets share the n-well on vin at the top, the input pair is the
+   row of tall fingers on the left (A A B B B B A A with a dummy at each end), the added tails and
+   their series limits stand under the sensing diodes on the right, and the fixed tail and the ibn
+   diode are the two rows at the bottom.
+
+.. figure:: ldo_miller_layout.png
+
+   ldo_miller (layout/ldo_miller.tcl). Cd and Rz share the left column and the four Cc units fill
+   the two columns to its right, every bottom plate on vout.
+
+.. figure:: ldo_divider_layout.png
+
+   ldo_divider (layout/ldo_divider.tcl). The 32 units of both strings are interleaved A B B A in one
+   row with a shorted dummy at each end, inside the guard ring on gnd, and Cff stands to the right
+   beside fb.
+
+.. figure:: ldo_bias_layout.png
+
+   ldo_bias (layout/ldo_bias.tcl). The pfet mirror is one row at the top, R R O O F F F O O R R
+   between the cascode bias diode and the soft-start source, with its cascodes in the same order
+   below it. The five rows of nfet units hold the 30 preload fingers point symmetric about m_in at
+   the centre of the middle row, and the ramp capacitor, the range inverter and the switches stand
+   at the right end.
 
 Typical characteristics
 -----------------------
 
-The plots are from copies of the sign-off testbenches that ``make datasheet`` runs with ldo_ea and
-ldo_miller extracted from their layout, as ``make sim VIEW=extracted`` runs them, at tt unless a
-corner is named. Each copy adds only wrdata lines to its control block, so it prints the same
-figures as the testbench, and the captions quote them.
+The plots are from copies of the sign-off testbenches that ``make datasheet`` runs with every leaf
+extracted from its layout, as ``make sim VIEW=extracted`` runs them, at tt unless a corner is named.
+Each copy adds only wrdata lines to its control block, so it prints the same figures as the
+testbench, and the captions quote them.
 
 .. figure:: load_step.png
 
    Fast-range load step, 0.5 to 10 mA and back with 100 ns edges, at the four corners
-   (benches/step_fast.sp, make datasheet, extracted core). Undershoot / overshoot: tt 135.0 / 105.8
-   mV, ss_cold 114.5 / 81.4 mV, ss_hot 168.6 / 122.6 mV, ff_cold 107.3 / 104.8 mV.
+   (benches/step_fast.sp, make datasheet, extracted leaves). Undershoot / overshoot: tt 137.3 /
+   106.2 mV, ss_cold 116.5 / 81.3 mV, ss_hot 171.4 / 123.5 mV, ff_cold 109.1 / 105.1 mV.
 
 .. figure:: loop_gain.png
 
    Main loop gain and phase at the fb break in the fast range, at 0.05 and 10 mA, tt
-   (benches/stb.sp, make datasheet, extracted core). The phase margin is 88.1 deg at 0.05 mA and
-   127.0 deg at 10 mA, and the lowest over the six loads of the run is 88.1 deg.
+   (benches/stb.sp, make datasheet, extracted leaves). The phase margin is 87.5 deg at 0.05 mA and
+   126.5 deg at 10 mA, and the lowest over the six loads of the run is 87.5 deg.
 
 .. figure:: supply_rejection.png
 
-   Supply rejection at full load, tt (benches/psrr.sp, make datasheet, extracted core). At 100 kHz
-   it is 15.9 dB in the slow range at 2 mA and 19.7 dB in the fast range at 10 mA.
+   Supply rejection at full load, tt (benches/psrr.sp, make datasheet, extracted leaves). At 100 kHz
+   it is 15.8 dB in the slow range at 2 mA and 19.7 dB in the fast range at 10 mA.
 
 .. figure:: output_noise.png
 
    Output noise density in the fast range at 10 mA, tt, with the reference source's 10 kOhm included
-   (benches/noise.sp, make datasheet, extracted core). The noise from 100 Hz to 1 MHz is 105.2
+   (benches/noise.sp, make datasheet, extracted leaves). The noise from 100 Hz to 1 MHz is 104.8
    uVrms.
 
 .. figure:: startup.png
 
    Start-up as vin ramps from 0 to 1.80 V in 10 us from 1 us, in the fast range at 0.05 mA and with
-   a 10 mA resistive load, tt (benches/startup.sp, make datasheet, extracted core). The output stays
-   within 1.400 V +-35 mV from 9.0 us after the ramp starts, and its highest value is 1.484 V while
-   vout follows vin up.
+   a 10 mA resistive load, tt (benches/startup.sp, make datasheet, extracted leaves). The output
+   stays within 1.400 V +-35 mV from 9.0 us after the ramp starts, and its highest value is 1.484 V
+   while vout follows vin up.
 
 Comparison without the positive-feedback devices
 ------------------------------------------------
@@ -875,14 +989,14 @@ plain amplifier at equal supply, and its overshoot 24 to 53% below.
      - 15.00
    * -
      - undershoot (mV)
-     - 127.4
-     - 166.7
-     - 140.6
+     - 126.6
+     - 165.9
+     - 139.8
    * -
      - overshoot (mV)
-     - 102.8
-     - 185.2
-     - 166.9
+     - 102.4
+     - 184.3
+     - 166.0
    * -
      - recovery (us)
      - 0.56
@@ -900,14 +1014,14 @@ plain amplifier at equal supply, and its overshoot 24 to 53% below.
      - 14.61
    * -
      - undershoot (mV)
-     - 106.2
-     - 148.3
-     - 124.7
+     - 105.6
+     - 147.6
+     - 124.0
    * -
      - overshoot (mV)
-     - 86.2
-     - 161.2
-     - 144.3
+     - 85.9
+     - 160.3
+     - 143.5
    * -
      - recovery (us)
      - 0.55
@@ -925,14 +1039,14 @@ plain amplifier at equal supply, and its overshoot 24 to 53% below.
      - 14.99
    * -
      - undershoot (mV)
-     - 156.2
-     - 208.9
-     - 181.2
+     - 155.2
+     - 207.9
+     - 180.3
    * -
      - overshoot (mV)
-     - 94.3
-     - 216.5
-     - 198.8
+     - 93.9
+     - 215.6
+     - 197.9
    * -
      - recovery (us)
      - 0.74
@@ -950,14 +1064,14 @@ plain amplifier at equal supply, and its overshoot 24 to 53% below.
      - 15.09
    * -
      - undershoot (mV)
-     - 102.6
-     - 132.1
-     - 107.6
+     - 101.9
+     - 131.4
+     - 106.9
    * -
      - overshoot (mV)
-     - 104.9
-     - 155.3
-     - 138.8
+     - 104.4
+     - 154.5
+     - 138.1
    * -
      - recovery (us)
      - 0.43
@@ -970,9 +1084,9 @@ Behavioural model
 The real-number SystemVerilog model runs in Verilator. Its amplifier (the class-A stage and both
 added tails), pass device, passives and ground current are fitted from block simulations at each
 corner, and the model bench of ``signoff run signoff/ldo.toml`` compares its fast-range undershoot
-and overshoot with those of the extracted core at each corner.
+and overshoot with those of the extracted leaves at each corner.
 
-.. list-table:: Model undershoot and overshoot against the transistors (signoff run signoff/ldo.toml, model and extracted core)
+.. list-table:: Model undershoot and overshoot against the transistors (signoff run signoff/ldo.toml, model and extracted leaves)
    :header-rows: 1
 
    * - Corner
@@ -980,32 +1094,32 @@ and overshoot with those of the extracted core at each corner.
      - Overshoot error (%)
      - Limit
    * - tt
-     - 3.4
-     - 5.0
+     - 3.3
+     - 4.8
      - at most 20 %
    * - ss_cold
      - 2.8
-     - 2.6
+     - 1.8
      - at most 20 %
    * - ss_hot
-     - 2.6
-     - 12.0
+     - 2.5
+     - 12.1
      - at most 20 %
    * - ff_cold
-     - 3.9
-     - 6.0
+     - 3.8
+     - 5.8
      - at most 20 %
 
-At tt, ``make model CORNER=tt`` gives an undershoot of 130.4 mV for the model and 135.0 mV for the
-transistors, an error of 3.4%, and an overshoot of 100.5 mV against the transistors' 105.8 mV, an
-error of 5.0%. Both are held to 20%.
+At tt, ``make model CORNER=tt`` gives an undershoot of 132.8 mV for the model and 137.3 mV for the
+transistors, an error of 3.3%, and an overshoot of 101.1 mV against the transistors' 106.2 mV, an
+error of 4.8%. Both are held to 20%.
 
 .. figure:: model_step.png
 
    Fast-range load step at tt, model against transistors (make model CORNER=tt).
 
 The model also records a readout of 1000 column pulses of 1 us every 4 us, which is too long for a
-transistor run in CI. The deepest dip is 130.4 mV, and the worst settled error 6.99 mV (make model
+transistor run in CI. The deepest dip is 132.8 mV, and the worst settled error 7.04 mV (make model
 CORNER=tt, model).
 
 .. figure:: readout.png
@@ -1018,7 +1132,7 @@ CORNER=tt, model).
    * - Parameter
      - Value
    * - amp_gm_slow_us
-     - 64.103
+     - 64.102
    * - amp_gain_slow_vv
      - 148.89
    * - amp_pole_slow_mhz
@@ -1028,21 +1142,21 @@ CORNER=tt, model).
    * - amp_cout_slow_pf
      - 0.010656
    * - amp_offset_slow_mv
-     - 0.0613
+     - 0.0612
    * - class_a_push_slow_ua
      - 3.6913
    * - class_a_pull_slow_ua
-     - 3.5364
+     - 3.5365
    * - push_rise_slow_ns
      - 1.6929
    * - push_seed_slow_na
      - 2.1238
    * - push_fall_slow_ns
-     - 0.12744
+     - 0.12746
    * - pull_rise_slow_ns
      - 1.6918
    * - pull_seed_slow_na
-     - 0.77863
+     - 0.77865
    * - pull_fall_slow_ns
      - 0.05
    * - ground_current_slow_ua
@@ -1050,37 +1164,37 @@ CORNER=tt, model).
    * - preload_current_slow_ua
      - 1.7222e-06
    * - amp_gm_fast_us
-     - 102.04
+     - 102.07
    * - amp_gain_fast_vv
-     - 159.63
+     - 159.64
    * - amp_pole_fast_mhz
-     - 25.615
+     - 25.62
    * - amp_cin_fast_pf
-     - 0.27847
+     - 0.27848
    * - amp_cout_fast_pf
      - 0.010629
    * - amp_offset_fast_mv
-     - -0.5105
+     - -0.5108
    * - class_a_push_fast_ua
-     - 6.3435
+     - 6.3457
    * - class_a_pull_fast_ua
-     - 5.9731
+     - 5.9751
    * - push_rise_fast_ns
-     - 1.1984
+     - 1.1986
    * - push_seed_fast_na
-     - 9.2338
+     - 9.2404
    * - push_fall_fast_ns
-     - 0.34736
+     - 0.34768
    * - pull_rise_fast_ns
-     - 1.2387
+     - 1.2388
    * - pull_seed_fast_na
-     - 4.3041
+     - 4.3064
    * - pull_fall_fast_ns
      - 0.05
    * - ground_current_fast_ua
-     - 51.092
+     - 51.099
    * - preload_current_fast_ua
-     - 27.672
+     - 27.673
    * - amp_hold_v
      - 1
    * - miller_cc_pf
@@ -1094,11 +1208,11 @@ CORNER=tt, model).
    * - divider_bottom_kohm
      - 175.06
    * - divider_cff_pf
-     - 0.97911
+     - 1.022
    * - divider_cout_pf
-     - 0.059294
+     - 0.09226
    * - divider_cfb_pf
-     - 0.10365
+     - 0.11431
    * - load_cap_pf
      - 101.2
    * - wire_pg_pf
@@ -1186,7 +1300,7 @@ reason, and a row's figure is its worst value in the last sign-off report.
      - Limit
      - Reason
    * - Supply rejection at 100 kHz, full load
-     - 13.802 dB at ss_hot slow
+     - 13.751 dB at ss_hot slow
      - at least 20 dB
      - stretch row, gates nothing
    * - Push current at pg 20 ns after a 50 mV input step, fast range
@@ -1202,18 +1316,22 @@ reason, and a row's figure is its worst value in the last sign-off report.
      - at least 0.15 V
      - 0.104 V at ss_cold in the fast range on the extracted core (block_ea), against 0.15 V, after five recorded attempts (design notes): the tails' larger peak draws the tail node lower, and narrower limits let a burst fire after the ramp
    * - Lag from fb passing a tail's static threshold to that tail carrying 1 uA, fast load step
-     - 20.636 ns at ss_hot
+     - 20.547 ns at ss_hot
      - at most 10 ns
-     - 20.6 ns at ss_hot on the extracted core, against 10 ns, after one recorded attempt (design notes): the sense copies follow the side nodes, whose time constant the clamp does not shorten
+     - 20.5 ns at ss_hot on the extracted leaves, against 10 ns, after one recorded attempt (design notes): the sense copies follow the side nodes, whose time constant the clamp does not shorten
    * - Lag from fb passing a tail's static threshold to that tail carrying 1 uA, fast load step, over mismatch on slow silicon hot
-     - 22.868 ns at ss_hot 1.70 V sample 14
+     - 22.577 ns at ss_hot 1.70 V sample 16
      - at most 10 ns
-     - 16.0 to 22.9 ns over 30 samples at 1.70 and 1.95 V at ss_hot (extracted core), against 10 ns; same cause as tail_lag_fast
+     - 16.3 to 22.6 ns over 30 samples at 1.70 and 1.95 V at ss_hot (extracted leaves), against 10 ns; same cause as tail_lag_fast
+   * - Pull sensing node at balance below its tail's 1 uA gate voltage, over mismatch, both ranges
+     - 0.0081397 V at tt fast sample 10
+     - 0.05 to 0.2 V
+     - 0.008 V at tt in the fast range (sample 10 of 30, extracted leaves), against 0.05 V; mean 0.074 V and sigma 0.025 V there. Magic's finger-by-finger extraction of ldo_ea gave 0.052 V with other draws, and in both the floor lies within 3 sigma of the mean, so the sensing path's matching sets the miss (design notes); not yet attempted
+   * - Push sensing node at balance below its tail's 1 uA gate voltage, over mismatch, both ranges
+     - 0.037476 V at tt fast sample 25
+     - 0.05 to 0.2 V
+     - 0.037 V at tt in the fast range (sample 25 of 30, extracted leaves), against 0.05 V; mean 0.086 V and sigma 0.019 V there; same cause as sensing_rest_below_pull_mismatch
    * - Fast undershoot of a copy without the loops at equal supply, less the design's, over the copy's
-     - 3.121 % at ff_cold
+     - 2.313 % at ff_cold
      - at least 20 %
-     - 3.1% at ff_cold and up to 10.9% at the other corners (extracted core), against 20%, after one recorded attempt (design notes): a fixed tail of three times ibn gave 19.6% at ss_hot on the schematic but let a burst fire after the ramp
-   * - leaves_drawn
-     -
-     -
-     - ldo_pass (with the gnd port and p-tap ring of the design review's TR-5), ldo_divider and ldo_bias are simulated from their schematic netlists and not yet drawn in Magic, as the architecture's Layout section asks
+     - 2.3% at ff_cold and up to 10.3% at the other corners (extracted leaves), against 20%, after one recorded attempt (design notes): a fixed tail of three times ibn gave 19.6% at ss_hot on the schematic but let a burst fire after the ramp

@@ -21,7 +21,7 @@ for cell in cells.split():
     box = leaf.dbbox()
     shift = pya.DCplxTrans(1.0, 0, False, x - box.left, -box.bottom)
     top.insert(pya.DCellInstArray(leaf.cell_index(), shift))
-    label = pya.DText(cell, x + box.width() / 2.0, -6.0)
+    label = pya.DText(cell, x + box.width() / 2.0, -9.0)
     label.halign = pya.HAlign.HAlignCenter
     label.size = 4.0
     top.shapes(text_layer).insert(label)
@@ -40,6 +40,7 @@ view.set_config("text-visible", "true")
 view.set_config("default-text-size", "5")
 view.set_config("text-color", "#000000")
 view.max_hier()
-view.zoom_box(pya.DBox(-gap, -14.0, x, height + gap))
-view.save_image(png, 1600, 600)
+frame = pya.DBox(-gap, -16.0, x, height + gap)
+view.zoom_box(frame)
+view.save_image(png, 1600, int(1600 * frame.height() / frame.width()) + 40)
 os.remove(path)

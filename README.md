@@ -2,7 +2,7 @@
 
 slofast-ldo is an output-capacitorless low-dropout regulator on SKY130 for a CMOS image sensor. It makes 1.400 V within 35 mV, untrimmed, from the 1.70 to 1.95 V rail, and recovers from bursts of column loads with only the 100 pF of on-chip load capacitance. A static pin selects the slow range (0.05 to 2 mA, standby) or the fast range (0.05 to 10 mA, readout).
 
-The loop has two stages. A current-mirror error amplifier on an nfet_01v8_lvt pair with a cross-coupled PMOS gain-boost load drives the gate of a segmented pfet_01v8 pass device, a res_high_po divider returns half of the output, and a Miller network (Cc with Rz, and a direct Cd) from the pass gate to the output splits the poles. Two added tail transistors in the amplifier form positive-feedback loops. Each is driven from a sensing diode that conducts only while a sixth of its side's current exceeds 1.5 times a sixth of the other side's, so at balance the added tails carry a fraction of a microampere and the loops' gain is below 0.04 at the four corners (pfloop, extracted core). A source follower holds each sensing node about 0.1 V below the gate voltage at which its tail carries 1 uA, from a replica of the added tail biased from ibn, so the node rests near conduction at every corner without a standing current that would cancel the threshold. Once the input error passes 11.6 to 17.3 mV (block_ea, extracted core), that side's sensing diode conducts, the tail current regenerates, and the amplifier pushes or pulls extra current at the pass gate until the loop's gain falls or a series limit gated by the bias caps it. The fast range adds a 30 uA preload at the output, which holds the pass device out of deep weak inversion, and raises the amplifier's bias by 1.75.
+The loop has two stages. A current-mirror error amplifier on an nfet_01v8_lvt pair with a cross-coupled PMOS gain-boost load drives the gate of a segmented pfet_01v8 pass device, a res_high_po divider returns half of the output, and a Miller network (Cc with Rz, and a direct Cd) from the pass gate to the output splits the poles. Two added tail transistors in the amplifier form positive-feedback loops. Each is driven from a sensing diode that conducts only while a sixth of its side's current exceeds 1.5 times a sixth of the other side's, so at balance the added tails carry a fraction of a microampere and the loops' gain is below 0.04 at the four corners (pfloop, extracted leaves). A source follower holds each sensing node about 0.1 V below the gate voltage at which its tail carries 1 uA, from a replica of the added tail biased from ibn, so the node rests near conduction at every corner without a standing current that would cancel the threshold. Once the input error passes 11.6 to 17.3 mV (block_ea, extracted leaves), that side's sensing diode conducts, the tail current regenerates, and the amplifier pushes or pulls extra current at the pass gate until the loop's gain falls or a series limit gated by the bias caps it. The fast range adds a 30 uA preload at the output, which holds the pass device out of deep weak inversion, and raises the amplifier's bias by 1.75.
 
 ```
             vin ─────────────┬──────────────────────────┐
@@ -97,24 +97,24 @@ The project's own rows from the design reviews:
 
 Every row that is missed stands in `signoff/pending` with its figure, and `signoff run signoff/ldo.toml` ends with SIGNOFF OPEN. The tails do not build their current within the budget's 20 ns, nor reach 1 uA within 10 ns of fb passing their static threshold, because the sense copies follow the side nodes (design notes, Error amplifier). The load-step rows that the tails serve are met at every corner and over mismatch at ss_hot, with no firing after either ramp. The sensing nodes' rest points over mismatch reach below their 0.05 V floor in the fast range at tt. They met it on Magic's finger-by-finger extraction of ldo_ea, whose mismatch draws fall differently, but in both the floor lies within 3 sigma of the mean, so the matching of the sensing path sets the miss (design notes, Rest point under its floor over mismatch). The drawn configuration `signoff/core.toml` ends with SIGNOFF PASS (see Layout).
 
-At balance each sensing node rests 0.07 to 0.13 V below the gate voltage at which its tail carries 1 uA, and the tails reach 1 uA 11.6 to 17.3 mV of fb away from balance (block_ea, extracted core). The block bench prints these onsets as `pull_onset_mv` and `push_onset_mv` without a row.
+At balance each sensing node rests 0.07 to 0.13 V below the gate voltage at which its tail carries 1 uA, and the tails reach 1 uA 11.6 to 17.3 mV of fb away from balance (block_ea, extracted leaves). The block bench prints these onsets as `pull_onset_mv` and `push_onset_mv` without a row.
 
 A late firing is a rise of either added tail's current through half its peak on that edge, and through at least 1 uA, that starts after the edge's ramp and before the next edge. The lag runs from fb passing a tail's static threshold, the fb at which that tail carries 1 uA in a dc sweep of the same instance and sample with the main loop open, to that tail carrying 1 uA in the transient. The step, use-case and amplifier benches read each group of added tails through one 0 V source (v_pull_tail_sense, v_push_tail_sense) that the scripts place by net, so that they also run on the extracted, renumbered core. Sign-off runs these benches through `benches/sensed.tcl`.
 
 ## Comparison without the positive-feedback devices
 
-`make compare` runs the fast step (0.5 to 10 mA and back in 100 ns) at the four locked corners on the design and on two patched copies of ldo_ea. The first copy lacks every element with a terminal on a net that serves only the loops (pull_sense, pull_gate, pull_limit, push_sense, push_gate, push_limit, side_a_copy, side_b_copy and any net named clamp_*). In today's amplifier these are the four sense copies, both threshold sinks and their diodes, both sensing diodes, both links, both added tails and both series limits, the two clamps with the clamp's reference and replicas, and on the extracted core their parasitic capacitors too. The second copy then has its fixed tail scaled, every finger of it on an extracted core, until ldo_ea draws the design's supply current from vin within 1%. The current is read through a 0 V source at ldo_ea's vin pin, in the fast range at the step's resting load of 0.5 mA, after a 40 us transient. The scale factor comes from a proportional step and at most three secant steps, and the run fails if these do not reach 1%. The loops draw no current outside ldo_ea, and the script fails if another leaf holds a loop-only net.
+`make compare` runs the fast step (0.5 to 10 mA and back in 100 ns) at the four locked corners on the design and on two patched copies of ldo_ea. The first copy lacks every element with a terminal on a net that serves only the loops (pull_sense, pull_gate, pull_limit, push_sense, push_gate, push_limit, side_a_copy, side_b_copy and any net named clamp_*). In today's amplifier these are the four sense copies, both threshold sinks and their diodes, both sensing diodes, both links, both added tails and both series limits, the two clamps with the clamp's reference and replicas, and on the extracted leaves their parasitic capacitors too. The second copy then has its fixed tail scaled, every finger of it on the extracted leaves, until ldo_ea draws the design's supply current from vin within 1%. The current is read through a 0 V source at ldo_ea's vin pin, in the fast range at the step's resting load of 0.5 mA, after a 40 us transient. The scale factor comes from a proportional step and at most three secant steps, and the run fails if these do not reach 1%. The loops draw no current outside ldo_ea, and the script fails if another leaf holds a loop-only net.
 
 The table is from `make compare` on the schematic netlists (`tclsh scripts/compare.tcl -corner NAME` at each corner). The supply is ldo_ea's current from vin at rest. Undershoot / overshoot in mV, recovery to 1% in us.
 
 | Corner | ldo_ea supply, design and plain | Design | Without the loops | Without the loops, equal supply |
 |---|---|---|---|---|
-| tt | 15.01 and 11.52 uA | 127.4 / 102.8, 0.56 | 166.7 / 185.2, 0.78 | 140.6 / 166.9, 0.65 (tail x1.24) |
-| ss_cold | 14.62 and 11.33 uA | 106.2 / 86.2, 0.55 | 148.3 / 161.2, 0.78 | 124.7 / 144.3, 0.66 (tail x1.21) |
-| ss_hot | 14.99 and 11.59 uA | 156.2 / 94.3, 0.74 | 208.9 / 216.5, 1.05 | 181.2 / 198.8, 0.89 (tail x1.22) |
-| ff_cold | 15.10 and 11.44 uA | 102.6 / 104.9, 0.43 | 132.1 / 155.3, 0.58 | 107.6 / 138.8, 0.49 (tail x1.26) |
+| tt | 15.01 and 11.52 uA | 126.6 / 102.4, 0.56 | 165.9 / 184.3, 0.78 | 139.8 / 166.0, 0.65 (tail x1.24) |
+| ss_cold | 14.62 and 11.33 uA | 105.6 / 85.9, 0.55 | 147.6 / 160.3, 0.78 | 124.0 / 143.5, 0.66 (tail x1.21) |
+| ss_hot | 14.99 and 11.59 uA | 155.2 / 93.9, 0.74 | 207.9 / 215.6, 1.05 | 180.3 / 197.9, 0.89 (tail x1.22) |
+| ff_cold | 15.10 and 11.44 uA | 101.9 / 104.4, 0.43 | 131.4 / 154.5, 0.58 | 106.9 / 138.1, 0.49 (tail x1.26) |
 
-At equal supply the design undershoots 4.6 to 14.8% less than the plain amplifier and overshoots 24.4 to 52.6% less (schematic). The `compare` bench of `signoff/ldo.toml` runs the same comparison on the sign-off netlist at each corner and prints `undershoot_advantage_pct` and `overshoot_advantage_pct`, each 100 (plain - design) / plain against the equal-supply copy. The rows advantage_undershoot and advantage_overshoot hold both to at least 20%. With ldo_ea and ldo_miller extracted (`signoff run signoff/ldo.toml`) the design's fast step is 135.0 / 105.8 mV at tt, 114.5 / 81.4 at ss_cold, 168.6 / 122.6 at ss_hot and 107.3 / 104.8 at ff_cold, against 144.4 / 170.1, 128.6 / 147.4, 185.9 / 202.3 and 110.7 / 141.6 mV for the copy at equal supply. The undershoot advantage is 3.1% (ff_cold) to 10.9% (ss_cold) and stays pending, and the overshoot advantage is 26.0 to 44.8%. The drawn layout's wiring on the side nodes and the sensing nodes costs the design more than the plain copy, so at ss_hot the undershoot advantage falls from 13.8% on the schematic to 9.3% extracted (design notes, Layout).
+At equal supply the design undershoots 4.7 to 14.8% less than the plain amplifier and overshoots 24.4 to 52.6% less (schematic). The `compare` bench of `signoff/ldo.toml` runs the same comparison on the sign-off netlist at each corner and prints `undershoot_advantage_pct` and `overshoot_advantage_pct`, each 100 (plain - design) / plain against the equal-supply copy. The rows advantage_undershoot and advantage_overshoot hold both to at least 20%. With every leaf extracted (`signoff run signoff/ldo.toml`) the design's fast step is 137.3 / 106.2 mV at tt, 116.5 / 81.3 at ss_cold, 171.4 / 123.5 at ss_hot and 109.1 / 105.1 at ff_cold, against 145.9 / 172.0, 129.9 / 148.9, 188.3 / 204.4 and 111.7 / 142.9 mV for the copy at equal supply. The undershoot advantage is 2.3% (ff_cold) to 10.3% (ss_cold) and stays pending, and the overshoot advantage is 26.4 to 45.4%. The drawn wiring on the side nodes and the sensing nodes costs the design more than the plain copy, so at ss_hot the undershoot advantage falls from 13.9% on the schematic to 9.0% extracted (design notes, Layout).
 
 ## Behavioural model
 
@@ -141,16 +141,16 @@ At equal supply the design undershoots 4.6 to 14.8% less than the plain amplifie
 | push_seed, pull_seed, push_rise, pull_rise | seed and regeneration time constant | `benches/model_tails.sp`, 50 mV steps: the times to 10% and to 90% of the settled level |
 | push_fall, pull_fall | fall time constant | the same steps: the time back to half the level after the error returns |
 
-The seeds and time constants are found by replaying the model's own equations, at its own step, on the input that the deck recorded, so the fit needs no knowledge of how the amplifier senses its error. The pass device comes from `benches/model_pass.sp` (table and capacitances), the Miller network from `benches/block_miller.sp`, the divider, Cff and the bench's load from `benches/model_passives.sp`, and the wire loads from `spice/ldo_loop.spice`. The `model` bench of `signoff/ldo.toml` does the same on the sign-off netlist at each locked corner and prints the model's error in fast undershoot (`model_err_pct`, the locked row) and in fast overshoot (`model_overshoot_err_pct`, the project row `model_overshoot_agreement`) against `benches/step_fast.sp` on the same netlist. Both are held to 20%. The figures below are from the `model` bench of `signoff run signoff/ldo.toml` at each corner with the drawn leaves extracted.
+The seeds and time constants are found by replaying the model's own equations, at its own step, on the input that the deck recorded, so the fit needs no knowledge of how the amplifier senses its error. The pass device comes from `benches/model_pass.sp` (table and capacitances), the Miller network from `benches/block_miller.sp`, the divider, Cff and the bench's load from `benches/model_passives.sp`, and the wire loads from `spice/ldo_loop.spice`. The `model` bench of `signoff/ldo.toml` does the same on the sign-off netlist at each locked corner and prints the model's error in fast undershoot (`model_err_pct`, the locked row) and in fast overshoot (`model_overshoot_err_pct`, the project row `model_overshoot_agreement`) against `benches/step_fast.sp` on the same netlist. Both are held to 20%. The figures below are from the `model` bench of `signoff run signoff/ldo.toml` at each corner with every leaf extracted.
 
 | Corner | Undershoot, model | Undershoot, transistors | Error | Overshoot, model | Overshoot, transistors | Error |
 |---|---|---|---|---|---|---|
-| tt | 130.4 mV | 135.0 mV | 3.4% | 100.5 mV | 105.8 mV | 5.0% |
-| ss_cold | 111.4 mV | 114.5 mV | 2.8% | 79.2 mV | 81.4 mV | 2.6% |
-| ss_hot | 164.2 mV | 168.6 mV | 2.6% | 107.9 mV | 122.6 mV | 12.0% |
-| ff_cold | 103.1 mV | 107.3 mV | 3.9% | 98.5 mV | 104.8 mV | 6.0% |
+| tt | 132.8 mV | 137.3 mV | 3.3% | 101.1 mV | 106.2 mV | 4.8% |
+| ss_cold | 113.2 mV | 116.5 mV | 2.8% | 79.8 mV | 81.3 mV | 1.8% |
+| ss_hot | 167.2 mV | 171.4 mV | 2.5% | 108.6 mV | 123.5 mV | 12.1% |
+| ff_cold | 104.9 mV | 109.1 mV | 3.8% | 99.0 mV | 105.1 mV | 5.8% |
 
-The model reads a little low at every corner, most on the release at ss_hot (12.0%). `make model` also runs 1,000 pulses from 0.5 to 10 mA with 100 ns edges, 1 us at 10 mA in every 4 us row, on the model alone. At ss_hot the worst dip is 164.2 mV and the worst settled error 13.4 mV against 1.400 V (make model CORNER=ss_hot, model). The settled error is read 0.3 us before each release, 0.8 us after the load edge, where the output has not yet fully recovered (the transistors' fast step recovers to 1% in 0.78 us at ss_hot).
+The model reads a little low at every corner, most on the release at ss_hot (12.1%). `make model` also runs 1,000 pulses from 0.5 to 10 mA with 100 ns edges, 1 us at 10 mA in every 4 us row, on the model alone. At ss_hot the worst dip is 167.2 mV and the worst settled error 13.5 mV against 1.400 V (make model CORNER=ss_hot, model, fitted with every leaf extracted). The settled error is read 0.3 us before each release, 0.8 us after the load edge, where the output has not yet fully recovered (the transistors' fast step recovers to 1% in 0.78 us at ss_hot).
 
 ## Ports
 
