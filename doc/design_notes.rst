@@ -529,6 +529,11 @@ Cross-coupled fault lost with k of 0.2
    at balance: the pull node then rests 0.02 V above to 0.01 V below its tail's 1 uA gate voltage
    instead of 0.10 V below (block_ea, schematic, four corners), and sensing_rest_below_pull
    catches it. It moves the tails' threshold and rest current, which the model fits.
+   The cross-pair slip is kept as a listed miss. Its patch, redrawn for the k = 0.2 pair in the
+   schematic and the layout alike, raises the load loop gain from 0.065 to 0.78 at most (pfloop,
+   ff_cold, slow range, extracted leaves), still under the row's 0.999, so no row catches it and
+   it stands in the pending list. The pair still adds less gain than the diode loads take away,
+   so the slip leaves the amplifier stable, and the design is not weakened so that it is caught.
 
 Output mirror error absorbed by the boost load
    The push mirror drawn at half its ratio was tried first as the fault that moves a figure of

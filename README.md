@@ -95,7 +95,7 @@ The project's own rows from the design reviews:
 | Overshoot advantage over the plain copy at equal supply | at least 20% | 26.4% (up to 45.4%) | ff_cold | met | extracted leaves |
 | Model overshoot against transistors | at most 20% | 12.1% | ss_hot | met | model and extracted leaves |
 
-Every row that is missed stands in `signoff/pending` with its figure, and `signoff run signoff/ldo.toml` ends with SIGNOFF OPEN. The tails do not build their current within the budget's 20 ns, nor reach 1 uA within 10 ns of fb passing their static threshold, because the sense copies follow the side nodes (design notes, Error amplifier). The load-step rows that the tails serve are met at every corner and over mismatch at ss_hot, with no firing after either ramp. The sensing nodes' rest points over mismatch reach below their 0.05 V floor in the fast range at tt. They met it on Magic's finger-by-finger extraction of ldo_ea, whose mismatch draws fall differently, but in both the floor lies within 3 sigma of the mean, so the matching of the sensing path sets the miss (design notes, Rest point under its floor over mismatch). The drawn configuration `signoff/core.toml` ends with SIGNOFF PASS (see Layout).
+Every row that is missed stands in `signoff/pending` with its figure, and `signoff run signoff/ldo.toml` ends with SIGNOFF OPEN. Its three planted faults are a divider string one unit short, caught by vout_high, the threshold sinks drawn at the side diodes' width, caught by sensing_rest_below_pull, and the cross-coupled pair drawn at L = 0.5 um, which raises the load loop gain to 0.78 at most and is caught by no row, so it stands in `signoff/pending` as a listed miss. The tails do not build their current within the budget's 20 ns, nor reach 1 uA within 10 ns of fb passing their static threshold, because the sense copies follow the side nodes (design notes, Error amplifier). The load-step rows that the tails serve are met at every corner and over mismatch at ss_hot, with no firing after either ramp. The sensing nodes' rest points over mismatch reach below their 0.05 V floor in the fast range at tt. They met it on Magic's finger-by-finger extraction of ldo_ea, whose mismatch draws fall differently, but in both the floor lies within 3 sigma of the mean, so the matching of the sensing path sets the miss (design notes, Rest point under its floor over mismatch). The drawn configuration `signoff/core.toml` ends with SIGNOFF PASS (see Layout).
 
 At balance each sensing node rests 0.07 to 0.13 V below the gate voltage at which its tail carries 1 uA, and the tails reach 1 uA 11.6 to 17.3 mV of fb away from balance (block_ea, extracted leaves). The block bench prints these onsets as `pull_onset_mv` and `push_onset_mv` without a row.
 
