@@ -861,7 +861,8 @@ proc area_rows {layout} {
         set total [expr {$total + $area}]
         lappend rows [list [lindex $row 0] $area [format "%.1f%%" [expr {100.0 * $area / $budget}]]]
     }
-    lappend rows [list "Total, against 30000 um2" [format %.0f $total] [format "%.1f%%" [expr {100.0 * $total / $budget}]]]
+    lappend rows [list "Total, against [format %.0f $budget] um2" [format %.0f $total] \
+        [format "%.1f%%" [expr {100.0 * $total / $budget}]]]
     return $rows
 }
 

@@ -7,6 +7,7 @@
 # are taken as one pair, since a finger's orientation alternates. Every other line is kept as it is.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source $root/scripts/files.tcl
 
 proc parameters {words} {
     set values {}
@@ -104,16 +105,11 @@ if {[info exists argv0] && [file tail $argv0] eq "fingers.tcl"} {
             puts stderr "fingers $cell: no extraction at $path"
             exit 1
         }
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        if {[catch {join_fingers $text} joined]} {
+        if {[catch {join_fingers [read_file $path]} joined]} {
             puts stderr "fingers $cell: $joined"
             exit 1
         }
-        set handle [open $output/$cell.spice w]
-        puts -nonewline $handle $joined
-        close $handle
+        write_file $output/$cell.spice $joined
         puts "fingers $cell: build/fingers/$cell.spice"
     }
 }
