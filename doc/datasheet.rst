@@ -1306,15 +1306,15 @@ reason, and a row's figure is its worst value in the last sign-off report.
    * - Push current at pg 20 ns after a 50 mV input step, fast range
      - 3.8327 uA at ss_hot fast
      - at least 100 uA
-     - 3.83 uA at pg 20 ns after a 50 mV step at ss_hot (extracted core), against 100 uA, after four recorded attempts (design notes); the sense copies follow the side nodes, so a tail carries 1 uA some 15 ns after fb passes its threshold and then needs about 10 ns more to regenerate
+     - 3.83 uA at pg 20 ns after a 50 mV step at ss_hot (extracted leaves), against 100 uA, after four recorded attempts (design notes); the sense copies follow the side nodes, so a tail carries 1 uA some 15 ns after fb passes its threshold and then needs about 10 ns more to regenerate
    * - Pull current at pg 20 ns after a 50 mV input step, fast range
      - 3.4132 uA at ss_hot fast
      - at least 100 uA
-     - 3.41 uA at pg 20 ns after a 50 mV step at ss_hot (extracted core), against 100 uA; same cause as tail_push_fast
+     - 3.41 uA at pg 20 ns after a 50 mV step at ss_hot (extracted leaves), against 100 uA; same cause as tail_push_fast
    * - Tail node voltage at the peak tail current after a 50 mV input step, both ranges
      - 0.1044 V at ss_cold fast
      - at least 0.15 V
-     - 0.104 V at ss_cold in the fast range on the extracted core (block_ea), against 0.15 V, after five recorded attempts (design notes): the tails' larger peak draws the tail node lower, and narrower limits let a burst fire after the ramp
+     - 0.104 V at ss_cold in the fast range on the extracted leaves (block_ea), against 0.15 V, after five recorded attempts (design notes): the tails' larger peak draws the tail node lower, and narrower limits let a burst fire after the ramp
    * - Lag from fb passing a tail's static threshold to that tail carrying 1 uA, fast load step
      - 20.547 ns at ss_hot
      - at most 10 ns
@@ -1335,3 +1335,7 @@ reason, and a row's figure is its worst value in the last sign-off report.
      - 2.313 % at ff_cold
      - at least 20 %
      - 2.3% at ff_cold and up to 10.3% at the other corners (extracted leaves), against 20%, after one recorded attempt (design notes): a fixed tail of three times ibn gave 19.6% at ss_hot on the schematic but let a burst fire after the ramp
+   * - ldo:faults:ea_cross_short_length
+     -
+     -
+     - not caught: the cross-coupled pair drawn at L = 0.5 um raises load_loop_gain from 0.065 to 0.78 at most (ff_cold, slow range, extracted leaves), under the row's 0.999, because at k = 0.2 the pair stays weaker than the diode loads; kept as a listed miss (design notes, Cross-coupled fault lost with k of 0.2)
