@@ -1,7 +1,7 @@
 * error amplifier: push and pull current at pg, pair headroom, gm and offset
 .include $ROOT/build/netlist/ldo_ea.spice
 .param vdd=1.8 rng=1
-.param ibn_ua={1.0 + 0.8*rng}
+.param ibn_ua={1.5 + 0.3*rng}
 .csparam push_due_at={2u + 200n - 180n*rng}
 .csparam pull_due_at={10u + 200n - 180n*rng}
 

@@ -1,7 +1,7 @@
 * error amplifier's class-A stage and added tails for the behavioural model
 .include $ROOT/build/netlist/ldo_ea.spice
 .param vdd=1.8 rng=1
-.param ibn_ua={1.0 + 0.8*rng}
+.param ibn_ua={1.5 + 0.3*rng}
 .param balance_v=0.7 tails=1 error_step=0.05
 
 v_in vin 0 {vdd}

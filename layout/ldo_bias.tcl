@@ -39,7 +39,7 @@ proc riser {x y to} {
 
 # ldo_bias
 # The pfet mirror is one row at the top with its gates contacted upward on vbp,
-# in the order casc_bias, R R O O, F F F, O O R R, soft_src. Its drains drop onto
+# in the order casc_bias, R R O O O, F, O O O R R, soft_src. Its drains drop onto
 # the metal2 channel, under which the cascodes stand in the same order with their
 # gates downward on vbpc. The nfet units fill five rows below. Four rows hold
 # seven preload fingers each, and the middle row holds m_in at the centre with
@@ -60,11 +60,12 @@ proc ldo_bias {} {
 
     # devices
     set mirror [list w $bias(mirror_width) l $bias(mirror_length) {*}$above]
-    set side [island ldo_bias_mirror_side $lvt [list nf 5 {*}$mirror]]
-    set middle [island ldo_bias_mirror_fast $lvt [list nf 3 {*}$mirror]]
+    set side [island ldo_bias_mirror_side $lvt [list nf 6 {*}$mirror]]
+    set middle [island ldo_bias_mirror_fast $lvt [list nf 1 {*}$mirror]]
     set cascode [list w $bias(mirror_width) l $bias(cascode_length) {*}$below]
     set pair [island ldo_bias_cascode_pair $lvt [list nf 2 {*}$cascode]]
-    set triple [island ldo_bias_cascode_fast $lvt [list nf 3 {*}$cascode]]
+    set triple [island ldo_bias_cascode_out $lvt [list nf 3 {*}$cascode]]
+    set lone [island ldo_bias_cascode_fast $lvt [list nf 1 {*}$cascode]]
     set unit [list w $bias(unit_width) l $bias(unit_length) {*}$above]
     set preload [island ldo_bias_preload $nfet [list nf 7 {*}$unit]]
     set doublet [island ldo_bias_unit_pair $nfet [list nf 2 {*}$unit]]
@@ -101,25 +102,25 @@ proc ldo_bias {} {
     # mirror row
     set y [expr {-[dict get $middle strip_low]}]
     set fast [put $middle 0 $y]
-    set x [expr {[column $fast 0] - $gap - [column $side 5]}]
+    set x [expr {[column $fast 0] - $gap - [column $side 6]}]
     set left [put $side $x $y]
-    set x [expr {[column $fast 3] + $gap - [column $side 0]}]
+    set x [expr {[column $fast 1] + $gap - [column $side 0]}]
     set right [put $side $x $y]
     set vin_y [expr {([dict get $fast strip_low] + [dict get $fast strip_high]) / 2.0}]
     set vbp_bar_y [pad $fast]
     set riser_left [expr {[column $left 0] - 0.9}]
-    set riser_right [expr {[column $right 5] + 0.9}]
+    set riser_right [expr {[column $right 6] + 0.9}]
 
     # cascode row, the same order as the mirror
     set y [expr {$level(6) - $pitch - [dict get $pair strip_high]}]
-    set cascode_fast [put $triple 0 $y]
-    set x [expr {[column $cascode_fast 0] - $gap - [column $pair 2]}]
-    set out_left [put $pair $x $y]
+    set cascode_fast [put $lone 0 $y]
+    set x [expr {[column $cascode_fast 0] - $gap - [column $triple 3]}]
+    set out_left [put $triple $x $y]
     set x [expr {[column $out_left 0] - $gap - [column $pair 2]}]
     set ref_left [put $pair $x $y]
-    set x [expr {[column $cascode_fast 3] + $gap - [column $pair 0]}]
-    set out_right [put $pair $x $y]
-    set x [expr {[column $out_right 2] + $gap - [column $pair 0]}]
+    set x [expr {[column $cascode_fast 1] + $gap - [column $triple 0]}]
+    set out_right [put $triple $x $y]
+    set x [expr {[column $out_right 3] + $gap - [column $pair 0]}]
     set ref_right [put $pair $x $y]
     set vbpc_bar_y [pad $cascode_fast]
 
@@ -168,12 +169,12 @@ proc ldo_bias {} {
         [expr {$level(1) - 0.5 - [dict get $pre_switch strip_high]}]]
     set inverter_p [seat $inverter_p 0 [expr {$pm_x + 3.7}] $switch_pad_y]
     set inverter_n [seat $small_n 0 [expr {[column $inverter_p 1] + 1.41}] $switch_pad_y]
-    set soft_on [seat $soft_on 1 [column $right 5] $switch_pad_y]
+    set soft_on [seat $soft_on 1 [column $right 6] $switch_pad_y]
     set soft_off [seat $small_n 1 [expr {[column $soft_on 0] - 0.91}] $switch_pad_y]
-    set fast_switch [seat $fast_switch 0 [column $right 0] $range_b_y]
+    set fast_switch [seat $fast_switch 0 [column $right 1] $range_b_y]
 
     # mirror sources on a vin track over the diffusion, tied to the n-tap at both ends
-    foreach {island index} [list $left 1 $left 3 $left 5 $right 0 $right 2 $right 4] {
+    foreach {island index} [list $left 1 $left 3 $left 5 $right 1 $right 3 $right 5] {
         tack [column $island $index] $vin_y
     }
     wire metal2 $riser_left $vin_y $riser_right $vin_y 0.3
@@ -188,12 +189,12 @@ proc ldo_bias {} {
     # mirror gates on vbp, casc_bias a diode on vbpc
     lassign [row $fast] low high
     rect metal1 [expr {[finger $left 1] - [dict get $left pad_half]}] $low \
-        [expr {[finger $right 4] + [dict get $right pad_half]}] $high
+        [expr {[finger $right 5] + [dict get $right pad_half]}] $high
     diode $left 0 0
 
     # mirror drains down to the channel
-    foreach {island index track} [list $left 2 $ref_y $left 4 $out_y $fast 0 $fast_src_y \
-        $fast 1 $fast_mid_y $fast 2 $fast_src_y $fast 3 $fast_mid_y $right 1 $out_y $right 3 $ref_y] {
+    foreach {island index track} [list $left 2 $ref_y $left 4 $out_y $left 6 $out_y $fast 0 $fast_src_y \
+        $fast 1 $fast_mid_y $right 0 $out_y $right 2 $out_y $right 4 $ref_y] {
         strap [column $island $index] 0 $track
     }
 
@@ -207,8 +208,9 @@ proc ldo_bias {} {
         strap [column $island 0] [dict get $island strip_high] $ibn_y
         strap [column $island 1] [dict get $island strip_high] $out_y
         strap [column $island 2] [dict get $island strip_high] $ibn_y
+        strap [column $island 3] [dict get $island strip_high] $out_y
     }
-    foreach {index track} [list 0 $ibn_y 1 $fast_mid_y 2 $ibn_y 3 $fast_mid_y] {
+    foreach {index track} [list 0 $ibn_y 1 $fast_mid_y] {
         strap [column $cascode_fast $index] [dict get $cascode_fast strip_high] $track
     }
     lassign [row $cascode_fast] low high
@@ -218,9 +220,9 @@ proc ldo_bias {} {
     wire metal1 $x 0 $x $vbpc_bar_y 0.3
 
     # channel tracks
-    track [column $left 2] [column $right 3] $ref_y
-    track [column $left 4] [column $right 1] $out_y
-    track [column $fast 1] [column $fast 3] $fast_mid_y
+    track [column $left 2] [column $right 4] $ref_y
+    track [column $left 4] [column $right 2] $out_y
+    track [column $cascode_fast 1] [column $fast 1] $fast_mid_y
     track [column $fast 0] [expr {[column $fast_switch 1] + 0.16}] $fast_src_y
     track [expr {$vbp_x - 0.4}] [column $ref_right 2] $vbp_y
     track [column $out_left 0] [column $out_right 2] $ibn_y
@@ -322,7 +324,7 @@ proc ldo_bias {} {
     wire metal1 $x $switch_pad_y $x $range_b_y 0.3
     contact via1 $x $range_b_y
     set range_b_right $x
-    set x [column $right 5]
+    set x [column $right 6]
     wire metal1 $x 0 $x [dict get $soft_on strip_high] 0.3
     set pre_gate_x [expr {([column $soft_off 1] + [column $soft_on 0]) / 2.0}]
     riser $pre_gate_x $y $level(1)
@@ -368,14 +370,14 @@ proc ldo_bias {} {
     mark ibn metal2 0 $ibn_y 5
     mark vout metal1 [column $pre_switch 1] [expr {($switch_y + [dict get $pre_switch strip_high]) / 2.0}] 6
     mark vbp metal1 0 $vbp_bar_y
-    mark vbpc metal1 [finger $cascode_fast 1] $vbpc_bar_y
+    mark vbpc metal1 [finger $cascode_fast 0] $vbpc_bar_y
     mark ref_mid metal2 0 $ref_y
     mark out_mid metal2 0 $out_y
-    mark fast_mid metal2 [column $fast 2] $fast_mid_y
+    mark fast_mid metal2 [column $fast 1] $fast_mid_y
     mark fast_src metal2 [column $fast 1] $fast_src_y
     mark range_b metal2 [expr {$range_b_right - 2.0}] $range_b_y
     mark pre_mid metal2 $pm_x $pm_y(4)
-    mark soft_src metal1 [column $right 5] -0.6
+    mark soft_src metal1 [column $right 6] -0.6
     mark soft_sink metal3 [expr {$soft_sink_x + 2.0}] $soft_sink_y
 
     finish ldo_bias_parts ldo_bias

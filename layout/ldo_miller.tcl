@@ -8,7 +8,7 @@ array set miller {
     rz_width 1.41
     rz_length 18.3
     cc_columns 2
-    cc_rows 2
+    cc_rows 1
     cc_side 26.1
     cd_side 27.2
 }
@@ -113,7 +113,12 @@ proc ldo_miller {} {
     set x [expr {$rz_x + $rz_right + 1.0}]
     wire metal2 $last $top_head $x $top_head
     lassign [stack {via2 via3} $x $top_head 0.9 0] x y
-    wire metal4 $x $y [expr {$array_left + 1.5}] $y
+    set plate_x [expr {$array_left + 1.5}]
+    wire metal4 $x $y $plate_x $y
+    if {$y < 2.0} {
+        # a single row of Cc sits above the strips' top, so the climb turns up into the first unit
+        wire metal4 $plate_x $y $plate_x 2.0
+    }
 
     # vout between the Cc columns, gnd on the guard ring's metal1
     set x [expr {$array_left + $cc_width + $gap / 2.0}]

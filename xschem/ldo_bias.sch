@@ -17,11 +17,11 @@ C {sky130_fd_pr/nfet_01v8.sym} -700 80 0 0 {name=m_sink_cas W=2 L=16 nf=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -460 -560 0 0 {name=m_ref W=4 L=10 nf=4}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} -460 -440 0 0 {name=m_ref_cas W=4 L=2 nf=4 body=vin}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -560 0 0 {name=m_casc_bias W=1 L=10 nf=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -560 0 0 {name=m_out W=4 L=10 nf=4}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 260 -440 0 0 {name=m_out_cas W=4 L=2 nf=4 body=vin}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -560 0 0 {name=m_out W=6 L=10 nf=6}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 260 -440 0 0 {name=m_out_cas W=6 L=2 nf=6 body=vin}
 C {sky130_fd_pr/pfet_01v8.sym} 20 -560 0 0 {name=m_fast_sw W=3 L=0.15 nf=1}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 20 -440 0 0 {name=m_fast W=3 L=10 nf=3 body=vin}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 20 -320 0 0 {name=m_fast_cas W=3 L=2 nf=3 body=vin}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 20 -440 0 0 {name=m_fast W=1 L=10 nf=1 body=vin}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 20 -320 0 0 {name=m_fast_cas W=1 L=2 nf=1 body=vin}
 C {sky130_fd_pr/nfet_01v8.sym} 540 80 0 0 {name=m_pre W=60 L=16 nf=30}
 C {sky130_fd_pr/nfet3_01v8.sym} 540 -40 0 0 {name=m_pre_sw W=4 L=0.5 nf=1 body=gnd}
 C {sky130_fd_pr/pfet_01v8.sym} -220 -560 0 0 {name=m_inv_p W=1 L=0.5 nf=1}
@@ -93,7 +93,7 @@ N 40 -560 40 -590 {}
 N 40 -590 40 -640 {}
 N -20 -500 -20 -560 {}
 N -20 -560 0 -560 {}
-T {three quarters of ibn
+T {a sixth of ibn
 more in the fast range} 50 -410 0 0 0.15 0.15 {}
 N 40 -530 40 -470 {}
 C {lab_wire.sym} 40 -500 0 0 {name=l_fast_src sig_type=std_logic lab=fast_src}
@@ -102,7 +102,8 @@ T {output resistance} 50 -290 0 0 0.15 0.15 {}
 N 40 -410 40 -350 {}
 C {lab_wire.sym} 40 -380 0 0 {name=l_fast_mid sig_type=std_logic lab=fast_mid}
 C {lab_pin.sym} 0 -320 0 0 {name=l_vbpc_1 sig_type=std_logic lab=vbpc}
-T {40 um2 for ibn} 290 -530 0 0 0.15 0.15 {}
+T {60 um2, ibn at one and
+a half times the reference} 290 -530 0 0 0.15 0.15 {}
 N 280 -560 280 -590 {}
 N 280 -590 280 -640 {}
 C {lab_pin.sym} 240 -560 0 0 {name=l_vbp_3 sig_type=std_logic lab=vbp}

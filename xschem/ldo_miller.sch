@@ -33,23 +33,17 @@ N -80 -260 -80 40 {}
 N -280 -110 -80 -110 {}
 N 0 70 0 120 {}
 C {lab_wire.sym} 0 100 0 0 {name=l_plate sig_type=std_logic lab=cc_plate}
-N 0 120 660 120 {}
+N 0 120 220 120 {}
 N 0 120 0 150 {}
 N 220 120 220 150 {}
-N 440 120 440 150 {}
-N 660 120 660 150 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 180 0 0 {name=c_miller_1 W=26.1 L=26.1 MF=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 180 0 0 {name=c_miller_2 W=26.1 L=26.1 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 180 0 0 {name=c_miller_3 W=26.1 L=26.1 MF=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 180 0 0 {name=c_miller_4 W=26.1 L=26.1 MF=1}
 T {unit of cc, bottom plate on vout} 15 220 0 0 0.2 0.2 {}
 T {unit of cc, bottom plate on vout} 235 220 0 0 0.2 0.2 {}
-T {unit of cc, bottom plate on vout} 455 220 0 0 0.2 0.2 {}
-T {unit of cc, bottom plate on vout} 675 220 0 0 0.2 0.2 {}
+T {two units: the loop gain for 20 dB of supply
+rejection at 100 kHz, alpha still above 0.7} 15 300 0 0 0.2 0.2 {}
 N 0 210 0 260 {}
 N 220 210 220 260 {}
-N 440 210 440 260 {}
-N 660 210 660 260 {}
 N -280 260 880 260 {}
 N 880 -320 880 -30 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 0 0 0 {name=c_direct W=27.2 L=27.2 MF=1}
