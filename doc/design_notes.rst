@@ -421,6 +421,15 @@ File name taken for a variable
    stopped with "direction.txt: no such variable". The two sweeps are now written out one after
    the other with fixed file names.
 
+Comparison against a weakened plain copy
+   The second redesign narrowed the cross-coupled pair from k = 0.5 to 0.2 to stop a burst after
+   the ramp, and the equal-supply plain copy kept the narrower pair, although only the loops'
+   bursts ruled out the wider one. The compare bench now also runs that copy with the pair at
+   k = 0.5, probes the phase margin of every copy with the stability bench, and judges against the
+   faster copy that reaches 45 deg. The k = 0.5 copy keeps 62 to 64 deg and undershoots 137.8 mV
+   at tt and 178.6 mV at ss_hot, against 145.9 and 188.3 mV at k = 0.2, so the design's
+   undershoot advantage falls to 0.4 and 4.0% (compare bench, extracted leaves).
+
 Behavioural model
 -----------------
 

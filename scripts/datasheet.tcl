@@ -1081,13 +1081,25 @@ proc document {parts} {
 
     append text [heading "Comparison without the positive-feedback devices" -] \n
     append text [wrap "``make compare`` runs the fast step at the four corners on the schematic netlists of the\
-        design and of two copies of ldo_ea. The first copy lacks every element with a terminal on a net that\
-        serves only the loops (the sensing and gate nets of both tails, their series limits, the side_a copy and\
+        design and of three copies of ldo_ea. The first copy lacks every element with a terminal on a net that\
+        serves only the loops (the sensing and gate nets of both tails, their series limits, the side copies and\
         any clamp net). The second has its fixed tail scaled until ldo_ea draws the design's supply current\
-        from vin at rest in the fast range at 0.5 mA. The design's undershoot is $compare_under below that of\
-        the plain amplifier at equal supply, and its overshoot $compare_over below."] \n
+        from vin at rest in the fast range at 0.5 mA. The third is scaled in the same way after its\
+        cross-coupled load is widened from the design's k = [format %.1f $compare_ratio] to k = 0.5, its size before\
+        the late bursts set the smaller one. The main loop of every copy is probed at the fb break\
+        (benches/stb.sp) in the fast range from 0.05 to 10 mA, and an equal-supply copy is judged against only\
+        with at least $compare_limit deg of phase margin. At each corner the advantage is taken against the valid\
+        copy with the smaller undershoot, for both edges: $compare_choice. There the design's undershoot is\
+        $compare_under below that copy's, and its overshoot $compare_over below."] \n
     append text [list_table "Fast step, 0.5 to 10 mA in 100 ns (make compare, schematic)" \
         [concat [list Corner Figure] [dict values $::circuits]] $comparison_rows] \n
+    append text [wrap "The ``compare`` bench of ``signoff run signoff/ldo.toml`` runs the same comparison on the\
+        sign-off netlist, with every leaf extracted, and the rows advantage_undershoot and advantage_overshoot\
+        judge its advantage against the copy chosen by the same rule: $extracted_choice. Each excursion is\
+        given as undershoot / overshoot in mV, with the copy's phase margin."] \n
+    append text [list_table "Fast step against the equal-supply copies (signoff run signoff/ldo.toml, extracted leaves)" \
+        {Corner Design "Equal supply, k = 0.2" "Equal supply, k = 0.5" "Judged against" "Undershoot advantage (%)"\
+        "Overshoot advantage (%)"} $extracted_rows] \n
 
     append text [heading "Behavioural model" -] \n
     append text [wrap "The real-number SystemVerilog model runs in Verilator. Its amplifier (the class-A stage\
@@ -1137,14 +1149,79 @@ proc document {parts} {
     return $text
 }
 
-proc comparison_words {comparison} {
+# the copy judged against at each corner, which must exist, as corner -> circuit
+proc reference_copies {comparison limit run} {
+    set chosen {}
+    dict for {name figures} $comparison {
+        set circuit [reference_copy $figures $limit]
+        if {$circuit eq ""} {
+            error "$run at $name: no equal-supply copy reaches $limit deg of phase margin"
+        }
+        dict set chosen $name $circuit
+    }
+    return $chosen
+}
+
+# which copy serves which corners, in words
+proc choice_words {comparison chosen} {
+    set groups {}
+    dict for {name circuit} $chosen {
+        dict lappend groups [format %.1f [dict get $comparison $name $circuit cross_ratio]] $name
+    }
+    set parts {}
+    dict for {ratio names} $groups {
+        set corners [expr {[llength $names] > 1 ? "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+            : [lindex $names 0]}]
+        lappend parts "k = $ratio at $corners"
+    }
+    return [join $parts "; "]
+}
+
+proc comparison_words {comparison limit} {
+    set chosen [reference_copies $comparison $limit "make compare"]
     set under {}
     set over {}
     dict for {name figures} $comparison {
-        lappend under [advantage_pct [dict get $figures design undershoot] [dict get $figures wide undershoot]]
-        lappend over [advantage_pct [dict get $figures design overshoot] [dict get $figures wide overshoot]]
+        set circuit [dict get $chosen $name]
+        lappend under [advantage_pct [dict get $figures design undershoot] [dict get $figures $circuit undershoot]]
+        lappend over [advantage_pct [dict get $figures design overshoot] [dict get $figures $circuit overshoot]]
     }
-    return [list [percent_range $under] [percent_range $over]]
+    set ratio [dict get [lindex [dict values $comparison] 0] design cross_ratio]
+    return [list [percent_range $under] [percent_range $over] [choice_words $comparison $chosen] $ratio]
+}
+
+# the compare bench of the last sign-off run at each corner, as corner -> circuit -> figure -> value
+proc extracted_comparison {corners} {
+    global root
+    set comparison {}
+    foreach name [dict keys $corners] {
+        set path $root/build/signoff/ldo/spec/compare/$name/command.log
+        set text [required_text $path "run make test, or signoff run signoff/ldo.toml"]
+        if {[catch {printed_comparison $text} figures]} {
+            error "[relative $path]: $figures"
+        }
+        dict set comparison $name $figures
+    }
+    return $comparison
+}
+
+proc extracted_rows {comparison limit} {
+    set chosen [reference_copies $comparison $limit "the compare bench"]
+    set rows {}
+    dict for {name figures} $comparison {
+        set row [list $name [format "%.1f / %.1f" [dict get $figures design undershoot] [dict get $figures design overshoot]]]
+        foreach circuit {wide wide_k05} {
+            lappend row [format "%.1f / %.1f, %.1f deg" [dict get $figures $circuit undershoot] \
+                [dict get $figures $circuit overshoot] [dict get $figures $circuit pm_min]]
+        }
+        set circuit [dict get $chosen $name]
+        lappend row "k = [format %.1f [dict get $figures $circuit cross_ratio]]"
+        foreach figure {undershoot overshoot} {
+            lappend row [format %.1f [advantage_pct [dict get $figures design $figure] [dict get $figures $circuit $figure]]]
+        }
+        lappend rows $row
+    }
+    return [list $rows [choice_words $comparison $chosen]]
 }
 
 proc main {} {
@@ -1161,6 +1238,8 @@ proc main {} {
     set model [read_model $model_folder]
     set readme [required_text $root/README.md "the README"]
     set agreement [agreement_rows $ldo $corners]
+    set limit [stability_limit $root/signoff/ldo.limits.toml]
+    lassign [extracted_rows [extracted_comparison $corners] $limit] extracted_rows extracted_choice
 
     # benches and plots
     lassign [run_benches $corners] figures comparison
@@ -1185,11 +1264,13 @@ proc main {} {
         error "klayout failed on layout/leaves.py: $message"
     }
 
-    lassign [comparison_words $comparison] compare_under compare_over
+    lassign [comparison_words $comparison $limit] compare_under compare_over compare_choice compare_ratio
     set text [document [dict create diagram [readme_diagram $readme] pins [readme_table $readme Ports] \
         corners $corners ldo $ldo core $core layout [layout_rows $core] figures $figures \
-        stb_log [read_file $work/loop/run.log] comparison_rows [comparison_rows $corners $comparison] \
-        compare_under $compare_under compare_over $compare_over agreement $agreement model $model \
+        stb_log [read_file $work/loop/run.log] comparison_rows [comparison_rows $corners $comparison $limit] \
+        compare_under $compare_under compare_over $compare_over compare_choice $compare_choice \
+        compare_ratio $compare_ratio compare_limit $limit extracted_rows $extracted_rows \
+        extracted_choice $extracted_choice agreement $agreement model $model \
         outside $outside pending_rows [pending_rows $ldo $core $pending]]]
 
     # doc/ changes only once everything has been made

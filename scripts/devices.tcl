@@ -292,8 +292,24 @@ proc loop_nets_outside {text {cell ldo_ea}} {
     return $found
 }
 
+# an element line with its width scaled, and its junction areas and perimeters where they are numbers
+proc scale_width {line factor} {
+    set words [regexp -all -inline {\S+} $line]
+    set position [lsearch -regexp $words {^[Ww]=}]
+    if {$position < 0 || ![string is double -strict [string range [lindex $words $position] 2 end]]} {
+        error "device has no numeric width: $line"
+    }
+    for {set position 0} {$position < [llength $words]} {incr position} {
+        if {[regexp {^([Ww]|ad|as|pd|ps)=(.*)$} [lindex $words $position] -> key value]
+            && [string is double -strict $value]} {
+            set line [replace_word $line $position $key=[format %.6g [expr {$value * $factor}]]]
+        }
+    }
+    return $line
+}
+
 # every nfet from tail with its gate on the role, its width scaled; an extracted tail is many fingers,
-# whose junction areas and perimeters scale with the width where they are numbers
+# each of which scales
 proc scale_tail {text cell gate factor} {
     if {![string is double -strict $factor] || $factor <= 0} {
         error "width factor $factor is no positive number"
@@ -305,19 +321,115 @@ proc scale_tail {text cell gate factor} {
     }
     foreach match $tails {
         set index [lindex $match 0]
-        set line [lindex $body $index]
-        set words [regexp -all -inline {\S+} $line]
-        set position [lsearch -regexp $words {^[Ww]=}]
-        if {$position < 0 || ![string is double -strict [string range [lindex $words $position] 2 end]]} {
-            error "tail device has no numeric width: $line"
-        }
-        for {set position 0} {$position < [llength $words]} {incr position} {
-            if {[regexp {^([Ww]|ad|as|pd|ps)=(.*)$} [lindex $words $position] -> key value]
-                && [string is double -strict $value]} {
-                set line [replace_word $line $position $key=[format %.6g [expr {$value * $factor}]]]
-            }
+        if {[catch {scale_width [lindex $body $index] $factor} line]} {
+            error "tail $line"
         }
         lset body $index $line
+    }
+    return [join_parts $head $body $rest]
+}
+
+# width times multiplier of an element line
+proc total_width {line} {
+    set width ""
+    set count 1
+    foreach word [regexp -all -inline {\S+} $line] {
+        regexp {^[Ww]=(.*)$} $word -> width
+        regexp {^[Mm]=(.*)$} $word -> count
+    }
+    if {![string is double -strict $width] || ![string is double -strict $count]} {
+        error "device has no numeric width and multiplier: $line"
+    }
+    return [expr {$width * $count}]
+}
+
+# the pfet loads of side_a and side_b as side -> {diode indices cross indices}; a diode load has its
+# gate on its own side and a cross-coupled one on the other side, either directly or through a metal
+# link (load_gate)
+proc pair_loads {body} {
+    set sides {side_a side_b}
+    set elements [body_elements $body]
+    foreach side $sides {
+        set nodes($side) [role_nodes $body $side]
+        if {![llength $nodes($side)]} {
+            error "no net $side"
+        }
+        set gates($side) $nodes($side)
+        foreach {index name terminals model} $elements {
+            if {![string match *res_generic_m1 $model] || [llength $terminals] < 2} {
+                continue
+            }
+            lassign $terminals one two
+            if {$one in $nodes($side) && $two ni $gates($side)} {
+                lappend gates($side) $two
+            } elseif {$two in $nodes($side) && $one ni $gates($side)} {
+                lappend gates($side) $one
+            }
+        }
+    }
+    set loads {}
+    foreach side $sides other [lreverse $sides] {
+        set found {diode {} cross {}}
+        foreach {index name terminals model} $elements {
+            if {![string match *pfet* $model] || [llength $terminals] != 4} {
+                continue
+            }
+            lassign $terminals drain gate source
+            if {$drain ni $nodes($side) && $source ni $nodes($side)} {
+                continue
+            }
+            if {$gate in $gates($side)} {
+                dict lappend found diode $index
+            } elseif {$gate in $gates($other)} {
+                dict lappend found cross $index
+            }
+        }
+        foreach kind {diode cross} {
+            if {![llength [dict get $found $kind]]} {
+                error "no $kind load on $side"
+            }
+        }
+        dict set loads $side $found
+    }
+    return $loads
+}
+
+# summed width of the loads at the given lines of a body
+proc loads_width {body indices} {
+    set width 0.0
+    foreach index $indices {
+        set width [expr {$width + [total_width [lindex $body $index]]}]
+    }
+    return $width
+}
+
+# k, the cross-coupled load's width over the diode load's, the same on both sides within 1%
+proc cross_ratio {text {cell ldo_ea}} {
+    lassign [subcircuit_parts $text $cell] head body rest
+    set ratios {}
+    dict for {side loads} [pair_loads $body] {
+        dict set ratios $side [expr {[loads_width $body [dict get $loads cross]] / [loads_width $body [dict get $loads diode]]}]
+    }
+    lassign [dict values $ratios] first second
+    if {abs($first - $second) > 0.01 * $first} {
+        error "the cross-coupled loads differ: k [format %.4g $first] on side_a and [format %.4g $second] on side_b"
+    }
+    return $first
+}
+
+# the cell with its cross-coupled loads widened or narrowed to k against the diode loads, every finger
+# scaled by one factor a side
+proc set_cross_ratio {text ratio {cell ldo_ea}} {
+    if {![string is double -strict $ratio] || $ratio <= 0} {
+        error "cross ratio $ratio is no positive number"
+    }
+    lassign [subcircuit_parts $text $cell] head body rest
+    dict for {side loads} [pair_loads $body] {
+        set cross [dict get $loads cross]
+        set factor [expr {$ratio * [loads_width $body [dict get $loads diode]] / [loads_width $body $cross]}]
+        foreach index $cross {
+            lset body $index [scale_width [lindex $body $index] $factor]
+        }
     }
     return [join_parts $head $body $rest]
 }

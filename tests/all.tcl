@@ -187,6 +187,28 @@ test scale-tail-none "a gate with no tail device fails" -body {
     scale_tail [read_case extracted_ea.spice] ldo_ea spare_gate 2
 } -returnCodes error -result "no device from tail has its gate on spare_gate"
 
+test cross-ratio "k is the cross-coupled load over the diode load, found through the metal link too" -body {
+    cross_ratio [read_case extracted_ea.spice]
+} -result 0.5
+
+test cross-ratio-set "the cross-coupled loads scale to the asked k and the diode loads stay" -body {
+    set finger "X15 side_a load_gate vin vin sky130_fd_pr__pfet_01v8_lvt ad=0.29 pd=2.58 w=1 l=3.5 m=2"
+    set text [set_cross_ratio [string map [list "X7 side_b" "$finger\nX7 side_b"] [read_case extracted_ea.spice]] 0.2]
+    list [format %.3g [cross_ratio $text]] [regexp -line {^X4 side_a side_a vin vin sky130_fd_pr__pfet_01v8_lvt w=18 l=3.5$} $text] \
+        [regexp -line {^X6 side_a load_gate vin vin sky130_fd_pr__pfet_01v8_lvt w=2.94545 l=3.5$} $text] \
+        [regexp -line {^X15 side_a load_gate vin vin sky130_fd_pr__pfet_01v8_lvt ad=0.0949091 pd=0.844364 w=0.327273 l=3.5 m=2$} $text] \
+        [regexp -line {^X7 side_b side_a vin vin sky130_fd_pr__pfet_01v8_lvt w=3.6 l=3.5$} $text]
+} -result {0.2 1 1 1 1}
+
+test cross-ratio-uneven "cross-coupled loads of unequal k fail" -body {
+    cross_ratio [string map {"X7 side_b side_a vin vin sky130_fd_pr__pfet_01v8_lvt w=9" "X7 side_b side_a vin vin sky130_fd_pr__pfet_01v8_lvt w=6"} \
+        [read_case extracted_ea.spice]]
+} -returnCodes error -result "the cross-coupled loads differ: k 0.5 on side_a and 0.3333 on side_b"
+
+test cross-ratio-absent "an amplifier without a cross-coupled load fails" -body {
+    cross_ratio [string map {"X7 side_b side_a" "X7 side_b side_b"} [read_case extracted_ea.spice]]
+} -returnCodes error -result "no cross load on side_b"
+
 test supply-sense "the amplifier draws vin through its own source" -body {
     set text [sense_supply [read_case extracted_ea.spice]]
     list [regexp -line {^\.subckt ldo_ea supply_pin gnd fb ref pg ibn$} $text] \
@@ -602,6 +624,11 @@ test secant-match "the scale factor of a curved supply is found within 1%" -body
     list [near $value 15.0 0.15] [near $factor [expr {pow(1.3, 1 / 0.8)}] 0.03]
 } -result {1 1}
 
+test secant-start "the secant steps can start from another factor" -body {
+    lassign [secant_match {supply_of 0.8} 15.0 0.01 4 [supply_of 0.8 1.2] 1.2] factor value
+    list [near $value 15.0 0.15] [near $factor [expr {pow(1.3, 1 / 0.8)}] 0.03]
+} -result {1 1}
+
 test secant-no-convergence "a supply not met within the steps fails" -body {
     secant_match {supply_of 3} 40.0 0.001 1 [supply_of 3 1]
 } -returnCodes error -match glob -result "still * against 40 after 1 steps"
@@ -652,15 +679,74 @@ test corner-figures-garbled "an unreadable comparison result fails" -body {
     read_corner_figures $path
 } -returnCodes error -match glob -result "unreadable line in *: plain overshoot"
 
-test comparison-rows "three circuits side by side at a corner" -body {
+# figures of four circuits at one corner, each offset from the design's, with phase margins for the copies
+proc corner_figures {margins} {
     set figures {}
-    foreach circuit {design plain wide} offset {0 1 2} {
-        foreach figure {width_factor supply_ua undershoot overshoot recovery} value {1 14.4 187.3 208.2 0.48} {
-            dict set figures $circuit $figure [expr {$value + $offset}]
+    foreach circuit {design plain wide wide_k05} offset {0 30 10 5} ratio {0.2 0.2 0.2 0.5} {
+        foreach figure {width_factor cross_ratio supply_ua undershoot overshoot recovery} \
+            value [list 1 $ratio 14.4 150.0 100.0 0.5] {
+            dict set figures $circuit $figure [expr {$figure in {undershoot overshoot} ? $value + $offset : $value}]
         }
     }
-    lrange [comparison_rows {tt {vdd 1.80 temp 27 passives typical}} [dict create tt $figures]] 2 3
-} -result {{{} {undershoot (mV)} 187.3 188.3 189.3} {{} {overshoot (mV)} 208.2 209.2 210.2}}
+    foreach circuit {plain wide wide_k05} margin $margins {
+        dict set figures $circuit pm_min $margin
+    }
+    return $figures
+}
+
+test comparison-rows "four circuits side by side at a corner, the copy judged against marked" -body {
+    set rows [comparison_rows {tt {vdd 1.80 temp 27 passives typical}} [dict create tt [corner_figures {70 60 50}]] 45]
+    concat [lrange $rows 3 4] [lrange $rows 6 9]
+} -result {{{} {undershoot (mV)} 150.0 180.0 160.0 155.0} {{} {overshoot (mV)} 100.0 130.0 110.0 105.0}\
+    {{} {phase margin, 0.05 to 10 mA (deg)} {} 70.0 60.0 50.0}\
+    {{} {design's undershoot advantage (%)} {} {} 6.2 3.2} {{} {design's overshoot advantage (%)} {} {} 9.1 4.8}\
+    {{} {judged against (at least 45 deg)} {} {} no yes}}
+
+test reference-copy "the faster equal-supply copy with enough phase margin is judged against" -body {
+    list [reference_copy [corner_figures {70 60 50}] 45] [reference_copy [corner_figures {70 60 40}] 45] \
+        [reference_copy [corner_figures {70 44 40}] 45] [reference_copy [corner_figures {30 45 45}] 45]
+} -result {wide_k05 wide {} wide_k05}
+
+test reference-copy-missing "a copy without a phase margin fails" -body {
+    set figures [corner_figures {70 60 50}]
+    dict unset figures wide pm_min
+    reference_copy $figures 45
+} -returnCodes error -result "no pm_min for wide"
+
+test stability-limit "the phase margin row's floor is read from the limits file" -body {
+    stability_limit $root/signoff/ldo.limits.toml
+} -result 45
+
+test stability-limit-missing "a limits file without the phase margin row fails" -body {
+    stability_limit $cases/corners.toml
+} -returnCodes error -result "no row phase_margin in $cases/corners.toml"
+
+test printed-comparison "the compare bench's lines are read back by circuit" -body {
+    set figures [printed_comparison [read_case compare_bench.log]]
+    list [dict keys $figures] [dict get $figures wide_k05 pm_min] [dict exists $figures design pm_min] \
+        [dict get $figures plain undershoot]
+} -result {{design plain wide wide_k05} 62.3851 0 216.009}
+
+test printed-comparison-short "a bench log without a copy's step fails" -body {
+    printed_comparison [regsub -all -line {^wide_k05_undershoot = .*$} [read_case compare_bench.log] ""]
+} -returnCodes error -result "no wide_k05_undershoot printed"
+
+test extracted-rows "each corner's copies, the one judged against and the advantages" -body {
+    set figures [printed_comparison [read_case compare_bench.log]]
+    set low $figures
+    dict set low wide_k05 pm_min 40
+    lassign [extracted_rows [dict create ss_hot $figures ss_cold $low] 45] rows words
+    list $rows $words
+} -result {{{ss_hot {171.4 / 123.5} {188.3 / 204.4, 83.7 deg} {178.6 / 190.7, 62.4 deg} {k = 0.5} 4.0 35.2}\
+    {ss_cold {171.4 / 123.5} {188.3 / 204.4, 83.7 deg} {178.6 / 190.7, 40.0 deg} {k = 0.2} 9.0 39.6}}\
+    {k = 0.5 at ss_hot; k = 0.2 at ss_cold}}
+
+test extracted-rows-none "a corner where no equal-supply copy is stable fails" -body {
+    set figures [printed_comparison [read_case compare_bench.log]]
+    dict set figures wide pm_min 44.9
+    dict set figures wide_k05 pm_min 40
+    extracted_rows [dict create ss_hot $figures] 45
+} -returnCodes error -result "the compare bench at ss_hot: no equal-supply copy reaches 45 deg of phase margin"
 
 test reads-range "a bench reads rng beyond its own default" -body {
     list [reads_range ".param vdd=1.8 rng=1\n.param ibn_ua={1.0 + 0.8*rng}\n"] [reads_range ".param vdd=1.8 rng=1\nv1 a 0 {vdd}\n"] \

@@ -103,9 +103,13 @@ A late firing is a rise of either added tail's current through half its peak on 
 
 ## Comparison without the positive-feedback devices
 
-`make compare` runs the fast step (0.5 to 10 mA and back in 100 ns) at the four locked corners on the design and on two patched copies of ldo_ea. The first copy lacks every element with a terminal on a net that serves only the loops (pull_sense, pull_gate, pull_limit, push_sense, push_gate, push_limit, side_a_copy, side_b_copy and any net named clamp_*). In today's amplifier these are the four sense copies, both threshold sinks and their diodes, both sensing diodes, both links, both added tails and both series limits, the two clamps with the clamp's reference and replicas, and on the extracted leaves their parasitic capacitors too. The second copy then has its fixed tail scaled, every finger of it on the extracted leaves, until ldo_ea draws the design's supply current from vin within 1%. The current is read through a 0 V source at ldo_ea's vin pin, in the fast range at the step's resting load of 0.5 mA, after a 40 us transient. The scale factor comes from a proportional step and at most three secant steps, and the run fails if these do not reach 1%. The loops draw no current outside ldo_ea, and the script fails if another leaf holds a loop-only net.
+`make compare` runs the fast step (0.5 to 10 mA and back in 100 ns) at the four locked corners on the design and on three patched copies of ldo_ea. The first copy lacks every element with a terminal on a net that serves only the loops (pull_sense, pull_gate, pull_limit, push_sense, push_gate, push_limit, side_a_copy, side_b_copy and any net named clamp_*). In today's amplifier these are the four sense copies, both threshold sinks and their diodes, both sensing diodes, both links, both added tails and both series limits, the two clamps with the clamp's reference and replicas, and on the extracted leaves their parasitic capacitors too. The second copy then has its fixed tail scaled, every finger of it on the extracted leaves, until ldo_ea draws the design's supply current from vin within 1%. The current is read through a 0 V source at ldo_ea's vin pin, in the fast range at the step's resting load of 0.5 mA, after a 40 us transient. The scale factor comes from a proportional step and at most three secant steps, and the run fails if these do not reach 1%. The loops draw no current outside ldo_ea, and the script fails if another leaf holds a loop-only net.
 
-The table is from `make compare` on the schematic netlists (`tclsh scripts/compare.tcl -corner NAME` at each corner). The supply is ldo_ea's current from vin at rest. Undershoot / overshoot in mV, recovery to 1% in us.
+The third copy is the first with its cross-coupled pair (m_cross_a and m_cross_b) widened to k = 0.5 against the diode loads, the size it had before the late bursts set the design's k = 0.2, and its fixed tail is then scaled to equal supply by the same steps, starting from the second copy's factor. The pair is found by net, as the pfets with a channel end on one side node and the gate on the other, directly or through the load_gate link, so the copy is also made on the extracted leaves. There each finger's width scales, with its junction areas and perimeters in proportion. The design and every copy print their k (`cross_ratio`).
+
+`benches/stb.sp` then probes the main loop of each copy at the step's corner in the fast range, at its six loads from 0.05 to 10 mA, and the copy's lowest phase margin is printed beside its step (`pm_min`). An equal-supply copy can be judged against only if it reaches the 45 deg of the phase_margin row. At each corner the advantage rows take the valid equal-supply copy with the smaller undershoot, and use it for both edges, so that both figures compare the design with one circuit. Where neither copy reaches 45 deg there is nothing to judge against. The compare bench then prints every figure, followed by `compared with: none`, and exits with an error, so both advantage rows fail at that corner. `make compare` writes its table and then reports the corner as failed.
+
+The table is from `make compare` on the schematic netlists (`tclsh scripts/compare.tcl -corner NAME` at each corner), run before the third copy and the phase margins were added. The supply is ldo_ea's current from vin at rest. Undershoot / overshoot in mV, recovery to 1% in us.
 
 | Corner | ldo_ea supply, design and plain | Design | Without the loops | Without the loops, equal supply |
 |---|---|---|---|---|
@@ -114,7 +118,17 @@ The table is from `make compare` on the schematic netlists (`tclsh scripts/compa
 | ss_hot | 14.99 and 11.59 uA | 155.2 / 93.9, 0.74 | 207.9 / 215.6, 1.05 | 180.3 / 197.9, 0.89 (tail x1.22) |
 | ff_cold | 15.10 and 11.44 uA | 101.9 / 104.4, 0.43 | 131.4 / 154.5, 0.58 | 106.9 / 138.1, 0.49 (tail x1.26) |
 
-At equal supply the design undershoots 4.7 to 14.8% less than the plain amplifier and overshoots 24.4 to 52.6% less (schematic). The `compare` bench of `signoff/ldo.toml` runs the same comparison on the sign-off netlist at each corner and prints `undershoot_advantage_pct` and `overshoot_advantage_pct`, each 100 (plain - design) / plain against the equal-supply copy. The rows advantage_undershoot and advantage_overshoot hold both to at least 20%. With every leaf extracted (`signoff run signoff/ldo.toml`) the design's fast step is 137.3 / 106.2 mV at tt, 116.5 / 81.3 at ss_cold, 171.4 / 123.5 at ss_hot and 109.1 / 105.1 at ff_cold, against 145.9 / 172.0, 129.9 / 148.9, 188.3 / 204.4 and 111.7 / 142.9 mV for the copy at equal supply. The undershoot advantage is 2.3% (ff_cold) to 10.3% (ss_cold) and stays pending, and the overshoot advantage is 26.4 to 45.4%. The drawn wiring on the side nodes and the sensing nodes costs the design more than the plain copy, so at ss_hot the undershoot advantage falls from 13.9% on the schematic to 9.0% extracted (design notes, Layout).
+Against the equal-supply copy with k = 0.2 the design undershoots 4.7 to 14.8% less and overshoots 24.4 to 52.6% less (schematic). The `compare` bench of `signoff/ldo.toml` runs the same comparison on the sign-off netlist at each corner. It prints every copy's figures, the copy judged against (`compared with:` and `compared_cross_ratio`), and `undershoot_advantage_pct` and `overshoot_advantage_pct`, each 100 (copy - design) / copy against that copy. The rows advantage_undershoot and advantage_overshoot hold both to at least 20%.
+
+The copy with k = 0.5 has so far been run at ss_hot on the schematic and at tt and ss_hot with every leaf extracted, and ss_cold and ff_cold have not been run with it. Each excursion is undershoot / overshoot in mV, followed by the copy's lowest phase margin in the fast range.
+
+| Run | Corner | Design | Equal supply, k = 0.2 | Equal supply, k = 0.5 | Judged against | Advantage, undershoot / overshoot |
+|---|---|---|---|---|---|---|
+| `tclsh scripts/compare.tcl -corner ss_hot`, schematic | ss_hot | 155.2 / 93.9 | 180.3 / 197.9, 84.3 deg (tail x1.22) | 170.7 / 183.6, 64.3 deg (tail x1.29) | k = 0.5 | 9.1 / 48.9% |
+| `signoff sim signoff/ldo.toml compare --corner tt`, extracted leaves | tt | 137.3 / 106.2 | 145.9 / 172.0, 83.0 deg (tail x1.24) | 137.8 / 158.7, 63.0 deg (tail x1.31) | k = 0.5 | 0.4 / 33.1% |
+| `signoff sim signoff/ldo.toml compare --corner ss_hot`, extracted leaves | ss_hot | 171.4 / 123.5 | 188.3 / 204.4, 83.7 deg (tail x1.21) | 178.6 / 190.7, 62.4 deg (tail x1.29) | k = 0.5 | 4.0 / 35.2% |
+
+Both equal-supply copies keep more than 60 deg, and the k = 0.5 copy is the faster at both corners, so it is the one judged against there. Against it the design's undershoot advantage falls from 5.9 to 0.4% at tt and from 9.0 to 4.0% at ss_hot (extracted leaves), and advantage_undershoot stays pending. The last full run of `signoff run signoff/ldo.toml`, against the k = 0.2 copy only, gave the design 137.3 / 106.2 mV at tt, 116.5 / 81.3 at ss_cold, 171.4 / 123.5 at ss_hot and 109.1 / 105.1 at ff_cold, against 145.9 / 172.0, 129.9 / 148.9, 188.3 / 204.4 and 111.7 / 142.9 mV for that copy. Its undershoot advantage was 2.3% (ff_cold) to 10.3% (ss_cold), and its overshoot advantage 26.4 to 45.4%. The drawn wiring on the side nodes and the sensing nodes costs the design more than the plain copy, so at ss_hot the undershoot advantage against the k = 0.2 copy falls from 13.9% on the schematic to 9.0% extracted (design notes, Layout).
 
 ## Behavioural model
 
@@ -188,7 +202,7 @@ Each block is an xschem leaf cell with the reason for each size beside its devic
 | `make drawn` | draws each drawn leaf with its own script `layout/CELL.tcl` in Magic into `build/layout/` |
 | `make extracted` | `make drawn`, then `signoff extract signoff/core.toml`, which writes the leaves' netlists into `build/extracted/`, and `scripts/fingers.tcl`, which joins each transistor's parallel fingers into `build/fingers/` for `signoff/ldo.toml` and `make sim VIEW=extracted` |
 | `make layout` | `make extracted`, `signoff run signoff/core.toml` (DRC, LVS, extraction and the block rows), then `signoff run signoff/ldo.toml` on the whole regulator with every leaf extracted |
-| `make compare` | runs the fast step at the four locked corners on the design and on two copies of ldo_ea without the positive-feedback devices, one with the fixed tail as drawn and one with it scaled until ldo_ea draws the design's supply current, and writes `build/compare/table.rst` |
+| `make compare` | runs the fast step at the four locked corners on the design and on three copies of ldo_ea without the positive-feedback devices, one with the fixed tail as drawn and two with it scaled until ldo_ea draws the design's supply current (the design's cross-coupled pair, and the pair at k = 0.5), runs stb on each copy, and writes `build/compare/table.rst` with the copy that the advantage is judged against at each corner |
 | `make crossings` | runs each block bench at the crossings of the specification's ranges, in both ranges where the bench reads `rng`, and writes `build/crossings/table.rst`; not part of CI |
 | `make model CORNER=ss_hot` | fits the behavioural model at a locked corner (tt, ss_cold, ss_hot or ff_cold) from block simulations with the drawn leaves extracted, runs its fast step beside the transistors' and a readout of 1,000 column-load pulses on the model alone, and writes `build/model/CORNER/` (`figures.txt`, `step_model.csv`, `step_transistors.csv`, `readout.csv`) |
 | `make outside` | runs the cases outside the specification at tt with the drawn leaves extracted (ibias absent, vref at 0 V, vref before vin, range floating, and the normal start-up) and writes `doc/outside.csv`; not part of CI |
