@@ -21,6 +21,8 @@ set plot_runs {
     loop {bench stb corner tt range fast anchor "let loop_phase = 180/pi*cph(loop)" lines {"wrdata loop_{$step}.txt loop_db loop_phase"}}
     psrr_slow {bench psrr corner tt range slow anchor "let rejection = -20*log10(mag(v(vout)))" lines {"wrdata rejection.txt rejection"}}
     psrr_fast {bench psrr corner tt range fast anchor "let rejection = -20*log10(mag(v(vout)))" lines {"wrdata rejection.txt rejection"}}
+    psrr_slow_hot {bench psrr corner ss_hot range slow anchor "let rejection = -20*log10(mag(v(vout)))" lines {"wrdata rejection.txt rejection"}}
+    psrr_fast_hot {bench psrr corner ss_hot range fast anchor "let rejection = -20*log10(mag(v(vout)))" lines {"wrdata rejection.txt rejection"}}
     noise {bench noise corner tt range fast anchor "noise v(vout) v_ref_source dec 40 100 1meg" lines {"setplot noise1" "wrdata density.txt onoise_spectrum"}}
     startup {bench startup corner tt range fast anchor "tran 10n 100u" lines {"wrdata startup_{$resistive}.txt v(vout) v(vin)"}}
 }
@@ -194,8 +196,10 @@ proc rejection_plot {} {
         "set xlabel \"frequency (Hz)\""
         "set ylabel \"supply rejection (dB)\""
         "set key bottom left"
-        "plot \"psrr_slow/rejection.txt\" every ::1 using 1:2 with lines lw 2 lc rgb \"#1f5fbf\" title \"slow range, 2 mA\", \\"
-        "     \"psrr_fast/rejection.txt\" every ::1 using 1:2 with lines lw 2 lc rgb \"#c83232\" title \"fast range, 10 mA\""
+        "plot \"psrr_slow/rejection.txt\" every ::1 using 1:2 with lines lw 2 lc rgb \"#1f5fbf\" title \"slow range, 2 mA, tt\", \\"
+        "     \"psrr_fast/rejection.txt\" every ::1 using 1:2 with lines lw 2 lc rgb \"#c83232\" title \"fast range, 10 mA, tt\", \\"
+        "     \"psrr_slow_hot/rejection.txt\" every ::1 using 1:2 with lines lw 2 dt 2 lc rgb \"#1f5fbf\" title \"slow range, 2 mA, ss_hot\", \\"
+        "     \"psrr_fast_hot/rejection.txt\" every ::1 using 1:2 with lines lw 2 dt 2 lc rgb \"#c83232\" title \"fast range, 10 mA, ss_hot\""
     } \n]
 }
 
@@ -1066,10 +1070,14 @@ proc document {parts} {
         and 10 mA, tt (benches/stb.sp, make datasheet, extracted leaves). The phase margin is\
         [format %.1f [dict get $margins 0]] deg at 0.05 mA and [format %.1f [dict get $margins 5]] deg at 10 mA,\
         and the lowest over the six loads of the run is [format %.1f [dict get $figures loop pm_min]] deg."] \n
-    append text [figure_block supply_rejection.png "Supply rejection at full load, tt (benches/psrr.sp, make\
-        datasheet, extracted leaves). At 100 kHz it is [format %.1f [dict get $figures psrr_slow psrr_100k]] dB in\
-        the slow range at 2 mA and [format %.1f [dict get $figures psrr_fast psrr_100k]] dB in the fast range at\
-        10 mA."] \n
+    append text [figure_block supply_rejection.png "Supply rejection at full load, tt and ss_hot, the corner\
+        with the least (benches/psrr.sp, make datasheet, extracted leaves). At 100 kHz it is\
+        [format %.1f [dict get $figures psrr_slow psrr_100k]] dB in the slow range at 2 mA and\
+        [format %.1f [dict get $figures psrr_fast psrr_100k]] dB in the fast range at 10 mA at tt, and\
+        [format %.1f [dict get $figures psrr_slow_hot psrr_100k]] and\
+        [format %.1f [dict get $figures psrr_fast_hot psrr_100k]] dB at ss_hot. At 10 kHz and 1 MHz it is\
+        [format %.1f [dict get $figures psrr_slow_hot psrr_10k]] and\
+        [format %.1f [dict get $figures psrr_slow_hot psrr_1m]] dB in the slow range at ss_hot."] \n
     append text [figure_block output_noise.png "Output noise density in the fast range at 10 mA, tt, with the\
         reference source's 10 kOhm included (benches/noise.sp, make datasheet, extracted leaves). The noise from\
         100 Hz to 1 MHz is [format %.1f [dict get $figures noise noise_uv]] uVrms."] \n
