@@ -324,11 +324,11 @@ test tian-positive "a positive loop of gain 0.5 reads 0.5" -body {
 
 # control blocks of the benches on known signals
 
-# the bench's control block, or that of a bench file it includes
+# the bench's control block, with the bench files that it includes read in where they stand
 proc bench_control {bench} {
     set text [read_file $::root/benches/$bench.sp]
     foreach {line path} [regexp -all -inline -line {^\.include\s+\$ROOT/(benches/\S+)} $text] {
-        append text \n [read_file $::root/$path]
+        set text [string map [list $line [read_file $::root/$path]] $text]
     }
     if {![regexp {\n(\.control\n.*?\n\.endc)\n} $text -> control]} {
         error "no control block in $bench"
