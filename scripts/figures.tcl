@@ -5,6 +5,7 @@ set bench_figures {
     stb {pm_min unity_gain_hz {gain_margin phase_min_above_unity}}
     pfloop {pull_gain push_gain load_gain pull_gain_off_50mv push_gain_off_50mv pull_gain_off_150mv push_gain_off_150mv tail_peak_ua idle_tail_ratio}
     step_fast {undershoot overshoot recovery ripple_mv}
+    step_burst {undershoot overshoot recovery ripple_mv}
     step_slow {undershoot overshoot ripple_mv}
     line {line_dv line_peak}
     noise {noise_uv}

@@ -286,7 +286,7 @@ proc step_figures {folder log lags} {
 # the figures that a bench's waveforms give, beside those that its deck prints
 proc tail_figures {bench folder log} {
     switch -- $bench {
-        step_fast {
+        step_fast - step_burst {
             return [step_figures $folder $log 1]
         }
         step_slow {

@@ -395,7 +395,7 @@ proc known_output {} {
     return "[read_case ripple_output.spice]\n[read_case tail_stand_in.spice]"
 }
 
-foreach {bench change} {step_fast 30u step_slow 32u func 100u} {
+foreach {bench change} {step_fast 30u step_burst 10u step_slow 32u func 100u} {
     foreach {early late} {0.2m 0.35m 0.35m 0.2m} {
         test ripple-$bench-$early "$bench ripple, $early then $late" -body {
             set values [control_run $bench ripple_${bench}_$early "early=$early late=$late change=$change boost=0" \
