@@ -216,6 +216,25 @@ Rest point under its floor over mismatch
    in the pending list. The rest point is set by matched devices of the sensing path, the clamp's
    replica against the added tail and the sense copies, whose matching must improve.
 
+Column burst from idle, first attempt
+   The burst from 0.05 to 10 mA and back in 100 ns falls 311.4 mV at ss_hot (step_burst,
+   extracted leaves) and 279.1 mV on the schematic, and at every corner one pull firing starts
+   after an edge's ramp (extracted leaves). At ss_hot and ss_cold it is a third burst 109 to
+   131 ns after the rise, and at tt and ff_cold a 5 to 6 uA firing 355 to 399 ns after the
+   release. On the schematic at ss_hot fb passes the pull threshold about 7 ns into the edge,
+   but over the next 10 ns the threshold sink's gate (side_a_copy) falls only 5 mV and side_b
+   20 mV, because both follow the side nodes. The pull tail carries 1 uA 12.2 ns later, when
+   vout is already about 160 mV down, and vout bottoms out at 30 ns. A 100 fF capacitor from fb
+   to side_a_copy was tried in a copy of the schematic netlist, so that a falling fb cuts the
+   threshold current at once while every rest point stays where it was. At ss_hot it took the
+   burst from 279.1 / 124.4 to 249.1 / 114.8 mV and the pull lag from 12.2 to 8.1 ns, and at tt
+   from 236.3 to 216.7 mV, with block_ea's rest figures unchanged (schematic). The kick acts on
+   every fall of fb, so after the ramp the pull tail fired again on each dip of a 1.28 to 1.36 V
+   ring. The burst at ss_hot had four late firings, and step_fast had two at ss_hot and one at
+   tt where it had none (schematic). 50 and 200 fF gave 256.3 and 244.0 mV with three and four
+   late firings. The capacitor was not kept. It leaves the push lag of 16.7 ns as it was, so
+   the lag row would stay missed as well.
+
 Pass device and Miller network
 -------------------------------
 
@@ -420,6 +439,14 @@ File name taken for a variable
    ``sweep_$direction.txt``. ngspice read ``$direction.txt`` as the name of a variable and
    stopped with "direction.txt: no such variable". The two sweeps are now written out one after
    the other with fixed file names.
+
+Edge windows from reprinted times
+   The fast steps' shared measures first held the edge times as vectors and passed them to meas
+   with ``$&``. The reprinted 3E-05 lies one rounding above the load's breakpoint at 30u, so the
+   minimum after the release skipped the breakpoint's own sample and read 1.395000 V where the
+   written time gives 1.394969 V (step_fast at ss_hot, extracted leaves). The decks now set the
+   edge times as text, and step_fast's waveforms and measures are the same as before the split,
+   digit for digit.
 
 Behavioural model
 -----------------
