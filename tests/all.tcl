@@ -346,11 +346,11 @@ test tian-positive "a positive loop of gain 0.5 reads 0.5" -body {
 
 # control blocks of the benches on known signals
 
-# the bench's control block, or that of a bench file it includes
+# the bench's control block, with the bench files that it includes read in where they stand
 proc bench_control {bench} {
     set text [read_file $::root/benches/$bench.sp]
     foreach {line path} [regexp -all -inline -line {^\.include\s+\$ROOT/(benches/\S+)} $text] {
-        append text \n [read_file $::root/$path]
+        set text [string map [list $line [read_file $::root/$path]] $text]
     }
     if {![regexp {\n(\.control\n.*?\n\.endc)\n} $text -> control]} {
         error "no control block in $bench"
@@ -417,7 +417,7 @@ proc known_output {} {
     return "[read_case ripple_output.spice]\n[read_case tail_stand_in.spice]"
 }
 
-foreach {bench change} {step_fast 30u step_slow 32u func 100u} {
+foreach {bench change} {step_fast 30u step_burst 10u step_slow 32u func 100u} {
     foreach {early late} {0.2m 0.35m 0.35m 0.2m} {
         test ripple-$bench-$early "$bench ripple, $early then $late" -body {
             set values [control_run $bench ripple_${bench}_$early "early=$early late=$late change=$change boost=0" \
