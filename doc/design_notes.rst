@@ -1,5 +1,5 @@
 Design notes
-=====
+============
 
 Each entry is a design failure with its cause and its fix. Figures are from schematic
 simulations unless an entry names another run.
@@ -448,7 +448,7 @@ Comparison against a weakened plain copy
    faster copy that reaches 45 deg. The k = 0.5 copy keeps 62 to 64 deg and undershoots 137.8 mV
    at tt and 178.6 mV at ss_hot, against 145.9 and 188.3 mV at k = 0.2, so the design's
    undershoot advantage falls to 0.4 and 4.0% (compare bench, extracted leaves).
-=======
+
 Edge windows from reprinted times
    The fast steps' shared measures first held the edge times as vectors and passed them to meas
    with ``$&``. The reprinted 3E-05 lies one rounding above the load's breakpoint at 30u, so the
