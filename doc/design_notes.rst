@@ -258,6 +258,19 @@ No model for wide fingers
    pfet_01v8 fingers of 9 um have no model bin ("could not find a valid modelname"), so the pass
    segments use fingers of 4.5 um.
 
+Supply rejection short of 20 dB at 100 kHz
+   With Cc at four MIM units (5.8 pF) and ibn at 1.1 uA in the slow range, the loop crossed
+   unity near 0.58 MHz at ss_hot in the slow range with 84 deg of phase margin, and the
+   rejection at 100 kHz was 13.8 dB there and 19.7 dB in the fast range at tt (extracted
+   leaves). Probes on copies of the extracted netlists at ss_hot in the slow range gave 15.4 dB
+   with three units, 18.3 dB with three units and ibn 1.5 times as large, 19.3 dB with three
+   units and 1.75 times, and 20.5 dB with two units and 1.5 times. Cc is now two units (2.9 pF)
+   and the slow leg of ldo_bias six references' worth (1.65 uA), while the fast leg adds one
+   (1.93 uA, as before), so iq_slow rises from 16.4 to 21.1 uA at tt. The pg share of a vout
+   swing (miller_alpha, psrr bench) is 0.72 to 0.80 against the 0.7 that the load step needs,
+   lowest at ff_cold, and the phase margin is at least 60 deg. A third unit would keep alpha
+   near 0.84 but leaves the slow range 1.7 dB short.
+
 Bias and divider
 ----------------
 
