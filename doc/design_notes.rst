@@ -350,6 +350,46 @@ Pass rails fed at one end
    labels now sit at the rails' middles, and a top cell must feed both rails there or along their
    length. Both figures meet the 12 mA of the pass row.
 
+Sensing wiring in the channel, second attempt at the lag
+   On the extracted leaves at ss_hot the pull and push tails carried 1 uA 15.3 and 20.5 ns
+   after fb passed their thresholds, against 12.7 and 16.9 ns on the schematic, and the
+   undershoot advantage fell from 13.9% (schematic) to 9.0% (``signoff sim signoff/ldo.toml
+   step_fast`` and ``compare`` at ss_hot). Magic's extraction gave pull_sense and push_sense
+   4.1 and 4.9 fF of wiring and their tails' gates 1.9 and 2.0 fF. Each sense copy's drain
+   reached its clamp follower over 9.2 um of metal1 across the channel, each threshold's
+   drain climbed to a metal2 track of its own, and each diode reached its tail's gate through
+   a link and a jog 3.8 um lower. The same step_fast run with those capacitors removed from the
+   extracted ldo_ea gave 13.9 and 18.3 ns and 167.0 mV, so this wiring holds at most 1.4 and
+   2.2 ns of the lag. Removing the side nodes' 49 fF instead gave 14.1 and 19.1 ns.
+
+   The sensing row now stands 5 um higher, where every strip crosses the gnd track, so that
+   the sources take small vias there. The clamp followers are two islands with the replica's
+   follower between them, each threshold reaches its clamp's source in metal1 over the top of
+   the short sensing diode between them, and each copy's drain drops straight onto that
+   source. The added tails and the replica sit 1.4 um under the row, and each diode's link is
+   a straight drop onto its tail's gate bar. The limits rise by only 3.5 um, since 0.5 um more
+   brings the clamp sink's gate onto the pair's right dummy and shorts ibn to gnd. The
+   sensing nodes now carry 2.7 and 2.6 fF and each gate 1.7 fF, and the cell is 52.3 by
+   46.5 um (50.0 um high before). The fast step with every leaf extracted
+   (``signoff sim signoff/ldo.toml step_fast`` and ``compare`` at each corner) moved as
+   follows, with no firing after the ramp at any corner:
+
+   ========  =================  =================  ===================  ======================
+   corner    pull lag (ns)      push lag (ns)      undershoot (mV)      undershoot advantage
+   ========  =================  =================  ===================  ======================
+   tt        13.1 to 12.8       17.8 to 17.2       137.3 to 136.9       5.9 to 6.2%
+   ss_cold   12.3 to 11.9       16.8 to 16.2       116.5 to 115.7       10.3 to 10.9%
+   ss_hot    15.3 to 14.8       20.5 to 19.8       171.4 to 170.5       9.0 to 9.5%
+   ff_cold   11.6 to 11.3       15.4 to 14.8       109.1 to 108.8       2.3 to 2.6%
+   ========  =================  =================  ===================  ======================
+
+   The overshoot advantage at ss_hot rose from 39.6 to 42.2%. The rest points at tt in the
+   fast range stay at 0.085 and 0.088 V below the 1 uA gate voltage (block_ea). Magic lists
+   the redrawn devices in another order, so the mismatch draws fall on other devices, and over
+   30 samples there the worst rests moved from 0.008 and 0.037 V to 0.011 and 0.032 V. tail_lag_fast
+   and advantage_undershoot stay pending, since the remaining lag lies in the side nodes and
+   in the sense copies that follow them.
+
 Benches
 -------
 

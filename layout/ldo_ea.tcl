@@ -40,10 +40,11 @@ array set ea {
 # ldo_ea
 # The pfets share one n-well row on top, gates contacted upward and drains
 # downward. Under the track channel the ABBA input pair takes the left. On the
-# right the sensing, mirror and clamp nfets stand in one row with their gate
-# pads in line, the added tails and their replica below them, then the limits
-# and the clamp sink. The long tail and the ibn diode fill two rows at the
-# bottom whose contacts face each other across one channel.
+# right the sensing and clamp nfets stand in one row with their gate pads in
+# line, raised into the channel, with the added tails and their replica close
+# under them. The pull mirror keeps the lower row beside them. The limits and
+# the clamp sink sit below, and the long tail and the ibn diode fill two rows at
+# the bottom whose contacts face each other across one channel.
 
 proc ldo_ea {} {
     global ea
@@ -74,7 +75,7 @@ proc ldo_ea {} {
     set mirror [list l $ea(mirror_length) nf 1 {*}$below]
     set pull_diode [island ldo_ea_pull_diode $nfet [list w $ea(pull_diode_width) {*}$mirror]]
     set pull [island ldo_ea_pull $nfet [list w $ea(pull_width) {*}$mirror]]
-    set clamps [island ldo_ea_clamps $nfet [list w $ea(clamp_width) l $ea(clamp_length) nf 2 {*}$below]]
+    set clamp [island ldo_ea_clamp $nfet [list w $ea(clamp_width) l $ea(clamp_length) nf 1 {*}$below]]
     set follower [island ldo_ea_follower $nfet \
         [list w $ea(follower_width) l $ea(clamp_length) nf 1 {*}$below]]
     set added [list w $ea(added_width) l $fast {*}$above]
@@ -91,8 +92,8 @@ proc ldo_ea {} {
 
     # channel tracks, counted up from the top of the pair's contacts, with gnd between
     # side_b and side_a because their coupling slows the loops. Right of the pair the
-    # same levels carry other nets: 1 gnd, 2 pull_sense, 3 push_sense, 4 clamp_ref,
-    # 5 the diode and mirror inputs, 6 pg, clamp_gate and clamp_bias.
+    # same levels carry other nets: 1 gnd, 4 clamp_ref, 5 the diode and mirror inputs,
+    # 6 pg, clamp_gate and clamp_bias.
     set tail_y $pitch
     set side_b_y [expr {2 * $pitch}]
     set gnd_y [expr {3 * $pitch}]
@@ -119,25 +120,27 @@ proc ldo_ea {} {
     set join_x [expr {$tail_x + 1.0}]
 
     # sensing row: each threshold beside its side diode, then the sensing diodes, and
-    # the clamp followers with their replica in the middle
-    set pad_y -4.5
+    # the clamp followers with their replica's follower between them. The row is
+    # raised until every strip crosses the level 1 track, which shortens the sensing
+    # nodes' drops from the copies above and to the added tails below.
+    set pad_y [expr {$level(1) - 0.5}]
     set x [expr {$tail_x + 2.3}]
     set side_a_diode [seat $side_diode 0 $x $pad_y]
     set pull_threshold [seat $threshold 0 [expr {[column $side_a_diode 1] + 1.0}] $pad_y]
     set pull_sense [seat $pull_sense 0 [expr {[column $pull_threshold 1] + 0.9}] $pad_y]
-    set clamps [seat $clamps 0 [expr {[column $pull_sense 1] + 1.0}] $pad_y]
-    set follower [seat $follower 0 [expr {[column $clamps 2] + 1.0}] $pad_y]
-    set push_sense [seat $push_sense 0 [expr {[column $follower 1] + 1.0}] $pad_y]
+    set pull_clamp [seat $clamp 0 [expr {[column $pull_sense 1] + 1.0}] $pad_y]
+    set follower [seat $follower 0 [expr {[column $pull_clamp 1] + 1.0}] $pad_y]
+    set push_clamp [seat $clamp 0 [expr {[column $follower 1] + 1.0}] $pad_y]
+    set push_sense [seat $push_sense 0 [expr {[column $push_clamp 1] + 1.0}] $pad_y]
     set push_threshold [seat $threshold 0 [expr {[column $push_sense 1] + 0.9}] $pad_y]
     set side_b_diode [seat $side_diode 0 [expr {[column $push_threshold 1] + 1.0}] $pad_y]
-    set middle [expr {([column $side_a_diode 0] + [column $side_b_diode 1]) / 2.0}]
 
-    # pfet row on one line of drain contacts: the sense copies together over the
-    # sensing row, each sensing drain straight above its clamp follower's source,
-    # the clamp pfets to their left and the output mirrors to their right
+    # pfet row on one line of drain contacts: the sense copies over the sensing row,
+    # each sensing drain straight above its clamp follower's source, the clamp pfets
+    # to their left and the output mirrors to their right
     set y [expr {$pfet_y - [dict get $copies strip_low]}]
-    set copies_pull [put $copies [expr {[column $clamps 0] - [column $copies 2]}] $y]
-    set copies_push [put $copies [expr {[column $clamps 2] - [column $copies 0]}] $y]
+    set copies_pull [put $copies [expr {[column $pull_clamp 0] - [column $copies 2]}] $y]
+    set copies_push [put $copies [expr {[column $push_clamp 1] - [column $copies 0]}] $y]
     set y [expr {$pfet_y - [dict get $loads strip_low]}]
     set loads [put $loads 0 $y]
     set x [expr {[column $loads 0] - 1.29 - [column $cross 2]}]
@@ -150,28 +153,33 @@ proc ldo_ea {} {
     set clamp_mirror [put $clamp_mirror $x [expr {$pfet_y - [dict get $clamp_mirror strip_low]}]]
 
     # pull mirror under the output pfets, pg straight down
-    set pull [seat $pull 1 [column $output 4] $pad_y]
-    set pull_diode [seat $pull_diode 1 [expr {[column $pull 0] - 1.0}] $pad_y]
+    set mirror_y -4.5
+    set pull [seat $pull 1 [column $output 4] $mirror_y]
+    set pull_diode [seat $pull_diode 1 [expr {[column $pull 0] - 1.0}] $mirror_y]
     set gnd_x [expr {[column $pull 1] + 0.145 + 1.2}]
     set vin_x [expr {$gnd_x - 0.2}]
 
-    # added tails with the clamp replica between them, and the limits under them.
-    # The tail ends that leave downward sit over limit contacts of their own net.
-    set jog_y [expr {$pad_y - 2.2}]
-    set landing_y [expr {$jog_y - 0.85}]
-    set y [expr {$landing_y - 0.75 - [dict get $tails pad_high]}]
-    set span [expr {[column $tails 4] - [column $tails 0]}]
-    set x [expr {$middle - ([column $limits 1] + [column $limits 13] - $span) / 2.0}]
+    # added tails with the clamp replica between them, their upper gate pads 1.4 um
+    # under the sensing row, and the pull tail's last two gates under its sensing
+    # diode. The tail ends that leave downward sit over limit contacts of their own net.
+    set top [expr {$pad_y - 1.4}]
+    set y [expr {$top - [dict get $tails pad_high] + [pad $tails]}]
+    set x [expr {[finger $pull_sense 0] - [column $tails 3] + [column $tails 4] - [column $limits 1]}]
     set pull_tail [seat $tails 4 [expr {$x + [column $limits 1]}] $y]
     set replica [seat $replica $ea(replica_fingers) [expr {$x + [column $limits 8]}] $y]
     set push_tail [seat $tails 4 [expr {$x + [column $limits 13]}] $y]
     set drain_rail_y [expr {$y + $ea(added_width) / 4.0}]
     set source_rail_y [expr {$y - $ea(added_width) / 4.0}]
-    set pull_limit_y [expr {[dict get $pull_tail pad_low] - 0.62}]
-    set push_limit_y [expr {$pull_limit_y - $pitch}]
-    set limit_gnd_y [expr {$pull_limit_y - 2 * $pitch}]
-    set limits [put $limits $x [expr {$limit_gnd_y - 0.8 - [dict get $limits strip_high]}]]
+    set landing_y [expr {[dict get $replica pad_high] + 0.4}]
+
+    # limits as high as the clamp sink beside them allows. Half a micron higher the
+    # sink's gate meets the pair's right dummy and shorts ibn to gnd.
+    set y [expr {[dict get $pair pad_low] - 1.9}]
+    set limits [put $limits $x [expr {$y - [pad $limits]}]]
     set sink [seat $sink 1 [expr {[column $limits 0] - 0.9}] [pad $limits]]
+    set limit_gnd_y [expr {[dict get $limits strip_high] + 0.8}]
+    set push_limit_y [expr {$limit_gnd_y + $pitch}]
+    set pull_limit_y [expr {$limit_gnd_y + 2 * $pitch}]
 
     # long tail rows, the right dummy's gate under the gnd spine
     set fb_y [expr {[pad $pair] - 1.2}]
@@ -231,12 +239,13 @@ proc ldo_ea {} {
         $clamp_mirror 0 6 $clamp_source 1 6] {
         strap [column $island $index] $pfet_y $level($track)
     }
-    foreach {island index bottom track} [list $copies_pull 2 [dict get $clamps strip_high] 2 \
-        $copies_push 0 [dict get $clamps strip_high] 3 $output 4 [dict get $pull strip_high] 6] {
+    foreach {island index} [list $copies_pull 2 $copies_push 0] {
         set x [column $island $index]
-        wire metal1 $x $pfet_y $x $bottom 0.3
-        contact via1 $x $level($track)
+        wire metal1 $x $pfet_y $x [dict get $pull_clamp strip_high] 0.3
     }
+    set x [column $output 4]
+    wire metal1 $x $pfet_y $x [dict get $pull strip_high] 0.3
+    contact via1 $x $level(6)
     track [column $cross 1] $vin_x $vin_y
     track $side_a_x [column $loads 4] $upper_a_y
     track $side_b_x [column $loads 2] $upper_b_y
@@ -283,21 +292,23 @@ proc ldo_ea {} {
     wire metal1 $vin_x $vin_y $vin_x $well_y 0.3
     contact via1 $vin_x $vin_y
 
-    # nfet row: sources to gnd, drains up to their tracks
+    # nfet rows: sources to gnd, the sensing row's by small vias where its strips
+    # cross the gnd track, drains up to their tracks
     foreach {island index} [list $side_a_diode 0 $pull_threshold 0 $pull_sense 1 $push_sense 0 \
-        $push_threshold 1 $side_b_diode 1 $pull 0] {
-        strap [column $island $index] [dict get $island strip_high] $level(1)
+        $push_threshold 1 $side_b_diode 1] {
+        tack [column $island $index] $level(1)
     }
-    foreach {island index track} [list $side_a_diode 1 5 $pull_threshold 1 2 $push_threshold 0 3 \
-        $side_b_diode 0 5 $pull_diode 0 5 $follower 0 6 $follower 1 4] {
+    strap [column $pull 0] [dict get $pull strip_high] $level(1)
+    foreach {island index track} [list $side_a_diode 1 5 $side_b_diode 0 5 $pull_diode 0 5 \
+        $follower 0 6 $follower 1 4] {
         strap [column $island $index] [dict get $island strip_high] $level($track)
     }
-    strap [column $clamps 1] [dict get $clamps strip_high] $vin_y
+    foreach {island index} [list $pull_clamp 1 $push_clamp 0] {
+        strap [column $island $index] [dict get $island strip_high] $vin_y
+    }
     track [column $copies_pull 0] [column $side_a_diode 1] $level(5)
     track [column $side_b_diode 0] [column $copies_push 2] $level(5)
     track [column $pull_diode 0] [column $output 2] $level(5)
-    track [column $pull_threshold 1] [column $clamps 0] $level(2)
-    track [column $clamps 2] [column $push_threshold 0] $level(3)
     track [column $output 0] [column $output 4] $level(6)
     track [column $clamp_source 1] [column $follower 0] $level(6)
 
@@ -310,9 +321,17 @@ proc ldo_ea {} {
             [expr {[column $right $right_index] + 0.115}] $high
     }
 
+    # each threshold to its clamp over the top of the short sensing diode between them
+    foreach {left left_index right right_index} [list $pull_threshold 1 $pull_clamp 0 \
+        $push_clamp 1 $push_threshold 0] {
+        set high [expr {min([dict get $left strip_high], [dict get $right strip_high])}]
+        rect metal1 [expr {[column $left $left_index] - 0.115}] [expr {$high - 0.3}] \
+            [expr {[column $right $right_index] + 0.115}] $high
+    }
+
     # gate pads: diode ties, and bars across the islands that share a gate
     foreach {left right} [list $side_a_diode $pull_threshold $push_threshold $side_b_diode \
-        $pull_diode $pull $clamps $follower $sink $limits] {
+        $pull_diode $pull $pull_clamp $push_clamp $sink $limits] {
         lassign [row $left] low high
         rect metal1 [expr {[finger $left 0] - [dict get $left pad_half]}] $low \
             [expr {[lindex [dict get $right gates] end] + [dict get $right pad_half]}] $high
@@ -331,19 +350,20 @@ proc ldo_ea {} {
     contact via1 $join_x $level(1)
     track $join_x $gnd_x $level(1)
 
-    # sensing diodes down through their links, then out to the added tails' gates
+    # sensing diodes straight down through their links onto the added tails' upper
+    # gate bars, which must lie under them
     set pull_x [finger $pull_sense 0]
     set push_x [finger $push_sense 0]
-    foreach x [list $pull_x $push_x] {
-        wire metal1 $x $pad_y $x $jog_y 0.3
-        link $x [expr {$pad_y - 1.1}]
-    }
-    set pull_gate_x [finger $pull_tail 3]
-    set push_gate_x [finger $push_tail 1]
-    wire metal1 $pull_gate_x $jog_y $pull_x $jog_y 0.3
-    wire metal1 $push_x $jog_y $push_gate_x $jog_y 0.3
-    foreach x [list $pull_gate_x $push_gate_x] {
-        wire metal1 $x $jog_y $x [lindex [row $pull_tail high] 0] 0.3
+    lassign [row $pull_tail high] bar_low bar_high
+    set link_y [expr {([dict get $pull_sense pad_low] + $bar_high) / 2.0}]
+    foreach {x island} [list $pull_x $pull_tail $push_x $push_tail] {
+        set left [expr {[column $island 0] - 0.45}]
+        set right [expr {[finger $island 3] + [dict get $island pad_half] - 0.15}]
+        if {$x < $left || $x > $right} {
+            error "sensing diode at $x is not over its tail's gate bar ($left to $right)"
+        }
+        wire metal1 $x $pad_y $x $bar_low 0.3
+        link $x $link_y
     }
 
     # added tails: both pad rows joined round the left end, sources on a lower rail
@@ -411,7 +431,8 @@ proc ldo_ea {} {
     wire metal1 $x [pad $limits] $x $tail_pad 0.3
 
     # clamp_ref from the follower's source down to the replica, and clamp_bias from the
-    # clamp mirror down to the sink, both in metal3 over everything else
+    # clamp mirror down to the sink, both in metal3 over everything else. The sink's
+    # via sits on its own strip, since one above it would touch the pair's right dummy.
     lassign [stack {via1 via2} [column $follower 1] $level(4) -0.9 0] ref_x ref_y
     set x [column $replica [expr {$last / 2}]]
     wire metal1 $x $landing_y $x [lindex [row $replica high] 1] 0.3
@@ -420,8 +441,7 @@ proc ldo_ea {} {
     wire metal3 $x $landing_y $ref_x $landing_y
     lassign [stack {via1 via2} [column $clamp_mirror 0] $level(6) -0.9 0] bias_x bias_y
     set x [column $sink 0]
-    set y [expr {[dict get $sink strip_high] + 0.8}]
-    wire metal1 $x [dict get $sink strip_high] $x $y 0.3
+    set y [expr {([dict get $sink strip_low] + [dict get $sink strip_high]) / 2.0}]
     lassign [stack {via1 via2} $x $y 0.9 0] x y
     wire metal3 $x $y $x $bias_y
     wire metal3 $bias_x $bias_y $x $bias_y
@@ -473,10 +493,10 @@ proc ldo_ea {} {
     mark side_a_copy metal2 [expr {([column $copies_pull 0] + [column $side_a_diode 1]) / 2.0}] $level(5)
     mark side_b_copy metal2 [expr {([column $side_b_diode 0] + [column $copies_push 2]) / 2.0}] $level(5)
     mark pull_mirror metal2 [expr {([column $pull_diode 0] + [column $output 2]) / 2.0}] $level(5)
-    mark pull_sense metal1 $pull_x [expr {$pad_y - 0.4}]
-    mark push_sense metal1 $push_x [expr {$pad_y - 0.4}]
-    mark pull_gate metal1 [expr {($pull_x + $pull_gate_x) / 2.0}] $jog_y
-    mark push_gate metal1 [expr {($push_x + $push_gate_x) / 2.0}] $jog_y
+    mark pull_sense metal1 $pull_x [expr {$link_y + 0.45}]
+    mark push_sense metal1 $push_x [expr {$link_y + 0.45}]
+    mark pull_gate metal1 $pull_x [expr {$link_y - 0.45}]
+    mark push_gate metal1 $push_x [expr {$link_y - 0.45}]
     mark pull_limit metal2 [column $limits 4] $pull_limit_y
     mark push_limit metal2 [column $limits 4] $push_limit_y
     mark clamp_gate metal2 [expr {([column $follower 0] + [column $clamp_source 1]) / 2.0}] $level(6)
