@@ -235,6 +235,19 @@ Column burst from idle, first attempt
    late firings. The capacitor was not kept. It leaves the push lag of 16.7 ns as it was, so
    the lag row would stay missed as well.
 
+Advantage lost to the plain copy at k = 0.5
+   Judged against the equal-supply plain copy with its cross-coupled pair at k = 0.5, which
+   keeps 46.5 to 48.2 deg of phase margin with Cc at two units, the design undershoots 8.3% more
+   at ff_cold (109.7 against 101.4 mV) and 3.7% more at tt, 1.8 to 2.4% less at ss_cold and
+   ss_hot, and overshoots 17.4% less at ff_cold and 32.3 to 39.0% less elsewhere (compare bench in ``signoff run
+   signoff/ldo.toml``, extracted leaves). The pair's gain boost serves the plain amplifier as
+   much as the design, and the tails arrive too late to add to it. The design's own pair was
+   widened to k = 0.5 in a copy of the schematic netlist as an attempt at both advantage rows.
+   It gave 151.4 / 92.0 mV at ss_hot, 123.4 / 76.8 mV at tt, 102.3 / 87.6 mV at ss_cold and
+   99.6 / 79.6 mV at ff_cold (step_fast, schematic), but two tails fired after the ramp at
+   ss_cold, three at ss_cold with 1.95 V and one at ss_hot with 1.95 V, the bursts that set
+   k = 0.2 in the first place. The pair stays at k = 0.2.
+
 Pass device and Miller network
 -------------------------------
 
@@ -259,12 +272,12 @@ No model for wide fingers
    segments use fingers of 4.5 um.
 
 Supply rejection short of 20 dB at 100 kHz
-   With Cc at four MIM units (5.8 pF) and ibn at 1.1 uA in the slow range, the loop crossed
+   With Cc at four MIM units (5.5 pF) and ibn at 1.1 uA in the slow range, the loop crossed
    unity near 0.58 MHz at ss_hot in the slow range with 84 deg of phase margin, and the
    rejection at 100 kHz was 13.8 dB there and 19.7 dB in the fast range at tt (extracted
    leaves). Probes on copies of the extracted netlists at ss_hot in the slow range gave 15.4 dB
    with three units, 18.3 dB with three units and ibn 1.5 times as large, 19.3 dB with three
-   units and 1.75 times, and 20.5 dB with two units and 1.5 times. Cc is now two units (2.9 pF)
+   units and 1.75 times, and 20.5 dB with two units and 1.5 times. Cc is now two units (2.8 pF)
    and the slow leg of ldo_bias six references' worth (1.65 uA), while the fast leg adds one
    (1.93 uA, as before), so iq_slow rises from 16.4 to 21.1 uA at tt. The pg share of a vout
    swing (miller_alpha, psrr bench) is 0.72 to 0.80 against the 0.7 that the load step needs,

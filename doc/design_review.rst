@@ -5,9 +5,10 @@ The plan was reviewed twice before design work, by readers who had only the requ
 the plan and who worked concrete cases through it. The first cut was then reviewed on copies of
 its netlists, and the changes that followed were reviewed again. The tables keep each fault that
 held, its severity, the fix or the reason for none, and the test or run that covers it with
-its result. Results are from ``signoff run signoff/ldo.toml`` with ldo_ea and ldo_miller
-extracted from their layout and the other leaves from their schematic netlists, whose figures
-the README and the datasheet list, unless a row names another run.
+its result. Each table keeps the results of the run that closed its review, from ``signoff run
+signoff/ldo.toml`` unless a row names another run. The rows of the first review and the two
+tables for the drawn leaves give the results of today's sources, with every leaf extracted,
+whose figures the README and the datasheet list.
 
 First review
 ------------
@@ -42,37 +43,37 @@ First review
      - Start-up counted from vin = 1.70 V is negative, and at ss the pin may never reach 1.70 V.
      - t_start runs from the start of the ramp to the last entry into 1.400 V +-35 mV. A second
        case brings vref and ibias 20 us late.
-     - startup met at every corner (10.1 us worst). startup_late_bias met (26.5 us worst).
+     - startup met at every corner (9.4 us worst). startup_late_bias met (26.2 us worst).
    * - DR-4
      - high
      - A 3.5 MHz crossing against a 1.4 MHz output pole, the tails' static current uncounted, and
        a 3.75 times ibn step between ranges.
-     - The fast range sinks a 30 uA preload at vout. ibn changes by 1.75 between ranges. The
-       phase margin is measured at 0.05 mA in both ranges rather than bounded by estimate.
-     - phase_margin met (83.2 deg worst, ff_cold slow). iq_slow 16.4 uA and iq_fast 51.0 uA
-       met.
+     - The fast range sinks a 30 uA preload at vout. ibn changes by no more than 1.75 between
+       ranges, and by a sixth since the slow range's ibn was raised (DL-1). The phase margin is
+       measured at 0.05 mA in both ranges rather than bounded by estimate.
+     - phase_margin met (59.1 deg worst, tt slow). iq_slow 21.1 uA and iq_fast 51.1 uA met.
    * - DR-5
      - high
      - Rz in series with Cc delays the Miller coupling by 8 to 32 ns during the fast step.
      - A direct Cd of 1.5 pF from pg to vout carries the first nanoseconds. The tails must give
        100 uA at pg within 20 ns at ss_hot.
-     - fast_undershoot met (168.6 mV worst, ss_hot). The tails' 20 ns figure is unmet (3.4 uA)
+     - fast_undershoot met (171.1 mV worst, ss_hot). The tails' 20 ns figure is unmet (3.4 uA)
        and pending, see the second review's first case. The tails' V_DS floor at the peak is the
-       row tail_headroom_peak, met except at ss_cold and ss_hot in the fast range (0.104 V
-       against 0.15 V at ss_cold), unmet and pending after five attempts (design notes).
+       row tail_headroom_peak, met except at ss_cold in both ranges (0.105 V against 0.15 V in
+       the fast range), unmet and pending after five attempts (design notes).
    * - DR-6
      - medium
      - A peak from 1/(1 - M) with M near 0.97 either latches or halves under mismatch.
      - M/(1 + k) at balance at most 0.75. The static tail current is counted in the budgets.
      - Superseded by the redesign (first-cut review, FC-1): the added tails rest at a fraction of a
-       microampere, and pfloop's balance gains read at most 0.035, 0.32 over 30 samples. iq_after_burst met
+       microampere, and pfloop's balance gains read at most 0.035, 0.162 over 30 samples. iq_after_burst met
        (no current left 5 us after the burst).
    * - DR-7
      - high
      - A pass device sized at ss_hot carries only 4 to 6 mA at ss_cold and 1.70 V.
      - Sized at ss_cold, the weaker corner, for 12 mA at V_SD = 0.25 V with pg at 0.35 V.
      - block_pass: 38.6 mA at tt and 29.5 mA at ss_cold (make crossings). vout_low met at
-       ss_cold, line_regulation met (3.51 mV worst).
+       ss_cold, line_regulation met (3.42 mV worst).
    * - DR-8
      - medium
      - Undershoot read only after the rise and overshoot only after the fall.
@@ -83,7 +84,7 @@ First review
      - The minimum areas give about 14.7 mV at 3 sigma against 15 mV.
      - 10 mV allotted to 3 sigma and 8 mV to reserve; pair at least 60 um2 a device, divider
        units at least 1 um wide.
-     - Rebalanced by CR-4. vout_mismatch met, sigma 6.9 mV. vout_total_error goal 27.4 mV of
+     - Rebalanced by CR-4. vout_mismatch met, sigma 7.0 mV. vout_total_error goal 27.3 mV of
        35 mV.
 
 Second review
@@ -370,3 +371,123 @@ reviewer who had only the requirements, the plan and the measured figures.
      - Both supplies are named.
      - fast_undershoot_mismatch_ss_hot 175.3 mV and fast_overshoot_mismatch_ss_hot 172.6 mV
        over 30 samples at 1.70 and 1.95 V, met.
+
+Review of the drawn leaves
+--------------------------
+
+With every leaf drawn, the regulator met every binding row, and it was then reviewed on copies
+of its netlists, with ldo_ea and ldo_miller from their schematic netlists unless a row names
+another view. The first five findings below come from that review. The changes that followed
+(supply rejection, the column burst and the top cell) were read by one reviewer who had only
+the requirements, the plan and the measured figures, and the PS rows are that reader's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, today
+   * - DL-1
+     - high
+     - Supply rejection at 100 kHz on the extracted core was 13.8 dB at ss_hot in the slow
+       range, 15.9 dB at tt in the slow range and 19.7 dB at tt in the fast range, against
+       20 dB, while the loop kept at least 83 deg of phase margin. A copy with Cc halved gave
+       18.2 dB at ss_hot in the slow range, so Cc alone falls short there.
+     - Cc is two MIM units (2.8 pF) instead of four, and the slow range's ibn is 1.5 times
+       larger (1.65 uA), with the fast range's ibn as before. A project row holds the phase
+       margin to 55 deg and another holds pg's share of a vout swing to 0.7.
+     - psrr_100k at every corner in both ranges: 20.7 dB (ss_hot, slow) to 25.7 dB, met.
+       Before: 13.8 dB. phase_margin_reserve 59.1 deg at worst (tt, slow), met, against 83 deg
+       before. miller_alpha 0.720 (ff_cold, fast) to 0.796, met. iq_slow 21.1 uA, met. The
+       fast step at ss_hot is 171.1 / 117.4 mV, and output_noise 119.8 uV.
+   * - DL-2
+     - high
+     - The fast range's step from its own minimum of 0.05 mA to 10 mA and back fell 280.6 /
+       124.9 mV at ss_hot (schematic), and no row held it.
+     - step_burst runs that step with 100 ns edges and prints undershoot, overshoot, tail lag
+       and late firings, held by four stretch rows at every corner. One attempt at making the
+       pull tail fire within its lag is recorded in the design notes and was not kept.
+     - step_burst at every corner: undershoot 310.0 mV at ss_hot and 258.5 mV at tt, missed, and
+       213.0 to 213.3 mV at ff_cold and ss_cold. Overshoot 141.0 mV at worst, met. One late
+       firing at every corner and a lag of 14.5 to 19.5 ns, missed. Stretch rows, printed and
+       gating nothing.
+   * - DL-3
+     - medium
+     - Two devices that the plain amplifier shares changed for the loops' sake (the
+       cross-coupled pair to k = 0.2 and the pull mirror to 4 by 1 um), so the equal-supply
+       plain copy became 16 mV slower at ss_hot and made most of the undershoot advantage.
+     - The compare bench also runs the equal-supply copy with the pair at k = 0.5, probes the
+       phase margin of every plain copy from 0.05 mA to full load, and judges the advantage
+       rows against the faster copy that keeps 45 deg.
+     - compare bench at every corner, extracted leaves: the k = 0.5 copy undershoots less than
+       the k = 0.2 copy at every corner and is judged against. advantage_undershoot -8.3%
+       (ff_cold) to 2.4% (ss_hot) and advantage_overshoot 17.4% (ff_cold) to 39.0%, both missed
+       and pending after three and one recorded attempts (design notes, Advantage lost to the
+       plain copy at k = 0.5).
+   * - DL-4
+     - medium
+     - The planted fault ea_cross_short_length was removed once k = 0.2 stopped it from moving
+       load_loop_gain past its limit.
+     - It is back beside ea_threshold_one_to_one, and as no row catches it, it stands in
+       signoff/pending as a listed miss with the figure that it moves. The design was not
+       weakened so that it is caught.
+     - faults of ``signoff run signoff/ldo.toml``: ea_cross_short_length raises load_loop_gain
+       from 0.058 to 0.56 (ff_cold, slow), not caught, listed miss in signoff/pending.
+       ea_threshold_one_to_one caught by sensing_rest_below_pull, divider_short_string by
+       vout_high.
+   * - DL-5
+     - medium
+     - At ss_hot the pull tail carries 1 uA some 20 ns after fb passes its threshold and
+       56 uA only at the dip's bottom. The extracted wiring took the lag from 12.7 ns
+       (schematic) to 20.6 ns and the undershoot advantage from 13.8 to 9.3%.
+     - The sensing nodes, their links and the clamp followers are redrawn beside the added
+       tails' gates, which takes pull_sense from 4.1 to 2.7 fF and push_sense from 4.9 to
+       2.6 fF of wiring. A probe with all 13 fF of sensing and gate wiring deleted gave
+       13.9 / 18.3 ns, so the rest of the lag lies in the side nodes and the sense copies.
+     - tail_lag_fast 19.8 ns at ss_hot against 20.5 ns before, and
+       tail_lag_fast_mismatch_ss_hot 22.3 ns, missed and pending. The undershoot advantage at
+       ss_hot against the k = 0.2 copy moved from 9.0 to 9.5% with the old Cc (compare bench,
+       extracted leaves), and is 8.2% with today's loop.
+   * - PS-1
+     - high
+     - The probe's 4.4 dB is exactly the change in Cc + Cd, so 20 dB asks for Cc + Cd near
+       3.4 pF or gm_eff doubled. A Cc of 1.9 pF would take alpha to about 0.6, and doubling the
+       slow range's ibn would take iq_slow to 26 to 28 uA.
+     - Cc no lower than the floor at which alpha, measured at the extracted pass gate, stays
+       above 0.7, and the slow range's ibn 1.5 to 1.7 times. The psrr bench prints alpha as
+       miller_alpha, and two units keep it at 0.72 or more, which put the floor below the 3.5
+       to 4.3 pF estimated from capacitances.
+     - psrr_100k 20.7 to 25.7 dB at every corner in both ranges, met. miller_alpha at least
+       0.720, phase_margin_reserve at least 59.1 deg, iq_slow 21.1 uA, all met. fast_undershoot
+       and fast_overshoot, the ripple rows, late_firings_fast and late_firings_slow and the range
+       changes at 0.05 mA met at every corner.
+   * - PS-2
+     - high
+     - At 0.05 mA in the fast range the pass device idles near 84 uA, and the step to 10 mA
+       adds about 80 mV of weak-inversion gate swing that the Miller coupling carries alone.
+       The preload's headroom buys only about 17 mV.
+     - The pull tail must fire on this edge within its lag and move pg by the 80 mV. The
+       column burst is a stretch row at every corner until a design meets 250 mV, and the lag
+       and late-firing counts apply to its edges.
+     - step_burst at every corner, as in DL-2: the undershoot is missed at ss_hot and tt, and the
+       late-firing and lag rows at every corner. The attempt at the pull tail is in the design
+       notes (Column burst from idle, first attempt).
+   * - PS-3
+     - high
+     - The top cell's LVS would fail on every run if its reference were ldo_loop with its
+       estimated wire capacitors.
+     - The top configuration gets its own reference netlist of the five leaves joined by net
+       name, and ldo_loop keeps its estimates for the models configuration.
+     - Open: the top cell is not drawn yet, and it stands in signoff/pending (macro).
+   * - PS-4
+     - medium
+     - At k = 0.5 and the equal-supply tail the plain copy's gm_eff is about twice the
+       design's, so the comparison could name a copy near 38 to 45 deg of phase margin.
+     - The compare bench runs stb on every plain copy at its corner in the fast range from
+       0.05 mA to full load, prints its phase margin, and names only a copy with 45 deg or more.
+     - compare bench at every corner, extracted leaves: the k = 0.2 copy keeps 60.9 to 61.8 deg
+       and the k = 0.5 copy 46.5 to 48.2 deg, so both may be judged against, and the faster,
+       k = 0.5, is used at every corner.

@@ -972,7 +972,7 @@ proc document {parts} {
         times the other side's current, that side's sensing diode conducts, the tail current regenerates, and the\
         amplifier pushes or pulls extra current at pg until the loop's gain falls or a series limit caps it. The\
         preload's switch ramps over some 100 ns when the range changes. The fast range adds a 30 uA preload at vout, which keeps the pass device out of deep weak\
-        inversion, and raises the amplifier's bias by 1.75."] \n
+        inversion, and raises the amplifier's bias by a sixth."] \n
     append text [literal_block $diagram] \n
 
     append text [heading Pins -] \n
@@ -1039,7 +1039,7 @@ proc document {parts} {
         end), the added tails and their series limits stand under the sensing diodes on the right, and the fixed\
         tail and the ibn diode are the two rows at the bottom."] \n
     append text [figure_block ldo_miller_layout.png "ldo_miller (layout/ldo_miller.tcl). Cd and Rz share the\
-        left column and the four Cc units fill the two columns to its right, every bottom plate on vout."] \n
+        left column and the two Cc units stand in a row to its right, every bottom plate on vout."] \n
     append text [figure_block ldo_divider_layout.png "ldo_divider (layout/ldo_divider.tcl). The 32 units of\
         both strings are interleaved A B B A in one row with a shorted dummy at each end, inside the guard ring on\
         gnd, and Cff stands to the right beside fb."] \n

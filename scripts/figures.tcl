@@ -10,7 +10,7 @@ set bench_figures {
     line {line_dv line_peak}
     noise {noise_uv}
     iq {iq_ua}
-    psrr {psrr_100k}
+    psrr {psrr_10k psrr_100k psrr_1m miller_alpha}
     startup {t_start vout_peak ripple_mv}
     startup_late {t_start vout_peak ripple_mv}
     func {func_err iq_idle_ua iq_burst_ua iq_burst_excess_ua ripple_mv}
