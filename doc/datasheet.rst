@@ -1601,3 +1601,7 @@ reason, and a row's figure is its worst value in the last sign-off report.
      -
      -
      - the top cell ldo that joins the five leaves is not drawn yet, so the whole regulator's DRC, its LVS against its own reference netlist, its LEF and the fast step with the wiring between blocks extracted are not run; the wire loads between blocks stay the estimates of spice/ldo_loop.spice
+   * - architecture_comparison_figure
+     -
+     -
+     - the Comparison section of the architecture gives the equal-supply plain copy as 16 mV slower at ss_hot after the cross-coupled pair went to k = 0.2 and the pull mirror to 4 by 1 um (181.4 against 165.3 mV, schematic); with the pull mirror as drawn today the pair alone accounts for 9.6 mV (180.3 against 170.7 mV before the supply-rejection change, compare.tcl at ss_hot, schematic), so the document's figure belongs to both changes together and not to the k = 0.5 copy that the comparison now runs
