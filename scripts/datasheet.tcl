@@ -8,7 +8,7 @@ source $root/scripts/compare.tcl
 package require json
 package require csv
 
-set parallel_runs 2
+set parallel_runs 4
 set work $root/build/datasheet
 set model_corner tt
 set hazard_volts 1.435
@@ -88,17 +88,18 @@ proc run_benches {corners} {
         dict set runs step_$name [dict merge $step_run [dict create corner $name]]
     }
     set runs [dict merge $runs $plot_runs]
+    # the comparison workers are the longest jobs, so they start first
     set jobs {}
     set names {}
-    foreach {name run} $runs {
-        lappend jobs [prepare_plot_run $name $run $corners]
-        lappend names plot $name
-    }
     foreach name [dict keys $corners] {
         file delete -force $root/build/compare/$name/figures.txt
         lappend jobs [list $root [list [info nameofexecutable] $root/scripts/compare.tcl -corner $name] \
             $root/build/compare/$name.log]
         lappend names compare $name
+    }
+    foreach {name run} $runs {
+        lappend jobs [prepare_plot_run $name $run $corners]
+        lappend names plot $name
     }
     set statuses [run_pool $jobs $parallel_runs]
 
