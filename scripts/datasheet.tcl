@@ -413,28 +413,15 @@ proc config_rows {path} {
     if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
         set rows [config_rows $included]
     }
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            set inside [expr {$line eq {[[spec]]}}]
-            if {$inside} {
-                lappend rows [dict create file $path]
-            }
-            continue
-        }
-        if {$inside && [regexp {^(name|about|figure)\s*=\s*"([^"]*)"} $line -> key value]} {
-            set row [lindex $rows end]
-            dict set row $key $value
-            lset rows end $row
-        }
-    }
-    foreach row $rows {
+    foreach table [read_tables $root/$path spec] {
+        set row [dict create file $path]
         foreach key {name about figure} {
-            if {![dict exists $row $key]} {
+            if {![dict exists $table $key]} {
                 error "a \[\[spec\]\] row in $path has no $key"
             }
+            dict set row $key [dict get $table $key]
         }
+        lappend rows $row
     }
     return $rows
 }
