@@ -395,6 +395,19 @@ Pass rails fed at one end
    labels now sit at the rails' middles, and a top cell must feed both rails there or along their
    length. Both figures meet the 12 mA of the pass row.
 
+Fast-leg switch on an output drain
+   With the slow leg of ldo_bias at six units and the fast leg at one, the mirror row became
+   casc_bias, R R O O O, F, O O O R R, soft_src at the same width, but LVS of ldo_bias failed:
+   the fast leg's switch still stood under the first column of the right-hand island and rose
+   to it in metal1, and that column had become an output drain, so out_mid took the switch's
+   source and vin lost it. The switch now stands under the island's first vin column.
+
+Cc climb under a single row
+   With Cc at two units in one row, Cd fills the left column down to the row's foot and the Rz
+   strips stand below it, so the metal4 climb from the last strip ran under the first Cc unit
+   instead of into it, and LVS of ldo_miller found cc_plate split from the resistor end. The
+   climb now turns up into the first unit whenever it arrives below the row.
+
 Sensing wiring in the channel, second attempt at the lag
    On the extracted leaves at ss_hot the pull and push tails carried 1 uA 15.3 and 20.5 ns
    after fb passed their thresholds, against 12.7 and 16.9 ns on the schematic, and the
@@ -632,8 +645,9 @@ Cross-coupled fault lost with k of 0.2
    instead of 0.10 V below (block_ea, schematic, four corners), and sensing_rest_below_pull
    catches it. It moves the tails' threshold and rest current, which the model fits.
    The cross-pair slip is kept as a listed miss. Its patch, redrawn for the k = 0.2 pair in the
-   schematic and the layout alike, raises the load loop gain from 0.065 to 0.78 at most (pfloop,
-   ff_cold, slow range, extracted leaves), still under the row's 0.999, so no row catches it and
+   schematic and the layout alike, raised the load loop gain from 0.065 to 0.78 at most (pfloop,
+   ff_cold, slow range, extracted leaves), and with Cc at two units from 0.058 to 0.56, still
+   under the row's 0.999, so no row catches it and
    it stands in the pending list. The pair still adds less gain than the diode loads take away,
    so the slip leaves the amplifier stable, and the design is not weakened so that it is caught.
 
@@ -686,6 +700,17 @@ Hazard column read as a flag
    ``make outside`` writes a sentence naming the peak, or nothing. The reader now takes an empty
    field as no hazard and a sentence as one, and still fails when either disagrees with the
    voltages.
+
+Rejection figures unknown to the datasheet
+   Once the psrr bench printed psrr_10k, psrr_1m and miller_alpha, ``make datasheet`` stopped
+   with "key psrr_10k not known", because the list of each bench's figures in
+   scripts/figures.tcl still named psrr_100k alone. The list now holds all four.
+
+CI past 30 minutes
+   The compare bench now also runs the k = 0.5 copy and the stability bench on every copy, so
+   the datasheet's own comparison at four corners took about 13 minutes with two jobs at a time
+   and the clean-clone run would have taken about 32 minutes. The datasheet now runs four jobs
+   at once and starts the comparison workers first, and the run took 24.3 minutes.
 
 gnuplot on an empty HOME
    With HOME empty, gnuplot 6.0 crashes at start, so the clean-clone run failed its tool check
