@@ -1548,7 +1548,7 @@ reason, and a row's figure is its worst value in the last sign-off report.
    * - Push current at pg 20 ns after a 50 mV input step, fast range
      - 3.8509 uA at ss_hot fast
      - at least 100 uA
-     - 3.85 uA at pg 20 ns after a 50 mV step at ss_hot (extracted leaves), against 100 uA, after four recorded attempts (design notes); the sense copies follow the side nodes, so a tail carries 1 uA some 15 ns after fb passes its threshold and then needs about 10 ns more to regenerate
+     - 3.85 uA at pg 20 ns after a 50 mV step at ss_hot (extracted leaves), against 100 uA, after four recorded attempts (design notes); the sense copies follow the side nodes, so a tail carries 1 uA 15 to 20 ns after fb passes its threshold and then needs about 10 ns more to regenerate
    * - Pull current at pg 20 ns after a 50 mV input step, fast range
      - 3.4209 uA at ss_hot fast
      - at least 100 uA
@@ -1568,11 +1568,11 @@ reason, and a row's figure is its worst value in the last sign-off report.
    * - Pull sensing node at balance below its tail's 1 uA gate voltage, over mismatch, both ranges
      - 0.011175 V at tt fast sample 15
      - 0.05 to 0.2 V
-     - 0.011 V at tt in the fast range (sample 15 of 30, extracted leaves), against 0.05 V; the floor lies within 3 sigma of the mean in every extraction so far, so the sensing path's matching sets the miss (design notes); not yet attempted
+     - 0.011 V at tt in the fast range (sample 15 of 30, extracted leaves), against 0.05 V; mean 0.079 V and sigma 0.023 V there, and the floor lies within 3 sigma of the mean in every extraction so far, so the sensing path's matching sets the miss (design notes); not yet attempted
    * - Push sensing node at balance below its tail's 1 uA gate voltage, over mismatch, both ranges
      - 0.031852 V at tt fast sample 8
      - 0.05 to 0.2 V
-     - 0.032 V at tt in the fast range (sample 8 of 30, extracted leaves), against 0.05 V; same cause as sensing_rest_below_pull_mismatch
+     - 0.032 V at tt in the fast range (sample 8 of 30, extracted leaves), against 0.05 V; mean 0.081 V and sigma 0.021 V there; same cause as sensing_rest_below_pull_mismatch
    * - Column burst from idle, fast range 0.05 to 10 mA and back, undershoot
      - 310.02 mV at ss_hot
      - at most 250 mV
