@@ -250,5 +250,5 @@ The pictures are made with `klayout -zz -r layout/picture.py -rd gds=build/extra
 
 ## Required tools
 
-ngspice, xschem, Magic, Verilator 5, Tcl with tcltest, GNU make, the SKY130A PDK under `$PDK_ROOT`, and `signoff`. `signoff run signoff/ldo.toml` judges the design against the locked limits in `signoff/ldo.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. `.ci/run` installs the Debian packages it needs, runs `make test`, then `make datasheet`, and fails if that changes `doc/`. On a clean clone with an empty HOME it took 24.3 minutes on 8 cores with every leaf drawn.
+ngspice, xschem, Magic, Verilator 5, Tcl with tcltest, GNU make, the SKY130A PDK under `$PDK_ROOT`, and `signoff`. `signoff run signoff/ldo.toml` judges the design against the locked limits in `signoff/ldo.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. `.ci/run` installs the Debian packages it needs, runs `make test`, then `make datasheet`, and fails if that changes `doc/`. On a clean clone with an empty HOME it took 22.5 minutes on 8 cores with every leaf drawn.
 
