@@ -114,8 +114,8 @@ with 10 MOhm and 1 pF in parallel, vin through 0.1 Ohm and range through 1 kOhm.
 capacitance is a cap_mim_m3_1 of 100 pF. The range pin is static and is changed only between modes
 (0 V selects the slow range, vin the fast range).
 
-The specification's limits set four corners. Sign-off runs each row at all four unless the row names
-fewer, and a row with samples over 30 fixed-seed mismatch samples.
+Sign-off runs four corners. Sign-off runs each row at all four unless the row names fewer, and a row
+with samples over 30 fixed-seed mismatch samples.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -145,6 +145,9 @@ fewer, and a row with samples over 30 fixed-seed mismatch samples.
      - 1.95 V
      - -20 C
      - low
+
+Fast transistors at 85 C are inside the operating conditions but not among these corners. The output
+is highest there (slow range, light load, 1.95 V), above the highest value given here.
 
 Electrical characteristics
 --------------------------
@@ -290,7 +293,7 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - ss_hot
      - met
      - signoff run signoff/ldo.toml, extracted leaves
-   * - Output change, input 1.95 to 1.70 V at full load
+   * - Output change once settled, input 1.95 to 1.70 V in 1 us at full load
      - 3.259
      - 3.37
      - 3.417
@@ -371,6 +374,9 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - ss_hot
      - met (stretch)
      - signoff run signoff/ldo.toml, extracted leaves
+
+During the 1 us fall itself the output moves several times further than its settled change, and no
+row limits that excursion.
 
 .. list-table:: Rows of the design reviews
    :header-rows: 1
@@ -791,7 +797,8 @@ signoff/pending (see Not met). ``signoff run signoff/core.toml`` ends with SIGNO
      - signoff run signoff/ldo.toml, extracted leaves
 
 The output error goal, the larger offset of the output from 1.400 V plus 3 sigma of mismatch,
-reaches 27.3 mV against 35 mV (pass, signoff run signoff/ldo.toml, extracted leaves).
+reaches 27.3 mV over the four corners against 35 mV (pass, signoff run signoff/ldo.toml, extracted
+leaves).
 
 Each drawn leaf has its own rows, on that extracted leaf alone at the four corners (``signoff run
 signoff/core.toml``).

@@ -805,8 +805,9 @@ proc goal_words {report} {
             error "unreadable goal vout_total_error: [dict get $item text]"
         }
         lappend words "The output error goal, the larger offset of the output from 1.400 V plus 3 sigma of\
-            mismatch, reaches [format %.1f [expr {1000 * $value}]] mV against [format %.0f [expr {1000 * $limit}]] mV\
-            ([dict get $item status], signoff run signoff/[dict get $report name].toml, extracted leaves)."
+            mismatch, reaches [format %.1f [expr {1000 * $value}]] mV over the four corners against\
+            [format %.0f [expr {1000 * $limit}]] mV ([dict get $item status], signoff run\
+            signoff/[dict get $report name].toml, extracted leaves)."
     }
     if {![llength $words]} {
         error "build/signoff/[dict get $report name]/report.json has no goal vout_total_error"
@@ -985,9 +986,11 @@ proc document {parts} {
         lappend corner_rows [list $name [dict get $corner process] "[format %.2f [dict get $corner vdd]] V" \
             "[dict get $corner temp] C" [dict get $corner passives]]
     }
-    append text [wrap "The specification's limits set four corners. Sign-off runs each row at all four unless the\
+    append text [wrap "Sign-off runs four corners. Sign-off runs each row at all four unless the\
         row names fewer, and a row with samples over 30 fixed-seed mismatch samples."] \n
     append text [list_table "Corners" {Corner Process vin Temperature Passives} $corner_rows] \n
+    append text [wrap "Fast transistors at 85 C are inside the operating conditions but not among these corners.\
+        The output is highest there (slow range, light load, 1.95 V), above the highest value given here."] \n
 
     append text [heading "Electrical characteristics" -] \n
     append text [wrap "Every figure below is from ``signoff run signoff/ldo.toml`` $extracted by Magic\
@@ -1001,6 +1004,8 @@ proc document {parts} {
     append text [wrap "[verdict_words $ldo] [verdict_words $core]"] \n
     set ldo_groups [characteristic_tables $ldo signoff/ldo.toml]
     append text [list_table "Rows of the specification" $characteristic_header [dict get $ldo_groups locked]] \n
+    append text [wrap "During the 1 us fall itself the output moves several times further than its settled change,\
+        and no row limits that excursion."] \n
     append text [list_table "Rows of the design reviews" $characteristic_header [dict get $ldo_groups own]] \n
     append text [wrap [goal_words $ldo]] \n
     set core_groups [characteristic_tables $core signoff/core.toml]

@@ -22,7 +22,7 @@ The loop has two stages. A current-mirror error amplifier on an nfet_01v8_lvt pa
 
 ## Results
 
-The figures below are from `signoff run signoff/ldo.toml` on the committed sources, as `make test` runs it. Every row was simulated with all five leaves extracted from their layout by Magic, capacitance only, with each transistor's parallel fingers joined into one instance (`scripts/fingers.tcl`), and with the estimated wire loads between the blocks of `spice/ldo_loop.spice`, since no top cell joins the leaves yet. Corners are tt (1.80 V, 27 C), ss_cold (1.70 V, -20 C, passives high), ss_hot (1.70 V, 85 C, passives high) and ff_cold (1.95 V, -20 C, passives low). Mismatch rows use 30 fixed-seed samples at tt, and at ss_hot where named. The worst value over the row's corners and conditions is given.
+The figures below are from `signoff run signoff/ldo.toml` on the committed sources, as `make test` runs it. Every row was simulated with all five leaves extracted from their layout by Magic, capacitance only, with each transistor's parallel fingers joined into one instance (`scripts/fingers.tcl`), and with the estimated wire loads between the blocks of `spice/ldo_loop.spice`, since no top cell joins the leaves yet. Corners are tt (1.80 V, 27 C), ss_cold (1.70 V, -20 C, passives high), ss_hot (1.70 V, 85 C, passives high) and ff_cold (1.95 V, -20 C, passives low). Fast transistors at 85 C are inside the operating conditions but not among these corners. The output is highest there (slow range, light load, 1.95 V), above the highest value given here. Mismatch rows use 30 fixed-seed samples at tt, and at ss_hot where named. The worst value over the row's corners and conditions is given.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its minimum, typical and maximum over the corners, the drawn leaves' rows, layout and area, plots of the load step, loop gain, supply rejection, noise and start-up, the comparison below, the model's agreement and readout record, the behaviour outside the specification, and what is not met. `make datasheet` writes it from the last sign-off reports and its own runs.
 
@@ -32,7 +32,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its 
 | Output, highest over loads, supply and range | at most 1.435 V | 1.4054 V | ss_hot, slow, 1.95 V | met | extracted leaves |
 | Output, mean and 3 sigma of mismatch | 1.365 to 1.435 V | 1.3787 to 1.4210 V | tt, slow | met | extracted leaves |
 | Output mismatch sigma (stretch) | at most 11.7 mV | 7.04 mV | tt, slow | met | extracted leaves |
-| Output error goal, offset plus 3 sigma | at most 35 mV | 27.3 mV |  | met | extracted leaves |
+| Output error goal, offset plus 3 sigma | at most 35 mV | 27.3 mV | four corners | met | extracted leaves |
 | Phase margin, 0.05 mA to full load | at least 45 deg | 59.1 deg | tt, slow | met | extracted leaves |
 | Pull positive-feedback loop gain | at most 0.999 | 0.035 | ss_cold, fast | met | extracted leaves |
 | Push positive-feedback loop gain | at most 0.999 | 0.019 | ff_cold, slow | met | extracted leaves |
@@ -42,7 +42,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its 
 | Fast overshoot, 10 to 0.5 mA in 100 ns | at most 250 mV | 117.4 mV | ss_hot | met | extracted leaves |
 | Slow undershoot, 0.05 to 2 mA in 1 us | at most 200 mV | 69.2 mV | ss_hot | met | extracted leaves |
 | Slow overshoot, 2 to 0.05 mA in 1 us | at most 200 mV | 68.4 mV | ss_hot | met | extracted leaves |
-| Line step, 1.95 to 1.70 V at full load | at most 10 mV | 3.42 mV | ss_hot, fast | met | extracted leaves |
+| Line step, 1.95 to 1.70 V in 1 us at full load, settled change | at most 10 mV | 3.42 mV | ss_hot, fast | met | extracted leaves |
 | Output noise, 100 Hz to 1 MHz, 10 mA | at most 200 uV | 119.8 uV | ss_hot | met | extracted leaves |
 | Ground current, slow range, 0.05 mA | at most 25 uA | 21.1 uA | tt | met | extracted leaves |
 | Ground current, fast range, 0.05 mA | at most 80 uA | 51.1 uA | tt | met | extracted leaves |
@@ -50,6 +50,8 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its 
 | Model undershoot against transistors | at most 20% | 3.9% | ff_cold | met | model and extracted leaves |
 | Supply rejection at 100 kHz (stretch) | at least 20 dB | 20.7 dB | ss_hot, slow | met | extracted leaves |
 | Fast step recovery to 1% (stretch) | at most 2 us | 0.45 us | ss_hot | met | extracted leaves |
+
+During the 1 us fall itself the output moves several times further than its settled change, and no row limits that excursion.
 
 The project's own rows from the design reviews:
 
